@@ -1,0 +1,51 @@
+# quiet-tally build and test
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+BUILD := build
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,circuit/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists schematics clean test sim
+
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: netlists cosim
+
+-include rtl/logic.mk
+
+# main job: the whole circuit at the typical corner converting 10, 50 and 90 nA
+sim: netlists cosim
+	$(PYTHON) model/window.py
+
+# unit tests, then sign-off of every configuration, then the open items
+test: cosim
+	$(MAKE) -B netlists
+	git diff --exit-code -- circuit || { echo "circuit/ differs from its schematics: run make netlists and commit" >&2; exit 1; }
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+netlists: $(NETLISTS)
+
+# the leaf schematics that scripts type out; the edge detector's are drawn by hand
+schematics:
+	$(PYTHON) xschem/generate/bias_and_input.py
+	$(PYTHON) xschem/generate/ring.py
+	$(PYTHON) xschem/generate/schmitt.py
+
+# xschem writes a subcircuit of each leaf schematic. HOME may be empty in CI, so its folder is made first.
+circuit/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem circuit
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/circuit -N $*.spice $<
+	@sed -i -e '/^\*\* sch_path:/d' $@
+	@sed -i -e '1i * Generated from xschem/$*.sch by make netlists; do not edit.' $@
+
+clean:
+	rm -rf $(BUILD)

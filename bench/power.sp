@@ -1,0 +1,39 @@
+* power: analog supply of the front end, ring and restorer at 100 nA, with the edge detector on vddd
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include ../circuit/qt_core.spice
+.include sources.spice
+.param vdd=1.2 vddd=1.2 iin=100n
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vcm vcm 0 0.6
+xsensor vcm sens qt_sensor iin={iin}
+xical vcm ical qt_reference iref=80n
+xibias vcm ibias qt_reference iref=100n
+vclk clk 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)
+ven osc_en 0 pulse(0 {vddd} 1u 1n 1n 1 2)
+vpreset preset 0 pulse({vddd} 0 1u 1n 1n 1 2)
+vsel_s sel_s 0 {vddd}
+vsel_r sel_r 0 0
+vhalf half 0 {vddd/2}
+
+xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
+
+.tran 2n 14u
+.control
+set num_threads=1
+save v(xcore.restored) v(half) i(vdda) i(vddd) v(vdda) v(vddd)
+run
+* average over whole ring periods after settling
+meas tran tstart when v(xcore.restored)=v(half) rise=4
+meas tran tstop when v(xcore.restored)=v(half) rise=24
+meas tran ianalog avg i(vdda) from=$&tstart to=$&tstop
+meas tran idigital avg i(vddd) from=$&tstart to=$&tstop
+let vdda_uw = -1e6 * ianalog * v(vdda)[0]
+let vddd_uw = -1e6 * idigital * v(vddd)[0]
+echo "vdda_uw = $&vdda_uw"
+echo "vddd_uw = $&vddd_uw"
+.endc
+.end

@@ -1,0 +1,135 @@
+* rgc: input loop gain with the sensor, ical loop, sens error at 100 nA
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.option method=gear reltol=1e-4
+
+.param vdd=1.2
+.param isens=100n cpin=1n rpin=100Meg
+.param sel_sens=1.2 sel_ical=0
+
+.include ../circuit/qt_bias.spice
+.include ../circuit/qt_rgc.spice
+.include ../circuit/qt_sel.spice
+.include ../circuit/qt_mirror.spice
+
+* supplies and references
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vcm vcm 0 0.6
+vamp_s vcm_s 0 dc 0.6 ac 0
+vamp_r vcm_r 0 dc 0.6 ac 0
+ibias vdda ibias 100n
+rbias ibias 0 1G
+cbias ibias 0 1p
+
+* sensor
+is vcm sens {isens}
+rs sens vcm 100Meg
+cs sens vcm 1n
+iinj_s 0 sens dc 0 ac 0
+
+* ical reference, pin capacitance swept
+ir vcm ical 80n
+rr ical vcm 1G
+cr ical vcm {cpin}
+iinj_r 0 ical dc 0 ac 0
+
+* front end as the upper level wires it
+xbias vdda 0 ibias x tail_s tail_r icas ilim ithr isch vpn vpp qt_bias
+xsens vdda 0 vcm_s sens is tail_s comp_s qt_rgc
+xical vdda 0 vcm_r ical ir tail_r comp_r qt_rgc
+xccomp comp_r 0 cap_cmim w=58u l=58u m=1
+xsel vdda 0 is ir x pb vpn vpp sel_s sel_r preset qt_sel
+xmirror 0 x pb icas ilim qt_mirror
+xring pb pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+
+* logic inputs and the ring's bias sinks
+vsel_s sel_s 0 {sel_sens}
+vsel_r sel_r 0 {sel_ical}
+vpreset preset 0 0
+rthr vdda ithr 1Meg
+rsch vdda isch 1Meg
+
+.control
+set num_threads=1
+let pm_all = vector(5)
+let gain_all = vector(5)
+let err_mv = -1
+
+* loop gain = (in/comp with vcm-pin drive) x (-comp/in with current into the pin), exact since neither stimulus enters the loop elsewhere
+let k = 0
+while k < 5
+  if k = 0
+    alterparam isens=1n
+  end
+  if k = 1
+    alterparam isens=10n
+  end
+  if k = 2
+    alterparam isens=100n
+  end
+  if k = 3
+    alterparam isens=10n
+    alterparam cpin=1p
+    alterparam sel_sens=0
+    alterparam sel_ical=1.2
+  end
+  if k = 4
+    alterparam cpin=10p
+  end
+  reset
+
+  if k = 2
+    op
+    let err_mv = abs(v(sens) - 0.6)*1000
+    destroy all
+  end
+
+  if k < 3
+    alter vamp_s ac=1
+    ac dec 10 1m 10Meg
+    let plant = v(sens)/v(comp_s)
+    alter vamp_s ac=0
+    alter @iinj_s[acmag]=1
+    ac dec 10 1m 10Meg
+    let amp = -v(comp_s)/v(sens)
+    alter @iinj_s[acmag]=0
+  else
+    alter vamp_r ac=1
+    ac dec 10 1m 10Meg
+    let plant = v(ical)/v(comp_r)
+    alter vamp_r ac=0
+    alter @iinj_r[acmag]=1
+    ac dec 10 1m 10Meg
+    let amp = -v(comp_r)/v(ical)
+    alter @iinj_r[acmag]=0
+  end
+
+  let loop = ac1.plant*amp
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  let fc = -1
+  meas ac fc when loop_db=0 fall=1
+  let pm = -1
+  if fc > 0
+    meas ac phase_c find loop_deg at=fc
+    let pm = 180 + phase_c
+  end
+  let pm_all[k] = pm
+  let dc_db = loop_db[0]
+  let gain_all[k] = dc_db
+  echo "case $&k: fc_hz $&fc pm_deg $&pm dc_db $&dc_db"
+  destroy all
+  let k = k + 1
+end
+
+* a case with no crossing counts as a failed margin
+let pm_min_deg = vecmin(pm_all)
+let gain_db_min = vecmin(gain_all)
+let sens_err_mv = err_mv
+echo "pm_min_deg = $&pm_min_deg"
+echo "gain_db_min = $&gain_db_min"
+echo "sens_err_mv = $&sens_err_mv"
+.endc
+.end

@@ -1,0 +1,55 @@
+* settle: one switch from the reference to open input, with preset and guard, against an input that stays open
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../circuit/qt_frontend.spice
+.include sources.spice
+.param vdd=1.2 vddd=1.2
+.param tclk=62.5n tswitch=3u
+* one frame of N = 700 clocks after a guard of 32 clocks, preset high for its first 16
+.param tframe={tswitch + 32 * tclk} nframe=700
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vcm vcm 0 0.6
+vsel_s sel_s 0 0
+vsel_r sel_r 0 pwl(0 {vddd} {tswitch} {vddd} {tswitch + 1n} 0)
+vpreset preset 0 pwl(0 0 {tswitch} 0 {tswitch + 1n} {vddd} {tswitch + 16 * tclk} {vddd} {tswitch + 16 * tclk + 1n} 0)
+vopen open 0 0
+* the rings are held, so they load pb as in operation and the run can take long steps
+ven osc_en 0 0
+
+* switched: the reference leaves node X at tswitch
+xsensor vcm sens qt_sensor iin=0
+xical vcm ical qt_reference iref=80n
+xibias vcm ibias qt_reference iref=100n
+xfront vdda 0 vcm sens ical ibias pb ithr isch sel_s sel_r preset qt_frontend
+vprobe pbring pb 0
+xring vdda 0 pbring ithr osc_en ring qt_ring
+xschmitt vdda 0 vddd isch ring restored qt_schmitt
+
+* steady: the same circuit with the input open throughout
+xsensor2 vcm sens2 qt_sensor iin=0
+xical2 vcm ical2 qt_reference iref=80n
+xibias2 vcm ibias2 qt_reference iref=100n
+xfront2 vdda 0 vcm sens2 ical2 ibias2 pb2 ithr2 isch2 sel_s open open qt_frontend
+vprobe2 pbring2 pb2 0
+xring2 vdda 0 pbring2 ithr2 osc_en ring2 qt_ring
+xschmitt2 vdda 0 vddd isch2 ring2 restored2 qt_schmitt
+
+.tran 10n 50u
+.control
+set num_threads=1
+save i(vprobe) i(vprobe2)
+run
+let excess = i(vprobe) - i(vprobe2)
+meas tran charge integ excess from=5u to=48.75u
+* one LSB of input current for one frame of 700 clocks
+let settle_lsb = abs(charge) / (100n / 255 * 700 * 62.5n)
+meas tran ileft avg excess from=48u to=48.75u
+echo "settle_lsb = $&settle_lsb"
+let excess_end_pa = 1e12 * ileft
+echo "excess_end_pa = $&excess_end_pa"
+.endc
+.end

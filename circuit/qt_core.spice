@@ -1,0 +1,15 @@
+* qt_core: front end, ring, restorer and edge detector (hand-written)
+
+.include qt_frontend.spice
+
+.subckt qt_core vdda vddd vss vcm sens ical ibias clk osc_en sel_s sel_r preset edge
+xfront vdda vss vcm sens ical ibias pb ithr isch sel_s sel_r preset qt_frontend
+xring vdda vss pb ithr osc_en ring qt_ring
+xschmitt vdda vss vddd isch ring restored qt_schmitt
+xedge vddd vss restored clk edge qt_edge
+
+* estimated wire loads, until the core is drawn
+cw_ring ring vss 3f
+cw_restored restored vss 3f
+cw_edge edge vss 5f
+.ends

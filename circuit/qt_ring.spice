@@ -1,0 +1,62 @@
+* Generated from xschem/qt_ring.sch by make netlists; do not edit.
+.subckt qt_ring vdda vss pb ithr osc_en out
+*.PININFO vdda:B vss:B pb:B ithr:B osc_en:I out:O
+XM1 pb pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM2 nb pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM3 nb nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XM4 ithr ithr vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM5 nt ithr vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM6 nt nt vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XM7 t1 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM8 t1 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM9 t1 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM10 n1 a1 t1 vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XM11 n1 a1 u1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM12 u1 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XM13 u1 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XM14 u1 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XC1 n1 vss cap_cmim w=4.55u l=4.55u m=1
+XM15 h1 ithr vdda vdda sg13_lv_pmos w=4u l=4u ng=1 m=1
+XM16 y1 n1 h1 vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XM17 y1 n1 s1 vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+XM18 s1 s1 f1 vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+XM19 f1 nt vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1
+XM20 a2 y1 vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XM21 a2 y1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XM22 t2 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM23 t2 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM24 t2 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM25 n2 a2 t2 vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XM26 n2 a2 u2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM27 u2 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XM28 u2 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XM29 u2 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XC2 n2 vss cap_cmim w=4.55u l=4.55u m=1
+XM30 h2 ithr vdda vdda sg13_lv_pmos w=4u l=4u ng=1 m=1
+XM31 y2 n2 h2 vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XM32 y2 n2 s2 vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+XM33 s2 s2 f2 vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+XM34 f2 nt vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1
+XM35 a3 y2 vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XM36 a3 y2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XM37 t3 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM38 t3 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM39 t3 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM40 n3 a3 t3 vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XM41 n3 a3 u3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM42 u3 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XM43 u3 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XM44 u3 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XC3 n3 vss cap_cmim w=4.55u l=4.55u m=1
+XM45 h3 ithr vdda vdda sg13_lv_pmos w=4u l=4u ng=1 m=1
+XM46 y3 n3 h3 vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XM47 y3 n3 s3 vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+XM48 s3 s3 f3 vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+XM49 f3 nt vss vss sg13_lv_nmos w=4u l=4u ng=1 m=1
+XM50 a1 y3 vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XM51 a1 osc_en vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XM52 a1 y3 x3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XM53 x3 osc_en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XM54 out a1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XM55 out a1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+.ends

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case, and the plan was fixed before the circuits were drawn. The last column names the run that covers the case, or the open item in signoff/pending that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - In a plain starved ring the trip voltage follows iosc, so the curve bends 1.2 % of full scale at typical and 1.6 % at fast_1p08V_70C against the 0.6 % row, with 3.2 LSB of INL.
+     - serious
+     - Each stage node is sensed by a load inverter with its own trip point, driving the next stage's switches with fast edges.
+     - osc_lin at typ_1p20V_27C and fast_1p08V_70C on the schematic (row osc_linearity)
+   * - DR-2
+     - At 1:1 starving a node can hold only 10 fF, while gates and wiring add 8 fF, so extracted wiring moves f by 20 %.
+     - serious
+     - Stages starve at k times iosc, so a node holds 30 to 40 fF, at least two thirds of it a MIM capacitor.
+     - osc (row osc_f100), with the node capacitance split given in the datasheet
+   * - DR-3
+     - At slow_1p08V_m20C with a 2 nA pedestal, node X and the ring's bias node charge from the pedestal alone, and the first four edges miss the 64 us window.
+     - serious
+     - A preset replica at ten times the pedestal holds both nodes while osc_en is low. Pedestal floor 3 nA.
+     - startup at every corner with the pedestal at its low end (row startup)
+   * - DR-4
+     - After the reference leaves X, only the pedestal discharges it, so a 4 us guard leaves 0.56 to 1.44 LSB in every open frame and Z reads high.
+     - serious
+     - Preset holds X for the first half of each guard after a switch to open.
+     - settle at fast_1p08V_70C (row settle)
+   * - DR-5
+     - A one-frame count is off by up to one edge at each end, so D is off by 2 and Z by 1, 3.6 LSB at 90 nA.
+     - serious
+     - Interpolate each calibration count at both ends and keep D and Z with three fraction bits.
+     - model_code at the worst start phase, and the logic bench (both open in signoff/pending)
+   * - DR-6
+     - Counting trials alone hides guards and long trials, so calibration takes 25.8 frames at 3.6 MHz against 24.
+     - moderate
+     - cal_frames is elapsed time over the final frame, bit 9 of N is set without a trial, guards are short once X is preset, and cal_fail flags a search that ends off target.
+     - cal_frames over the oscillator envelope (open in signoff/pending)
+   * - DR-7
+     - The loop's unity-gain frequency cannot stay under 5 kHz from 20 to 30 dB, and with the amplifier pole at 15 kHz the margin is 52 degrees.
+     - serious
+     - Gain 23 to 26 dB and the amplifier output pole at 40 kHz or more.
+     - rgc at every corner, both slow corners included (row input_loop_stability)
+   * - DR-8
+     - At slow_1p08V_m20C the amplifier output stops near 0.19 V, so sens rises 70 mV and 1.8 LSB leaks through the sensor's 100 MOhm.
+     - moderate
+     - The cascode sits in its own n-well tied to its source, sized for a gate at 0.25 V or more.
+     - rgc prints sens_err_mv at every corner (row sens_error)
+   * - DR-9
+     - 150 nA in the amplifier gives 140 nV/rtHz, 0.7 to 1.1 LSB rms against the 0.5 LSB stretch row.
+     - moderate
+     - About 230 nA in each input device of the sensor amplifier.
+     - noise stretch row (open in signoff/pending)
+   * - DR-10
+     - ical at node X's voltage loses 0.35 nA in a source with 1 GOhm in parallel, so 100 nA reads 1.1 LSB high.
+     - moderate
+     - ical enters through its own qt_rgc, held at vcm.
+     - every bench drives ical through a source with 1 GOhm and 2 pF returned to vcm
+   * - DR-11
+     - The window count is rounded by the unknown start phase, so a model 1 % low can miss by 1.03 edges.
+     - moderate
+     - The window bench records the ring's last edge and level at the window's first clock, and the model predicts the count from them.
+     - window (rows count_typ, count_corners)

@@ -1,0 +1,1 @@
+"""quiet-tally behavioural model and measurement code."""

@@ -1,0 +1,84 @@
+"""ngspice runs of the project's circuits, at the corner that sign-off or the caller names."""
+
+import dataclasses
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAF_CELLS = ["qt_bias", "qt_rgc", "qt_sel", "qt_mirror", "qt_ring", "qt_schmitt", "qt_dff", "qt_xor", "qt_edge"]
+KIT_CORNERS = {
+    "typ_1p20V_27C": ("tt", 1.20, 27, "typ"),
+    "slow_1p08V_m20C": ("ss", 1.08, -20, "wcs"),
+    "slow_1p32V_m20C": ("ss", 1.32, -20, "wcs"),
+    "fast_1p08V_70C": ("ff", 1.08, 70, "bcs"),
+    "fast_1p32V_70C": ("ff", 1.32, 70, "bcs"),
+}
+# lines of an ngspice log that void its results
+FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                   r"no such command|unable to open|too (few|many) parameters for subcircuit", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or its log holds an error."""
+
+
+@dataclasses.dataclass
+class Setting:
+    """Where and at which corner the runs happen, and the text that loads models and cells."""
+
+    corner: str
+    vdd: float
+    vddd: float
+    temp: float
+    header: str
+    netlist: str
+    folder: Path
+    environment: dict
+
+
+def setting(bench, corner="typ_1p20V_27C"):
+    """The corner that sign-off set in the environment, or else the named one with the kit's models."""
+    environment = dict(os.environ)
+    if "SIGNOFF_HEADER" in environment:
+        return Setting(environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_VDD"]),
+                       float(environment.get("SIGNOFF_VDDD", environment["SIGNOFF_VDD"])), float(environment["SIGNOFF_TEMP"]),
+                       f'.include "{environment["SIGNOFF_HEADER"]}"', f'.include "{environment["SIGNOFF_NETLIST"]}"',
+                       Path(environment["SIGNOFF_DIR"]), environment)
+    process, vdd, temp, passives = KIT_CORNERS[corner]
+    models = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    header = "\n".join([f".lib {models}/cornerMOSlv.lib mos_{process}", f".lib {models}/cornerCAP.lib cap_{passives}",
+                        f".lib {models}/cornerRES.lib res_{passives}", f".temp {temp}", f".param vdd={vdd} vddd={vdd}",
+                        ".option reltol=1e-4"])
+    netlist = "\n".join(f'.include "{ROOT}/circuit/{cell}.spice"' for cell in LEAF_CELLS)
+    folder = ROOT / "build" / "runs" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    environment["SPICE_USERINIT_DIR"] = str(_spiceinit(folder))
+    environment["PDK"] = "ihp-sg13g2"
+    return Setting(corner, vdd, vdd, temp, header, netlist, folder, environment)
+
+
+def _spiceinit(folder):
+    """A start-up file that loads the kit's compact models and keeps ngspice on one thread."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run(setting, name, body, minutes=10):
+    """Run one deck and return its log. The deck's title, models, cells and .end are added here."""
+    deck = setting.folder / f"{name}.sp"
+    deck.write_text("\n".join([f"* {name}", setting.header, setting.netlist, body, ".end", ""]))
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, env=setting.environment,
+                              capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (setting.folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or FATAL.search(log):
+        line = FATAL.search(log)
+        raise SimulationError(f"{name}: ngspice failed ({line.group(0).strip() if line else f'exit {done.returncode}'}); see {setting.folder / name}.log")
+    return log

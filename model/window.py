@@ -1,0 +1,115 @@
+"""window bench: edges counted by the transistors in a 128-clock frame, against the model's count.
+
+The logic is loaded with N = 128 and a zero code of 0, so each frame's code is its edge count. For each
+input current we take one frame well after enable, read the ring's last edge and level at the frame's
+first sampling clock, and let the model's curve predict the count from there.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from model import edges, oscillator, sim  # noqa: E402
+
+CURRENTS = [10e-9, 50e-9, 90e-9]
+# the part of the model's grid that brackets these currents, 50 nA left out
+GRID = [10e-9, 30e-9, 40e-9, 60e-9, 70e-9, 90e-9]
+CLOCK = 62.5e-9
+FRAME = 128
+RELEASE = 0.53e-6
+# frame whose count is compared, counted from the first strobe after reset release
+FRAME_INDEX = 1
+# the code strobed at boundary clock b counts the edges that the first flip-flop sampled at clocks b-N .. b-1
+LAG = 1
+
+
+def bits(value, width, prefix):
+    return "\n".join(f"v{prefix}{k} {prefix}{k} 0 {{vddd * {(value >> k) & 1}}}" for k in range(width))
+
+
+def top_deck(setting, current, stop):
+    saved = "v(xtop.xcore.restored) v(frame) " + " ".join(f"v(code{k})" for k in range(8))
+    ports = " ".join([f"trim_n{k}" for k in range(10)] + [f"trim_zero{k}" for k in range(13)] + [f"code{k}" for k in range(8)])
+    return f"""
+.include "{sim.ROOT}/circuit/qt_top.spice"
+.include "{sim.ROOT}/bench/sources.spice"
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+vcm vcm 0 0.6
+xsensor vcm sens qt_sensor iin={current:.6g}
+xical vcm ical qt_reference iref=80n
+xibias vcm ibias qt_reference iref=100n
+vclk clk 0 pulse(0 {{vddd}} 0 1n 1n {CLOCK / 2 - 1e-9:.6g} {CLOCK:.6g})
+vrst rst_n 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 1e-9:.6g} {{vddd}})
+vcal cal_req 0 0
+vload trim_load 0 {{vddd}}
+{bits(FRAME, 10, "trim_n")}
+{bits(0, 13, "trim_zero")}
+xtop vdda vddd 0 vcm sens ical ibias clk rst_n cal_req trim_load {ports} frame cal_busy cal_fail qt_top
+.tran 1n {stop:.6g} 0 0.5n
+.control
+save {saved}
+run
+wrdata top.dat {saved}
+.endc
+"""
+
+
+def run_top(setting, current):
+    """Codes with their strobe times, the restored edges with their levels, from one whole-circuit run."""
+    name = f"top_{current * 1e9:g}na"
+    stop = RELEASE + CLOCK * FRAME * (FRAME_INDEX + 2.2)
+    body = top_deck(setting, current, stop).replace("top.dat", f"{name}.dat")
+    sim.run(setting, name, body, minutes=15)
+    time, (restored, frame, *code) = edges.read_table(setting.folder / f"{name}.dat", 10)
+    half = setting.vddd / 2
+    strobes, _ = edges.crossings(time, frame, half)
+    codes = []
+    for strobe in strobes:
+        at = np.searchsorted(time, strobe + CLOCK / 2)
+        codes.append(sum(int(code[k][at] > half) << k for k in range(8)))
+    rising, falling = edges.crossings(time, restored, half)
+    return np.array(strobes), codes, rising, falling
+
+
+def boundary_clock(strobe):
+    """Index of the sampling clock whose rising edge, at k T + 0.5 ns, launched this strobe."""
+    return int(np.floor((strobe - 0.5e-9) / CLOCK))
+
+
+def main():
+    setting = sim.setting("window")
+    points = oscillator.curve(setting, GRID)
+    errors, counts = [], []
+    for current in CURRENTS:
+        strobes, codes, rising, falling = run_top(setting, current)
+        if len(strobes) <= FRAME_INDEX:
+            raise sim.SimulationError(f"{current * 1e9:g} nA: {len(strobes)} frame strobes, too few")
+        last = boundary_clock(strobes[FRAME_INDEX]) - LAG
+        start, stop = (last - FRAME) * CLOCK + 0.5e-9, last * CLOCK + 0.5e-9
+        every = np.sort(np.concatenate([rising, falling]))
+        before = every[every <= start]
+        if before.size == 0:
+            raise sim.SimulationError(f"{current * 1e9:g} nA: no ring edge before the frame")
+        level_high = bool(np.isin(before[-1], rising))
+        frequency = oscillator.interpolate(points, current)
+        duty = float(np.interp(current, [p.current for p in points], [p.duty for p in points]))
+        predicted = edges.predicted_count(before[-1], level_high, start, stop, frequency, duty)
+        count = codes[FRAME_INDEX]
+        direct = edges.edges_in_window(every, start, stop)
+        tag = f"{current * 1e9:g}na"
+        print(f"count_{tag} = {count}")
+        print(f"predicted_{tag} = {predicted}")
+        print(f"direct_{tag} = {direct}")
+        print(f"phase_{tag} = {(start - before[-1]) * 2 * frequency:.4f}")
+        errors.append(abs(count - predicted))
+        counts.append(count)
+    print(f"count_err = {max(errors)}")
+    print(f"count_step_min = {min(np.diff(counts))}")
+
+
+if __name__ == "__main__":
+    main()
