@@ -14,21 +14,22 @@ xical vcm ical qt_reference iref=80n
 xibias vcm ibias qt_reference iref=100n
 vclk clk 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)
 ven osc_en 0 pulse(0 {vddd} 1u 1n 1n 1 2)
-vpreset preset 0 pulse({vddd} 0 1u 1n 1n 1 2)
+* preset stays low, so the operating point starts the front end settled at its input current
+vpreset preset 0 0
 vsel_s sel_s 0 {vddd}
 vsel_r sel_r 0 0
 vhalf half 0 {vddd/2}
 
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
-.tran 2n 14u
+.tran 2n 9u
 .control
 set num_threads=1
 save v(xcore.restored) v(half) i(vdda) i(vddd) v(vdda) v(vddd)
 run
 * average over whole ring periods after settling
-meas tran tstart when v(xcore.restored)=v(half) rise=4
-meas tran tstop when v(xcore.restored)=v(half) rise=24
+meas tran tstart when v(xcore.restored)=v(half) rise=3
+meas tran tstop when v(xcore.restored)=v(half) rise=13
 meas tran ianalog avg i(vdda) from=$&tstart to=$&tstop
 meas tran idigital avg i(vddd) from=$&tstart to=$&tstop
 let vdda_uw = -1e6 * ianalog * v(vdda)[0]

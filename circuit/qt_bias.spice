@@ -12,7 +12,7 @@ XM8 pref pref vdda vdda sg13_lv_pmos w=10u l=4u ng=10 m=1
 XM9 ped pref vdda vdda sg13_lv_pmos w=1u l=14u ng=1 m=1
 XM10 icas pref vdda vdda sg13_lv_pmos w=1.4u l=4u ng=1 m=1
 XM11 ilim pref vdda vdda sg13_lv_pmos w=10u l=4u ng=10 m=1
-XM12 vpn pref vdda vdda sg13_lv_pmos w=3u l=4u ng=3 m=1
+XM12 vpn pref vdda vdda sg13_lv_pmos w=10u l=14u ng=10 m=1
 XM13 vpr vpn vss vss sg13_lv_nmos w=10u l=20u ng=10 m=1
 XM14 vpn vpn vpr vss sg13_lv_nmos w=200u l=4u ng=10 m=1
 XM15 vpp vpp vdda vdda sg13_lv_pmos w=10u l=4u ng=10 m=1

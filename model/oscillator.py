@@ -27,7 +27,7 @@ xical vcm ical qt_reference iref=80n
 xibias vcm ibias qt_reference iref=100n
 {clk}
 ven osc_en 0 pulse(0 {{vddd}} 0.5u 1n 1n 1 2)
-vpreset preset 0 pulse({{vddd}} 0 0.5u 1n 1n 1 2)
+vpreset preset 0 0
 vsel_s sel_s 0 {{vddd}}
 vsel_r sel_r 0 0
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core

@@ -17,7 +17,8 @@ KIT_CORNERS = {
 }
 # lines of an ngspice log that void its results
 FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
-                   r"no such command|unable to open|too (few|many) parameters for subcircuit", re.I | re.M)
+                   r"no such command|unable to open|too (few|many) parameters for subcircuit|"
+                   r"message: .*(failed to|cannot open|mismatched)", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
@@ -50,7 +51,7 @@ def setting(bench, corner="typ_1p20V_27C"):
     models = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     header = "\n".join([f".lib {models}/cornerMOSlv.lib mos_{process}", f".lib {models}/cornerCAP.lib cap_{passives}",
                         f".lib {models}/cornerRES.lib res_{passives}", f".temp {temp}", f".param vdd={vdd} vddd={vdd}",
-                        ".option reltol=1e-4"])
+                        ".option reltol=1e-4 abstol=1e-15"])
     netlist = "\n".join(f'.include "{ROOT}/circuit/{cell}.spice"' for cell in LEAF_CELLS)
     folder = ROOT / "build" / "runs" / bench / corner
     folder.mkdir(parents=True, exist_ok=True)
@@ -65,6 +66,18 @@ def _spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     return folder
+
+
+def local_copy(setting, name):
+    """A copy of a hand-written level in the run folder, and of the levels that it includes, with $ROOT made absolute.
+
+    ngspice does not expand $ROOT, which names the project for the cosimulated logic.
+    """
+    text = (ROOT / "circuit" / name).read_text().replace("$ROOT", str(ROOT))
+    text = re.sub(r"(?m)^\.include\s+(?![\"/])(\S+)", lambda match: f'.include "{local_copy(setting, match[1])}"', text)
+    path = setting.folder / name
+    path.write_text(text)
+    return path
 
 
 def run(setting, name, body, minutes=10):

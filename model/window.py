@@ -34,7 +34,7 @@ def top_deck(setting, current, stop):
     saved = "v(xtop.xcore.restored) v(frame) " + " ".join(f"v(code{k})" for k in range(8))
     ports = " ".join([f"trim_n{k}" for k in range(10)] + [f"trim_zero{k}" for k in range(13)] + [f"code{k}" for k in range(8)])
     return f"""
-.include "{sim.ROOT}/circuit/qt_top.spice"
+.include "{sim.local_copy(setting, "qt_top.spice")}"
 .include "{sim.ROOT}/bench/sources.spice"
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
@@ -61,7 +61,7 @@ wrdata top.dat {saved}
 def run_top(setting, current):
     """Codes with their strobe times, the restored edges with their levels, from one whole-circuit run."""
     name = f"top_{current * 1e9:g}na"
-    stop = RELEASE + CLOCK * FRAME * (FRAME_INDEX + 2.2)
+    stop = RELEASE + CLOCK * FRAME * (FRAME_INDEX + 1) + 0.5e-6
     body = top_deck(setting, current, stop).replace("top.dat", f"{name}.dat")
     sim.run(setting, name, body, minutes=15)
     time, (restored, frame, *code) = edges.read_table(setting.folder / f"{name}.dat", 10)

@@ -83,12 +83,12 @@ C {lab_pin.sym} 540 400 0 0 {name=l54 lab=pref}
 C {lab_pin.sym} 580 370 0 1 {name=l55 lab=vdda}
 C {lab_pin.sym} 580 400 0 1 {name=l56 lab=vdda}
 T {ten fingers, 130 to 145 nA limiter bias} 600 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 600 0 0 {name=M12 l=4u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 600 0 0 {name=M12 l=14u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 630 0 1 {name=l57 lab=vpn}
 C {lab_pin.sym} 540 600 0 0 {name=l58 lab=pref}
 C {lab_pin.sym} 580 570 0 1 {name=l59 lab=vdda}
 C {lab_pin.sym} 580 600 0 1 {name=l60 lab=vdda}
-T {three fingers, 40 nA into the vpn replica} 600 540 0 0 0.2 0.2 {}
+T {ten copies of the pedestal device, so vpn tracks the pedestal at every corner} 600 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 800 0 0 {name=M13 l=20u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 770 0 1 {name=l61 lab=vpr}
 C {lab_pin.sym} 540 800 0 0 {name=l62 lab=vpn}

@@ -9,3 +9,15 @@ Fix: a self-cascode mirror (1u/20u below 20u/4u, gates tied to x), 1.4 % off at 
 ## Limiter: drain-induced barrier lowering lets the current through
 The series limiter (2u/2u, gate from a diode at 130 nA) holds iosc at 133 nA at ss but lets 182 nA through at tt and up to 200 nA at ff with 200 nA of input (block deck of the mirror with the ring's diode as load). The limiter sits in weak inversion, where DIBL gives it little output resistance.
 Not fixed in this cut. The over-range guard of the logic (a run of two edge pulses) still clamps the code, and the ring stays below 5 MHz at 200 nA. A cascode above the output limiter, or a limiter in moderate inversion, is the planned fix.
+
+## Settling after the reference leaves node X
+The settle bench (one switch from the 80 nA reference to open input, preset for 16 clocks, a guard of 32 clocks, then a frame of 700 clocks, against the same circuit held open) gives 0.21 LSB at fast_1p08V_70C and 0.15 LSB at typ_1p20V_27C against the 0.1 LSB budget (`signoff sim signoff/quiet_tally.toml settle`, schematic). X sits about 15 mV above its open level when preset ends, because the replica is ten full copies of the mirror's input stack. It holds ten times X's capacitance at ten times X's current, so it shares charge with X but does not settle any faster, and X then relaxes with the pedestal's time constant of about 14 us.
+First attempt: the replica's source was made ten copies of the pedestal device, so that it tracks the pedestal at every corner. It moved the figure from 0.217 to 0.214 LSB, because the error is the replica's slowness, not its current.
+Still open. A replica with the mirror input's W/L at a tenth of its area would keep the voltage and settle ten times faster; its threshold offset against the long device must then be checked over corners.
+
+## Duty cycle of the restored output
+The load inverters trip above vdda/2 at typ_1p20V_27C and slow_1p32V_m20C, so the restored output is high 53.8 % and 54.2 % of the period against the 47 to 53 % bound (osc bench, schematic). Still open. A full-swing load inverter whose trip tracks vdda/2 is the planned fix, which also shortens the fixed delay per stage (about 1.5 ns now).
+
+## Transient stalls at nA bias nodes
+Transient runs of the whole front end stopped with 'timestep too small' at high-impedance bias nodes (ical, ibias, isch, sens) when the step limit was 4 to 10 ns, with the trapezoidal and the Gear method alike, and once at 2 ns in the osc bench at typ_1p20V_27C. The cause was not isolated.
+Fix: abstol = 1e-15 with reltol = 1e-4, which let that osc run finish, and a 2 ns step limit (0.5 ns with the 16 MHz clock and the logic). Both are set in the configuration's spice options and in the model's own runs, which also retry a stalled run once with a 1 ns limit.
