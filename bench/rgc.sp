@@ -36,12 +36,12 @@ cr ical vcm {cpin}
 iinj_r 0 ical dc 0 ac 0
 
 * front end as the upper level wires it
-xbias vdda 0 ibias x tail_s tail_r icas ilim ithr isch vpn vpp qt_bias
+xbias vdda 0 ibias x tail_s tail_r ilim ithr isch vpn vpp qt_bias
 xsens vdda 0 vcm_s sens is tail_s comp_s qt_rgc
 xical vdda 0 vcm_r ical ir tail_r comp_r qt_rgc
 xccomp comp_r 0 cap_cmim w=58u l=58u m=1
 xsel vdda 0 is ir x pb vpn vpp sel_s sel_r preset qt_sel
-xmirror 0 x pb icas ilim qt_mirror
+xmirror 0 x pb ilim qt_mirror
 xring pb pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
 
 * logic inputs and the ring's bias sinks

@@ -67,3 +67,30 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - moderate
      - The window bench records the ring's last edge and level at the window's first clock, and the model predicts the count from them.
      - window (rows count_typ, count_corners)
+
+A second reading of the plan found three more cases. The first and third concern parts that are not built yet, so their rules are written here and the cases stand in signoff/pending until those parts land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - At the start of an open frame the last four edges are still reference edges (3.3 clocks apart against about 69 open), so the start fraction reads about 6 edges where the truth is 0.3, D is 6 high and N about 3 % wrong. If that frame supplies Z, every code shifts by about 6 LSB.
+     - serious
+     - The start fraction of an open frame is taken from the clocks until the first edge inside the frame over the mean spacing of the following edges in that frame. The model uses the same rule.
+     - not built yet: calibration search and model (signoff/pending, open_frame_interpolation)
+   * - SR-2
+     - The ical pin has no sensor capacitance, so its own pin pole and the amplifier pole sit close together, and the rgc bench measured only the sensor loop.
+     - moderate
+     - The ical pin capacitance is defined as 1 to 10 pF. The ical amplifier is compensated by a 5 pF MIM capacitor at its output, and rgc includes the ical loop at 80 nA with 1 pF and 10 pF in pm_min_deg (77 degrees at typ_1p20V_27C with 10 pF, the least of its cases).
+     - rgc at every corner (row input_loop_stability)
+   * - SR-3
+     - The code-error budget leaves out the integer count of the frame and the output rounding, so a design on budget can read 3.5 LSB off at 90 nA at the worst start phase.
+     - moderate
+     - Frame quantisation and rounding enter the code-error budget, and the other errors are held to 2.0 LSB in sum.
+     - not built yet: model calibration (signoff/pending, code_error_budget)

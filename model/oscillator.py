@@ -12,7 +12,7 @@ GRID = [2e-9, 5e-9, 10e-9, 20e-9, 30e-9, 40e-9, 60e-9, 70e-9, 80e-9, 90e-9, 100e
 F100_GUESS = 2.9e6
 
 
-def core_deck(setting, iin, stop, clock=True, save="v(xcore.restored)", table="restored.dat", extra="", step="2n"):
+def core_deck(setting, iin, stop, clock=True, save="v(xcore.restored)", table="restored.dat", extra=""):
     """Front end, ring, restorer and edge detector with the bench's sources, enabled at 0.5 us."""
     vddd = setting.vddd
     clk = f"vclk clk 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)" if clock else "vclk clk 0 0"
@@ -33,7 +33,7 @@ vsel_r sel_r 0 0
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 {extra}
 * a 2 ns step limit: longer steps stall the kit's devices at the nA bias nodes
-.tran {step} {stop:.6g}
+.tran 2n {stop:.6g}
 .control
 save {save}
 run
@@ -52,24 +52,17 @@ class Point:
 def measure(setting, current, periods=None, clock=False, name=None):
     """Frequency and duty at one input current, over whole periods after the ring has settled.
 
-    Below 20 nA fewer periods are taken, since each is long and the kit's devices force short steps.
+    The first periods are skipped while the stage swings settle. Below 20 nA fewer periods are taken,
+    since each is long and the kit's devices force short steps.
     """
     low = current < 20e-9
-    periods = periods or (4 if low else 8)
-    skip = 1 if low else 2
+    periods = periods or (4 if low else 10)
+    skip = 2 if low else 4
     guess = F100_GUESS * (current + PEDESTAL_GUESS) / (100e-9 + PEDESTAL_GUESS)
     stop = 0.5e-6 + 1.5 * (skip + periods + 1) / guess
     name = name or f"osc_{current * 1e9:g}na"
-    step = "2n"
     for _ in range(3):
-        try:
-            sim.run(setting, name, core_deck(setting, current, stop, clock=clock, table=f"{name}.dat", step=step))
-        except sim.SimulationError as error:
-            # a stalled step is retried once with a shorter step limit
-            if "timestep too small" not in str(error).lower() or step == "1n":
-                raise
-            step = "1n"
-            continue
+        sim.run(setting, name, core_deck(setting, current, stop, clock=clock, table=f"{name}.dat"))
         time, (volts,) = edges.read_table(setting.folder / f"{name}.dat", 1)
         rising, falling = edges.crossings(time, volts, setting.vddd / 2)
         if rising.size >= skip + periods + 1:

@@ -51,7 +51,7 @@ def setting(bench, corner="typ_1p20V_27C"):
     models = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     header = "\n".join([f".lib {models}/cornerMOSlv.lib mos_{process}", f".lib {models}/cornerCAP.lib cap_{passives}",
                         f".lib {models}/cornerRES.lib res_{passives}", f".temp {temp}", f".param vdd={vdd} vddd={vdd}",
-                        ".option reltol=1e-4 abstol=1e-15"])
+                        ".option method=gear reltol=1e-4 abstol=1e-15"])
     netlist = "\n".join(f'.include "{ROOT}/circuit/{cell}.spice"' for cell in LEAF_CELLS)
     folder = ROOT / "build" / "runs" / bench / corner
     folder.mkdir(parents=True, exist_ok=True)
@@ -81,9 +81,22 @@ def local_copy(setting, name):
 
 
 def run(setting, name, body, minutes=10):
-    """Run one deck and return its log. The deck's title, models, cells and .end are added here."""
+    """Run one deck and return its log. The deck's title, models, cells and .end are added here.
+
+    A run that stalls with 'timestep too small' is run once more with the trapezoidal method, because
+    the kit's devices stall now under one method and now under the other.
+    """
+    try:
+        return _run(setting, name, body, minutes, "")
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        return _run(setting, name, body, minutes, ".option method=trap")
+
+
+def _run(setting, name, body, minutes, option):
     deck = setting.folder / f"{name}.sp"
-    deck.write_text("\n".join([f"* {name}", setting.header, setting.netlist, body, ".end", ""]))
+    deck.write_text("\n".join([f"* {name}", setting.header, setting.netlist, option, body, ".end", ""]))
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, env=setting.environment,
                               capture_output=True, text=True, timeout=minutes * 60)

@@ -16,15 +16,14 @@ dest = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).parent.parent)
 
 # qt_mirror
 write(f"{dest}/qt_mirror.sch",
-      [("iopin", "vss"), ("iopin", "x"), ("iopin", "out"), ("iopin", "icas"), ("iopin", "ilim")],
+      [("iopin", "vss"), ("iopin", "x"), ("iopin", "out"), ("iopin", "ilim")],
       [N("M1", "n1", "x", "s1", "vss", "1u", "20u", c="input bottom, long and narrow so x stays above 4 Vt at ff 70C"),
        N("M2", "x", "x", "n1", "vss", "20u", "4u", c="self-cascode top, S ratio 80 puts n1 near 4 Vt"),
        N("M3", "n2", "x", "s2", "vss", "1u", "20u", c="output bottom, copy of M1"),
        N("M4", "out", "x", "n2", "vss", "20u", "4u", c="output cascode, copy of M2"),
        N("M5", "s1", "ilim", "vss", "vss", "2u", "2u", c="limiter twin, keeps M1 and M3 sources equal"),
        N("M6", "s2", "ilim", "vss", "vss", "2u", "2u", c="series limiter, saturates near 130 nA"),
-       N("M7", "ilim", "ilim", "vss", "vss", "2u", "2u", c="limiter bias diode at 130 nA"),
-       N("M8", "icas", "icas", "vss", "vss", "1u", "4u", c="cascode-bias diode, unused by the self-cascode")])
+       N("M7", "ilim", "ilim", "vss", "vss", "2u", "2u", c="limiter bias diode at 130 nA")])
 
 # qt_rgc
 write(f"{dest}/qt_rgc.sch",
@@ -42,23 +41,22 @@ write(f"{dest}/qt_rgc.sch",
 # qt_bias
 write(f"{dest}/qt_bias.sch",
       [("iopin", "vdda"), ("iopin", "vss"), ("iopin", "ibias"), ("iopin", "ped"), ("iopin", "tail_s"),
-       ("iopin", "tail_r"), ("iopin", "icas"), ("iopin", "ilim"), ("iopin", "ithr"), ("iopin", "isch"),
+       ("iopin", "tail_r"), ("iopin", "ilim"), ("iopin", "ithr"), ("iopin", "isch"),
        ("iopin", "vpn"), ("iopin", "vpp")],
       [N("M1", "ibias", "ibias", "vss", "vss", "2u", "4u", c="reference diode, 100 nA from ibias"),
        N("M2", "tail_s", "ibias", "vss", "vss", "6.4u", "4u", c="460 nA sensor amplifier tail, width trimmed in simulation for the narrow-width effect"),
        N("M3", "tail_r", "ibias", "vss", "vss", "1.2u", "4u", c="0.6x, 60 nA ical amplifier tail"),
-       N("M4", "ithr", "ibias", "vss", "vss", "1u", "4u", c="0.5x, 50 nA load-inverter bias"),
+       N("M4", "ithr", "ibias", "vss", "vss", "2u", "4u", c="1x, 100 nA load-inverter bias, for short load-inverter edges"),
        N("M5", "isch", "ibias", "vss", "vss", "1u", "4u", c="0.5x, 50 nA restorer bias"),
        N("M6", "pref", "ibias", "vss", "vss", "2u", "4u", c="copy of M1, about 145 nA at its higher drain voltage"),
        N("M7", "vpp", "ibias", "vss", "vss", "0.8u", "4u", c="0.4x, 40 nA out of the vpp replica"),
        P("M8", "pref", "pref", "vdda", "vdda", "10u", "4u", ng=10, c="PMOS reference, ten 1u/4u fingers"),
        P("M9", "ped", "pref", "vdda", "vdda", "1u", "14u", c="4 nA pedestal, one finger lengthened to 14u, trimmed in simulation"),
-       P("M10", "icas", "pref", "vdda", "vdda", "1.4u", "4u", c="20 nA cascode bias"),
-       P("M11", "ilim", "pref", "vdda", "vdda", "10u", "4u", ng=10, c="ten fingers, 130 to 145 nA limiter bias"),
-       P("M12", "vpn", "pref", "vdda", "vdda", "10u", "14u", ng=10, c="ten copies of the pedestal device, so vpn tracks the pedestal at every corner"),
-       N("M13", "vpr", "vpn", "vss", "vss", "10u", "20u", ng=10, c="ten copies of the mirror's M1, 4 nA each"),
-       N("M14", "vpn", "vpn", "vpr", "vss", "200u", "4u", ng=10, c="ten copies of the mirror's M2"),
-       P("M15", "vpp", "vpp", "vdda", "vdda", "10u", "4u", ng=10, c="ten copies of the ring's 1u/4u bias diode")],
+       P("M10", "ilim", "pref", "vdda", "vdda", "10u", "4u", ng=10, c="ten fingers, 130 to 145 nA limiter bias"),
+       P("M11", "vpn", "pref", "vdda", "vdda", "10u", "14u", ng=10, c="ten copies of the pedestal device, so vpn tracks the pedestal at every corner"),
+       N("M12", "vpr", "vpn", "vss", "vss", "10u", "20u", ng=10, c="ten copies of the mirror's M1, 4 nA each"),
+       N("M13", "vpn", "vpn", "vpr", "vss", "200u", "4u", ng=10, c="ten copies of the mirror's M2"),
+       P("M14", "vpp", "vpp", "vdda", "vdda", "10u", "4u", ng=10, c="ten copies of the ring's 1u/4u bias diode")],
       notes=["The replicas carry ten times the pedestal in ten unit copies, so they sit at the open-input voltage of x and pb."])
 
 # qt_sel

@@ -21,3 +21,14 @@ The load inverters trip above vdda/2 at typ_1p20V_27C and slow_1p32V_m20C, so th
 ## Transient stalls at nA bias nodes
 Transient runs of the whole front end stopped with 'timestep too small' at high-impedance bias nodes (ical, ibias, isch, sens) when the step limit was 4 to 10 ns, with the trapezoidal and the Gear method alike, and once at 2 ns in the osc bench at typ_1p20V_27C. The cause was not isolated.
 Fix: abstol = 1e-15 with reltol = 1e-4, which let that osc run finish, and a 2 ns step limit (0.5 ns with the 16 MHz clock and the logic). Both are set in the configuration's spice options and in the model's own runs, which also retry a stalled run once with a 1 ns limit.
+
+## Restorer: a plain six-transistor Schmitt trigger
+A standard six-transistor Schmitt trigger, starved at its header and footer, did not work here. The feedback devices held the internal node, and the input kicked the output node up to 1.9 V (block deck of the restorer at tt, 1.2 V, 27 C).
+Fix: a starved input inverter followed by a regenerative pair whose keeper is limited by its own current sources to about 40 % of the input stage's current, which sets the hysteresis (203 mV at tt). At ss, -20 C with vdda at 1.08 V and vddd at 1.32 V the hysteresis is 78 mV against the 100 mV target, which is still open.
+
+## Edge detector runs with the Gear method
+With `method=gear`, runs of the edge detector alone and with the cosimulated logic stopped with 'timestep too small' at the clock's breakpoints (4.37 us into a run at tt). The trapezoidal method with reltol = 1e-4 and a 0.5 ns step limit ran every such deck to the end, so benches with the clock use it.
+
+## Oscillator curve read during a preset transient
+The first curve runs held preset high from the operating point to the enable at 0.5 us, as the logic does during reset. The operating point then had node X tied to its replica while the input current flowed, and the front end took many microseconds to recover, so the ring's period was still falling 1 % per period when it was measured. The model read 2.33 MHz at 90 nA where the whole circuit ran at 2.78 MHz, and the window bench missed by 7 edges at 90 nA (model/window.py at typ_1p20V_27C).
+Fix: the curve runs, osc and power keep preset low, so their operating point holds the front end settled at its input current. In the whole circuit the logic's outputs are low at the operating point and preset rises only after the first clock.
