@@ -22,15 +22,15 @@ vhalf half 0 {vddd/2}
 
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
-.tran 2n 9u
+.tran 2n 6.5u
 .control
 set num_threads=1
 save v(xcore.restored) v(half)
 run
 meas tran tstart when v(xcore.restored)=v(half) rise=3
-meas tran tstop when v(xcore.restored)=v(half) rise=13
+meas tran tstop when v(xcore.restored)=v(half) rise=9
 meas tran vmean avg v(xcore.restored) from=$&tstart to=$&tstop
-let f100_mhz = 10 / (tstop - tstart) / 1e6
+let f100_mhz = 6 / (tstop - tstart) / 1e6
 let duty_pct = 50 * vmean / v(half)[0]
 echo "f100_mhz = $&f100_mhz"
 echo "duty_pct = $&duty_pct"

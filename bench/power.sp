@@ -22,14 +22,14 @@ vhalf half 0 {vddd/2}
 
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
-.tran 2n 9u
+.tran 2n 6.5u
 .control
 set num_threads=1
 save v(xcore.restored) v(half) i(vdda) i(vddd) v(vdda) v(vddd)
 run
 * average over whole ring periods after settling
 meas tran tstart when v(xcore.restored)=v(half) rise=3
-meas tran tstop when v(xcore.restored)=v(half) rise=13
+meas tran tstop when v(xcore.restored)=v(half) rise=9
 meas tran ianalog avg i(vdda) from=$&tstart to=$&tstop
 meas tran idigital avg i(vddd) from=$&tstart to=$&tstop
 let vdda_uw = -1e6 * ianalog * v(vdda)[0]

@@ -50,7 +50,7 @@ vprobe2 pb2 mout2 0
 xring2 vdda 0 pb2 ithr2 osc_en ring2 qt_ring
 xschmitt2 vdda 0 vddd isch2 ring2 restored2 qt_schmitt
 
-.tran 10n 50u
+.tran 2n 50u
 .control
 set num_threads=1
 save i(vprobe) i(vprobe2)

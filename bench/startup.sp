@@ -24,7 +24,7 @@ vhalf half 0 pwl(0 0 10u {vddd/2})
 
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
-.tran 5n 76u
+.tran 2n 76u
 .control
 set num_threads=1
 save v(xcore.restored) v(half)

@@ -32,7 +32,6 @@ vsel_s sel_s 0 {{vddd}}
 vsel_r sel_r 0 0
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 {extra}
-* a 2 ns step limit: longer steps stall the kit's devices at the nA bias nodes
 .tran 2n {stop:.6g}
 .control
 save {save}

@@ -51,7 +51,7 @@ def setting(bench, corner="typ_1p20V_27C"):
     models = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     header = "\n".join([f".lib {models}/cornerMOSlv.lib mos_{process}", f".lib {models}/cornerCAP.lib cap_{passives}",
                         f".lib {models}/cornerRES.lib res_{passives}", f".temp {temp}", f".param vdd={vdd} vddd={vdd}",
-                        ".option method=gear reltol=1e-4 abstol=1e-15"])
+                        ".option reltol=1e-4 abstol=1e-15 chgtol=1e-16"])
     netlist = "\n".join(f'.include "{ROOT}/circuit/{cell}.spice"' for cell in LEAF_CELLS)
     folder = ROOT / "build" / "runs" / bench / corner
     folder.mkdir(parents=True, exist_ok=True)
@@ -83,7 +83,7 @@ def local_copy(setting, name):
 def run(setting, name, body, minutes=10):
     """Run one deck and return its log. The deck's title, models, cells and .end are added here.
 
-    A run that stalls with 'timestep too small' is run once more with the trapezoidal method, because
+    A run that stalls with 'timestep too small' is run once more with the Gear method, because
     the kit's devices stall now under one method and now under the other.
     """
     try:
@@ -91,7 +91,7 @@ def run(setting, name, body, minutes=10):
     except SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        return _run(setting, name, body, minutes, ".option method=trap")
+        return _run(setting, name, body, minutes, ".option method=gear")
 
 
 def _run(setting, name, body, minutes, option):

@@ -19,8 +19,9 @@ Still open. A replica with the mirror input's W/L at a tenth of its area would k
 The load inverters trip above vdda/2 at typ_1p20V_27C and slow_1p32V_m20C, so the restored output is high 53.8 % and 54.2 % of the period against the 47 to 53 % bound (osc bench, schematic). Still open. A full-swing load inverter whose trip tracks vdda/2 is the planned fix, which also shortens the fixed delay per stage (about 1.5 ns now).
 
 ## Transient stalls at nA bias nodes
-Transient runs of the whole front end stopped with 'timestep too small' at high-impedance bias nodes (ical, ibias, isch, sens) when the step limit was 4 to 10 ns, with the trapezoidal and the Gear method alike, and once at 2 ns in the osc bench at typ_1p20V_27C. The cause was not isolated.
-Fix: abstol = 1e-15 with reltol = 1e-4, which let that osc run finish, and a 2 ns step limit (0.5 ns with the 16 MHz clock and the logic). Both are set in the configuration's spice options and in the model's own runs, which also retry a stalled run once with a 1 ns limit.
+Transient runs of the whole front end stopped with 'timestep too small' at high-impedance nodes (ical, ibias, isch, sens, ithr, the restorer's footer diode, the ring's NAND output) at random times and corners. A 2 ns step limit, abstol = 1e-15, the Gear method and a replaced rhigh resistor each cleared some runs and not others (osc deck at typ_1p20V_27C, fast_1p32V_70C and slow_1p32V_m20C, six settings).
+Likely cause, not proven: the default charge tolerance of 1e-14 C is larger than the whole charge of a 2 fF node, so the step control did not see these nodes, took steps that the Newton iteration could not close, and then fell to 1e-21 s.
+Fix: chgtol = 1e-16 with abstol = 1e-15, reltol = 1e-4 and a 2 ns step limit, set in the configuration's spice options, the decks and the model's own runs. With a 10 ns limit instead, one of four corners still stalled (fast_1p08V_70C at 4.5 us), and with 2 ns it ran. The model's runs also retry a stalled run once with the Gear method.
 
 ## Restorer: a plain six-transistor Schmitt trigger
 A standard six-transistor Schmitt trigger, starved at its header and footer, did not work here. The feedback devices held the internal node, and the input kicked the output node up to 1.9 V (block deck of the restorer at tt, 1.2 V, 27 C).
