@@ -22,7 +22,7 @@ vhalf half 0 {vddd/2}
 
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
-.tran 2n 6.5u
+.tran 2n 6u
 .control
 set num_threads=1
 save v(xcore.restored) v(half) i(vdda) i(vddd) v(vdda) v(vddd)

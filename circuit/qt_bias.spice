@@ -4,7 +4,7 @@
 XM1 ibias ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
 XM2 tail_s ibias vss vss sg13_lv_nmos w=6.4u l=4u ng=1 m=1
 XM3 tail_r ibias vss vss sg13_lv_nmos w=1.2u l=4u ng=1 m=1
-XM4 ithr ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
+XM4 ithr ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XM5 isch ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XM6 pref ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
 XM7 vpp ibias vss vss sg13_lv_nmos w=0.8u l=4u ng=1 m=1

@@ -15,7 +15,8 @@ XM11 n1 a1 u1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM12 u1 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XM13 u1 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XM14 u1 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-XC1 n1 vss cap_cmim w=4.55u l=4.55u m=1
+XC1 n1 vss cap_cmim w=4.4u l=4.4u m=1
+CW1 n1 vss 2.5f m=1
 XM15 h1 ithr vdda vdda sg13_lv_pmos w=4u l=4u ng=1 m=1
 XM16 y1 n1 h1 vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XM17 y1 n1 s1 vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1
@@ -31,7 +32,8 @@ XM26 n2 a2 u2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM27 u2 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XM28 u2 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XM29 u2 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-XC2 n2 vss cap_cmim w=4.55u l=4.55u m=1
+XC2 n2 vss cap_cmim w=4.4u l=4.4u m=1
+CW2 n2 vss 2.5f m=1
 XM30 h2 ithr vdda vdda sg13_lv_pmos w=4u l=4u ng=1 m=1
 XM31 y2 n2 h2 vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XM32 y2 n2 s2 vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1
@@ -47,7 +49,8 @@ XM41 n3 a3 u3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM42 u3 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XM43 u3 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XM44 u3 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-XC3 n3 vss cap_cmim w=4.55u l=4.55u m=1
+XC3 n3 vss cap_cmim w=4.4u l=4.4u m=1
+CW3 n3 vss 2.5f m=1
 XM45 h3 ithr vdda vdda sg13_lv_pmos w=4u l=4u ng=1 m=1
 XM46 y3 n3 h3 vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XM47 y3 n3 s3 vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1

@@ -7,24 +7,28 @@ import numpy as np
 from . import edges, sim
 
 PEDESTAL_GUESS = 4e-9
-# the model's grid leaves out 50 nA, where it is compared with a direct run
-GRID = [2e-9, 5e-9, 10e-9, 20e-9, 30e-9, 40e-9, 60e-9, 70e-9, 80e-9, 90e-9, 100e-9]
+# the model's grid brackets 10, 50 and 90 nA and leaves out 50 nA, where it is compared with a direct run
+GRID = [10e-9, 30e-9, 40e-9, 60e-9, 70e-9, 90e-9]
 F100_GUESS = 2.9e6
 
 
-def core_deck(setting, iin, stop, clock=True, save="v(xcore.restored)", table="restored.dat", extra=""):
-    """Front end, ring, restorer and edge detector with the bench's sources, enabled at 0.5 us."""
-    vddd = setting.vddd
-    clk = f"vclk clk 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)" if clock else "vclk clk 0 0"
-    return f"""
-.include "{sim.ROOT}/circuit/qt_core.spice"
-.include "{sim.ROOT}/bench/sources.spice"
+def sources(current):
+    """Supplies, vcm, the sensor at this current and the two references, as every bench has them."""
+    return f""".include "{sim.ROOT}/bench/sources.spice"
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 vcm vcm 0 0.6
-xsensor vcm sens qt_sensor iin={iin:.6g}
+xsensor vcm sens qt_sensor iin={current:.6g}
 xical vcm ical qt_reference iref=80n
-xibias vcm ibias qt_reference iref=100n
+xibias vcm ibias qt_reference iref=100n"""
+
+
+def core_deck(setting, iin, stop, clock=True, save="v(xcore.restored)", table="restored.dat", extra="", step=2e-9):
+    """Front end, ring, restorer and edge detector with the bench's sources, enabled at 0.5 us."""
+    clk = "vclk clk 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)" if clock else "vclk clk 0 0"
+    return f"""
+.include "{sim.local_copy(setting, "qt_core.spice")}"
+{sources(iin)}
 {clk}
 ven osc_en 0 pulse(0 {{vddd}} 0.5u 1n 1n 1 2)
 vpreset preset 0 0
@@ -32,7 +36,7 @@ vsel_s sel_s 0 {{vddd}}
 vsel_r sel_r 0 0
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 {extra}
-.tran 2n {stop:.6g}
+.tran {step:.3g} {stop:.6g}
 .control
 save {save}
 run
@@ -60,8 +64,10 @@ def measure(setting, current, periods=None, clock=False, name=None):
     guess = F100_GUESS * (current + PEDESTAL_GUESS) / (100e-9 + PEDESTAL_GUESS)
     stop = 0.5e-6 + 1.5 * (skip + periods + 1) / guess
     name = name or f"osc_{current * 1e9:g}na"
+    # a step limit of a two-hundredth of the period, 2 to 10 ns, keeps the edges sharp and the slow ramps cheap
+    step = min(max(1 / (200 * guess), 2e-9), 10e-9)
     for _ in range(3):
-        sim.run(setting, name, core_deck(setting, current, stop, clock=clock, table=f"{name}.dat"))
+        sim.run(setting, name, core_deck(setting, current, stop, clock=clock, table=f"{name}.dat", step=step))
         time, (volts,) = edges.read_table(setting.folder / f"{name}.dat", 1)
         rising, falling = edges.crossings(time, volts, setting.vddd / 2)
         if rising.size >= skip + periods + 1:

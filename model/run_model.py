@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import oscillator, sim  # noqa: E402
 
 
+
 def main():
     setting = sim.setting("model")
     points = oscillator.curve(setting, oscillator.GRID)

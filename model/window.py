@@ -15,8 +15,6 @@ import numpy as np  # noqa: E402
 from model import edges, oscillator, sim  # noqa: E402
 
 CURRENTS = [10e-9, 50e-9, 90e-9]
-# the part of the model's grid that brackets these currents, 50 nA left out
-GRID = [10e-9, 30e-9, 40e-9, 60e-9, 70e-9, 90e-9]
 CLOCK = 62.5e-9
 FRAME = 128
 RELEASE = 0.53e-6
@@ -35,13 +33,7 @@ def top_deck(setting, current, stop):
     ports = " ".join([f"trim_n{k}" for k in range(10)] + [f"trim_zero{k}" for k in range(13)] + [f"code{k}" for k in range(8)])
     return f"""
 .include "{sim.local_copy(setting, "qt_top.spice")}"
-.include "{sim.ROOT}/bench/sources.spice"
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-vcm vcm 0 0.6
-xsensor vcm sens qt_sensor iin={current:.6g}
-xical vcm ical qt_reference iref=80n
-xibias vcm ibias qt_reference iref=100n
+{oscillator.sources(current)}
 vclk clk 0 pulse(0 {{vddd}} 0 1n 1n {CLOCK / 2 - 1e-9:.6g} {CLOCK:.6g})
 vrst rst_n 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 1e-9:.6g} {{vddd}})
 vcal cal_req 0 0
@@ -82,7 +74,7 @@ def boundary_clock(strobe):
 
 def main():
     setting = sim.setting("window")
-    points = oscillator.curve(setting, GRID)
+    points = oscillator.curve(setting, oscillator.GRID)
     errors, counts = [], []
     for current in CURRENTS:
         strobes, codes, rising, falling = run_top(setting, current)

@@ -34,12 +34,12 @@ C {lab_pin.sym} 280 400 0 0 {name=l21 lab=ibias}
 C {lab_pin.sym} 320 430 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 320 400 0 1 {name=l23 lab=vss}
 T {0.6x, 60 nA ical amplifier tail} 340 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l24 lab=ithr}
 C {lab_pin.sym} 280 600 0 0 {name=l25 lab=ibias}
 C {lab_pin.sym} 320 630 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 320 600 0 1 {name=l27 lab=vss}
-T {1x, 100 nA load-inverter bias, for short load-inverter edges} 340 540 0 0 0.2 0.2 {}
+T {0.5x, 50 nA load-inverter bias} 340 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=M5 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 770 0 1 {name=l28 lab=isch}
 C {lab_pin.sym} 280 800 0 0 {name=l29 lab=ibias}

@@ -10,23 +10,17 @@ P = dict(
     k=3,
     src_w="1u", src_l="4u",
     swp_w="0.5u", swp_l="0.13u", swn_w="0.3u", swn_l="0.13u",
-    cap_w="4.55u", cap_l="4.55u",
+    cap_w="4.4u", cap_l="4.4u",
     hdr_w="4u", hdr_l="4u",
     ldp_w="0.15u", ldp_l="0.13u", ldn_w="0.15u", ldn_l="1u",
     bufp_w="0.15u", bufn_w="0.15u",
 )
 
 
-s = Schematic("ring.py")
-for kind, net in (("iopin", "vdda"), ("iopin", "vss"), ("iopin", "pb"), ("iopin", "ithr"),
-                  ("ipin", "osc_en"), ("opin", "out")):
-    s.pin(kind, net)
+s = Schematic("ring.py", ports=(("iopin", "vdda"), ("iopin", "vss"), ("iopin", "pb"), ("iopin", "ithr"),
+                                 ("ipin", "osc_en"), ("opin", "out")))
 
-m = 0
-def mos(kind, d, g, sn, b, w, l, note=None):
-    global m
-    m += 1
-    s.mos(kind, f"M{m}", d, g, sn, b, w, l, note)
+mos = s.numbered
 
 # bias diodes
 mos("pmos", "pb", "pb", "vdda", "vdda", "1u", "4u", "pb diode, reference size for the preset replica")
@@ -49,7 +43,8 @@ for stage in (1, 2, 3):
         mos("nmos", bot, "nb", "vss", "vss", P["src_w"], P["src_l"],
             "k copies of the nb diode" if copy == 0 else None)
     c = stage
-    s.cap(f"C{c}", node, "vss", P["cap_w"], P["cap_l"], "stage MIM, two thirds of the node or more")
+    s.cap(f"C{c}", node, "vss", P["cap_w"], P["cap_l"], "stage MIM, 30 fF of the node's 35 fF")
+    s.wire(f"CW{c}", node, "vss", "2.5f", "estimated wiring of the stage node, dropped once the ring is extracted")
     # load inverter: header limits the crowbar, weak NMOS sets the trip
     mos("pmos", hdr, "ithr", "vdda", "vdda", P["hdr_w"], P["hdr_l"], "header and footer cap the crowbar near 170 nA")
     mos("pmos", y, node, hdr, "vdda", P["ldp_w"], P["ldp_l"])

@@ -9,12 +9,15 @@ PIN_OFFSETS = {
 
 
 class Schematic:
-    def __init__(self, source):
+    def __init__(self, source, ports=()):
         self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
                       f"T {{Typed out by xschem/generate/{source}. Edit the script, then run make schematics.}} -400 -600 0 0 0.3 0.3 {{}}"]
         self.label = 0
         self.count = 0
+        self.devices = 0
         self.pins = []
+        for kind, net in ports:
+            self.pin(kind, net)
 
     def _lab(self, x, y, net, left):
         self.label += 1
@@ -37,9 +40,22 @@ class Schematic:
         if note:
             self.text(note, x + 40, y - 60)
 
+    def numbered(self, kind, d, g, s, b, w, l, note=None):
+        """A transistor named M1, M2 and so on in the order placed."""
+        self.devices += 1
+        self.mos(kind, f"M{self.devices}", d, g, s, b, w, l, note)
+
     def cap(self, name, p, m, w, l, note=None):
         x, y = self._place()
         self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X}}")
+        self._labels("cap", x, y, {"p": p, "m": m})
+        if note:
+            self.text(note, x + 40, y - 60)
+
+    def wire(self, name, p, m, value, note=None):
+        """An estimated wire load, for simulation until the cell is drawn and extracted."""
+        x, y = self._place()
+        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
         self._labels("cap", x, y, {"p": p, "m": m})
         if note:
             self.text(note, x + 40, y - 60)

@@ -6,18 +6,12 @@ import sys
 sys.path.insert(0, os.path.dirname(__file__))
 from schematic import Schematic  # noqa: E402
 
-P = dict(lim_w="4u", lim_l="4u", in_w="0.3u", in_l="0.13u", fb_w="0.15u", fb_l="4u")
+P = dict(lim_w="4u", lim_l="4u", in_w="0.3u", in_l="0.13u")
 
-s = Schematic("schmitt.py")
-for kind, net in (("iopin", "vdda"), ("iopin", "vss"), ("iopin", "vddd"), ("iopin", "isch"),
-                  ("ipin", "in"), ("opin", "out")):
-    s.pin(kind, net)
+s = Schematic("schmitt.py", ports=(("iopin", "vdda"), ("iopin", "vss"), ("iopin", "vddd"), ("iopin", "isch"),
+                                    ("ipin", "in"), ("opin", "out")))
 
-m = 0
-def mos(kind, d, g, sn, b, w, l, note=None):
-    global m
-    m += 1
-    s.mos(kind, f"M{m}", d, g, sn, b, w, l, note)
+mos = s.numbered
 
 # bias
 mos("pmos", "isch", "isch", "vdda", "vdda", "1u", "4u", "bias diode, 50 nA from isch")

@@ -16,7 +16,29 @@ The sensor returns to vcm through its 1 nF and 100 MOhm. Its current enters sens
 
 Every figure below is from the schematic (no layout is drawn yet), at the corner named, from the run given in the last column. The configuration is signoff/quiet_tally.toml.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Where | Run |
+|---|---|---|---|---|
+| Window count against the model, 10, 50 and 90 nA (count_typ) | WINDOW_ERR edges, counts WINDOW_COUNTS | at most 1 | typ_1p20V_27C | `make sim` |
+| f at 100 nA (osc_f100) | 2.40 to 3.35 MHz | 2.2 to 3.6 | five corners, 2.40 at slow_1p32V_m20C, 3.35 at fast_1p08V_70C | `signoff sim signoff/quiet_tally.toml osc --samples 0` |
+| f at 100 nA over mismatch (osc_f100_mismatch) | MISMATCH_RANGE | 2.2 to 3.6 | MISMATCH_WHERE | `signoff sim signoff/quiet_tally.toml osc --corner CORNERS --samples 20` |
+| Duty cycle after the restorer (own row) | 48.4 to 54.1 %, missed | 47 to 53 | 54.1 at slow_1p32V_m20C | osc, as above |
+| Deviation from the best-fit line, 2 to 100 nA (osc_linearity) | 0.19 % at typ, 0.67 % at fast_1p08V_70C, missed | at most 0.6 % of full scale | two corners | `signoff sim signoff/quiet_tally.toml osc_lin --corner fast_1p08V_70C,typ_1p20V_27C` |
+| Model against a direct run, f at 50 nA (model_agreement) | MODEL_ERR % | at most 1 % | typ_1p20V_27C | `signoff sim signoff/quiet_tally.toml model --corner typ_1p20V_27C` |
+| Analog supply power at 100 nA (power) | 2.61 uW, with 0.51 uW on vddd beside it | at most 4 uW | typ_1p20V_27C | `signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C` |
+| Input loop phase margin, sensor at 1, 10, 100 nA and ical at 80 nA with 1 and 10 pF (input_loop_stability) | 76.8 to 90.5 degrees | at least 60 | five corners, 76.8 at typ_1p20V_27C (ical, 10 pF), 90.5 and 90.4 at the slow corners | `signoff sim signoff/quiet_tally.toml rgc` |
+| Sensor pin from vcm at 100 nA (own row) | 0.9 to 13.2 mV, missed | at most 10 mV | 13.2 at slow_1p32V_m20C | rgc, as above |
+| Restored edges in 64 us after enable, zero input, pedestal at its low end (startup) | 12 | at least 4 | slow_1p08V_m20C (15 at typ_1p20V_27C) | `signoff sim signoff/quiet_tally.toml startup --corner typ_1p20V_27C,slow_1p08V_m20C` |
+| Open-frame error after a switch from the reference, preset and guard (own row) | 0.20 LSB, missed | at most 0.1 LSB | fast_1p08V_70C (0.13 at typ_1p20V_27C) | `signoff sim signoff/quiet_tally.toml settle --corner fast_1p08V_70C,typ_1p20V_27C` |
+
+Each ring stage node holds a 4.4 um square MIM capacitor of 29.7 fF (an AC run of the kit's cap_cmim at cap_typ), about 3.4 fF of device capacitance (from the ring's switching current in a block deck of the ring at tt, 1.2 V, 27 C) and 2.5 fF of estimated wiring, so the MIM is 83 % of the node. The estimate is dropped once the ring is drawn and extracted.
+
+![Frequency against input current at typ_1p20V_27C and fast_1p08V_70C, with the deviation from the best-fit line](doc/oscillator_curve.png)
+
+The plot is drawn by doc/plot_oscillator.py from the osc_lin run named in the table. The fast, hot corner at the low supply bows by 0.67 % of full scale, which misses the 0.6 % row.
+
+## Integration
+
+The trim port (trim_load, trim_n, trim_zero) loads stored words in place of a calibration, and benches use it to run with known words. The count benches load N = 128 and a zero code of 0, so the code is the edge count of a 128-clock window. The ical pin is specified for 1 to 10 pF of pad and wiring capacitance, since its loop has no sensor capacitor and is compensated for that range. vcm carries no DC current.
 
 The calibration search, the model's transfer curve, the logic's own benches and the layout are not built yet. signoff/pending lists them, and every row that is missed, with its reason.
 
