@@ -42,5 +42,5 @@ Still open. The planned fix is a load inverter whose own delay does not grow at 
 
 ## Frequency spread over mismatch at the slow corner
 At slow_1p32V_m20C one of 20 mismatch samples runs at 2.15 MHz at 100 nA, under the 2.2 MHz row, while the nominal corner gives 2.40 MHz and the next lowest sample 2.27 MHz (`signoff sim signoff/quiet_tally.toml osc --corner fast_1p08V_70C,slow_1p32V_m20C,slow_1p08V_m20C --samples 20`, stopped after 42 of its 63 runs, schematic). The ring's bias diode is a single 1u/4u device that each stage copies three times, so its threshold mismatch goes straight into every stage current.
-Attempt 1: the bias diode, its copies and the NMOS starving pair at 2u/8u, the same W/L on four times the area. The ring then ran at 43 MHz at typ_1p20V_27C (osc at typ_1p20V_27C and fast_1p08V_70C), because each switch now dumps the charge of three wider source junctions into its stage node, so the nodes jump through the trip point. Reverted.
+Attempt 1: the bias diode, its copies and the NMOS starving pair at 2u/8u, the same W/L on four times the area. The ring then ran at 43 MHz at typ_1p20V_27C (osc at typ_1p20V_27C and fast_1p08V_70C), probably because each switch now dumps the charge of three wider source junctions into its stage node, so that the nodes jump through the trip point. This was not examined further, and the change was reverted.
 Still open. A longer channel at the same width (1u/8u), which keeps the junctions and halves the diode's mismatch, or a bias diode of several repeated units with more copies per stage, are the next steps.
