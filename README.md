@@ -14,27 +14,31 @@ The sensor returns to vcm through its 1 nF and 100 MOhm. Its current enters sens
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), at the corner named, from the run given in the last column. The configuration is signoff/quiet_tally.toml.
+Every figure below is from the schematic (no layout is drawn yet) and comes from one whole sign-off run, `signoff run signoff/quiet_tally.toml` as `make test` calls it, on a clean clone of commit babcc37, just before this table and the last open items were written in. The circuits, benches and model have not changed since. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
 
-| Figure | Value | Limit | Where | Run |
-|---|---|---|---|---|
-| Window count against the model, 10, 50 and 90 nA (count_typ) | WINDOW_ERR edges, counts WINDOW_COUNTS | at most 1 | typ_1p20V_27C | `make sim` |
-| f at 100 nA (osc_f100) | 2.40 to 3.35 MHz | 2.2 to 3.6 | five corners, 2.40 at slow_1p32V_m20C, 3.35 at fast_1p08V_70C | `signoff sim signoff/quiet_tally.toml osc --samples 0` |
-| f at 100 nA over mismatch (osc_f100_mismatch) | MISMATCH_RANGE | 2.2 to 3.6 | MISMATCH_WHERE | `signoff sim signoff/quiet_tally.toml osc --corner CORNERS --samples 20` |
-| Duty cycle after the restorer (own row) | 48.4 to 54.1 %, missed | 47 to 53 | 54.1 at slow_1p32V_m20C | osc, as above |
-| Deviation from the best-fit line, 2 to 100 nA (osc_linearity) | 0.19 % at typ, 0.67 % at fast_1p08V_70C, missed | at most 0.6 % of full scale | two corners | `signoff sim signoff/quiet_tally.toml osc_lin --corner fast_1p08V_70C,typ_1p20V_27C` |
-| Model against a direct run, f at 50 nA (model_agreement) | MODEL_ERR % | at most 1 % | typ_1p20V_27C | `signoff sim signoff/quiet_tally.toml model --corner typ_1p20V_27C` |
-| Analog supply power at 100 nA (power) | 2.61 uW, with 0.51 uW on vddd beside it | at most 4 uW | typ_1p20V_27C | `signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C` |
-| Input loop phase margin, sensor at 1, 10, 100 nA and ical at 80 nA with 1 and 10 pF (input_loop_stability) | 76.8 to 90.5 degrees | at least 60 | five corners, 76.8 at typ_1p20V_27C (ical, 10 pF), 90.5 and 90.4 at the slow corners | `signoff sim signoff/quiet_tally.toml rgc` |
-| Sensor pin from vcm at 100 nA (own row) | 0.9 to 13.2 mV, missed | at most 10 mV | 13.2 at slow_1p32V_m20C | rgc, as above |
-| Restored edges in 64 us after enable, zero input, pedestal at its low end (startup) | 12 | at least 4 | slow_1p08V_m20C (15 at typ_1p20V_27C) | `signoff sim signoff/quiet_tally.toml startup --corner typ_1p20V_27C,slow_1p08V_m20C` |
-| Open-frame error after a switch from the reference, preset and guard (own row) | 0.20 LSB, missed | at most 0.1 LSB | fast_1p08V_70C (0.13 at typ_1p20V_27C) | `signoff sim signoff/quiet_tally.toml settle --corner fast_1p08V_70C,typ_1p20V_27C` |
+| Figure (row) | Result | Limit | Worst at |
+|---|---|---|---|
+| Window count against the model at 10, 50 and 90 nA (count_typ) | 0 edges off, counts 7, 26, 44 | at most 1 | typ_1p20V_27C |
+| The same at every corner (count_corners) | at most 1 edge off | at most 1 | fast_1p08V_70C, counts 9, 29, 48 against 8, 29, 48 |
+| Smallest rise of the count, 10 to 50 and 50 to 90 nA (count_monotonic) | 14 edges | at least 1 | both slow corners |
+| f at 100 nA (osc_f100) | 2.40 to 3.35 MHz | 2.2 to 3.6 MHz | 2.40 at slow_1p32V_m20C, 3.35 at fast_1p08V_70C |
+| f at 100 nA, 20 mismatch samples at each corner (osc_f100_mismatch) | 2.15 to 3.49 MHz, missed | 2.2 to 3.6 MHz | 2.15 at slow_1p32V_m20C, three samples of 100 under 2.2 |
+| Deviation from the best-fit line, 2 to 100 nA (osc_linearity) | 0.18 to 1.83 % of full scale, missed | at most 0.6 % | 1.83 at fast_1p32V_70C, 0.18 at typ_1p20V_27C |
+| Model against a direct run, f at 50 nA (model_agreement) | at most 0.03 % | at most 1 % | fast_1p32V_70C |
+| Analog supply power at 100 nA (power) | 2.61 uW, with 0.51 uW on vddd beside it | at most 4 uW | typ_1p20V_27C |
+| Input loop phase margin, sensor at 1, 10 and 100 nA, ical at 80 nA with 1 and 10 pF (input_loop_stability) | 76.8 to 90.5 degrees | at least 60 | typ_1p20V_27C, ical with 10 pF |
+| Restored edges in the 64 us after enable, zero input, bias at its low end (startup) | 12 to 29 edges | at least 4 | both slow corners |
+| Duty cycle after the restorer (own row) | 48.4 to 54.1 %, missed | 47 to 53 % | slow_1p32V_m20C |
+| Sensor pin from vcm at 100 nA (own row) | 0.9 to 13.2 mV, missed | at most 10 mV | slow_1p32V_m20C |
+| Open-frame error after a switch from the reference, preset and guard (own row) | 0.20 LSB, missed | at most 0.1 LSB | fast_1p08V_70C |
+
+The model rows of the calibrated transfer curve (model_code, model_inl, model_missing_codes), the logic's rows and the flow's rows have no bench yet, and the noise and zero-drift stretch rows are not measured yet.
 
 Each ring stage node holds a 4.4 um square MIM capacitor of 29.7 fF (an AC run of the kit's cap_cmim at cap_typ), about 3.4 fF of device capacitance (from the ring's switching current in a block deck of the ring at tt, 1.2 V, 27 C) and 2.5 fF of estimated wiring, so the MIM is 83 % of the node. The estimate is dropped once the ring is drawn and extracted.
 
 ![Frequency against input current at typ_1p20V_27C and fast_1p08V_70C, with the deviation from the best-fit line](doc/oscillator_curve.png)
 
-The plot is drawn by doc/plot_oscillator.py from the osc_lin run named in the table. The fast, hot corner at the low supply bows by 0.67 % of full scale, which misses the 0.6 % row.
+The plot is drawn by doc/plot_oscillator.py from `signoff sim signoff/quiet_tally.toml osc_lin --corner fast_1p08V_70C,typ_1p20V_27C` on the same design. The fast, hot corner at the low supply bows by 0.67 % of full scale, against the 0.6 % row.
 
 ## Integration
 
@@ -52,6 +56,8 @@ Two commands cover the work:
 | `make test` | Regenerates the netlists, builds the cosimulated logic, runs the unit tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. |
 
 `make schematics` types out the leaf schematics that scripts in xschem/generate/ describe (all but the edge detector's, which are drawn by hand), and `make netlists` writes circuit/ from xschem/.
+
+`make test` took 77 minutes on 8 cores in the run that the results table comes from, well over the 30 minutes that CI aims at. The 100 mismatch runs of the osc bench and the whole-circuit runs of the window bench take most of it.
 
 The project needs `signoff`, the sign-off tool installed on this machine, which judges every bench against the locked rows of the specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 

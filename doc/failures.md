@@ -34,11 +34,11 @@ With `method=gear`, runs of the edge detector alone and with the cosimulated log
 The first curve runs held preset high from the operating point to the enable at 0.5 us, as the logic does during reset. The operating point then had node X tied to its replica while the input current flowed, and the front end took many microseconds to recover, so the ring's period was still falling 1 % per period when it was measured. The model read 2.33 MHz at 90 nA where the whole circuit ran at 2.78 MHz, and the window bench missed by 7 edges at 90 nA (model/window.py at typ_1p20V_27C).
 Fix: the curve runs, osc and power keep preset low, so their operating point holds the front end settled at its input current. In the whole circuit the logic's outputs are low at the operating point and preset rises only after the first clock.
 
-## Oscillator linearity at fast_1p08V_70C
-The osc_lin bench gives 0.19 % of full scale at typ_1p20V_27C but 0.67 % at fast_1p08V_70C against the 0.6 % row (`signoff sim signoff/quiet_tally.toml osc_lin --corner fast_1p08V_70C,typ_1p20V_27C`, schematic). The curve there is smoothly concave: its slope falls from 33 kHz/nA below 10 nA to 30.4 kHz/nA near 100 nA. That fits a fixed delay of about 15 ns a period, some 2.5 ns at each of the six stage transitions, against about 5 ns a period at typ. At the low supply and the fast corner the load inverters, starved from ithr, switch slowly.
+## Oscillator linearity away from the typical corner
+The osc_lin bench gives 0.19 % of full scale at typ_1p20V_27C but 0.67 % at fast_1p08V_70C against the 0.6 % row (`signoff sim signoff/quiet_tally.toml osc_lin --corner fast_1p08V_70C,typ_1p20V_27C`, schematic). The whole sign-off run of the same design then gave 1.83 % at fast_1p32V_70C, 1.45 % at slow_1p08V_m20C and 0.94 % at slow_1p32V_m20C, so the load inverters fall short at every corner but the typical one. The curve there is smoothly concave: its slope falls from 33 kHz/nA below 10 nA to 30.4 kHz/nA near 100 nA. That fits a fixed delay of about 15 ns a period, some 2.5 ns at each of the six stage transitions, against about 5 ns a period at typ. At the low supply and the fast corner the load inverters, starved from ithr, switch slowly.
 Attempt 1, the first cut as it was drawn: 0.68 % at fast_1p08V_70C with 50 nA of load-inverter bias (osc_lin at that corner).
 Attempt 2, twice the load-inverter bias (ithr at 100 nA) for shorter edges: the ring then ran at 3.87 MHz at 100 nA at fast_1p08V_70C, over the 3.6 MHz row, while the slow corners stayed near 2.4 MHz (osc at five corners). A larger MIM capacitor would bring the fast corner in but put the slow corners under 2.2 MHz, so the bias went back to 50 nA. The stalled run of that attempt gave no linearity figure.
-Still open. The planned fix is a load inverter whose own delay does not grow at the low supply, for example one with positive feedback from its output buffer, so that the bow and the spread of f100 over corners both shrink.
+Still open. The planned fix is a load inverter whose delay and trip point stay put over corner and supply, for example one with positive feedback from its output buffer, so that the bow and the spread of f100 over corners both shrink.
 
 ## Frequency spread over mismatch at the slow corner
 At slow_1p32V_m20C one of 20 mismatch samples runs at 2.15 MHz at 100 nA, under the 2.2 MHz row, while the nominal corner gives 2.40 MHz and the next lowest sample 2.27 MHz (`signoff sim signoff/quiet_tally.toml osc --corner fast_1p08V_70C,slow_1p32V_m20C,slow_1p08V_m20C --samples 20`, stopped after 42 of its 63 runs, schematic). The ring's bias diode is a single 1u/4u device that each stage copies three times, so its threshold mismatch goes straight into every stage current.
