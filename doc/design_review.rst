@@ -87,7 +87,7 @@ A second reading of the plan found three more cases. The first and third concern
    * - SR-2
      - The ical pin has no sensor capacitance, so its own pin pole and the amplifier pole sit close together, and the rgc bench measured only the sensor loop.
      - moderate
-     - The ical pin capacitance is defined as 1 to 10 pF. The ical amplifier is compensated by a 5 pF MIM capacitor at its output, and rgc includes the ical loop at 80 nA with 1 pF and 10 pF in pm_min_deg (77 degrees at typ_1p20V_27C with 10 pF, the least of its cases).
+     - The ical pin capacitance is defined as 1 to 10 pF. The ical amplifier is compensated by a 5 pF MIM capacitor at its output, and rgc includes the ical loop at 80 nA with 1 pF and 10 pF in pm_min_deg (77 degrees at typ_1p20V_27C with 10 pF, the least of its cases, rgc bench on the schematic).
      - rgc at every corner (row input_loop_stability)
    * - SR-3
      - The code-error budget leaves out the integer count of the frame and the output rounding, so a design on budget can read 3.5 LSB off at 90 nA at the worst start phase.

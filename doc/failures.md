@@ -44,3 +44,7 @@ Still open. The planned fix is a load inverter whose delay and trip point stay p
 At slow_1p32V_m20C one of 20 mismatch samples runs at 2.15 MHz at 100 nA, under the 2.2 MHz row, while the nominal corner gives 2.40 MHz and the next lowest sample 2.27 MHz (`signoff sim signoff/quiet_tally.toml osc --corner fast_1p08V_70C,slow_1p32V_m20C,slow_1p08V_m20C --samples 20`, stopped after 42 of its 63 runs, schematic). The ring's bias diode is a single 1u/4u device that each stage copies three times, so its threshold mismatch goes straight into every stage current.
 Attempt 1: the bias diode, its copies and the NMOS starving pair at 2u/8u, the same W/L on four times the area. The ring then ran at 43 MHz at typ_1p20V_27C (osc at typ_1p20V_27C and fast_1p08V_70C), probably because each switch now dumps the charge of three wider source junctions into its stage node, so that the nodes jump through the trip point. This was not examined further, and the change was reverted.
 Still open. A longer channel at the same width (1u/8u), which keeps the junctions and halves the diode's mismatch, or a bias diode of several repeated units with more copies per stage, are the next steps.
+
+## Sensor pin error at the slow corner
+The rgc bench puts the sens pin 13.2 mV from vcm at 100 nA at slow_1p32V_m20C, against the 10 mV that keeps the leak through the sensor's 100 MOhm under 0.1 nA (`signoff sim signoff/quiet_tally.toml rgc`, schematic; 7.2 mV at typ_1p20V_27C). The loop's DC gain there falls to 17 dB at 100 nA, and the amplifier's load is unbalanced by 1.5 % on purpose to feed its level diode, which adds a systematic offset. The ical loop's gain at the slow corners is only 3 dB, which leaves the ical pin 20 mV from vcm, or 0.02 nA through a 1 GOhm source.
+Still open. A balanced load with the level path taken from a separate branch, and more gain at the slow corner, are the next steps.
