@@ -46,5 +46,5 @@ Attempt 1: the bias diode, its copies and the NMOS starving pair at 2u/8u, the s
 Still open. A longer channel at the same width (1u/8u), which keeps the junctions and halves the diode's mismatch, or a bias diode of several repeated units with more copies per stage, are the next steps.
 
 ## Sensor pin error at the slow corner
-The rgc bench puts the sens pin 13.2 mV from vcm at 100 nA at slow_1p32V_m20C, against the 10 mV that keeps the leak through the sensor's 100 MOhm under 0.1 nA (`signoff sim signoff/quiet_tally.toml rgc`, schematic; 7.2 mV at typ_1p20V_27C). The loop's DC gain there falls to 17 dB at 100 nA, and the amplifier's load is unbalanced by 1.5 % on purpose to feed its level diode, which adds a systematic offset. The ical loop's gain at the slow corners is only 3 dB, which leaves the ical pin 20 mV from vcm, or 0.02 nA through a 1 GOhm source.
+The rgc bench puts the sens pin 13.2 mV from vcm at 100 nA at slow_1p32V_m20C, against the 10 mV that keeps the leak through the sensor's 100 MOhm under 0.1 nA (`signoff sim signoff/quiet_tally.toml rgc`, schematic; 7.2 mV at typ_1p20V_27C). The loop's DC gain there falls to 17 dB at 100 nA, and the amplifier's load is unbalanced by 1.5 % on purpose to feed its level diode, which probably adds a systematic offset. The ical loop's gain at the slow corners is only 3 dB, which leaves the ical pin 20 mV from vcm, or 0.02 nA through a 1 GOhm source.
 Still open. A balanced load with the level path taken from a separate branch, and more gain at the slow corner, are the next steps.
