@@ -19,9 +19,9 @@ all: netlists cosim
 
 -include rtl/logic.mk
 
-# main job: the whole circuit at the typical corner converting 10, 50 and 90 nA
+# main job: the whole circuit at the typical corner converting 10, 50 and 90 nA, with its nine runs side by side
 sim: netlists cosim
-	$(PYTHON) model/window.py
+	QT_JOBS=9 $(PYTHON) model/window.py
 
 # unit tests, then sign-off of every configuration, then the open items
 test: cosim

@@ -12,8 +12,9 @@ vcm vcm 0 0.6
 xsensor vcm sens qt_sensor iin={iin}
 xical vcm ical qt_reference iref=80n
 xibias vcm ibias qt_reference iref=100n
-vclk clk 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)
-ven osc_en 0 pulse(0 {vddd} 1u 1n 1n 1 2)
+* the clock is held, so the edge detector loads the restorer without adding time points
+vclk clk 0 0
+ven osc_en 0 pwl(0 0 0.2u 0 0.201u {vddd})
 * preset stays low, so the operating point starts the front end settled at its input current
 vpreset preset 0 0
 vsel_s sel_s 0 {vddd}
@@ -22,15 +23,16 @@ vhalf half 0 {vddd/2}
 
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
-.tran 2n 6u
+* the first period after enable is skipped, then three are timed, which still fits a ring as slow as 1.4 MHz
+.tran 2n 3.6u
 .control
 set num_threads=1
 save v(xcore.restored) v(half)
 run
-meas tran tstart when v(xcore.restored)=v(half) rise=3
-meas tran tstop when v(xcore.restored)=v(half) rise=9
+meas tran tstart when v(xcore.restored)=v(half) rise=2
+meas tran tstop when v(xcore.restored)=v(half) rise=5
 meas tran vmean avg v(xcore.restored) from=$&tstart to=$&tstop
-let f100_mhz = 6 / (tstop - tstart) / 1e6
+let f100_mhz = 3 / (tstop - tstart) / 1e6
 let duty_pct = 50 * vmean / v(half)[0]
 echo "f100_mhz = $&f100_mhz"
 echo "duty_pct = $&duty_pct"

@@ -14,7 +14,8 @@ vcm vcm 0 0.6
 xsensor vcm sens qt_sensor iin=0
 xical vcm ical qt_reference iref=80n
 xibias vcm ibias qt_reference iref={ibias_low}
-vclk clk 0 pulse(0 {vddd} 10u 1n 1n 30.25n 62.5n)
+* the clock is held, so the edge detector loads the restorer without adding time points
+vclk clk 0 0
 * the logic holds osc_en low and preset high until one clock after reset release at 12 us
 ven osc_en 0 pwl(0 0 12u 0 12.001u {vddd})
 vpreset preset 0 pwl(0 0 10u {vddd} 12u {vddd} 12.001u 0)
@@ -24,7 +25,8 @@ vhalf half 0 pwl(0 0 10u {vddd/2})
 
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
-.tran 2n 76u
+* ramps of microseconds at zero input need no finer step than 10 ns
+.tran 10n 76u
 .control
 set num_threads=1
 save v(xcore.restored) v(half)

@@ -1,8 +1,9 @@
 """Plot the oscillator's frequency-current curve and its deviation from the best-fit line.
 
-Reads the figures that the osc_lin bench printed in a sign-off run folder, for example after
-`signoff sim signoff/quiet_tally.toml osc_lin --corner fast_1p08V_70C,typ_1p20V_27C`, and writes
-doc/oscillator_curve.png.
+Reads the figures that the osc_lin bench printed at every corner of a sign-off run, by default the
+whole run that `make test` makes (build/signoff/quiet_tally), and writes doc/oscillator_curve.png.
+
+    python3 doc/plot_oscillator.py [RUN_FOLDER]
 """
 
 import re
@@ -16,26 +17,29 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build/signoff/quiet_tally.sim.osc_lin/spec/osc_lin"
+CORNERS = ["typ_1p20V_27C", "slow_1p08V_m20C", "slow_1p32V_m20C", "fast_1p08V_70C", "fast_1p32V_70C"]
 
 
-def curve(corner):
-    text = (RUNS / corner / "command.log").read_text()
+def curve(runs, corner):
+    log = runs / "spec" / "osc_lin" / corner / "command.log"
+    if not log.is_file():
+        raise SystemExit(f"{log}: no such log; run the osc_lin bench at {corner} first")
+    text = log.read_text()
     points = sorted((float(current), float(mhz)) for current, mhz in re.findall(r"(?m)^f_([\d.]+)na_mhz = (\S+)$", text))
     if len(points) < 3:
-        raise SystemExit(f"{RUNS / corner}/command.log holds {len(points)} points of the curve")
+        raise SystemExit(f"{log} holds {len(points)} points of the curve")
     return np.array(points).T
 
 
-def main(corners):
+def main(runs):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
-    for corner in corners:
-        current, mhz = curve(corner)
+    for corner in CORNERS:
+        current, mhz = curve(runs, corner)
         slope, offset = np.polyfit(current, mhz, 1)
         top.plot(current, mhz, "o-", label=corner)
         bottom.plot(current, 100 * (mhz - slope * current - offset) / (slope * 100), "o-", label=corner)
     top.set_ylabel("f (MHz)")
-    top.legend()
+    top.legend(fontsize=7)
     top.grid(True)
     bottom.axhline(0.6, color="grey", linestyle="--")
     bottom.axhline(-0.6, color="grey", linestyle="--")
@@ -48,4 +52,4 @@ def main(corners):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:] or ["typ_1p20V_27C", "fast_1p08V_70C"])
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/quiet_tally")

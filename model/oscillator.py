@@ -55,15 +55,16 @@ class Point:
 def measure(setting, current, periods=None, clock=False, name=None):
     """Frequency and duty at one input current, over whole periods after the ring has settled.
 
-    The first periods are skipped while the stage swings settle. Below 20 nA fewer periods are taken,
-    since each is long and the kit's devices force short steps.
+    The first period after enable is skipped, because the stage nodes start from their reset levels.
+    Below 20 nA fewer periods are taken, since each is long and the kit's devices force short steps.
     """
     low = current < 20e-9
-    periods = periods or (4 if low else 10)
-    skip = 2 if low else 4
+    periods = periods or (3 if low else 5)
+    skip = 1
     guess = F100_GUESS * (current + PEDESTAL_GUESS) / (100e-9 + PEDESTAL_GUESS)
-    stop = 0.5e-6 + 1.5 * (skip + periods + 1) / guess
+    stop = 0.5e-6 + 1.3 * (skip + periods + 1) / guess
     name = name or f"osc_{current * 1e9:g}na"
+    setting = sim.worker(setting, name)
     # a step limit of a two-hundredth of the period, 2 to 10 ns, keeps the edges sharp and the slow ramps cheap
     step = min(max(1 / (200 * guess), 2e-9), 10e-9)
     for _ in range(3):
@@ -78,7 +79,8 @@ def measure(setting, current, periods=None, clock=False, name=None):
 
 
 def curve(setting, currents, clock=False):
-    return [measure(setting, current, clock=clock) for current in currents]
+    return sim.parallel(lambda current: measure(setting, current, clock=clock), currents,
+                         lambda current: f"{setting.corner} oscillator at {current * 1e9:g} nA")
 
 
 def interpolate(points, current):

@@ -4,6 +4,10 @@ import dataclasses
 import os
 import re
 import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,6 +62,39 @@ def setting(bench, corner="typ_1p20V_27C"):
     environment["SPICE_USERINIT_DIR"] = str(_spiceinit(folder))
     environment["PDK"] = "ihp-sg13g2"
     return Setting(corner, vdd, vdd, temp, header, netlist, folder, environment)
+
+
+def worker(setting, name):
+    """The same setting with a run folder of its own, so that runs side by side share no files."""
+    folder = setting.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return dataclasses.replace(setting, folder=folder)
+
+
+def jobs():
+    """Runs side by side within one bench: QT_JOBS, else 3, which with sign-off's corners in parallel fills 8 cores."""
+    return max(1, int(os.environ.get("QT_JOBS", "3")))
+
+
+def parallel(function, items, describe):
+    """function(item) for every item, a few at once, printing each run as it starts and ends."""
+    started = time.monotonic()
+    lock = threading.Lock()
+
+    def say(what, step):
+        with lock:
+            sys.stderr.write(f"[{time.monotonic() - started:6.0f} s] {what:6} {step}\n")
+            sys.stderr.flush()
+
+    def one(item):
+        step = describe(item)
+        say("start", step)
+        result = function(item)
+        say("done", step)
+        return result
+
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        return list(pool.map(one, items))
 
 
 def _spiceinit(folder):

@@ -18,10 +18,12 @@ CURRENTS = [10e-9, 50e-9, 90e-9]
 CLOCK = 62.5e-9
 FRAME = 128
 RELEASE = 0.53e-6
-# frame whose count is compared, counted from the first strobe after reset release
+# frame whose count is compared, counted from the first strobe after reset release; the first lets
+# the front end settle after preset
 FRAME_INDEX = 1
 # the code strobed at boundary clock b counts the edges that the first flip-flop sampled at clocks b-N .. b-1
 LAG = 1
+MAX_STEP = 2e-9
 
 
 def bits(value, width, prefix):
@@ -41,7 +43,7 @@ vload trim_load 0 {{vddd}}
 {bits(FRAME, 10, "trim_n")}
 {bits(0, 13, "trim_zero")}
 xtop vdda vddd 0 vcm sens ical ibias clk rst_n cal_req trim_load {ports} frame cal_busy cal_fail qt_top
-.tran 1n {stop:.6g} 0 0.5n
+.tran 1n {stop:.6g} 0 {MAX_STEP:.3g}
 .control
 save {saved}
 run
@@ -53,6 +55,7 @@ wrdata top.dat {saved}
 def run_top(setting, current):
     """Codes with their strobe times, the restored edges with their levels, from one whole-circuit run."""
     name = f"top_{current * 1e9:g}na"
+    setting = sim.worker(setting, name)
     stop = RELEASE + CLOCK * FRAME * (FRAME_INDEX + 1) + 0.5e-6
     body = top_deck(setting, current, stop).replace("top.dat", f"{name}.dat")
     sim.run(setting, name, body, minutes=15)
@@ -74,10 +77,17 @@ def boundary_clock(strobe):
 
 def main():
     setting = sim.setting("window")
-    points = oscillator.curve(setting, oscillator.GRID)
+    # the whole-circuit runs are the longest, so they start first, beside the model's curve
+    tasks = [("whole circuit", current) for current in CURRENTS] + [("oscillator", current) for current in oscillator.GRID]
+
+    def one(task):
+        kind, current = task
+        return run_top(setting, current) if kind == "whole circuit" else oscillator.measure(setting, current)
+
+    results = sim.parallel(one, tasks, lambda task: f"{setting.corner} {task[0]} at {task[1] * 1e9:g} nA")
+    runs, points = results[:len(CURRENTS)], results[len(CURRENTS):]
     errors, counts = [], []
-    for current in CURRENTS:
-        strobes, codes, rising, falling = run_top(setting, current)
+    for current, (strobes, codes, rising, falling) in zip(CURRENTS, runs):
         if len(strobes) <= FRAME_INDEX:
             raise sim.SimulationError(f"{current * 1e9:g} nA: {len(strobes)} frame strobes, too few")
         last = boundary_clock(strobes[FRAME_INDEX]) - LAG
