@@ -94,3 +94,78 @@ A second reading of the plan found three more cases. The first and third concern
      - moderate
      - Frame quantisation and rounding enter the code-error budget, and the other errors are held to 2.0 LSB in sum.
      - not built yet: model calibration (signoff/pending, code_error_budget)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as at a design review: netlists, benches, the open items and the CI script, with diagnostic runs of the ring alone (fed by an ideal current sink at pb), the mirror swept at DC with the ring as its load, and the stage delays split from the ramps. Twelve findings came out of it. The last column names the run or row that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The load inverters' delay bends the curve. At 100 nA they take 19 to 24 % of the period at fast_1p32V_70C and slow_1p08V_m20C, and about 3.5 % at 2 nA, so osc_lin reads 1.83 % and 1.45 % against the 0.6 % row.
+     - serious
+     - RV1_FIX
+     - osc_lin at every corner (row osc_linearity)
+   * - RV-2
+     - Three of 100 mismatch samples run under 2.2 MHz at the slow corners, because the ring's single 1u/4u bias diode and the mirror's pair set iosc.
+     - serious
+     - RV2_FIX
+     - osc with 20 samples at every corner (row osc_f100_mismatch), which prints the spread beside f100
+   * - RV-3
+     - CI took 77 minutes on 8 cores, mostly 100 mismatch runs of osc at about 2 minutes each and the whole-circuit runs of window. A 2-core machine would pass the 120-minute limit.
+     - serious
+     - The osc and startup decks hold the clock (the edge detector still loads the restorer) and time three periods after the first, the model's oscillator runs skip one period and time three to five, and the command benches run their simulations side by side, each in its own folder.
+     - the README's table of runs and CPU seconds per bench, from the last whole CI run
+   * - RV-4
+     - The typed-out leaf schematics are grids of unconnected devices joined by labels, so their topology can't be read.
+     - moderate
+     - RV4_FIX
+     - reading the schematics in xschem
+   * - RV-5
+     - The bias nodes pb and nb kick 13 to 15 mV at every switching and recover in about 30 ns, about 0.3 % of bend at fast.
+     - moderate
+     - RV5_FIX
+     - osc_lin at every corner
+   * - RV-6
+     - The ical loop has 3 dB of gain at the slow corners and a 5 pF compensation capacitor larger than the ring, and the sensor loop misses its own sens_error row.
+     - moderate
+     - RV6_FIX
+     - rgc at every corner, which prints each loop's DC gain (rows input_loop_stability and sens_error, the latter with 20 mismatch samples)
+   * - RV-7
+     - Above full scale only the limiter keeps the ring under the rate that the edge detector can follow, and nothing guards it through the ring's redesign.
+     - moderate
+     - RV7_FIX
+     - overrange at every corner (own row)
+   * - RV-8
+     - settle misses its own row (0.20 LSB against 0.1) because the preset replica settles no faster than node X.
+     - moderate
+     - RV8_FIX
+     - settle at fast_1p08V_70C (own row)
+   * - RV-9
+     - The restored output is high 54 % of the period against the own row's 47 to 53 %.
+     - minor
+     - RV9_FIX
+     - osc at every corner (own row duty)
+   * - RV-10
+     - The configuration listed qt_edge with its children qt_dff and qt_xor, and a listed parent hides its children's layout.
+     - minor
+     - qt_edge is drawn whole, with its flip-flops and XOR placed by the layout script, and only qt_edge is listed.
+     - the analog configuration of qt_edge (DRC and LVS)
+   * - RV-11
+     - A failure note blamed source junctions for a 2u/8u ring bias that ran at 43 MHz, which they cannot cause.
+     - minor
+     - RV11_FIX
+     - the rewritten note in the design failures
+   * - RV-12
+     - make sim took 29 minutes with nothing printed for 12, and the README left its figures and results folder unexplained.
+     - minor
+     - make sim runs its nine simulations side by side and prints each as it starts and ends, and the README explains every figure and where the runs go.
+     - make sim on an idle machine (time in the README)

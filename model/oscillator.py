@@ -10,6 +10,10 @@ PEDESTAL_GUESS = 4e-9
 # the model's grid brackets 10, 50 and 90 nA and leaves out 50 nA, where it is compared with a direct run
 GRID = [10e-9, 30e-9, 40e-9, 60e-9, 70e-9, 90e-9]
 F100_GUESS = 2.9e6
+ENABLE = 0.5e-6
+# pb and node X take about four periods at 100 nA to settle after the ring starts, 0.85 % of the period
+# at the second and 0.01 % at the sixth (typ_1p20V_27C), so timing starts this long after enable
+SETTLE = 1.5e-6
 
 
 def sources(current):
@@ -30,7 +34,7 @@ def core_deck(setting, iin, stop, clock=True, save="v(xcore.restored)", table="r
 .include "{sim.local_copy(setting, "qt_core.spice")}"
 {sources(iin)}
 {clk}
-ven osc_en 0 pulse(0 {{vddd}} 0.5u 1n 1n 1 2)
+ven osc_en 0 pulse(0 {{vddd}} {ENABLE:.6g} 1n 1n 1 2)
 vpreset preset 0 0
 vsel_s sel_s 0 {{vddd}}
 vsel_r sel_r 0 0
@@ -53,16 +57,15 @@ class Point:
 
 
 def measure(setting, current, periods=None, clock=False, name=None):
-    """Frequency and duty at one input current, over whole periods after the ring has settled.
+    """Frequency and duty at one input current, over whole periods once the ring has settled.
 
-    The first period after enable is skipped, because the stage nodes start from their reset levels.
-    Below 20 nA fewer periods are taken, since each is long and the kit's devices force short steps.
+    Timing starts at the first rising edge after SETTLE, and never before the second edge after enable,
+    because the stage nodes start from their reset levels. Below 20 nA fewer periods are taken, since
+    each is long and the kit's devices force short steps.
     """
-    low = current < 20e-9
-    periods = periods or (3 if low else 5)
-    skip = 1
+    periods = periods or (3 if current < 20e-9 else 5)
     guess = F100_GUESS * (current + PEDESTAL_GUESS) / (100e-9 + PEDESTAL_GUESS)
-    stop = 0.5e-6 + 1.3 * (skip + periods + 1) / guess
+    stop = ENABLE + max(SETTLE, 1.3 / guess) + 1.3 * (periods + 1) / guess
     name = name or f"osc_{current * 1e9:g}na"
     setting = sim.worker(setting, name)
     # a step limit of a two-hundredth of the period, 2 to 10 ns, keeps the edges sharp and the slow ramps cheap
@@ -71,6 +74,7 @@ def measure(setting, current, periods=None, clock=False, name=None):
         sim.run(setting, name, core_deck(setting, current, stop, clock=clock, table=f"{name}.dat", step=step))
         time, (volts,) = edges.read_table(setting.folder / f"{name}.dat", 1)
         rising, falling = edges.crossings(time, volts, setting.vddd / 2)
+        skip = max(1, int(np.count_nonzero(rising < ENABLE + SETTLE)))
         if rising.size >= skip + periods + 1:
             frequency, duty = edges.frequency_and_duty(rising, falling, periods, skip)
             return Point(current, frequency, duty)
