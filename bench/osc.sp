@@ -23,15 +23,15 @@ vhalf half 0 {vddd/2}
 
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
-* pb and node X settle in about four periods after enable, so timing starts 1.5 us after it, and
-* three periods still fit a ring as slow as 1.4 MHz
-.tran 2n 4.5u
+* pb and node X settle in about four periods after enable, so timing starts 1 us after it, and
+* three periods still fit a ring as slow as 1.6 MHz
+.tran 2n 3.8u
 .control
 set num_threads=1
 save v(xcore.restored) v(half)
 run
-meas tran tstart when v(xcore.restored)=v(half) rise=1 td=1.7u
-meas tran tstop when v(xcore.restored)=v(half) rise=4 td=1.7u
+meas tran tstart when v(xcore.restored)=v(half) rise=1 td=1.2u
+meas tran tstop when v(xcore.restored)=v(half) rise=4 td=1.2u
 meas tran vmean avg v(xcore.restored) from=$&tstart to=$&tstop
 let f100_mhz = 3 / (tstop - tstart) / 1e6
 let duty_pct = 50 * vmean / v(half)[0]
