@@ -37,5 +37,6 @@ let f100_mhz = 3 / (tstop - tstart) / 1e6
 let duty_pct = 50 * vmean / v(half)[0]
 echo "f100_mhz = $&f100_mhz"
 echo "duty_pct = $&duty_pct"
+rusage time
 .endc
 .end

@@ -13,7 +13,7 @@ xsensor vcm sens qt_sensor iin={iin}
 xical vcm ical qt_reference iref=80n
 xibias vcm ibias qt_reference iref=100n
 vclk clk 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)
-ven osc_en 0 pulse(0 {vddd} 1u 1n 1n 1 2)
+ven osc_en 0 pwl(0 0 0.2u 0 0.201u {vddd})
 * preset stays low, so the operating point starts the front end settled at its input current
 vpreset preset 0 0
 vsel_s sel_s 0 {vddd}
@@ -22,19 +22,20 @@ vhalf half 0 {vddd/2}
 
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
-.tran 2n 6u
+* averaged over three periods from 1 us after enable, once pb and node X have settled
+.tran 2n 3.8u
 .control
 set num_threads=1
 save v(xcore.restored) v(half) i(vdda) i(vddd) v(vdda) v(vddd)
 run
-* average over whole ring periods after settling
-meas tran tstart when v(xcore.restored)=v(half) rise=3
-meas tran tstop when v(xcore.restored)=v(half) rise=9
+meas tran tstart when v(xcore.restored)=v(half) rise=1 td=1.2u
+meas tran tstop when v(xcore.restored)=v(half) rise=4 td=1.2u
 meas tran ianalog avg i(vdda) from=$&tstart to=$&tstop
 meas tran idigital avg i(vddd) from=$&tstart to=$&tstop
 let vdda_uw = -1e6 * ianalog * v(vdda)[0]
 let vddd_uw = -1e6 * idigital * v(vddd)[0]
 echo "vdda_uw = $&vdda_uw"
 echo "vddd_uw = $&vddd_uw"
+rusage time
 .endc
 .end

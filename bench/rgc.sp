@@ -131,5 +131,6 @@ let sens_err_mv = err_mv
 echo "pm_min_deg = $&pm_min_deg"
 echo "gain_db_min = $&gain_db_min"
 echo "sens_err_mv = $&sens_err_mv"
+rusage time
 .endc
 .end

@@ -63,5 +63,6 @@ meas tran ileft avg excess from=48u to=48.75u
 echo "settle_lsb = $&settle_lsb"
 let excess_end_pa = 1e12 * ileft
 echo "excess_end_pa = $&excess_end_pa"
+rusage time
 .endc
 .end

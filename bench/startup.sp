@@ -32,5 +32,6 @@ set num_threads=1
 save v(xcore.restored) v(half)
 run
 wrdata startup.dat v(xcore.restored) v(half)
+rusage time
 .endc
 .end

@@ -133,7 +133,9 @@ def run(setting, name, body, minutes=10):
 
 def _run(setting, name, body, minutes, option):
     deck = setting.folder / f"{name}.sp"
-    deck.write_text("\n".join([f"* {name}", setting.header, setting.netlist, option, body, ".end", ""]))
+    # rusage leaves the run's CPU time in its log, from which the README's table of bench costs is made
+    deck.write_text("\n".join([f"* {name}", setting.header, setting.netlist, option, body,
+                                ".control", "rusage time", ".endc", ".end", ""]))
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, env=setting.environment,
                               capture_output=True, text=True, timeout=minutes * 60)

@@ -1,0 +1,49 @@
+"""Runs and CPU seconds of each bench in a whole sign-off run, from the ngspice logs it left.
+
+Every deck and every run of the model ends with `rusage time`, so each ngspice log holds its
+'Total analysis time'. The table goes to standard output, in the form of the README's.
+
+    python3 doc/bench_costs.py [build/signoff]
+"""
+
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CPU = re.compile(r"^Total analysis time \(seconds\) = ([\d.eE+-]+)", re.M)
+
+
+def costs(runs):
+    """{(configuration, bench): [runs, CPU seconds]} over every ngspice log below runs."""
+    table = defaultdict(lambda: [0, 0.0])
+    for log in sorted(runs.rglob("*.log")):
+        found = CPU.findall(log.read_text(errors="replace"))
+        if not found:
+            continue
+        parts = log.relative_to(runs).parts
+        configuration = parts[0]
+        # a bench's runs sit under spec/BENCH/..., a fault's under its own folder
+        bench = parts[2] if len(parts) > 3 and parts[1] == "spec" else "/".join(parts[1:3])
+        entry = table[(configuration, bench)]
+        entry[0] += len(found)
+        entry[1] += sum(float(value) for value in found)
+    return table
+
+
+def main(runs):
+    table = costs(runs)
+    if not table:
+        raise SystemExit(f"{runs}: no ngspice log with a CPU time")
+    print("| Configuration | Bench | Runs | CPU s |")
+    print("|---|---|---|---|")
+    total = 0.0
+    for (configuration, bench), (count, seconds) in sorted(table.items(), key=lambda item: -item[1][1]):
+        print(f"| {configuration} | {bench} | {count} | {seconds:.0f} |")
+        total += seconds
+    print(f"| all | | {sum(count for count, _ in table.values())} | {total:.0f} ({total / 60:.0f} core-minutes) |")
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff")
