@@ -10,7 +10,7 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,circuit/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists schematics clean test sim
+.PHONY: all netlists schematics clean test sim crossings
 
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -32,6 +32,11 @@ test: cosim
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 netlists: $(NETLISTS)
+
+# each block's shortest bench at the crossings outside the sign-off corners, run once and recorded
+crossings: netlists
+	signoff sim bench/crossings/crossings.toml osc rgc startup settle --samples 0 --out build/crossings
+	$(PYTHON) doc/crossings_table.py build/crossings/spec/values.csv > doc/crossings.md
 
 # the leaf schematics that scripts type out; the edge detector's are drawn by hand
 schematics:
