@@ -16,7 +16,7 @@ First attempt: the replica's source was made ten copies of the pedestal device, 
 Still open. A replica with the mirror input's W/L at a tenth of its area would keep the voltage and settle ten times faster; its threshold offset against the long device must then be checked over corners.
 
 ## Duty cycle of the restored output
-The load inverters trip above vdda/2 at typ_1p20V_27C and slow_1p32V_m20C, so the restored output is high 53.8 % and 54.2 % of the period against the 47 to 53 % bound (osc bench, schematic). Still open. A full-swing load inverter whose trip tracks vdda/2 is the planned fix, which also shortens the fixed delay per stage (about 1.5 ns now).
+The load inverters trip above vdda/2 at typ_1p20V_27C and slow_1p32V_m20C, so the restored output is high 53.8 % and 54.2 % of the period against the 47 to 53 % bound (osc bench, schematic). In a three-stage ring the output is high for two falls and one rise of the stage nodes, so any difference between rise and fall times shows in the duty. The load stage with copied bias and a weak input NMOS (0.2u/0.13u) puts the ring's own output at 46.6 to 51.1 % at 104 nA over the five corners (ring-alone deck); the restorer's share is in the osc bench figures.
 
 ## Transient stalls at nA bias nodes
 Transient runs of the whole front end stopped with 'timestep too small' at high-impedance nodes (ical, ibias, isch, sens, ithr, the restorer's footer diode, the ring's NAND output) at random times and corners. A 2 ns step limit, abstol = 1e-15, the Gear method and a replaced rhigh resistor each cleared some runs and not others (osc deck at typ_1p20V_27C, fast_1p32V_70C and slow_1p32V_m20C, six settings).
@@ -38,12 +38,15 @@ Fix: the curve runs, osc and power keep preset low, so their operating point hol
 The osc_lin bench gives 0.19 % of full scale at typ_1p20V_27C but 0.67 % at fast_1p08V_70C against the 0.6 % row (`signoff sim signoff/quiet_tally.toml osc_lin --corner fast_1p08V_70C,typ_1p20V_27C`, schematic). The whole sign-off run of the same design then gave 1.83 % at fast_1p32V_70C, 1.45 % at slow_1p08V_m20C and 0.94 % at slow_1p32V_m20C, so the load inverters fall short at every corner but the typical one. The curve there is smoothly concave: its slope falls from 33 kHz/nA below 10 nA to 30.4 kHz/nA near 100 nA. That fits a fixed delay of about 15 ns a period, some 2.5 ns at each of the six stage transitions, against about 5 ns a period at typ. At the low supply and the fast corner the load inverters, starved from ithr, switch slowly.
 Attempt 1, the first cut as it was drawn: 0.68 % at fast_1p08V_70C with 50 nA of load-inverter bias (osc_lin at that corner).
 Attempt 2, twice the load-inverter bias (ithr at 100 nA) for shorter edges: the ring then ran at 3.87 MHz at 100 nA at fast_1p08V_70C, over the 3.6 MHz row, while the slow corners stayed near 2.4 MHz (osc at five corners). A larger MIM capacitor would bring the fast corner in but put the slow corners under 2.2 MHz, so the bias went back to 50 nA. The stalled run of that attempt gave no linearity figure.
-Still open. The planned fix is a load inverter whose delay and trip point stay put over corner and supply, for example one with positive feedback from its output buffer, so that the bow and the spread of f100 over corners both shrink.
+Attempt 3, a keeper and then a feedback capacitor on the load inverter (ring-alone deck): the keeper left the stage delay near 20 ns at 100 nA and typ_1p20V_27C went from 0.30 to about 1.3 %. An 8 fF capacitor from each buffer output back to its node gave 1.67 % at fast_1p32V_70C and 1.83 % at slow_1p08V_m20C, because the kick comes only once the buffer has moved.
+Attempt 4, strong inputs with headers and footers of 5 to 45 copies of 4u/4u from ithr: slow_1p08V_m20C fell to 0.09 to 0.30 %, but fast_1p32V_70C stayed at 0.46 to 1.81 % at a ring current of 3.5 to 11.8 uA.
+Fix: the load inverter keeps strong inputs (0.8u/0.13u and 0.2u/0.13u, no series diode), and its header and footer are copies of pb and nb (6u/4u each), so every current in it scales with iosc and its delay scales as 1/iosc. In the ring-alone deck (iosc 6 to 104 nA) this gives 0.23 % at fast_1p32V_70C, 0.45 % at fast_1p08V_70C, 0.23 % at typ_1p20V_27C, 0.10 % at slow_1p08V_m20C and 0.09 % at slow_1p32V_m20C, against 2.25, 0.30 and 1.44 % for the first cut in the same deck. Two variants failed. Header and footer built from exact 1u/4u units (six fingers each) gave 0.09 % at fast_1p32V_70C but 2.44 % at typ_1p20V_27C, because with equal limits the inverter's trip is left to the small difference of the two. Footers of 10 to 14 units instead gave 0.50 to 0.57 % at fast_1p32V_70C. The single 6u NMOS footer is about twice six units through the narrow-width effect, which keeps the trip defined by the input NMOS at every corner.
 
 ## Frequency spread over mismatch at the slow corner
-At slow_1p32V_m20C one of 20 mismatch samples runs at 2.15 MHz at 100 nA, under the 2.2 MHz row, while the nominal corner gives 2.40 MHz and the next lowest sample 2.27 MHz (`signoff sim signoff/quiet_tally.toml osc --corner fast_1p08V_70C,slow_1p32V_m20C,slow_1p08V_m20C --samples 20`, stopped after 42 of its 63 runs, schematic). The ring's bias diode is a single 1u/4u device that each stage copies three times, so its threshold mismatch goes straight into every stage current.
-Attempt 1: the bias diode, its copies and the NMOS starving pair at 2u/8u, the same W/L on four times the area. The ring then ran at 43 MHz at typ_1p20V_27C (osc at typ_1p20V_27C and fast_1p08V_70C), probably because each switch now dumps the charge of three wider source junctions into its stage node, so that the nodes jump through the trip point. This was not examined further, and the change was reverted.
-Still open. A longer channel at the same width (1u/8u), which keeps the junctions and halves the diode's mismatch, or a bias diode of several repeated units with more copies per stage, are the next steps.
+At slow_1p32V_m20C one of 20 mismatch samples runs at 2.15 MHz at 100 nA, under the 2.2 MHz row, while the nominal corner gives 2.40 MHz and the next lowest sample 2.27 MHz (`signoff sim signoff/quiet_tally.toml osc --corner fast_1p08V_70C,slow_1p32V_m20C,slow_1p08V_m20C --samples 20`, stopped after 42 of its 63 runs, schematic). The ring's bias diode is a single 1u/4u device that each stage copies three times, so its threshold mismatch goes straight into every stage current. A deck of the ring alone, fed by an ideal sink at pb, gives 4.6 % sigma on f at 104 nA over 12 seeds at that corner.
+Attempt 1: the bias diode, its copies and the NMOS starving pair at 2u/8u, the same W/L on four times the area. The ring then ran at 43 MHz at typ_1p20V_27C (osc at typ_1p20V_27C and fast_1p08V_70C). The same change in the ring-alone deck runs at 41.7 MHz at 100 nA, with the stage nodes swinging only between 0.52 and 0.82 V. Each time a switch closes, the node jumps 0.37 V towards its new ramp (0.10 V with 1u/4u). While a switch is open, the drain node of its starving copies sits at the rail with the copies in triode, and the channel charge of those long devices is shared into the stage node when the switch closes. It is the channel, not the source junctions: 1u/8u (same width and junctions as 1u/4u) gives a 0.25 V jump and 3.7 MHz. With a jump that large, the node crosses the load stage's trip at once, and the ring locks into a mode of about six load-stage delays a period with small swings. Copies of 4u/4u fail the same way (10 to 20 MHz).
+Attempt 2: a longer bias diode than its copies (2u/8u or 4u/16u against 1u/4u copies, same W/L) keeps the copies small but moves f at 100 nA by 13 to 50 % over the corners, and a wider one (4u/4u against 1u/4u) by 26 % at typ_1p20V_27C (ring-alone deck), through the short-channel and narrow-width effects. Diode and copies must share W and L.
+Fix in this cut: the NMOS reference is four repeated 1u/4u units at four times iosc, which brings the ring-alone sigma to 3.1 % at slow_1p32V_m20C (12 seeds). Still open: the single pb diode is the largest term. It must match the preset replica's density in qt_bias, and more pb units would need proportionally more copies, whose drain charge brings back the small-swing mode.
 
 ## Sensor pin error at the slow corner
 The rgc bench puts the sens pin 13.2 mV from vcm at 100 nA at slow_1p32V_m20C, against the 10 mV that keeps the leak through the sensor's 100 MOhm under 0.1 nA (`signoff sim signoff/quiet_tally.toml rgc`, schematic; 7.2 mV at typ_1p20V_27C). The loop's DC gain there falls to 17 dB at 100 nA, and the amplifier's load is unbalanced by 1.5 % on purpose to feed its level diode, which probably adds a systematic offset. The ical loop's gain at the slow corners is only 3 dB, which leaves the ical pin 20 mV from vcm, or 0.02 nA through a 1 GOhm source.
