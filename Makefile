@@ -36,6 +36,7 @@ netlists: $(NETLISTS)
 # the leaf schematics that scripts type out; the edge detector's are drawn by hand
 schematics:
 	$(PYTHON) xschem/generate/bias_and_input.py
+	$(PYTHON) xschem/generate/front_end.py
 	$(PYTHON) xschem/generate/ring.py
 	$(PYTHON) xschem/generate/schmitt.py
 

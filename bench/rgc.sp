@@ -1,4 +1,4 @@
-* rgc: input loop gain with the sensor, ical loop, sens error at 100 nA
+* rgc: input loop gain with the sensor, ical loop, pin errors
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -36,10 +36,11 @@ cr ical vcm {cpin}
 iinj_r 0 ical dc 0 ac 0
 
 * front end as the upper level wires it
-xbias vdda 0 ibias x tail_s tail_r ilim ithr isch vpn vpp qt_bias
-xsens vdda 0 vcm_s sens is tail_s comp_s qt_rgc
-xical vdda 0 vcm_r ical ir tail_r comp_r qt_rgc
-xccomp comp_r 0 cap_cmim w=58u l=58u m=1
+xbias vdda 0 ibias x tail_s tail_r ilim ithr isch vpn vpp fol_s fol_r qt_bias
+xsens vdda 0 vcm_s sens is tail_s comp_s fol_s lev_s qt_rgc
+xical vdda 0 vcm_r ical ir tail_r comp_r fol_r lev_r qt_rgc
+xrgain comp_s lev_s 0 rhigh w=0.5u l=3000u m=1 b=0
+xccomp comp_r 0 cap_cmim w=48u l=48u m=1
 xsel vdda 0 is ir x pb vpn vpp sel_s sel_r preset qt_sel
 xmirror 0 x pb ilim qt_mirror
 xring pb pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
@@ -51,11 +52,17 @@ vpreset preset 0 0
 rthr vdda ithr 1Meg
 rsch vdda isch 1Meg
 
+* The operating point has a false solution with the ical pin above vdda at ss, 1.32 V, which a
+* supply ramp never reaches, so both pins start at vcm.
+.nodeset v(sens)=0.6 v(ical)=0.6 v(x)=0.3
+
 .control
 set num_threads=1
 let pm_all = vector(5)
-let gain_all = vector(5)
-let err_mv = -1
+let gain_sens = vector(3)
+let gain_ical = vector(2)
+let err_mv = vector(4)
+let err_ical = vector(2)
 
 * loop gain = (in/comp with vcm-pin drive) x (-comp/in with current into the pin), exact since neither stimulus enters the loop elsewhere
 let k = 0
@@ -80,9 +87,11 @@ while k < 5
   end
   reset
 
-  if k = 2
+  if k < 3
     op
-    let err_mv = abs(v(sens) - 0.6)*1000
+    let slot = k + 1
+    let err_mv[slot] = 1000 * (v(sens) - 0.6)
+    let err_ical[0] = 1000 * (v(ical) - 0.6)
     destroy all
   end
 
@@ -118,18 +127,51 @@ while k < 5
   end
   let pm_all[k] = pm
   let dc_db = loop_db[0]
-  let gain_all[k] = dc_db
-  echo "case $&k: fc_hz $&fc pm_deg $&pm dc_db $&dc_db"
+  let amp_db = db(amp)
+  let amp_dc_db = amp_db[0]
+  if k < 3
+    let gain_sens[k] = amp_dc_db
+  else
+    let slot = k - 3
+    let gain_ical[slot] = amp_dc_db
+  end
+  echo "case $&k: fc_hz $&fc pm_deg $&pm loop_db $&dc_db amp_db $&amp_dc_db"
   destroy all
   let k = k + 1
 end
 
 * a case with no crossing counts as a failed margin
 let pm_min_deg = vecmin(pm_all)
-let gain_db_min = vecmin(gain_all)
-let sens_err_mv = err_mv
 echo "pm_min_deg = $&pm_min_deg"
-echo "gain_db_min = $&gain_db_min"
+
+* amplifier DC gain A of each loop
+let gain_sens_db_min = vecmin(gain_sens)
+let gain_sens_db_max = vecmax(gain_sens)
+let gain_ical_db_min = vecmin(gain_ical)
+let gain_ical_db_max = vecmax(gain_ical)
+echo "gain_sens_db_min = $&gain_sens_db_min"
+echo "gain_sens_db_max = $&gain_sens_db_max"
+echo "gain_ical_db_min = $&gain_ical_db_min"
+echo "gain_ical_db_max = $&gain_ical_db_max"
+
+* pin errors, signed, at 0, 1, 10 and 100 nA; the row takes 100 nA
+alterparam isens=0
+reset
+op
+let err_mv[0] = 1000 * (v(sens) - 0.6)
+let sens_err_mv = abs(err_mv[3])
+let sens_span_mv = vecmax(err_mv) - vecmin(err_mv)
+let sens_err_0na_mv = err_mv[0]
+let sens_err_1na_mv = err_mv[1]
+let sens_err_10na_mv = err_mv[2]
+let sens_err_100na_mv = err_mv[3]
 echo "sens_err_mv = $&sens_err_mv"
+echo "sens_err_0na_mv = $&sens_err_0na_mv"
+echo "sens_err_1na_mv = $&sens_err_1na_mv"
+echo "sens_err_10na_mv = $&sens_err_10na_mv"
+echo "sens_err_100na_mv = $&sens_err_100na_mv"
+echo "sens_span_mv = $&sens_span_mv"
+let ical_err_mv = err_ical[0]
+echo "ical_err_mv = $&ical_err_mv"
 .endc
 .end

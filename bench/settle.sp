@@ -26,10 +26,11 @@ xsensor vcm sens qt_sensor iin=0
 xical vcm ical qt_reference iref=80n
 xibias vcm ibias qt_reference iref=100n
 * the front end's blocks, placed here so that the probe sits at the mirror's output
-xbias vdda 0 ibias x tail_s tail_r ilim ithr isch vpn vpp qt_bias
-xrgc_sens vdda 0 vcm sens is tail_s comp_s qt_rgc
-xrgc_ical vdda 0 vcm ical ir tail_r comp_r qt_rgc
-xccomp_r comp_r 0 cap_cmim w=58u l=58u m=1
+xbias vdda 0 ibias x tail_s tail_r ilim ithr isch vpn vpp fol_s fol_r qt_bias
+xrgc_sens vdda 0 vcm sens is tail_s comp_s fol_s lev_s qt_rgc
+xrgc_ical vdda 0 vcm ical ir tail_r comp_r fol_r lev_r qt_rgc
+xrgain_s comp_s lev_s 0 rhigh w=0.5u l=3000u m=1 b=0
+xccomp_r comp_r 0 cap_cmim w=48u l=48u m=1
 xsel vdda 0 is ir x pb vpn vpp sel_s sel_r preset qt_sel
 xmirror 0 x mout ilim qt_mirror
 vprobe pb mout 0
@@ -40,10 +41,11 @@ xschmitt vdda 0 vddd isch ring restored qt_schmitt
 xsensor2 vcm sens2 qt_sensor iin=0
 xical2 vcm ical2 qt_reference iref=80n
 xibias2 vcm ibias2 qt_reference iref=100n
-xbias2 vdda 0 ibias2 x2 tail_s2 tail_r2 ilim2 ithr2 isch2 vpn2 vpp2 qt_bias
-xrgc_sens2 vdda 0 vcm sens2 is2 tail_s2 comp_s2 qt_rgc
-xrgc_ical2 vdda 0 vcm ical2 ir2 tail_r2 comp_r2 qt_rgc
-xccomp_r2 comp_r2 0 cap_cmim w=58u l=58u m=1
+xbias2 vdda 0 ibias2 x2 tail_s2 tail_r2 ilim2 ithr2 isch2 vpn2 vpp2 fol_s2 fol_r2 qt_bias
+xrgc_sens2 vdda 0 vcm sens2 is2 tail_s2 comp_s2 fol_s2 lev_s2 qt_rgc
+xrgc_ical2 vdda 0 vcm ical2 ir2 tail_r2 comp_r2 fol_r2 lev_r2 qt_rgc
+xrgain_s2 comp_s2 lev_s2 0 rhigh w=0.5u l=3000u m=1 b=0
+xccomp_r2 comp_r2 0 cap_cmim w=48u l=48u m=1
 xsel2 vdda 0 is2 ir2 x2 pb2 vpn2 vpp2 sel_s open open qt_sel
 xmirror2 0 x2 mout2 ilim2 qt_mirror
 vprobe2 pb2 mout2 0

@@ -4,100 +4,168 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/generate/bias_and_input.py. Edit the script, then run make schematics.} -400 -600 0 0 0.3 0.3 {}
-C {iopin.sym} -200 -380 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -200 -360 0 0 {name=p2 lab=vss}
-C {iopin.sym} -200 -340 0 0 {name=p3 lab=ibias}
-C {iopin.sym} -200 -320 0 0 {name=p4 lab=ped}
-C {iopin.sym} -200 -300 0 0 {name=p5 lab=tail_s}
-C {iopin.sym} -200 -280 0 0 {name=p6 lab=tail_r}
-C {iopin.sym} -200 -260 0 0 {name=p7 lab=ilim}
-C {iopin.sym} -200 -240 0 0 {name=p8 lab=ithr}
-C {iopin.sym} -200 -220 0 0 {name=p9 lab=isch}
-C {iopin.sym} -200 -200 0 0 {name=p10 lab=vpn}
-C {iopin.sym} -200 -180 0 0 {name=p11 lab=vpp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l12 lab=ibias}
-C {lab_pin.sym} 280 0 0 0 {name=l13 lab=ibias}
-C {lab_pin.sym} 320 30 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 320 0 0 1 {name=l15 lab=vss}
-T {reference diode, 100 nA from ibias} 340 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2 l=4u w=6.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l16 lab=tail_s}
-C {lab_pin.sym} 280 200 0 0 {name=l17 lab=ibias}
-C {lab_pin.sym} 320 230 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 320 200 0 1 {name=l19 lab=vss}
-T {460 nA sensor amplifier tail, width trimmed in simulation for the narrow-width effect} 340 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M3 l=4u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 370 0 1 {name=l20 lab=tail_r}
-C {lab_pin.sym} 280 400 0 0 {name=l21 lab=ibias}
-C {lab_pin.sym} 320 430 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 320 400 0 1 {name=l23 lab=vss}
-T {0.6x, 60 nA ical amplifier tail} 340 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 570 0 1 {name=l24 lab=ithr}
-C {lab_pin.sym} 280 600 0 0 {name=l25 lab=ibias}
-C {lab_pin.sym} 320 630 0 1 {name=l26 lab=vss}
-C {lab_pin.sym} 320 600 0 1 {name=l27 lab=vss}
-T {0.5x, 50 nA load-inverter bias} 340 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=M5 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 770 0 1 {name=l28 lab=isch}
-C {lab_pin.sym} 280 800 0 0 {name=l29 lab=ibias}
-C {lab_pin.sym} 320 830 0 1 {name=l30 lab=vss}
-C {lab_pin.sym} 320 800 0 1 {name=l31 lab=vss}
-T {0.5x, 50 nA restorer bias} 340 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=M6 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 970 0 1 {name=l32 lab=pref}
-C {lab_pin.sym} 280 1000 0 0 {name=l33 lab=ibias}
-C {lab_pin.sym} 320 1030 0 1 {name=l34 lab=vss}
-C {lab_pin.sym} 320 1000 0 1 {name=l35 lab=vss}
-T {copy of M1, about 145 nA at its higher drain voltage} 340 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=M7 l=4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1170 0 1 {name=l36 lab=vpp}
-C {lab_pin.sym} 280 1200 0 0 {name=l37 lab=ibias}
-C {lab_pin.sym} 320 1230 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} 320 1200 0 1 {name=l39 lab=vss}
-T {0.4x, 40 nA out of the vpp replica} 340 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=M8 l=4u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1430 0 1 {name=l40 lab=pref}
-C {lab_pin.sym} 280 1400 0 0 {name=l41 lab=pref}
-C {lab_pin.sym} 320 1370 0 1 {name=l42 lab=vdda}
-C {lab_pin.sym} 320 1400 0 1 {name=l43 lab=vdda}
-T {PMOS reference, ten 1u/4u fingers} 340 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=M9 l=14u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 30 0 1 {name=l44 lab=ped}
-C {lab_pin.sym} 540 0 0 0 {name=l45 lab=pref}
-C {lab_pin.sym} 580 -30 0 1 {name=l46 lab=vdda}
-C {lab_pin.sym} 580 0 0 1 {name=l47 lab=vdda}
-T {4 nA pedestal, one finger lengthened to 14u, trimmed in simulation} 600 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 200 0 0 {name=M10 l=4u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 230 0 1 {name=l48 lab=ilim}
-C {lab_pin.sym} 540 200 0 0 {name=l49 lab=pref}
-C {lab_pin.sym} 580 170 0 1 {name=l50 lab=vdda}
-C {lab_pin.sym} 580 200 0 1 {name=l51 lab=vdda}
-T {ten fingers, 130 to 145 nA limiter bias} 600 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 400 0 0 {name=M11 l=14u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 430 0 1 {name=l52 lab=vpn}
-C {lab_pin.sym} 540 400 0 0 {name=l53 lab=pref}
-C {lab_pin.sym} 580 370 0 1 {name=l54 lab=vdda}
-C {lab_pin.sym} 580 400 0 1 {name=l55 lab=vdda}
-T {ten copies of the pedestal device, so vpn tracks the pedestal at every corner} 600 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 600 0 0 {name=M12 l=20u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 570 0 1 {name=l56 lab=vpr}
-C {lab_pin.sym} 540 600 0 0 {name=l57 lab=vpn}
-C {lab_pin.sym} 580 630 0 1 {name=l58 lab=vss}
-C {lab_pin.sym} 580 600 0 1 {name=l59 lab=vss}
-T {ten copies of the mirror's M1, 4 nA each} 600 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 800 0 0 {name=M13 l=4u w=200u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 770 0 1 {name=l60 lab=vpn}
-C {lab_pin.sym} 540 800 0 0 {name=l61 lab=vpn}
-C {lab_pin.sym} 580 830 0 1 {name=l62 lab=vpr}
-C {lab_pin.sym} 580 800 0 1 {name=l63 lab=vss}
-T {ten copies of the mirror's M2} 600 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1000 0 0 {name=M14 l=4u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 1030 0 1 {name=l64 lab=vpp}
-C {lab_pin.sym} 540 1000 0 0 {name=l65 lab=vpp}
-C {lab_pin.sym} 580 970 0 1 {name=l66 lab=vdda}
-C {lab_pin.sym} 580 1000 0 1 {name=l67 lab=vdda}
-T {ten copies of the ring's 1u/4u bias diode} 600 940 0 0 0.2 0.2 {}
-T {The replicas carry ten times the pedestal in ten unit copies, so they sit at the open-input voltage of x and pb.} -400 200 0 0 0.2 0.2 {}
+C {iopin.sym} 0 0 0 1 {name=p_vdda lab=vdda}
+C {iopin.sym} 0 540 0 1 {name=p_vss lab=vss}
+C {iopin.sym} 0 360 0 1 {name=p_ibias lab=ibias}
+C {iopin.sym} 520 150 0 0 {name=p_ped lab=ped}
+C {iopin.sym} 520 390 0 0 {name=p_tail_s lab=tail_s}
+C {iopin.sym} 720 390 0 0 {name=p_tail_r lab=tail_r}
+C {iopin.sym} 720 150 0 0 {name=p_ilim lab=ilim}
+C {iopin.sym} 920 390 0 0 {name=p_ithr lab=ithr}
+C {iopin.sym} 1120 390 0 0 {name=p_isch lab=isch}
+C {iopin.sym} 2000 230 0 0 {name=p_vpn lab=vpn}
+C {iopin.sym} 1780 280 0 0 {name=p_vpp lab=vpp}
+C {iopin.sym} 1320 390 0 0 {name=p_fol_s lab=fol_s}
+C {iopin.sym} 1520 390 0 0 {name=p_fol_r lab=fol_r}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 440 0 0 {name=M1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 120 410 120 360 {lab=ibias}
+N 0 360 1660 360 {lab=ibias}
+N 80 440 60 440 {lab=ibias}
+N 60 440 60 360 {lab=ibias}
+T {reference diode,} 40 570 0 0 0.2 0.2 {}
+T {100 nA from ibias} 40 585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 440 0 0 {name=M6 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 280 440 260 440 {lab=ibias}
+N 260 440 260 360 {lab=ibias}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=M8 l=4u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 320 130 320 190 {lab=pref}
+N 320 190 320 410 {lab=pref}
+N 280 100 260 100 {lab=pref}
+N 260 100 260 190 {lab=pref}
+N 260 190 1860 190 {lab=pref}
+T {copy of M1, about 145 nA} 240 570 0 0 0.2 0.2 {}
+T {at its higher drain voltage} 240 585 0 0 0.2 0.2 {}
+T {PMOS reference,} 240 220 0 0 0.2 0.2 {}
+T {ten 1u/4u fingers} 240 235 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=M9 l=14u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 480 100 460 100 {lab=pref}
+N 460 100 460 190 {lab=pref}
+N 520 130 520 150 {lab=ped}
+T {4 nA pedestal, one finger} 440 220 0 0 0.2 0.2 {}
+T {lengthened to 14u,} 440 235 0 0 0.2 0.2 {}
+T {trimmed in simulation} 440 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=M10 l=4u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 680 100 660 100 {lab=pref}
+N 660 100 660 190 {lab=pref}
+N 720 130 720 150 {lab=ilim}
+T {ten fingers, 130 to} 640 220 0 0 0.2 0.2 {}
+T {145 nA limiter bias} 640 235 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 440 0 0 {name=M2 l=4u w=6.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 480 440 460 440 {lab=ibias}
+N 460 440 460 360 {lab=ibias}
+N 520 410 520 390 {lab=tail_s}
+T {460 nA sensor amplifier tail,} 440 570 0 0 0.2 0.2 {}
+T {width trimmed in simulation} 440 585 0 0 0.2 0.2 {}
+T {for the narrow-width effect} 440 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 440 0 0 {name=M3 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 680 440 660 440 {lab=ibias}
+N 660 440 660 360 {lab=ibias}
+N 720 410 720 390 {lab=tail_r}
+T {10 nA ical amplifier tail,} 640 570 0 0 0.2 0.2 {}
+T {low so a small MIM sets} 640 585 0 0 0.2 0.2 {}
+T {its bandwidth} 640 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 440 0 0 {name=M4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 880 440 860 440 {lab=ibias}
+N 860 440 860 360 {lab=ibias}
+N 920 410 920 390 {lab=ithr}
+T {0.5x, 50 nA} 840 570 0 0 0.2 0.2 {}
+T {load-inverter bias} 840 585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 440 0 0 {name=M5 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1080 440 1060 440 {lab=ibias}
+N 1060 440 1060 360 {lab=ibias}
+N 1120 410 1120 390 {lab=isch}
+T {0.5x, 50 nA} 1040 570 0 0 0.2 0.2 {}
+T {restorer bias} 1040 585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 440 0 0 {name=M15 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1280 440 1260 440 {lab=ibias}
+N 1260 440 1260 360 {lab=ibias}
+N 1320 410 1320 390 {lab=fol_s}
+T {20 nA sink of the} 1240 570 0 0 0.2 0.2 {}
+T {sensor loop's follower} 1240 585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 440 0 0 {name=M16 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1480 440 1460 440 {lab=ibias}
+N 1460 440 1460 360 {lab=ibias}
+N 1520 410 1520 390 {lab=fol_r}
+T {20 nA sink of the} 1440 570 0 0 0.2 0.2 {}
+T {ical loop's follower} 1440 585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 440 0 0 {name=M7 l=4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1680 440 1660 440 {lab=ibias}
+N 1660 440 1660 360 {lab=ibias}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=M14 l=4u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1720 130 1720 410 {lab=vpp}
+N 1680 100 1660 100 {lab=vpp}
+N 1660 100 1660 160 {lab=vpp}
+N 1660 160 1720 160 {lab=vpp}
+N 1720 280 1780 280 {lab=vpp}
+T {0.4x, 40 nA out of} 1640 570 0 0 0.2 0.2 {}
+T {the vpp replica} 1640 585 0 0 0.2 0.2 {}
+T {ten copies of the ring's} 1700 220 0 0 0.2 0.2 {}
+T {1u/4u bias diode} 1700 235 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 100 0 0 {name=M11 l=14u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1880 100 1860 100 {lab=pref}
+N 1860 100 1860 190 {lab=pref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 280 0 0 {name=M13 l=2u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 440 0 0 {name=M12 l=20u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1920 130 1920 250 {lab=vpn}
+N 1920 230 1840 230 {lab=vpn}
+N 1840 230 1840 440 {lab=vpn}
+N 1840 440 1880 440 {lab=vpn}
+N 1840 280 1880 280 {lab=vpn}
+N 1920 310 1920 410 {lab=vpr}
+N 1920 230 2000 230 {lab=vpn}
+T {ten copies of the pedestal device, so} 2060 90 0 0 0.2 0.2 {}
+T {vpn tracks the pedestal at every corner} 2060 105 0 0 0.2 0.2 {}
+T {ten copies of the mirror's M2} 2060 270 0 0 0.2 0.2 {}
+T {ten copies of the mirror's M1, 4 nA each} 2060 440 0 0 0.2 0.2 {}
+T {The replicas carry ten times the pedestal in ten unit copies,} 1700 620 0 0 0.2 0.2 {}
+T {so they sit at the open-input voltage of x and pb.} 1700 635 0 0 0.2 0.2 {}
+N 0 0 1920 0 {lab=vdda}
+N 320 70 320 0 {lab=vdda}
+N 320 100 400 100 {lab=vdda}
+C {lab_pin.sym} 400 100 0 1 {name=l1 lab=vdda}
+N 520 70 520 0 {lab=vdda}
+N 520 100 600 100 {lab=vdda}
+C {lab_pin.sym} 600 100 0 1 {name=l2 lab=vdda}
+N 720 70 720 0 {lab=vdda}
+N 720 100 800 100 {lab=vdda}
+C {lab_pin.sym} 800 100 0 1 {name=l3 lab=vdda}
+N 1720 70 1720 0 {lab=vdda}
+N 1720 100 1800 100 {lab=vdda}
+C {lab_pin.sym} 1800 100 0 1 {name=l4 lab=vdda}
+N 1920 70 1920 0 {lab=vdda}
+N 1920 100 2000 100 {lab=vdda}
+C {lab_pin.sym} 2000 100 0 1 {name=l5 lab=vdda}
+N 0 540 1920 540 {lab=vss}
+N 120 470 120 540 {lab=vss}
+N 120 440 200 440 {lab=vss}
+C {lab_pin.sym} 200 440 0 1 {name=l6 lab=vss}
+N 320 470 320 540 {lab=vss}
+N 320 440 400 440 {lab=vss}
+C {lab_pin.sym} 400 440 0 1 {name=l7 lab=vss}
+N 520 470 520 540 {lab=vss}
+N 520 440 600 440 {lab=vss}
+C {lab_pin.sym} 600 440 0 1 {name=l8 lab=vss}
+N 720 470 720 540 {lab=vss}
+N 720 440 800 440 {lab=vss}
+C {lab_pin.sym} 800 440 0 1 {name=l9 lab=vss}
+N 920 470 920 540 {lab=vss}
+N 920 440 1000 440 {lab=vss}
+C {lab_pin.sym} 1000 440 0 1 {name=l10 lab=vss}
+N 1120 470 1120 540 {lab=vss}
+N 1120 440 1200 440 {lab=vss}
+C {lab_pin.sym} 1200 440 0 1 {name=l11 lab=vss}
+N 1320 470 1320 540 {lab=vss}
+N 1320 440 1400 440 {lab=vss}
+C {lab_pin.sym} 1400 440 0 1 {name=l12 lab=vss}
+N 1520 470 1520 540 {lab=vss}
+N 1520 440 1600 440 {lab=vss}
+C {lab_pin.sym} 1600 440 0 1 {name=l13 lab=vss}
+N 1720 470 1720 540 {lab=vss}
+N 1720 440 1800 440 {lab=vss}
+C {lab_pin.sym} 1800 440 0 1 {name=l14 lab=vss}
+N 1920 470 1920 540 {lab=vss}
+N 1920 440 2000 440 {lab=vss}
+C {lab_pin.sym} 2000 440 0 1 {name=l15 lab=vss}
+N 1920 280 2000 280 {lab=vss}
+C {lab_pin.sym} 2000 280 0 1 {name=l16 lab=vss}
+T {Typed out by xschem/generate/front_end.py. Edit the script, then run make schematics.} -100 -260 0 0 0.3 0.3 {}
