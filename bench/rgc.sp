@@ -43,7 +43,9 @@ xrgain comp_s lev_s 0 rhigh w=0.5u l=3000u m=1 b=0
 xccomp comp_r 0 cap_cmim w=48u l=48u m=1
 xsel vdda 0 is ir x pb vpn vpp sel_s sel_r preset qt_sel
 xmirror 0 x pb ilim qt_mirror
-xring pb pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+* the ring's bias diode as the mirror's load, with a probe for iosc
+vosc pbd pb 0
+xring pbd pbd vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
 
 * logic inputs and the ring's bias sinks
 vsel_s sel_s 0 {sel_sens}
@@ -63,6 +65,7 @@ let gain_sens = vector(3)
 let gain_ical = vector(2)
 let err_mv = vector(4)
 let err_ical = vector(2)
+let iosc = vector(2)
 
 * loop gain = (in/comp with vcm-pin drive) x (-comp/in with current into the pin), exact since neither stimulus enters the loop elsewhere
 let k = 0
@@ -92,6 +95,7 @@ while k < 5
     let slot = k + 1
     let err_mv[slot] = 1000 * (v(sens) - 0.6)
     let err_ical[0] = 1000 * (v(ical) - 0.6)
+    let iosc[0] = 1e9 * i(vosc)
     destroy all
   end
 
@@ -173,5 +177,9 @@ echo "sens_err_100na_mv = $&sens_err_100na_mv"
 echo "sens_span_mv = $&sens_span_mv"
 let ical_err_mv = err_ical[0]
 echo "ical_err_mv = $&ical_err_mv"
+
+* mirror output at 100 nA, pedestal included
+let iosc_na = iosc[0]
+echo "iosc_na = $&iosc_na"
 .endc
 .end

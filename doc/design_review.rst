@@ -94,3 +94,40 @@ A second reading of the plan found three more cases. The first and third concern
      - moderate
      - Frame quantisation and rounding enter the code-error budget, and the other errors are held to 2.0 LSB in sum.
      - not built yet: model calibration (signoff/pending, code_error_budget)
+
+The redesign of the input loops, the limiter and the mirror was reviewed the same way before it was built. The reviewers worked probe decks of their own against the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FR-1
+     - With the cascode loaded by a plain diode, 10 uA into sens puts the pin pole near the amplifier pole, and the sensor loop rings or oscillates at the slow corners.
+     - serious
+     - None needed in the circuit: the mirror's input limiter twin bounds the cascode current at 131 to 176 nA, so above that X rises and the loop opens. A 500 us run at 10 uA checks the pin for ringing.
+     - the 500 us over-range probe at both slow corners, recorded in the design failure notes; overrange bench (row overrange) at every corner
+   * - FR-2
+     - Larger mirror input devices would hold more charge, which the reference loses into X at the start of each reference frame.
+     - serious
+     - The mirror input devices were not enlarged, and its cascodes shrank to a quarter of their gate area. The 32-clock guard before each reference count stays.
+     - open-to-reference probe at fast_1p08V_70C and slow_1p08V_m20C, recorded in the design failure notes
+   * - FR-3
+     - A replica at a tenth of the area has shorter channels, whose threshold moves against the mirror's by up to 64 mV at ss.
+     - moderate
+     - The replica keeps the mirror's channel lengths as ten unit copies.
+     - settle at fast_1p08V_70C (row settle)
+   * - FR-4
+     - The input stage's noise reaches 0.9 to 1.55 LSB rms against the 0.5 LSB stretch row in a weighted .noise estimate.
+     - moderate
+     - The sensor amplifier keeps 230 nA in each input device and now runs its pair in weak inversion. The estimate belongs to the model's .noise run.
+     - noise stretch row (open in signoff/pending, model_noise)
+   * - FR-5
+     - The pin error moves with the input current, and the sensor's 100 MOhm turns the change into a current error that an open-input calibration does not see.
+     - minor
+     - rgc prints the signed pin error at 0, 1, 10 and 100 nA and their span at every corner.
+     - rgc (sens_err_0na_mv to sens_err_100na_mv, sens_span_mv)

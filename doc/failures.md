@@ -7,13 +7,15 @@ A wide-swing cascoded NMOS mirror with one fixed cascode bias could not keep bot
 Fix: a self-cascode mirror (1u/20u below 20u/4u, gates tied to x), 1.4 % off at 2 nA and 0.09 % at 100 nA at tt.
 
 ## Limiter: drain-induced barrier lowering lets the current through
-The series limiter (2u/2u, gate from a diode at 130 nA) holds iosc at 133 nA at ss but lets 182 nA through at tt and up to 200 nA at ff with 200 nA of input (block deck of the mirror with the ring's diode as load). The limiter sits in weak inversion, where DIBL gives it little output resistance.
-Not fixed in this cut. The over-range guard of the logic (a run of two edge pulses) still clamps the code, and the ring stays below 5 MHz at 200 nA. A cascode above the output limiter, or a limiter in moderate inversion, is the planned fix.
+The series limiter (2u/2u, gate from a diode at 130 nA) holds iosc at 133 nA at ss but lets 182 nA through at tt and up to 200 nA at ff with 200 nA of input (block deck of the mirror with the ring's diode as load). The limiter sits in weak inversion, where DIBL gives it little output resistance. Above full scale X rises, the mirror's bottom device lifts the limiter's drain with it, and the current kept rising: 200, 233 and 235 nA at 0.2, 1 and 10 uA at fast_1p32V_70C (front end with the ring's bias diode at DC, probe deck). The over-range bench gave 5.65 MHz at 1 uA and 5.68 MHz at 10 uA there (`signoff sim signoff/quiet_tally.toml overrange --corner fast_1p32V_70C`, schematic).
+Fix: the limiter, its twin and its bias diode at 4u/32u, in moderate inversion with a long channel. The same probe gives 131 to 176 nA over the five corners, and from 0.2 to 10 uA the current now rises by at most 1.7 nA (174.8 to 176.5 nA at fast_1p32V_70C). 8u/8u still let 19 nA through from 0.2 to 1 uA, and 2u/16u and 8u/32u behaved like 4u/32u. No cascode above the limiter was needed.
 
 ## Settling after the reference leaves node X
-The settle bench (one switch from the 80 nA reference to open input, preset for 16 clocks, a guard of 32 clocks, then a frame of 700 clocks, against the same circuit held open) gives 0.21 LSB at fast_1p08V_70C and 0.15 LSB at typ_1p20V_27C against the 0.1 LSB budget (`signoff sim signoff/quiet_tally.toml settle`, schematic). X sits about 15 mV above its open level when preset ends, because the replica is ten full copies of the mirror's input stack. It holds ten times X's capacitance at ten times X's current, so it shares charge with X but does not settle any faster, and X then relaxes with the pedestal's time constant of about 14 us.
-First attempt: the replica's source was made ten copies of the pedestal device, so that it tracks the pedestal at every corner. It moved the figure from 0.217 to 0.214 LSB, because the error is the replica's slowness, not its current.
-Still open. A replica with the mirror input's W/L at a tenth of its area would keep the voltage and settle ten times faster; its threshold offset against the long device must then be checked over corners.
+The settle bench (one switch from the 80 nA reference to open input, preset for 16 clocks, a guard of 32 clocks, then a frame of 700 clocks, against the same circuit held open) gave 0.21 LSB at fast_1p08V_70C and 0.15 LSB at typ_1p20V_27C against the 0.1 LSB budget (`signoff sim signoff/quiet_tally.toml settle`, schematic).
+First attempt: the replica's source was made ten copies of the pedestal device, so that it tracks the pedestal at every corner. It moved the figure from 0.217 to 0.214 LSB.
+Second attempt, a smaller or faster replica (settle deck at fast_1p08V_70C with the new limiter, probe runs): the replica's cascode at a tenth of its area gave 0.141 LSB, the whole replica at a tenth of its area 0.174 LSB, and a replica at twenty times the pedestal 0.139 LSB. The short replica devices also sit up to 10 mV off X's open level at the slow corner, against 1.5 mV for the long copies.
+Cause: X's own gate charge. The mirror's cascodes (20u/4u) held most of X's capacitance, so X relaxed slowly after preset whatever the replica did.
+Fix: the mirror's cascodes at 10u/2u, the same W/L at a quarter of the area, and the replica's cascode copies to match (100u/2u in ten fingers). The probe gives 0.047 LSB with the replica otherwise unchanged. The mirror's spread and its limit stayed where they were (0.64 to 0.81 % and 131 to 176 nA over the corners).
 
 ## Duty cycle of the restored output
 The load inverters trip above vdda/2 at typ_1p20V_27C and slow_1p32V_m20C, so the restored output is high 53.8 % and 54.2 % of the period against the 47 to 53 % bound (osc bench, schematic). Still open. A full-swing load inverter whose trip tracks vdda/2 is the planned fix, which also shortens the fixed delay per stage (about 1.5 ns now).
@@ -22,6 +24,8 @@ The load inverters trip above vdda/2 at typ_1p20V_27C and slow_1p32V_m20C, so th
 Transient runs of the whole front end stopped with 'timestep too small' at high-impedance nodes (ical, ibias, isch, sens, ithr, the restorer's footer diode, the ring's NAND output) at random times and corners. A 2 ns step limit, abstol = 1e-15, the Gear method and a replaced rhigh resistor each cleared some runs and not others (osc deck at typ_1p20V_27C, fast_1p32V_70C and slow_1p32V_m20C, six settings).
 Likely cause, not proven: the default charge tolerance of 1e-14 C is larger than the whole charge of a 2 fF node, so the step control did not see these nodes, took steps that the Newton iteration could not close, and then fell to 1e-21 s.
 Fix: chgtol = 1e-16 with abstol = 1e-15, reltol = 1e-4 and a 2 ns step limit, set in the configuration's spice options, the decks and the model's own runs. With a 10 ns limit instead, one of four corners still stalled (fast_1p08V_70C at 4.5 us), and with 2 ns it ran. The model's runs also retry a stalled run once with the Gear method.
+
+After the front end changed, the osc and power decks stalled again at typ_1p20V_27C, both at 2.12 us at the restorer's node y (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, schematic). The same deck ran to the end with the Gear method (f100 3.035 MHz, duty 53.8 %) and with a 1 ns step in place of 2 ns (f100 3.035 MHz, duty 53.8 %), so both decks now take 1 ns steps.
 
 ## Restorer: a plain six-transistor Schmitt trigger
 A standard six-transistor Schmitt trigger, starved at its header and footer, did not work here. The feedback devices held the internal node, and the input kicked the output node up to 1.9 V (block deck of the restorer at tt, 1.2 V, 27 C).
@@ -45,6 +49,18 @@ At slow_1p32V_m20C one of 20 mismatch samples runs at 2.15 MHz at 100 nA, under 
 Attempt 1: the bias diode, its copies and the NMOS starving pair at 2u/8u, the same W/L on four times the area. The ring then ran at 43 MHz at typ_1p20V_27C (osc at typ_1p20V_27C and fast_1p08V_70C), probably because each switch now dumps the charge of three wider source junctions into its stage node, so that the nodes jump through the trip point. This was not examined further, and the change was reverted.
 Still open. A longer channel at the same width (1u/8u), which keeps the junctions and halves the diode's mismatch, or a bias diode of several repeated units with more copies per stage, are the next steps.
 
+## Mirror spread from the limiter pair
+The mirror's share of the f100 spread was measured as sigma over mean of iosc at 100 nA, 20 fixed seeds per corner, on a DC deck of the front end with the ring's bias diode as load (probe deck). The first cut gave 4.69 % at typ_1p20V_27C, 6.86 % at slow_1p08V_m20C, 6.52 % at slow_1p32V_m20C, 3.25 % at fast_1p08V_70C and 2.91 % at fast_1p32V_70C, with single samples up to 125 nA, against about 1.5 %.
+First attempt: the mirror's bottom devices at 3u/60u, nine times the area. No change (6.94 % at slow_1p08V_m20C), so they were not the source.
+Cause: the limiter and its twin (2u/2u, 4 um2) sit in series with the bottom devices, and at 100 nA they already carry three quarters of their limit, so their mismatch moves the bottom devices' sources.
+Fix: the limiter pair at 4u/32u, which the limiter needed anyway. 8u/8u gave 1.54 %; 4u/32u gives 0.72, 0.78, 0.81, 0.64 and 0.68 % at the five corners in the order above.
+
 ## Sensor pin error at the slow corner
-The rgc bench puts the sens pin 13.2 mV from vcm at 100 nA at slow_1p32V_m20C, against the 10 mV that keeps the leak through the sensor's 100 MOhm under 0.1 nA (`signoff sim signoff/quiet_tally.toml rgc`, schematic; 7.2 mV at typ_1p20V_27C). The loop's DC gain there falls to 17 dB at 100 nA, and the amplifier's load is unbalanced by 1.5 % on purpose to feed its level diode, which probably adds a systematic offset. The ical loop's gain at the slow corners is only 3 dB, which leaves the ical pin 20 mV from vcm, or 0.02 nA through a 1 GOhm source.
-Still open. A balanced load with the level path taken from a separate branch, and more gain at the slow corner, are the next steps.
+The rgc bench put the sens pin 13.2 mV from vcm at 100 nA at slow_1p32V_m20C, against the 10 mV that keeps the leak through the sensor's 100 MOhm under 0.1 nA (`signoff sim signoff/quiet_tally.toml rgc`, schematic; 7.2 mV at typ_1p20V_27C). The loop's gain there fell from 28.7 dB at 10 nA to 16.9 dB at 100 nA, and the ical loop had 3 dB at both slow corners.
+Cause: the cascode's gate must sit at 0.6 V less its Vsg, 0.32 V at 100 nA at the slow corner, while the amplifier's tail sits at 0.18 V. The input device was left with 0.14 V, out of saturation. The rest level of the output (a diode on the tail fed by a 1.5 % skew of the load) was also 0.12 to 0.28 V from the level that the cascode needs, so the error at 1 nA reached -16.5 mV at fast_1p08V_70C.
+Fix: a source follower between the amplifier's output and the cascode gate, so that the output sits a Vgs higher, a balanced load with the level diode fed from its own branch, and the input pair in weak inversion (8u/8u). The gain resistor now sits outside qt_rgc on the sensor loop only.
+Attempts on the way, all probe decks of the rgc bench at the five corners:
+- A 10u/1u follower had almost no Vgs at ff 70C (gate 0.520 V, output 0.521 V), so the output sank back onto the tail there. The follower is now 1u/4u.
+- The operating point found a false solution at slow_1p32V_m20C, with the ical pin at 1.6 V and vcm sourcing 6.8 uA. A 2 ms transient from the supply ramp settled normally (sens at 0.6028 V), so the bench now sets the pins and X to their levels with a nodeset.
+- The ical amplifier with the gain resistor lost its gain (12 to 17 dB at fast) as soon as its output sat a few tens of mV from the level node, because at a 10 nA tail the resistor's current is a sizeable part of the tail. Without the resistor it runs at its own output resistance (30 to 33 dB).
+- A Miller capacitor from the ical pin to the amplifier output in place of the MIM to ground gave no margin at all.
