@@ -3,6 +3,9 @@
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .option method=gear reltol=1e-4
+* Some mismatch samples' operating points do not close at abstol 1e-15 with the nA nodes of the
+* ical loop; 1e-13 leaves every nominal figure unchanged, and this deck has no transient.
+.option abstol=1e-13
 
 .param vdd=1.2
 .param isens=100n cpin=1n rpin=100Meg
@@ -56,7 +59,7 @@ rsch vdda isch 1Meg
 
 * The operating point has a false solution with the ical pin above vdda at ss, 1.32 V, which a
 * supply ramp never reaches, so both pins start at vcm.
-.nodeset v(sens)=0.6 v(ical)=0.6 v(x)=0.3
+.nodeset v(sens)=0.6 v(ical)=0.6 v(x)=0.3 v(is)=0.3 v(ir)=0.3 v(comp_s)=0.6 v(comp_r)=0.6 v(fol_s)=0.4 v(fol_r)=0.4 v(lev_s)=0.6
 
 .control
 set num_threads=1

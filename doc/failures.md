@@ -61,6 +61,6 @@ Cause: the cascode's gate must sit at 0.6 V less its Vsg, 0.32 V at 100 nA at th
 Fix: a source follower between the amplifier's output and the cascode gate, so that the output sits a Vgs higher, a balanced load with the level diode fed from its own branch, and the input pair in weak inversion (8u/8u). The gain resistor now sits outside qt_rgc on the sensor loop only.
 Attempts on the way, all probe decks of the rgc bench at the five corners:
 - A 10u/1u follower had almost no Vgs at ff 70C (gate 0.520 V, output 0.521 V), so the output sank back onto the tail there. The follower is now 1u/4u.
-- The operating point found a false solution at slow_1p32V_m20C, with the ical pin at 1.6 V and vcm sourcing 6.8 uA. A 2 ms transient from the supply ramp settled normally (sens at 0.6028 V), so the bench now sets the pins and X to their levels with a nodeset.
+- The operating point found a false solution at slow_1p32V_m20C, with the ical pin at 1.6 V and vcm sourcing 6.8 uA. A 2 ms transient from the supply ramp settled normally (sens at 0.6028 V), so the bench now sets the pins and X to their levels with a nodeset. In one of 20 mismatch samples there (seed 2) the operating point still failed, gmin and source stepping included. With abstol at 1e-13 in the rgc deck alone it closes, and the nominal figures do not move in the fourth digit (`signoff sim signoff/quiet_tally.toml rgc --corner slow_1p32V_m20C --samples 20`, and a probe of seeds 0 and 2).
 - The ical amplifier with the gain resistor lost its gain (12 to 17 dB at fast) as soon as its output sat a few tens of mV from the level node, because at a 10 nA tail the resistor's current is a sizeable part of the tail. Without the resistor it runs at its own output resistance (30 to 33 dB).
 - A Miller capacitor from the ical pin to the amplifier output in place of the MIM to ground gave no margin at all.
