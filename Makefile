@@ -10,7 +10,7 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,circuit/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists schematics clean test sim
+.PHONY: all netlists schematics clean test sim layout
 
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -23,8 +23,21 @@ all: netlists cosim
 sim: netlists cosim
 	$(PYTHON) model/window.py
 
+# drawn cells, each from its Magic script
+LAYOUT_CELLS := qt_schmitt qt_edge
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS))
+
+# Magic exits 0 even when the script stops on an error, so the old GDS is removed first and must be written again.
+$(BUILD)/layout/%.gds: layout/%.tcl layout/place.tcl
+	@mkdir -p $(BUILD)/layout
+	@rm -f $@
+	$(MAGIC) $< $(BUILD)/layout < /dev/null > $(BUILD)/layout/$*.log 2>&1
+	@test -s $@ || { cat $(BUILD)/layout/$*.log >&2; exit 1; }
+
 # unit tests, then sign-off of every configuration, then the open items
-test: cosim
+test: cosim layout
 	$(MAKE) -B netlists
 	git diff --exit-code -- circuit || { echo "circuit/ differs from its schematics: run make netlists and commit" >&2; exit 1; }
 	$(PYTHON) -m pytest -q tests

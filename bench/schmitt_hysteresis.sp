@@ -1,0 +1,29 @@
+* schmitt_hysteresis: restorer alone on a slow triangle, trip points up and down
+
+.include ../circuit/qt_schmitt.spice
+.param vdd=1.2 vddd=1.2
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+* isch as qt_bias delivers it, a 50 nA sink
+iisch isch 0 50n
+vin in 0 pwl(0 0 1u 0 21u {vdd} 41u 0)
+* next stage, the edge detector's first inverter
+cload out 0 2f
+vhalf half 0 {vddd/2}
+
+xdut vdda 0 vddd isch in out qt_schmitt
+
+.tran 10n 41u
+.control
+set num_threads=1
+save v(in) v(out) v(half)
+run
+meas tran vup find v(in) when v(out)=v(half) rise=1
+meas tran vdown find v(in) when v(out)=v(half) fall=1
+let hyst_mv = (vup - vdown) * 1000
+echo "vup_v = $&vup"
+echo "vdown_v = $&vdown"
+echo "hyst_mv = $&hyst_mv"
+.endc
+.end

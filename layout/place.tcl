@@ -1,0 +1,298 @@
+# Row placement and channel wiring for the drawn core cells.
+#
+# Every cell is one row of devices and taps, centred on y = 0, with a channel
+# of horizontal Metal3 tracks above it. Each device terminal gets a Metal2
+# column of its own that rises to its net's track, so no two wires of
+# different nets ever share a column or a track segment.
+
+namespace eval qt {
+    variable pitch 0.6
+    variable track_pitch 0.5
+    variable built [dict create]
+}
+
+proc qt::um {value} {
+    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc qt::snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc qt::paint_box {layer x1 y1 x2 y2} {
+    box [qt::um $x1] [qt::um $y1] [qt::um $x2] [qt::um $y2]
+    paint $layer
+}
+
+proc qt::via1 {x y} {
+    box [qt::um [expr {$x - 0.1}]] [qt::um [expr {$y - 0.1}]] [qt::um [expr {$x + 0.1}]] [qt::um [expr {$y + 0.1}]]
+    units internal
+    sg13g2::via1_draw vert
+    units microns
+}
+
+proc qt::via2 {x y} {
+    box [qt::um [expr {$x - 0.1}]] [qt::um [expr {$y - 0.1}]] [qt::um [expr {$x + 0.1}]] [qt::um [expr {$y + 0.1}]]
+    units internal
+    sg13g2::via2_draw
+    units microns
+}
+
+# new cell
+proc qt::start {name} {
+    variable cell $name
+    variable cursor 0.0
+    variable terminals [list]
+    variable wells [list]
+    variable well_start ""
+    variable top 0.0
+    variable bottom 0.0
+    variable ports [list]
+    cellname create $name
+    load $name
+    box 0 0 0 0
+}
+
+proc qt::gap {width} {
+    variable cursor
+    set cursor [qt::snap [expr {$cursor + $width}]]
+}
+
+proc qt::terminal {net x y kind} {
+    variable terminals
+    lappend terminals [list $net $x $y $kind]
+}
+
+proc qt::extent {y1 y2} {
+    variable top
+    variable bottom
+    variable well_start
+    variable well_top
+    variable well_bottom
+    if {$y2 > $top} {set top $y2}
+    if {$y1 < $bottom} {set bottom $y1}
+    if {$well_start ne ""} {
+        if {$y2 > $well_top} {set well_top $y2}
+        if {$y1 < $well_bottom} {set well_bottom $y1}
+    }
+}
+
+# one MOS device from the kit's generator, drain on the left, its drain and source contacts on y = 0
+proc qt::mos {name type w l drain gate source} {
+    variable cursor
+    variable pitch
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name w $w l $l nf 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    foreach pin {D G S} {
+        findlabel $name/$pin
+        lassign [box values] px py
+        set local($pin) [list [expr {$px - $x1}] [expr {$py - $y1}]]
+    }
+
+    # drain column half a pitch left of the drain contact, joined on Metal2
+    set offset [expr {$pitch / 2.0 + 0.015}]
+    set llx [qt::snap [expr {$cursor + $pitch / 2.0 + $offset - [lindex $local(D) 0]}]]
+    set lly [qt::snap [expr {-[lindex $local(D) 1]}]]
+    select cell $name
+    move to [qt::um $llx] [qt::um $lly]
+    select clear
+
+    set dx [expr {$llx + [lindex $local(D) 0]}]
+    set sx [expr {$llx + [lindex $local(S) 0]}]
+    set gx [expr {$llx + [lindex $local(G) 0]}]
+    set gy [expr {$lly + [lindex $local(G) 1]}]
+    set dcol [qt::snap [expr {$dx - $offset}]]
+    set scol [qt::snap [expr {$sx + $offset}]]
+    # vias sit a little low on the contacts, away from the gate pad of a narrow device
+    set yv -0.07
+    foreach x [list $dx $sx] {
+        qt::via1 $x $yv
+    }
+    qt::paint_box metal1 [expr {$dcol - 0.1}] [expr {$yv - 0.15}] $dx [expr {$yv + 0.15}]
+    qt::paint_box metal1 $sx [expr {$yv - 0.15}] [expr {$scol + 0.1}] [expr {$yv + 0.15}]
+    qt::paint_box metal2 $dcol [expr {$yv - 0.1}] $dx [expr {$yv + 0.1}]
+    qt::paint_box metal2 $sx [expr {$yv - 0.1}] $scol [expr {$yv + 0.1}]
+
+    # gate via lifted clear of the drain and source vias
+    set gvia [qt::snap [expr {$gy + 0.3}]]
+    qt::paint_box metal1 [expr {$gx - 0.105}] $gy [expr {$gx + 0.105}] $gvia
+    qt::via1 $gx $gvia
+
+    qt::terminal $drain $dcol $yv m2
+    qt::terminal $gate $gx $gvia m2
+    qt::terminal $source $scol $yv m2
+    qt::extent [expr {$lly}] [expr {max($y2 - $y1 + $lly, $gvia + 0.25)}]
+    set cursor [qt::snap [expr {$scol + $pitch / 2.0}]]
+    if {[info exists ::env(QT_DEBUG)]} {puts "$name $dx $gx $sx $gy"}
+}
+
+# substrate tie, tied to the net given
+proc qt::ptap {net} {
+    variable cursor
+    variable pitch
+    set x [qt::snap [expr {$cursor + $pitch}]]
+    box [qt::um [expr {$x - 0.08}]] -0.25um [qt::um [expr {$x + 0.08}]] 0.25um
+    sg13g2::subconn_draw
+    qt::via1 $x 0
+    qt::terminal $net $x 0 m2
+    qt::extent -0.4 0.4
+    set cursor [qt::snap [expr {$x + $pitch}]]
+}
+
+# n-well tie, inside the open well
+proc qt::ntap {net} {
+    variable cursor
+    variable pitch
+    set x [qt::snap [expr {$cursor + $pitch}]]
+    qt::paint_box nsd [expr {$x - 0.15}] -0.32 [expr {$x + 0.15}] 0.32
+    qt::paint_box nsc [expr {$x - 0.08}] -0.25 [expr {$x + 0.08}] 0.25
+    qt::paint_box metal1 [expr {$x - 0.08}] -0.3 [expr {$x + 0.08}] 0.3
+    qt::via1 $x 0
+    qt::terminal $net $x 0 m2
+    qt::extent -0.4 0.4
+    set cursor [qt::snap [expr {$x + $pitch}]]
+}
+
+# one n-well over every element placed until end_well
+proc qt::well {net} {
+    variable well_start
+    variable cursor
+    variable well_top 0.0
+    variable well_bottom 0.0
+    set well_start $cursor
+}
+
+proc qt::end_well {} {
+    variable well_start
+    variable wells
+    variable cursor
+    variable well_top
+    variable well_bottom
+    lappend wells [list $well_start $cursor $well_bottom $well_top]
+    set well_start ""
+}
+
+# an instance of a cell built earlier in this run, its exits joined to nets of this cell
+proc qt::place {cell name connections} {
+    variable built
+    variable cursor
+    set info [dict get $built $cell]
+    set shift [expr {$cursor - [dict get $info left]}]
+    box 0 0 0 0
+    set instance [getcell $cell]
+    select cell $instance
+    identify $name
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [qt::um [expr {$x1 + $shift}]] [qt::um $y1]
+    select clear
+    dict for {port net} $connections {
+        lassign [dict get $info exits $port] x y
+        qt::terminal $net [qt::snap [expr {$x + $shift}]] $y m2
+    }
+    qt::extent $y1 [dict get $info top]
+    set cursor [qt::snap [expr {$cursor + [dict get $info right] - [dict get $info left]}]]
+}
+
+# wire every net on its own track, label the ports and save
+proc qt::finish {ports} {
+    variable cell
+    variable terminals
+    variable wells
+    variable top
+    variable bottom
+    variable cursor
+    variable pitch
+    variable track_pitch
+    variable built
+
+    # wells cover the whole span of their devices and ties
+    foreach span $wells {
+        lassign $span x1 x2 y1 y2
+        qt::paint_box nwell [expr {$x1 + 0.1}] [expr {$y1 - 0.1}] [expr {$x2 - 0.1}] [expr {$y2 + 0.1}]
+    }
+
+    # spans of each net along the row
+    set spans [dict create]
+    foreach terminal $terminals {
+        lassign $terminal net x y kind
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+
+    # left-edge track assignment, widest nets first on a tie
+    set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]]
+    set track_ends [list]
+    set track_of [dict create]
+    foreach item $order {
+        set net [lindex $item 0]
+        lassign [dict get $spans $net] low high
+        set chosen -1
+        for {set t 0} {$t < [llength $track_ends]} {incr t} {
+            if {$low - [lindex $track_ends $t] >= 2 * $pitch} {
+                set chosen $t
+                break
+            }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $track_ends]
+            lappend track_ends $high
+        } else {
+            lset track_ends $chosen $high
+        }
+        dict set track_of $net $chosen
+    }
+
+    set base [qt::snap [expr {$top + 0.6}]]
+    foreach {net t} $track_of {
+        set y [expr {$base + $t * $track_pitch}]
+        lassign [dict get $spans $net] low high
+        if {$high - $low < 0.6} {
+            set high [expr {$low + 0.6}]
+        }
+        qt::paint_box metal3 [expr {$low - 0.145}] [expr {$y - 0.1}] [expr {$high + 0.145}] [expr {$y + 0.1}]
+        dict set spans $net [list $low $high $y]
+    }
+    set ceiling [qt::snap [expr {$base + [llength $track_ends] * $track_pitch}]]
+
+    # columns from each terminal to its track; the first column of a port runs on to the top edge as its exit
+    set exits [dict create]
+    foreach terminal $terminals {
+        lassign $terminal net x y kind
+        set ytrack [lindex [dict get $spans $net] 2]
+        set yend $ytrack
+        if {[lsearch -exact $ports $net] >= 0 && ![dict exists $exits $net]} {
+            set yend $ceiling
+            dict set exits $net [list $x $ceiling]
+        }
+        qt::paint_box metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] $yend
+        qt::via2 $x $ytrack
+    }
+
+    # port labels on the tracks
+    set index 1
+    foreach net $ports {
+        lassign [dict get $spans $net] low high y
+        box [qt::um [expr {$low - 0.05}]] [qt::um [expr {$y - 0.05}]] [qt::um [expr {$low + 0.05}]] [qt::um [expr {$y + 0.05}]]
+        label $net c metal3
+        port make $index
+        incr index
+    }
+
+    dict set built $cell [dict create left 0.0 right $cursor top $ceiling exits $exits]
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts "$cell: [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um, [llength $track_ends] tracks"
+}
+
+proc qt::write {cell folder} {
+    load $cell
+    file mkdir $folder
+    gds write $folder/$cell.gds
+}
