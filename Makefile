@@ -57,7 +57,7 @@ circuit/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem circuit
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/circuit -N $*.spice $<
-	@sed -i -e '/^\*\* sch_path:/d' $@
+	@sed -i -e '/^\*\* sch_path:/d' -e '/^\*\* sym_path:/d' $@
 	@sed -i -e '1i * Generated from xschem/$*.sch by make netlists; do not edit.' $@
 
 clean:

@@ -1,4 +1,4 @@
-* schmitt_hysteresis: restorer alone on a slow triangle, trip points up and down
+* schmitt_hysteresis: restorer alone on a 6 mV/us triangle, trip points up and down
 
 .include ../circuit/qt_schmitt.spice
 .param vdd=1.2 vddd=1.2
@@ -7,14 +7,14 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 * isch as qt_bias delivers it, a 50 nA sink
 iisch isch 0 50n
-vin in 0 pwl(0 0 1u 0 21u {vdd} 41u 0)
+vin in 0 pwl(0 0 1u 0 201u {vdd} 401u 0)
 * next stage, the edge detector's first inverter
 cload out 0 2f
 vhalf half 0 {vddd/2}
 
 xdut vdda 0 vddd isch in out qt_schmitt
 
-.tran 10n 41u
+.tran 20n 401u
 .control
 set num_threads=1
 save v(in) v(out) v(half)

@@ -180,12 +180,12 @@ proc qt::place {cell name connections} {
     variable cursor
     set info [dict get $built $cell]
     set shift [expr {$cursor - [dict get $info left]}]
+    lassign [dict get $info corner] x1 y1
     box 0 0 0 0
     set instance [getcell $cell]
     select cell $instance
     identify $name
     select cell $name
-    lassign [box values] x1 y1 x2 y2
     move to [qt::um [expr {$x1 + $shift}]] [qt::um $y1]
     select clear
     dict for {port net} $connections {
@@ -285,9 +285,9 @@ proc qt::finish {ports} {
         incr index
     }
 
-    dict set built $cell [dict create left 0.0 right $cursor top $ceiling exits $exits]
     select top cell
     lassign [box values] x1 y1 x2 y2
+    dict set built $cell [dict create left 0.0 right $cursor top $ceiling exits $exits corner [list $x1 $y1]]
     puts "$cell: [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um, [llength $track_ends] tracks"
 }
 

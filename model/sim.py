@@ -7,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_CELLS = ["qt_bias", "qt_rgc", "qt_sel", "qt_mirror", "qt_ring", "qt_schmitt", "qt_dff", "qt_xor", "qt_edge"]
+LEAF_CELLS = ["qt_bias", "qt_rgc", "qt_sel", "qt_mirror", "qt_ring", "qt_schmitt", "qt_edge"]
 KIT_CORNERS = {
     "typ_1p20V_27C": ("tt", 1.20, 27, "typ"),
     "slow_1p08V_m20C": ("ss", 1.08, -20, "wcs"),
