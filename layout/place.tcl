@@ -48,6 +48,7 @@ proc qt::start {name} {
     variable top 0.0
     variable bottom 0.0
     variable ports [list]
+    variable obstacles [list]
     cellname create $name
     load $name
     box 0 0 0 0
@@ -128,6 +129,54 @@ proc qt::mos {name type w l drain gate source} {
     if {[info exists ::env(QT_DEBUG)]} {puts "$name $dx $gx $sx $gy"}
 }
 
+# vias from Metal2 up to the given metal, with pads for the minimum area of the metals between
+proc qt::via_stack {x y top} {
+    qt::via2 $x $y
+    foreach layer [lrange {metal3 metal4} 0 [expr {$top - 4}]] {
+        qt::paint_box $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    foreach layer [lrange {3 4} 0 [expr {$top - 4}]] {
+        box [qt::um [expr {$x - 0.1}]] [qt::um [expr {$y - 0.1}]] [qt::um [expr {$x + 0.1}]] [qt::um [expr {$y + 0.1}]]
+        units internal
+        sg13g2::via${layer}_draw
+        units microns
+    }
+}
+
+# MIM capacitor from the kit's generator, bottom plate out on the left and top plate on the right
+proc qt::mim {name w l top bottom} {
+    variable cursor
+    variable pitch
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+
+    set bcol [qt::snap [expr {$cursor + $pitch}]]
+    set llx [qt::snap [expr {$bcol + 1.0}]]
+    set lly [qt::snap [expr {-$height / 2.0}]]
+    move to [qt::um $llx] [qt::um $lly]
+    select clear
+
+    # bottom plate: Metal5 tab and a stack down to Metal2
+    qt::paint_box metal5 [expr {$bcol - 0.15}] -0.15 [expr {$llx + 0.5}] 0.15
+    qt::via_stack $bcol 0 5
+
+    # top plate: TopMetal1 strap to a TopVia1 beside the plate, then the stack
+    set tcol [qt::snap [expr {$llx + $width + 1.2}]]
+    qt::paint_box metal6 [expr {$llx + $width / 2.0}] -0.82 [expr {$tcol + 0.82}] 0.82
+    box [qt::um [expr {$tcol - 0.31}]] -0.31um [qt::um [expr {$tcol + 0.31}]] 0.31um
+    paint via5
+    qt::via_stack $tcol 0 5
+
+    qt::terminal $bottom $bcol 0 m2
+    qt::terminal $top $tcol 0 m2
+    qt::extent $lly [expr {$lly + $height}]
+    set cursor [qt::snap [expr {$tcol + 0.82 + $pitch / 2.0}]]
+}
+
 # substrate tie, tied to the net given
 proc qt::ptap {net} {
     variable cursor
@@ -192,12 +241,14 @@ proc qt::place {cell name connections} {
         lassign [dict get $info exits $port] x y
         qt::terminal $net [qt::snap [expr {$x + $shift}]] $y m2
     }
+    variable obstacles
+    lappend obstacles [list $cursor [expr {$cursor + [dict get $info right] - [dict get $info left]}] [dict get $info top]]
     qt::extent $y1 [dict get $info top]
     set cursor [qt::snap [expr {$cursor + [dict get $info right] - [dict get $info left]}]]
 }
 
-# wire every net on its own track, label the ports and save
-proc qt::finish {ports} {
+# wire every net on its own track and label the ports; a cell that is placed in another brings its ports out at its top edge
+proc qt::finish {ports {exit_ports 0}} {
     variable cell
     variable terminals
     variable wells
@@ -226,48 +277,68 @@ proc qt::finish {ports} {
         }
     }
 
-    # left-edge track assignment, widest nets first on a tie
-    set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]]
-    set track_ends [list]
-    set track_of [dict create]
+    # lowest height of each net's track: clear of its own terminals and of the tracks inside placed cells below it
+    variable obstacles
+    set floor [dict create]
+    foreach terminal $terminals {
+        lassign $terminal net x y kind
+        set need [expr {$y + 0.45}]
+        if {![dict exists $floor $net] || [dict get $floor $net] < $need} {
+            dict set floor $net $need
+        }
+    }
+    dict for {net span} $spans {
+        lassign $span low high
+        foreach obstacle $obstacles {
+            lassign $obstacle x1 x2 ytop
+            if {$low < $x2 + 0.5 && $high > $x1 - 0.5 && [dict get $floor $net] < $ytop + 0.5} {
+                dict set floor $net [expr {$ytop + 0.5}]
+            }
+        }
+    }
+
+    # Tracks run on Metal3 over the devices, which use Metal1 and Metal2 only. Shortest nets first, each on the
+    # lowest free track at or above its floor, so local nets stay short and low and the long ones pass above them.
+    set order [lsort -real -index 1 [lmap {net span} $spans {list $net [expr {[lindex $span 1] - [lindex $span 0]}]}]]
+    set occupied [dict create]
+    set highest 0.0
     foreach item $order {
         set net [lindex $item 0]
         lassign [dict get $spans $net] low high
-        set chosen -1
-        for {set t 0} {$t < [llength $track_ends]} {incr t} {
-            if {$low - [lindex $track_ends $t] >= 2 * $pitch} {
-                set chosen $t
-                break
+        set level [expr {max(0, int(ceil(([dict get $floor $net] - 0.6) / $track_pitch - 1e-9)))}]
+        while 1 {
+            set free 1
+            if {[dict exists $occupied $level]} {
+                foreach span [dict get $occupied $level] {
+                    lassign $span other_low other_high
+                    if {$low - $other_high < 2 * $pitch && $other_low - $high < 2 * $pitch} {
+                        set free 0
+                        break
+                    }
+                }
             }
+            if {$free} break
+            incr level
         }
-        if {$chosen < 0} {
-            set chosen [llength $track_ends]
-            lappend track_ends $high
-        } else {
-            lset track_ends $chosen $high
-        }
-        dict set track_of $net $chosen
-    }
-
-    set base [qt::snap [expr {$top + 0.6}]]
-    foreach {net t} $track_of {
-        set y [expr {$base + $t * $track_pitch}]
-        lassign [dict get $spans $net] low high
+        dict lappend occupied $level [list $low $high]
+        set y [qt::snap [expr {0.6 + $level * $track_pitch}]]
+        if {$y > $highest} {set highest $y}
         if {$high - $low < 0.6} {
             set high [expr {$low + 0.6}]
         }
         qt::paint_box metal3 [expr {$low - 0.145}] [expr {$y - 0.1}] [expr {$high + 0.145}] [expr {$y + 0.1}]
         dict set spans $net [list $low $high $y]
     }
-    set ceiling [qt::snap [expr {$base + [llength $track_ends] * $track_pitch}]]
+    set ceiling [qt::snap [expr {max($highest, $top) + 0.5}]]
+    set track_ends [dict keys $occupied]
 
-    # columns from each terminal to its track; the first column of a port runs on to the top edge as its exit
+    # columns from each terminal to its track, the first column of a port on to the top edge
     set exits [dict create]
     foreach terminal $terminals {
         lassign $terminal net x y kind
         set ytrack [lindex [dict get $spans $net] 2]
         set yend $ytrack
-        if {[lsearch -exact $ports $net] >= 0 && ![dict exists $exits $net]} {
+        if {$exit_ports && [lsearch -exact $ports $net] >= 0 && ![dict exists $exits $net]} {
             set yend $ceiling
             dict set exits $net [list $x $ceiling]
         }

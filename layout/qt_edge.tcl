@@ -33,7 +33,7 @@ qt::mos M16 sg13_lv_nmos 0.15 0.13 q s vss
 qt::mos M18 sg13_lv_nmos 0.15 0.13 sf q vss
 qt::mos M20 sg13_lv_nmos 0.15 0.13 sf ckn s
 qt::ptap vss
-qt::finish {vddd vss d clk q}
+qt::finish {vddd vss d clk q} 1
 
 # XOR with its input inverters
 qt::start qt_xor
@@ -56,7 +56,7 @@ qt::mos M10 sg13_lv_nmos 0.3 0.13 dn1 b vss
 qt::mos M11 sg13_lv_nmos 0.3 0.13 y an dn2
 qt::mos M12 sg13_lv_nmos 0.3 0.13 dn2 bn vss
 qt::ptap vss
-qt::finish {vddd vss a b y}
+qt::finish {vddd vss a b y} 1
 
 # edge detector: clock buffer, then x1, x2 and x3 as in the schematic
 qt::start qt_edge
