@@ -14,7 +14,7 @@ The sensor returns to vcm through its 1 nF and 100 MOhm. Its current enters sens
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes from one whole sign-off run, `signoff run signoff/quiet_tally.toml` as `make test` calls it, on a clean clone of commit babcc37, just before this table and the last open items were written in. The circuits, benches and model have not changed since. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
+Every figure below is from the schematic, from before any layout was drawn, and comes from one whole sign-off run, `signoff run signoff/quiet_tally.toml` as `make test` calls it, on a clean clone of commit babcc37, just before this table and the last open items were written in. The circuits, benches and model have not changed since. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
 
 | Figure (row) | Result | Limit | Worst at |
 |---|---|---|---|
@@ -40,11 +40,32 @@ Each ring stage node holds a 4.4 um square MIM capacitor of 29.7 fF (an AC run o
 
 The plot is drawn by doc/plot_oscillator.py from `signoff sim signoff/quiet_tally.toml osc_lin --corner fast_1p08V_70C,typ_1p20V_27C` on the same design. The fast, hot corner at the low supply bows by 0.67 % of full scale, against the 0.6 % row.
 
+## Layout
+
+The restorer (qt_schmitt) and the edge detector (qt_edge) are drawn. Each has a short Magic script in layout/, on placement and wiring procedures shared in layout/place.tcl, and `make layout` writes build/layout/CELL.gds from them. The devices come from the kit's own generators (sg13g2::sg13_lv_nmos, sg13_lv_pmos and cap_cmim), and everything else is plain paint and the kit's via procedures.
+
+A cell is one row of devices and ties centred on y = 0, with the PMOS in one n-well per supply and the NMOS outside. Every device terminal has a Metal2 column of its own, which rises to a horizontal Metal3 track of its net. The devices use only Metal1 and Metal2, so the tracks run over them: the shortest nets take the lowest free track and the long ones pass above. A substrate tie sits at each end of every NMOS group and after every few devices, so no N+ area outside a well is more than about 10 um from one, and each n-well has its own ties. Ports are labelled on their tracks in the top cell.
+
+In the restorer, the isch mirrors (M1, M2, M4, M10) stand side by side in one orientation, as do the ns mirrors (M3, M7, M13). The trigger devices sit on either side of the well boundary with no tie between them, which keeps the trigger node y short. The edge detector's flip-flop is drawn once as a subcell and placed twice, and the XOR is a second subcell, so qt_edge is the drawn leaf and holds both. Its netlist carries the .subckt of both children, since xschem netlists qt_edge.sch down through its symbols.
+
+| Cell | Area | Wiring (pex) | DRC | LVS | Row on the cell alone, typ / slow_1p08V_m20C / fast_1p32V_70C |
+|---|---|---|---|---|---|
+| qt_schmitt | 411 um2 (66.8 x 6.2 um) | 60.3 fF | no violation | 17 devices, 6 ports | hysteresis 166.8 / 72.6 / 268.0 mV, at least 100 mV, missed at slow |
+| qt_edge | 1197 um2 (126.5 x 9.5 um) | 213.4 fF | no violation | 56 devices, 5 ports | 16 / 16 / 16 pulses for 16 input edges |
+
+The figures are from `signoff run signoff/qt_schmitt.toml` and `signoff run signoff/qt_edge.toml`. The restorer's static hysteresis is 71.8 mV at slow_1p08V_m20C on its schematic too. With both cells drawn, the osc bench at typ_1p20V_27C gives 3.03 MHz and a duty cycle of 58.6 %, against 3.03 MHz and 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). The design failure notes explain the duty cycle.
+
+The wire loads in qt_core (cw_ring, cw_restored and cw_edge) stay, because they model the wires between the cells, which qt_core does not draw. The ring's CW1 to CW3 go once the ring is drawn. layout/qt_ring.tcl draws the first-cut ring (bias groups interdigitated around their diodes with dummies at the ends, the three stages drawn alike, each beside its MIM), and passes DRC and LVS against the ring's schematic without CW1 to CW3. It is not built by `make layout` while the ring's load stage is being redesigned, and in that draft Magic extracts 9 to 11 fF of wiring on each stage node, against the 2.5 fF estimate.
+
+![The restorer, qt_schmitt](doc/layout_qt_schmitt.png)
+
+![The edge detector, qt_edge, with the clock buffer, the two flip-flops and the XOR from left to right](doc/layout_qt_edge.png)
+
 ## Integration
 
 The trim port (trim_load, trim_n, trim_zero) loads stored words in place of a calibration, and benches use it to run with known words. The count benches load N = 128 and a zero code of 0, so the code is the edge count of a 128-clock window. The ical pin is specified for 1 to 10 pF of pad and wiring capacitance, since its loop has no sensor capacitor and is compensated for that range. vcm carries no DC current.
 
-The calibration search, the model's transfer curve, the logic's own benches and the layout are not built yet. signoff/pending lists them, and every row that is missed, with its reason.
+The calibration search, the model's transfer curve, the logic's own benches and the ring's layout are not built yet. signoff/pending lists them, and every row that is missed, with its reason.
 
 ## Using it
 
@@ -53,7 +74,8 @@ Two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make sim` | The main job: the whole circuit at typ_1p20V_27C, transistors with the logic cosimulated through d_cosim and Verilator, converting 10, 50 and 90 nA in a 128-clock frame, and printing each count beside the model's prediction. |
-| `make test` | Regenerates the netlists, builds the cosimulated logic, runs the unit tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. |
+| `make layout` | Draws the restorer and the edge detector from their Magic scripts into build/layout/. |
+| `make test` | Draws the layout, regenerates the netlists, builds the cosimulated logic, runs the unit tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. |
 
 `make schematics` types out the leaf schematics that scripts in xschem/generate/ describe (all but the edge detector's, which are drawn by hand), and `make netlists` writes circuit/ from xschem/.
 
@@ -72,6 +94,7 @@ The Python model and the tests need numpy, scipy, matplotlib and pytest, which .
 | rtl/ | SystemVerilog logic and its cosimulation build |
 | bench/ | ngspice decks and the bench sources |
 | model/ | the Python model and the measurement code of the command benches |
-| signoff/ | the configuration, the locked limits, and the open items |
-| doc/ | design review, design failures |
+| layout/ | Magic scripts of the drawn cells and their shared placement procedures |
+| signoff/ | the configurations (the converter's, and one of kind analog for each drawn cell), the locked limits, and the open items |
+| doc/ | design review, design failures, plots and layout views with their scripts |
 | tests/ | unit tests of the measurement code, and planted faults |

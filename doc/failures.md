@@ -27,6 +27,11 @@ Fix: chgtol = 1e-16 with abstol = 1e-15, reltol = 1e-4 and a 2 ns step limit, se
 A standard six-transistor Schmitt trigger, starved at its header and footer, did not work here. The feedback devices held the internal node, and the input kicked the output node up to 1.9 V (block deck of the restorer at tt, 1.2 V, 27 C).
 Fix: a starved input inverter followed by a regenerative pair whose keeper is limited by its own current sources to about 40 % of the input stage's current, which sets the hysteresis (203 mV at tt). At ss, -20 C with vdda at 1.08 V and vddd at 1.32 V the hysteresis is 78 mV against the 100 mV target, which is still open.
 
+## Restorer: the trigger node is too slow once drawn
+With the restorer and the edge detector drawn, the osc bench gives a duty cycle of 58.6 % at typ_1p20V_27C, against 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). A block deck of the restorer alone with a 3 MHz square input with 5 ns edges (tt, 1.2 V, 27 C) shows where the time goes. On the extracted restorer the trigger node y rises 42 ns after the input falls and falls 12 ns after it rises, against 2.3 ns both ways on the schematic. y is pulled by the starved header or footer against the starved keeper, a net current near 100 nA. On the schematic its fast edges come from the charge stored on hp and fn, which the input device shares onto y as it turns on. The drawn y carries about 5 fF of wiring, and 3 fF added to y on the schematic alone already stretches its rising delay from 2.3 to 12.9 ns in the same deck.
+A first layout put the trigger's PMOS and NMOS at opposite ends of the row, with 16 fF on y, 58 ns of rising delay and a duty cycle of 61.1 % in the same osc run. Moving them next to each other across the well boundary brought y to 5 fF and the duty cycle to 58.6 %.
+Still open. The layout can't take y much lower, so the trigger needs a circuit change that keeps its edges fast with a few fF of wiring on y. None has been tried yet.
+
 ## Edge detector runs with the Gear method
 With `method=gear`, runs of the edge detector alone and with the cosimulated logic stopped with 'timestep too small' at the clock's breakpoints (4.37 us into a run at tt). The trapezoidal method with reltol = 1e-4 and a 0.5 ns step limit ran every such deck to the end, so benches with the clock use it.
 
