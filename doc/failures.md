@@ -29,7 +29,7 @@ Fix: a starved input inverter followed by a regenerative pair whose keeper is li
 
 ## Restorer: the trigger node is too slow once drawn
 With the restorer and the edge detector drawn, the osc bench gives a duty cycle of 58.6 % at typ_1p20V_27C, against 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). A block deck of the restorer alone with a 3 MHz square input with 5 ns edges (tt, 1.2 V, 27 C) shows where the time goes. On the extracted restorer the trigger node y rises 42 ns after the input falls and falls 12 ns after it rises, against 2.3 ns both ways on the schematic. y is pulled by the starved header or footer against the starved keeper, a net current near 100 nA. On the schematic its fast edges come from the charge stored on hp and fn, which the input device shares onto y as it turns on. The drawn y carries about 5 fF of wiring, and 3 fF added to y on the schematic alone already stretches its rising delay from 2.3 to 12.9 ns in the same deck.
-A first layout put the trigger's PMOS and NMOS at opposite ends of the row, with 16 fF on y, 58 ns of rising delay and a duty cycle of 61.1 % in the same osc run. Moving them next to each other across the well boundary brought y to 5 fF and the duty cycle to 58.6 %.
+The first layout, with the trigger's PMOS and NMOS far apart in the row and every track above the tallest device, put 16 fF on y and gave 65.2 % in the same osc run. The trigger's devices next to each other and the tracks run low over the devices gave 6 fF, 58 ns of rising delay and 61.1 %. Taking the ties out from between them gave the 5 fF and 58.6 % above.
 Still open. The layout can't take y much lower, so the trigger needs a circuit change that keeps its edges fast with a few fF of wiring on y. None has been tried yet.
 
 ## Edge detector runs with the Gear method
