@@ -49,6 +49,7 @@ proc qt::start {name} {
     variable bottom 0.0
     variable ports [list]
     variable obstacles [list]
+    variable quiet [list]
     cellname create $name
     load $name
     box 0 0 0 0
@@ -223,6 +224,12 @@ proc qt::end_well {} {
     set well_start ""
 }
 
+# nets that get a track with no other track beside it
+proc qt::quiet {nets} {
+    variable quiet
+    set quiet [concat $quiet $nets]
+}
+
 # an instance of a cell built earlier in this run, its exits joined to nets of this cell
 proc qt::place {cell name connections} {
     variable built
@@ -299,17 +306,32 @@ proc qt::finish {ports {exit_ports 0}} {
 
     # Tracks run on Metal3 over the devices, which use Metal1 and Metal2 only. Shortest nets first, each on the
     # lowest free track at or above its floor, so local nets stay short and low and the long ones pass above them.
-    set order [lsort -real -index 1 [lmap {net span} $spans {list $net [expr {[lindex $span 1] - [lindex $span 0]}]}]]
+    # Quiet nets go first and keep the tracks on either side of theirs empty along their span.
+    variable quiet
+    set lengths [lsort -real -index 1 [lmap {net span} $spans {list $net [expr {[lindex $span 1] - [lindex $span 0]}]}]]
+    set first [list]
+    set rest [list]
+    foreach item $lengths {
+        if {[lsearch -exact $quiet [lindex $item 0]] >= 0} {
+            lappend first $item
+        } else {
+            lappend rest $item
+        }
+    }
+    set order [concat $first $rest]
     set occupied [dict create]
     set highest 0.0
     foreach item $order {
         set net [lindex $item 0]
         lassign [dict get $spans $net] low high
         set level [expr {max(0, int(ceil(([dict get $floor $net] - 0.6) / $track_pitch - 1e-9)))}]
+        set is_quiet [expr {[lsearch -exact $quiet $net] >= 0}]
         while 1 {
             set free 1
-            if {[dict exists $occupied $level]} {
-                foreach span [dict get $occupied $level] {
+            set levels [expr {$is_quiet ? [list [expr {$level - 1}] $level [expr {$level + 1}]] : [list $level]}]
+            foreach check $levels {
+                if {![dict exists $occupied $check]} continue
+                foreach span [dict get $occupied $check] {
                     lassign $span other_low other_high
                     if {$low - $other_high < 2 * $pitch && $other_low - $high < 2 * $pitch} {
                         set free 0
@@ -319,6 +341,10 @@ proc qt::finish {ports {exit_ports 0}} {
             }
             if {$free} break
             incr level
+        }
+        if {$is_quiet} {
+            dict lappend occupied [expr {$level - 1}] [list $low $high]
+            dict lappend occupied [expr {$level + 1}] [list $low $high]
         }
         dict lappend occupied $level [list $low $high]
         set y [qt::snap [expr {0.6 + $level * $track_pitch}]]

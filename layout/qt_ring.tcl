@@ -98,6 +98,8 @@ foreach {k input output switch_p switch_n load_p load_n load_diode buffer_p buff
     qt::gap 0.6
 }
 
+# stage nodes, each mostly its MIM
+qt::quiet {n1 n2 n3}
 qt::finish {vdda vss pb ithr osc_en out}
 qt::write qt_ring [lindex $argv end]
 quit -noprompt

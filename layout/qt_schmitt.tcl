@@ -40,6 +40,8 @@ qt::mos M16 sg13_lv_pmos 0.3 0.13 out z vddd
 qt::ntap vddd
 qt::end_well
 
+# the trigger node is charged by about 100 nA, so it keeps its neighbours at a distance
+qt::quiet y
 qt::finish {vdda vss vddd isch in out}
 qt::write qt_schmitt [lindex $argv end]
 quit -noprompt
