@@ -1,9 +1,4 @@
-# Row placement and channel wiring for the drawn core cells.
-#
-# Every cell is one row of devices and taps, centred on y = 0, with a channel
-# of horizontal Metal3 tracks above it. Each device terminal gets a Metal2
-# column of its own that rises to its net's track, so no two wires of
-# different nets ever share a column or a track segment.
+# Row placement and track wiring for the drawn core cells
 
 namespace eval qt {
     variable pitch 0.6
@@ -60,9 +55,10 @@ proc qt::gap {width} {
     set cursor [qt::snap [expr {$cursor + $width}]]
 }
 
-proc qt::terminal {net x y kind} {
+# every terminal is a Metal2 point from which a column rises
+proc qt::terminal {net x y} {
     variable terminals
-    lappend terminals [list $net $x $y $kind]
+    lappend terminals [list $net $x $y]
 }
 
 proc qt::extent {y1 y2} {
@@ -122,12 +118,11 @@ proc qt::mos {name type w l drain gate source} {
     qt::paint_box metal1 [expr {$gx - 0.105}] $gy [expr {$gx + 0.105}] $gvia
     qt::via1 $gx $gvia
 
-    qt::terminal $drain $dcol $yv m2
-    qt::terminal $gate $gx $gvia m2
-    qt::terminal $source $scol $yv m2
+    qt::terminal $drain $dcol $yv
+    qt::terminal $gate $gx $gvia
+    qt::terminal $source $scol $yv
     qt::extent [expr {$lly}] [expr {max($y2 - $y1 + $lly, $gvia + 0.25)}]
     set cursor [qt::snap [expr {$scol + $pitch / 2.0}]]
-    if {[info exists ::env(QT_DEBUG)]} {puts "$name $dx $gx $sx $gy"}
 }
 
 # vias from Metal2 up to the given metal, with pads for the minimum area of the metals between
@@ -172,8 +167,8 @@ proc qt::mim {name w l top bottom} {
     paint via5
     qt::via_stack $tcol 0 5
 
-    qt::terminal $bottom $bcol 0 m2
-    qt::terminal $top $tcol 0 m2
+    qt::terminal $bottom $bcol 0
+    qt::terminal $top $tcol 0
     qt::extent $lly [expr {$lly + $height}]
     set cursor [qt::snap [expr {$tcol + 0.82 + $pitch / 2.0}]]
 }
@@ -186,7 +181,7 @@ proc qt::ptap {net} {
     box [qt::um [expr {$x - 0.08}]] -0.25um [qt::um [expr {$x + 0.08}]] 0.25um
     sg13g2::subconn_draw
     qt::via1 $x 0
-    qt::terminal $net $x 0 m2
+    qt::terminal $net $x 0
     qt::extent -0.4 0.4
     set cursor [qt::snap [expr {$x + $pitch}]]
 }
@@ -200,13 +195,13 @@ proc qt::ntap {net} {
     qt::paint_box nsc [expr {$x - 0.08}] -0.25 [expr {$x + 0.08}] 0.25
     qt::paint_box metal1 [expr {$x - 0.08}] -0.3 [expr {$x + 0.08}] 0.3
     qt::via1 $x 0
-    qt::terminal $net $x 0 m2
+    qt::terminal $net $x 0
     qt::extent -0.4 0.4
     set cursor [qt::snap [expr {$x + $pitch}]]
 }
 
 # one n-well over every element placed until end_well
-proc qt::well {net} {
+proc qt::well {} {
     variable well_start
     variable cursor
     variable well_top 0.0
@@ -246,7 +241,7 @@ proc qt::place {cell name connections} {
     select clear
     dict for {port net} $connections {
         lassign [dict get $info exits $port] x y
-        qt::terminal $net [qt::snap [expr {$x + $shift}]] $y m2
+        qt::terminal $net [qt::snap [expr {$x + $shift}]] $y
     }
     variable obstacles
     lappend obstacles [list $cursor [expr {$cursor + [dict get $info right] - [dict get $info left]}] [dict get $info top]]
@@ -260,7 +255,6 @@ proc qt::finish {ports {exit_ports 0}} {
     variable terminals
     variable wells
     variable top
-    variable bottom
     variable cursor
     variable pitch
     variable track_pitch
@@ -275,7 +269,7 @@ proc qt::finish {ports {exit_ports 0}} {
     # spans of each net along the row
     set spans [dict create]
     foreach terminal $terminals {
-        lassign $terminal net x y kind
+        lassign $terminal net x y
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] low high
             dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
@@ -288,7 +282,7 @@ proc qt::finish {ports {exit_ports 0}} {
     variable obstacles
     set floor [dict create]
     foreach terminal $terminals {
-        lassign $terminal net x y kind
+        lassign $terminal net x y
         set need [expr {$y + 0.45}]
         if {![dict exists $floor $net] || [dict get $floor $net] < $need} {
             dict set floor $net $need
@@ -356,12 +350,11 @@ proc qt::finish {ports {exit_ports 0}} {
         dict set spans $net [list $low $high $y]
     }
     set ceiling [qt::snap [expr {max($highest, $top) + 0.5}]]
-    set track_ends [dict keys $occupied]
 
     # columns from each terminal to its track, the first column of a port on to the top edge
     set exits [dict create]
     foreach terminal $terminals {
-        lassign $terminal net x y kind
+        lassign $terminal net x y
         set ytrack [lindex [dict get $spans $net] 2]
         set yend $ytrack
         if {$exit_ports && [lsearch -exact $ports $net] >= 0 && ![dict exists $exits $net]} {
@@ -385,7 +378,7 @@ proc qt::finish {ports {exit_ports 0}} {
     select top cell
     lassign [box values] x1 y1 x2 y2
     dict set built $cell [dict create left 0.0 right $cursor top $ceiling exits $exits corner [list $x1 $y1]]
-    puts "$cell: [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um, [llength $track_ends] tracks"
+    puts "$cell: [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um, [dict size $occupied] track levels"
 }
 
 proc qt::write {cell folder} {

@@ -4,7 +4,7 @@ drc off
 
 # flip-flop, drawn once and placed twice
 qt::start qt_dff
-qt::well vddd
+qt::well
 qt::ntap vddd
 qt::mos M1 sg13_lv_pmos 0.3 0.13 ckn clk vddd
 qt::mos M3 sg13_lv_pmos 0.3 0.13 ckp ckn vddd
@@ -37,7 +37,7 @@ qt::finish {vddd vss d clk q} 1
 
 # XOR with its input inverters
 qt::start qt_xor
-qt::well vddd
+qt::well
 qt::ntap vddd
 qt::mos M1 sg13_lv_pmos 0.3 0.13 an a vddd
 qt::mos M3 sg13_lv_pmos 0.3 0.13 bn b vddd
@@ -60,7 +60,7 @@ qt::finish {vddd vss a b y} 1
 
 # edge detector: clock buffer, then x1, x2 and x3 as in the schematic
 qt::start qt_edge
-qt::well vddd
+qt::well
 qt::ntap vddd
 qt::mos M1 sg13_lv_pmos 0.3 0.13 clkb clk vddd
 qt::mos M3 sg13_lv_pmos 0.3 0.13 ck clkb vddd

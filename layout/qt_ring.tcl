@@ -5,7 +5,7 @@ drc off
 qt::start qt_ring
 
 # PMOS bias: pb sources interdigitated around their diode, then the ithr headers
-qt::well vdda
+qt::well
 qt::ntap vdda
 qt::mos DP1 sg13_lv_pmos 1 4 vdda vdda vdda
 qt::mos M7 sg13_lv_pmos 1 4 t1 pb vdda
@@ -68,7 +68,7 @@ foreach {k input output switch_p switch_n load_p load_n load_diode buffer_p buff
     2 a2 a3 M25 M26 M31 M32 M33 M35 M36 C2
     3 a3 {} M40 M41 M46 M47 M48 {} {} C3
 } {
-    qt::well vdda
+    qt::well
     qt::ntap vdda
     qt::mos $switch_p sg13_lv_pmos 0.5 0.13 n$k $input t$k
     qt::mos $load_p sg13_lv_pmos 0.15 0.13 y$k n$k h$k

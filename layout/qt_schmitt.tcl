@@ -5,7 +5,7 @@ drc off
 qt::start qt_schmitt
 
 # vdda well: isch mirrors in one orientation, then the keeper and the trigger's input device
-qt::well vdda
+qt::well
 qt::ntap vdda
 qt::mos M1 sg13_lv_pmos 1 4 isch isch vdda
 qt::mos M2 sg13_lv_pmos 1 4 ns isch vdda
@@ -33,7 +33,7 @@ qt::ptap vss
 qt::gap 0.6
 
 # vddd well: output stages
-qt::well vddd
+qt::well
 qt::ntap vddd
 qt::mos M14 sg13_lv_pmos 0.15 0.5 z w vddd
 qt::mos M16 sg13_lv_pmos 0.3 0.13 out z vddd
