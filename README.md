@@ -46,14 +46,14 @@ The restorer (qt_schmitt) and the edge detector (qt_edge) are drawn. Each has a 
 
 A cell is one row of devices and ties centred on y = 0, with the PMOS in one n-well per supply and the NMOS outside. Every device terminal has a Metal2 column of its own, which rises to a horizontal Metal3 track of its net. The devices use only Metal1 and Metal2, so the tracks run over them: the shortest nets take the lowest free track and the long ones pass above. A substrate tie sits at each end of every NMOS group and after every few devices, so no N+ area outside a well is more than about 10 um from one, and each n-well has its own ties. Ports are labelled on their tracks in the top cell.
 
-In the restorer, the isch mirrors (M1, M2, M4, M10) stand side by side in one orientation, as do the ns mirrors (M3, M7, M13). The trigger devices sit on either side of the well boundary with no tie between them, and the trigger node y has no track beside its own, which keeps it near 4 fF. The edge detector's flip-flop is drawn once as a subcell and placed twice, and the XOR is a second subcell, so qt_edge is the drawn leaf and holds both. Its netlist carries the .subckt of both children, since xschem netlists qt_edge.sch down through its symbols.
+In the restorer, the isch mirrors (M1, M2, M4, M10) stand side by side in one orientation, as do the ns mirrors (M3, M7, M13). The trigger devices sit on either side of the well boundary with no tie between them, and the trigger node y has no track beside its own, which keeps it near 4 fF. The edge detector's flip-flop is drawn once as a subcell and placed twice, and the XOR is a second subcell, so qt_edge is the drawn leaf and holds both. In the flip-flop the clocked devices and the clock inverters sit on either side of the well boundary, so ckn and ckp, which toggle every clock, stay near 9 and 5 fF, and ck has no track beside its own. Its netlist carries the .subckt of both children, since xschem netlists qt_edge.sch down through its symbols.
 
 | Cell | Area | Wiring (pex) | DRC | LVS | Row on the cell alone, typ / slow_1p08V_m20C / fast_1p32V_70C |
 |---|---|---|---|---|---|
 | qt_schmitt | 445 um2 (66.8 x 6.7 um) | 59.8 fF | no violation | 17 devices, 6 ports | hysteresis 166.5 / 72.5 / 268.1 mV, at least 100 mV, missed at slow |
-| qt_edge | 1197 um2 (126.5 x 9.5 um) | 213.4 fF | no violation | 56 devices, 5 ports | 16 / 16 / 16 pulses for 16 input edges |
+| qt_edge | 1513 um2 (126.5 x 12.0 um) | 235.6 fF | no violation | 56 devices, 5 ports | 16 / 16 / 16 pulses for 16 input edges |
 
-The figures are from `signoff run signoff/qt_schmitt.toml` and `signoff run signoff/qt_edge.toml`. The restorer's static hysteresis is 71.8 mV at slow_1p08V_m20C on its schematic too. With both cells drawn, the osc bench at typ_1p20V_27C gives 3.03 MHz and a duty cycle of 56.4 %, against 3.03 MHz and 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). The design failure notes explain the duty cycle.
+The figures are from `signoff run signoff/qt_schmitt.toml` and `signoff run signoff/qt_edge.toml`. The restorer's static hysteresis is 71.8 mV at slow_1p08V_m20C on its schematic too. With both cells drawn, the osc bench at typ_1p20V_27C gives 3.03 MHz and a duty cycle of 56.4 %, against 3.03 MHz and 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). The design failure notes explain the duty cycle. The power bench at typ_1p20V_27C gives 2.86 uW on vdda and 3.13 uW on vddd with both cells drawn (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), against 2.61 and 0.51 uW on the schematic in the results table. Nearly all of the vddd increase is the wiring of the clock nets in the edge detector, charged at 16 MHz.
 
 The wire loads in qt_core (cw_ring, cw_restored and cw_edge) stay, because they model the wires between the cells, which qt_core does not draw. The ring's CW1 to CW3 go once the ring is drawn. layout/qt_ring.tcl draws the first-cut ring (bias groups interdigitated around their diodes with dummies at the ends, the three stages drawn alike, each beside its MIM), and passes DRC and LVS against the ring's schematic without CW1 to CW3. It is not built by `make layout` while the ring's load stage is being redesigned, and in that draft Magic extracts 6.0 to 6.7 fF of wiring on each stage node, against the 2.5 fF estimate, although no track runs beside theirs.
 
