@@ -28,8 +28,8 @@ A standard six-transistor Schmitt trigger, starved at its header and footer, did
 Fix: a starved input inverter followed by a regenerative pair whose keeper is limited by its own current sources to about 40 % of the input stage's current, which sets the hysteresis (203 mV at tt). At ss, -20 C with vdda at 1.08 V and vddd at 1.32 V the hysteresis is 78 mV against the 100 mV target, which is still open.
 
 ## Restorer: the trigger node is too slow once drawn
-With the restorer and the edge detector drawn, the osc bench gives a duty cycle of 56.4 % at typ_1p20V_27C, against 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). A block deck of the restorer alone with a 3 MHz square input with 5 ns edges (tt, 1.2 V, 27 C) shows where the time goes. On the extracted restorer the trigger node y rises 26 ns after the input falls and falls 8 ns after it rises, against 2.3 ns both ways on the schematic. y is pulled by the starved header or footer against the starved keeper, a net current near 100 nA. On the schematic its fast edges come from the charge stored on hp and fn, which the input device shares onto y as it turns on. The drawn y carries about 4 fF of wiring, and 3 fF added to y on the schematic alone already stretches its rising delay from 2.3 to 12.9 ns in the same deck.
-The first layout, with the trigger's PMOS and NMOS far apart in the row and every track above the tallest device, put 16 fF on y and gave 65.2 % in the same osc run. The trigger's devices next to each other and the tracks run low over the devices gave 6 fF, 58 ns of rising delay and 61.1 %. Taking the ties out from between them gave 5 fF, 42 ns and 58.6 %, and keeping the tracks beside y's empty gave the 4 fF and 56.4 % above.
+With the restorer and the edge detector drawn, the osc bench gives a duty cycle of 56.5 % at typ_1p20V_27C, against 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). A block deck of the restorer alone with a 3 MHz square input with 5 ns edges (tt, 1.2 V, 27 C) shows where the time goes. On the extracted restorer the trigger node y rises 26 ns after the input falls and falls 8 ns after it rises, against 2.3 ns both ways on the schematic. y is pulled by the starved header or footer against the starved keeper, a net current near 100 nA. On the schematic its fast edges come from the charge stored on hp and fn, which the input device shares onto y as it turns on. The drawn y carries about 4 fF of wiring, and 3 fF added to y on the schematic alone already stretches its rising delay from 2.3 to 12.9 ns in the same deck.
+The first layout, with the trigger's PMOS and NMOS far apart in the row and every track above the tallest device, put 16 fF on y and gave 65.2 % in the same osc run. The trigger's devices next to each other and the tracks run low over the devices gave 6 fF, 58 ns of rising delay and 61.1 %. Taking the ties out from between them gave 5 fF, 42 ns and 58.6 %, and keeping the tracks beside y's empty gave the 4 fF and 56.5 % above.
 Still open. The layout can't take y much lower, so the trigger needs a circuit change that keeps its edges fast with a few fF of wiring on y. None has been tried yet.
 
 ## Edge detector runs with the Gear method
