@@ -98,8 +98,8 @@ foreach {k input output switch_p switch_n load_p load_n load_diode buffer_p buff
     qt::gap 0.6
 }
 
-# stage nodes, each mostly its MIM
-qt::quiet {n1 n2 n3}
+# stage nodes, each mostly its MIM, and the switched source nodes, which must not kick one another
+qt::quiet {n1 n2 n3 t1 t2 t3 u1 u2 u3 h1 h2 h3 f1 f2 f3}
 qt::finish {vdda vss pb ithr osc_en out}
 qt::write qt_ring [lindex $argv end]
 quit -noprompt
