@@ -53,7 +53,7 @@ In the restorer, the isch mirrors (M1, M2, M4, M10) stand side by side in one or
 | qt_schmitt | 445 um2 (66.8 x 6.7 um) | 59.8 fF | no violation | 17 devices, 6 ports | hysteresis 166.5 / 72.5 / 268.1 mV, at least 100 mV, missed at slow |
 | qt_edge | 1513 um2 (126.5 x 12.0 um) | 235.6 fF | no violation | 56 devices, 5 ports | 16 / 16 / 16 pulses for 16 input edges |
 
-The figures are from `signoff run signoff/qt_schmitt.toml` and `signoff run signoff/qt_edge.toml`. The restorer's static hysteresis is 71.8 mV at slow_1p08V_m20C on its schematic too. With both cells drawn, the osc bench at typ_1p20V_27C gives 3.03 MHz and a duty cycle of 56.5 %, against 3.03 MHz and 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). The design failure notes explain the duty cycle. The power bench at typ_1p20V_27C gives 2.86 uW on vdda and 3.13 uW on vddd with both cells drawn (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), against 2.61 and 0.51 uW on the schematic in the results table. Much of the vddd increase is the wiring of the edge detector's clock nets, charged every clock: an earlier layout of the flip-flop, with the clocked devices spread along the row, drew 4.40 uW on vddd in the same run.
+The figures are from `signoff run signoff/qt_schmitt.toml` and `signoff run signoff/qt_edge.toml`. The restorer's static hysteresis is 71.8 mV at slow_1p08V_m20C on its schematic too. With both cells drawn, the osc bench at typ_1p20V_27C gives 3.03 MHz and a duty cycle of 56.5 %, against 3.03 MHz and 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). The design failure notes explain the duty cycle. The power bench at typ_1p20V_27C gives 2.86 uW on vdda and 3.13 uW on vddd with both cells drawn (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), against 2.61 and 0.51 uW on the schematic in the results table. Much of the vddd increase is the wiring of the edge detector's clock nets, charged every clock: an earlier layout of the flip-flop, with the clocked devices spread along the row, drew 4.40 uW on vddd on the same bench.
 
 The wire loads in qt_core (cw_ring, cw_restored and cw_edge) stay, because they model the wires between the cells, which qt_core does not draw. The ring's CW1 to CW3 go once the ring is drawn. layout/qt_ring.tcl draws the first-cut ring (bias groups interdigitated around their diodes with dummies at the ends, the three stages drawn alike, each beside its MIM), and passes DRC and LVS against the ring's schematic without CW1 to CW3. It is not built by `make layout` while the ring's load stage is being redesigned. Its stage nodes and switched source nets (t, u, h and f of each stage) get tracks with no neighbour. With the sources interdigitated, the three t nets run side by side along the whole bias group, and on adjacent tracks they coupled so strongly that the extracted ring oscillated in a fast parasitic mode.
 

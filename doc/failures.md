@@ -32,6 +32,10 @@ With the restorer and the edge detector drawn, the osc bench gives a duty cycle 
 The first layout, with the trigger's PMOS and NMOS far apart in the row and every track above the tallest device, put 16 fF on y and gave 65.2 % in the same osc run. The trigger's devices next to each other and the tracks run low over the devices gave 6 fF, 58 ns of rising delay and 61.1 %. Taking the ties out from between them gave 5 fF, 42 ns and 58.6 %, and keeping the tracks beside y's empty gave the 4 fF and 56.5 % above.
 Still open. The layout can't take y much lower, so the trigger needs a circuit change that keeps its edges fast with a few fF of wiring on y. None has been tried yet.
 
+## Ring layout: coupled source nets
+The first draft of the ring's layout script put the switched source nets t1, t2 and t3 on adjacent tracks, which run side by side along the whole interdigitated PMOS bias group. Magic extracted 32 to 35 fF between neighbours, about the size of a stage's MIM, and a block deck of the ring alone at 100 nA of iosc (typ_1p20V_27C) ran at 16.0 MHz with the stage nodes swinging only from 0.40 to 0.92 V. The schematic gives 3.13 MHz without CW1 to CW3 and 2.88 MHz with them in the same deck.
+Fix: the stage nodes and the t, u, h and f nets of every stage get tracks with no neighbour. The extracted draft then runs at 2.98 MHz in the same deck. The ring is not drawn yet, so this holds for the draft of the first-cut ring only.
+
 ## Edge detector runs with the Gear method
 With `method=gear`, runs of the edge detector alone and with the cosimulated logic stopped with 'timestep too small' at the clock's breakpoints (4.37 us into a run at tt). The trapezoidal method with reltol = 1e-4 and a 0.5 ns step limit ran every such deck to the end, so benches with the clock use it.
 
