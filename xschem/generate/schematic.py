@@ -95,3 +95,124 @@ def write(path, ports, devices, notes=(), source="bias_and_input.py"):
     for k, text in enumerate(notes):
         sheet.text(text, -400, 200 + 40 * k)
     sheet.write(path)
+
+
+MOS_PINS = {
+    "nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+    "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
+}
+TWO_PINS = {"p": (0, -30), "m": (0, 30)}
+
+
+class Drawing:
+    """A leaf schematic drawn with wires: devices at given places, wires given as polylines of one net each.
+
+    Wires are cut wherever a pin or another wire of the same net ends on them, so every joint is an end point,
+    and a wire that touches a point of another net is refused.
+    """
+
+    def __init__(self, source):
+        self.source = source
+        self.ports = []
+        self.devices = []
+        self.wires = []
+        self.labels = []
+        self.texts = []
+        self.pins = []
+
+    def mos(self, kind, name, x, y, nets, w, l, note=None, note_at=None):
+        model = f"sg13_lv_{kind}"
+        self.devices.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng=1 m=1 model={model} spiceprefix=X}}")
+        for pin, (dx, dy) in MOS_PINS[kind].items():
+            self.pins.append((x + dx, y + dy, nets[pin], f"{name}.{pin}"))
+        if note:
+            self.text(note, *(note_at or (x + 30, y - 25)))
+        return {pin: (x + dx, y + dy) for pin, (dx, dy) in MOS_PINS[kind].items()}
+
+    def mim(self, name, x, y, p, m, w, l, note=None, note_at=None, flip=0):
+        self.devices.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 {flip} {{name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X}}")
+        self._two(name, x, y, p, m, note, note_at)
+
+    def capacitor(self, name, x, y, p, m, value, note=None, note_at=None):
+        self.devices.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
+        self._two(name, x, y, p, m, note, note_at)
+
+    def _two(self, name, x, y, p, m, note, note_at):
+        self.pins.append((x, y - 30, p, f"{name}.p"))
+        self.pins.append((x, y + 30, m, f"{name}.m"))
+        if note:
+            self.text(note, *(note_at or (x + 20, y - 10)))
+
+    def wire(self, net, *points):
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if x1 != x2 and y1 != y2:
+                raise ValueError(f"{net}: wires run horizontally or vertically")
+            self.wires.append((x1, y1, x2, y2, net))
+
+    def label(self, x, y, net, left=True):
+        """A net label on a pin or a wire end; used for ports and long returns only."""
+        self.labels.append(f"C {{lab_pin.sym}} {x} {y} 0 {0 if left else 1} {{name=l{len(self.labels) + 1} lab={net}}}")
+        self.pins.append((x, y, net, f"label {net}"))
+
+    def port(self, kind, net, x, y, flip=None):
+        """A port symbol, placed on a wire end or a pin of its net."""
+        self.ports.append((kind, net, x, y, (kind == "opin") if flip is None else flip))
+        self.pins.append((x, y, net, f"label {net}"))
+
+    def text(self, note, x, y, size=0.2):
+        self.texts.append(f"T {{{note}}} {x} {y} 0 0 {size} {size} {{}}")
+
+    @staticmethod
+    def _inside(point, wire):
+        x, y = point
+        x1, y1, x2, y2, _ = wire
+        if x1 == x2 == x:
+            return min(y1, y2) < y < max(y1, y2)
+        if y1 == y2 == y:
+            return min(x1, x2) < x < max(x1, x2)
+        return False
+
+    def _cut(self):
+        ends = [(x, y, net) for x, y, net, _ in self.pins]
+        for x1, y1, x2, y2, net in self.wires:
+            ends += [(x1, y1, net), (x2, y2, net)]
+        pieces = []
+        for wire in self.wires:
+            x1, y1, x2, y2, net = wire
+            cuts = set()
+            for x, y, other in ends:
+                if self._inside((x, y), wire) or (x, y) in ((x1, y1), (x2, y2)):
+                    if other != net:
+                        raise ValueError(f"wire of {net} touches {other} at {x} {y}")
+                    if self._inside((x, y), wire):
+                        cuts.add((x, y))
+            points = sorted(cuts | {(x1, y1), (x2, y2)})
+            pieces += [(a, b, net) for a, b in zip(points, points[1:])]
+        return pieces
+
+    def _check_pins(self, pieces):
+        ends = {}
+        for (x1, y1), (x2, y2), net in pieces:
+            ends.setdefault((x1, y1), set()).add(net)
+            ends.setdefault((x2, y2), set()).add(net)
+        for x, y, net, what in self.pins:
+            if what.startswith("label"):
+                continue
+            here = ends.get((x, y), set())
+            labelled = any(px == x and py == y and w.startswith("label") and n == net for px, py, n, w in self.pins)
+            if here - {net} or not (here or labelled):
+                raise ValueError(f"{what} at {x} {y} should join {net}, finds {sorted(here) or 'nothing'}")
+
+    def write(self, path, order=()):
+        """Write the sheet; order lists the port names in the subcircuit's pin order."""
+        pieces = self._cut()
+        self._check_pins(pieces)
+        lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+                 f"T {{Drawn by xschem/generate/{self.source}. Edit the script, then run make schematics.}} 0 -260 0 0 0.3 0.3 {{}}"]
+        lines += self.texts + self.devices + self.labels
+        lines += [f"N {x1} {y1} {x2} {y2} {{lab={net}}}" for (x1, y1), (x2, y2), net in pieces]
+        ports = sorted(self.ports, key=lambda port: list(order).index(port[1]) if port[1] in order else len(order))
+        for k, (kind, net, x, y, flip) in enumerate(ports):
+            lines.append(f"C {{{kind}.sym}} {x} {y} 0 {int(flip)} {{name=p{k + 1} lab={net}}}")
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
