@@ -31,6 +31,15 @@ After the front end changed, the osc and power decks stalled again at typ_1p20V_
 A standard six-transistor Schmitt trigger, starved at its header and footer, did not work here. The feedback devices held the internal node, and the input kicked the output node up to 1.9 V (block deck of the restorer at tt, 1.2 V, 27 C).
 Fix: a starved input inverter followed by a regenerative pair whose keeper is limited by its own current sources to about 40 % of the input stage's current, which sets the hysteresis (203 mV at tt). At ss, -20 C with vdda at 1.08 V and vddd at 1.32 V the hysteresis is 78 mV against the 100 mV target, which is still open.
 
+## Restorer: the trigger node is too slow once drawn
+With the restorer and the edge detector drawn, the osc bench gives a duty cycle of 56.5 % at typ_1p20V_27C, against 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). A block deck of the restorer alone with a 3 MHz square input with 5 ns edges (tt, 1.2 V, 27 C) shows where the time goes. On the extracted restorer the trigger node y rises 26 ns after the input falls and falls 8 ns after it rises, against 2.3 ns both ways on the schematic. y is pulled by the starved header or footer against the starved keeper, a net current near 100 nA. On the schematic its fast edges come from the charge stored on hp and fn, which the input device shares onto y as it turns on. The drawn y carries about 4 fF of wiring, and 3 fF added to y on the schematic alone already stretches its rising delay from 2.3 to 12.9 ns in the same deck.
+The first layout, with the trigger's PMOS and NMOS far apart in the row and every track above the tallest device, put 16 fF on y and gave 65.2 % in the same osc run. The trigger's devices next to each other and the tracks run low over the devices gave 6 fF, 58 ns of rising delay and 61.1 %. Taking the ties out from between them gave 5 fF, 42 ns and 58.6 %, and keeping the tracks beside y's empty gave the 4 fF and 56.5 % above.
+Still open. The layout can't take y much lower, so the trigger needs a circuit change that keeps its edges fast with a few fF of wiring on y. None has been tried yet.
+
+## Ring layout: coupled source nets
+The first draft of the ring's layout script put the switched source nets t1, t2 and t3 on adjacent tracks, which run side by side along the whole interdigitated PMOS bias group. Magic extracted 32 to 35 fF between neighbours, about the size of a stage's MIM, and a block deck of the ring alone at 100 nA of iosc (typ_1p20V_27C) ran at 16.0 MHz with the stage nodes swinging only from 0.40 to 0.92 V. The schematic gives 3.13 MHz without CW1 to CW3 and 2.88 MHz with them in the same deck.
+Fix: the stage nodes and the t, u, h and f nets of every stage get tracks with no neighbour. The extracted draft then runs at 2.98 MHz in the same deck. The ring is not drawn yet, so this holds for the draft of the first-cut ring only.
+
 ## Edge detector runs with the Gear method
 With `method=gear`, runs of the edge detector alone and with the cosimulated logic stopped with 'timestep too small' at the clock's breakpoints (4.37 us into a run at tt). The trapezoidal method with reltol = 1e-4 and a 0.5 ns step limit ran every such deck to the end, so benches with the clock use it.
 
