@@ -435,6 +435,28 @@ N 3060 580 3380 580 {lab=nb}
 N 3380 580 3480 580 {lab=nb}
 N 3480 580 3580 580 {lab=nb}
 N 3580 580 4360 580 {lab=nb}
+C {lab_wire.sym} 2180 320 0 0 {name=w1 sig_type=std_logic lab=a2}
+C {lab_wire.sym} 3480 320 0 0 {name=w2 sig_type=std_logic lab=a3}
+C {lab_wire.sym} 1800 440 0 0 {name=w3 sig_type=std_logic lab=f1}
+C {lab_wire.sym} 3100 440 0 0 {name=w4 sig_type=std_logic lab=f2}
+C {lab_wire.sym} 4400 440 0 0 {name=w5 sig_type=std_logic lab=f3}
+C {lab_wire.sym} 1800 200 0 0 {name=w6 sig_type=std_logic lab=h1}
+C {lab_wire.sym} 3100 200 0 0 {name=w7 sig_type=std_logic lab=h2}
+C {lab_wire.sym} 4400 200 0 0 {name=w8 sig_type=std_logic lab=h3}
+C {lab_wire.sym} 1480 320 0 0 {name=w9 sig_type=std_logic lab=n1}
+C {lab_wire.sym} 2780 320 0 0 {name=w10 sig_type=std_logic lab=n2}
+C {lab_wire.sym} 4080 320 0 0 {name=w11 sig_type=std_logic lab=n3}
+C {lab_wire.sym} 1370 580 0 0 {name=w12 sig_type=std_logic lab=nb}
+C {lab_wire.sym} 1080 200 0 0 {name=w13 sig_type=std_logic lab=t1}
+C {lab_wire.sym} 2380 200 0 0 {name=w14 sig_type=std_logic lab=t2}
+C {lab_wire.sym} 3680 200 0 0 {name=w15 sig_type=std_logic lab=t3}
+C {lab_wire.sym} 1080 440 0 0 {name=w16 sig_type=std_logic lab=u1}
+C {lab_wire.sym} 2380 440 0 0 {name=w17 sig_type=std_logic lab=u2}
+C {lab_wire.sym} 3680 440 0 0 {name=w18 sig_type=std_logic lab=u3}
+C {lab_wire.sym} 4560 425 0 0 {name=w19 sig_type=std_logic lab=x3}
+C {lab_wire.sym} 1860 320 0 0 {name=w20 sig_type=std_logic lab=y1}
+C {lab_wire.sym} 3160 320 0 0 {name=w21 sig_type=std_logic lab=y2}
+C {lab_wire.sym} 4460 320 0 0 {name=w22 sig_type=std_logic lab=y3}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=vdda}
 C {iopin.sym} 0 640 0 0 {name=p2 lab=vss}
 C {iopin.sym} 0 60 0 0 {name=p3 lab=pb}

@@ -211,6 +211,16 @@ class Drawing:
                  f"T {{Drawn by xschem/generate/{self.source}. Edit the script, then run make schematics.}} 0 -260 0 0 0.3 0.3 {{}}"]
         lines += self.texts + self.devices + self.labels
         lines += [f"N {x1} {y1} {x2} {y2} {{lab={net}}}" for (x1, y1), (x2, y2), net in pieces]
+
+        # name every inner net on its longest piece, so the netlist and the probes use the sheet's names
+        named = {net for _, _, net, what in self.pins if what.startswith("label")}
+        longest = {}
+        for (x1, y1), (x2, y2), net in pieces:
+            length = abs(x2 - x1) + abs(y2 - y1)
+            if net not in named and length > longest.get(net, (0,))[0]:
+                longest[net] = (length, (x1 + x2) // 2, (y1 + y2) // 2)
+        for k, (net, (_, x, y)) in enumerate(sorted(longest.items())):
+            lines.append(f"C {{lab_wire.sym}} {x} {y} 0 0 {{name=w{k + 1} sig_type=std_logic lab={net}}}")
         ports = sorted(self.ports, key=lambda port: list(order).index(port[1]) if port[1] in order else len(order))
         for k, (kind, net, x, y, flip) in enumerate(ports):
             lines.append(f"C {{{kind}.sym}} {x} {y} 0 {int(flip)} {{name=p{k + 1} lab={net}}}")
