@@ -23,6 +23,12 @@ vhalf half 0 {vddd/2}
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
 * averaged over three periods from 1 us after enable, once pb and node X have settled
+* Some mismatch samples at the slow corners find no operating point from scratch (gmin and source
+* stepping fail), and the front end then starts far from its level, so the pins and X start there.
+.nodeset v(sens)=0.6 v(ical)=0.6 v(xcore.xfront.x)=0.3 v(xcore.xfront.is)=0.3 v(xcore.xfront.ir)=0.3
++ v(xcore.xfront.comp_s)=0.6 v(xcore.xfront.comp_r)=0.6 v(xcore.xfront.fol_s)=0.4 v(xcore.xfront.fol_r)=0.4
++ v(xcore.xfront.lev_s)=0.6
+
 .tran 2n 3.8u
 .control
 set num_threads=1
