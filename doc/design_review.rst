@@ -210,3 +210,48 @@ The redesign of the input loops, the limiter and the mirror was reviewed the sam
      - minor
      - rgc prints the signed pin error at 0, 1, 10 and 100 nA and their span at every corner.
      - rgc (sens_err_0na_mv to sens_err_100na_mv, sens_span_mv)
+
+Review of the ring's load stage
+-------------------------------
+
+The new load stage and the ring's bias (RV-1, RV-2, RV-11) were planned first and reviewed before they were built, by a reviewer who had the specification and the plan only. The reviewer backed each case with two probe decks of the ring alone (kit models at tt, ss and ff with the typical MIM): a DC run of the unit, header and footer currents against iosc, and a transient of pb and nb settling from a cold bias at 3 nA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - RR-1
+     - With the plan's 3.1 % spread of f100 (12 seeds at slow_1p32V_m20C), 20 samples at ff, 1.08 V and 70 C, where f100 is 3.45 MHz, exceed 3.6 MHz with 82 % probability; at slow_1p32V_m20C, 2 fF more wiring per stage node than estimated would put 20 samples under 2.2 MHz with 92 % probability.
+     - serious
+     - Partly resolved. The nb reference is built from four units (3.1 % instead of 4.6 % at slow_1p32V_m20C), and the stage MIM was grown to 4.5 um to centre f100. The single pb diode remains the largest term, because copy groups of 12 um total width drive the ring into the small-swing mode of RV-11. The stage nodes' extracted wiring is taken into the centring once the ring is drawn.
+     - osc with 20 samples at every corner (row osc_f100_mismatch)
+   * - RR-2
+     - The MIM's corners move f100 by about +9 % and -8 %, so the spread over process, supply and MIM corners (1.70) is wider than the window (1.64).
+     - moderate
+     - The sign-off corners already pair ff with cap_bcs and ss with cap_wcs, so their f100 includes the MIM's spread; the crossings with the MIM at its opposite extreme lie inside that envelope.
+     - osc at every corner, and the crossings table
+   * - RR-3
+     - The NMOS starving copies run at 0.5 V while the nb diodes sit at their own Vgs, so they copy 1.15 to 1.77 times iosc, the fall ramps are faster than the rise ramps and the ring's duty reaches about 46 % at ff and 6 nA.
+     - moderate
+     - Confirmed in probes. A level-shift diode under the nb diodes' drain brought fast_1p32V_70C from 0.57 % to 0.25 % of bend but left typ at 0.48 % and the duty at 43 to 48 %, so it was not built.
+     - osc at every corner (own row duty); osc_lin
+   * - RR-4
+     - The 6u/4u header and footer are not six units of 1u/4u, and through the narrow-width effect the footer pulls about twice as hard as the header.
+     - moderate
+     - Kept on purpose. With exact units and equal header and footer the trip point is undefined (2.4 % of bend at typ in probes), and a footer of 10 to 14 units bends the fast corners more (0.50 to 0.79 %).
+     - osc_lin at every corner
+   * - RR-5
+     - pb and nb now carry three times the gate area, so from a cold bias at ss they settle in 33 to 36 us, and with 4 edges at 3 nA the startup could reach 64 us.
+     - moderate
+     - The startup bench ramps the supply from zero with preset high until osc_en, so it includes the bias settling.
+     - startup at every corner (row startup)
+   * - RR-6
+     - Power would be about 3.6 uW with the new load stage and nb reference, over the 3 uW kept at typical.
+     - minor
+     - POWER_FIX
+     - power at every corner (row power)

@@ -25,7 +25,7 @@ Transient runs of the whole front end stopped with 'timestep too small' at high-
 Likely cause, not proven: the default charge tolerance of 1e-14 C is larger than the whole charge of a 2 fF node, so the step control did not see these nodes, took steps that the Newton iteration could not close, and then fell to 1e-21 s.
 Fix: chgtol = 1e-16 with abstol = 1e-15, reltol = 1e-4 and a 2 ns step limit, set in the configuration's spice options, the decks and the model's own runs. With a 10 ns limit instead, one of four corners still stalled (fast_1p08V_70C at 4.5 us), and with 2 ns it ran. The model's runs also retry a stalled run once with the Gear method.
 
-After the front end changed, the osc and power decks stalled again at typ_1p20V_27C, both at 2.12 us at the restorer's node y (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, schematic). The same deck ran to the end with the Gear method (f100 3.035 MHz, duty 53.8 %) and with a 1 ns step in place of 2 ns (f100 3.035 MHz, duty 53.8 %), so both decks now take 1 ns steps.
+After the front end changed, the osc and power decks stalled again at typ_1p20V_27C, both at 2.12 us at the restorer's node y (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, schematic). The same deck ran to the end with the Gear method (f100 3.035 MHz, duty 53.8 %) and with a 1 ns step in place of 2 ns (f100 3.035 MHz, duty 53.8 %), The shorter decks that hold the clock (3.8 us) kept their 2 ns steps and ran to the end at every corner, in all 100 mismatch samples of osc and in power (`signoff sim signoff/quiet_tally.toml osc --samples 20` and `power`, schematic). Two of those samples stalled in another way, with no operating point from scratch (gmin and source stepping failed), and started the transient far from the front end's levels. One of them ran at 3.43 MHz against 2.79 MHz nominal at slow_1p08V_m20C. The decks now set the pins and X to their levels with a nodeset, and both samples then found their operating point (2.83 and 2.21 MHz, probe reruns of the two samples).
 
 ## Restorer: a plain six-transistor Schmitt trigger
 A standard six-transistor Schmitt trigger, starved at its header and footer, did not work here. The feedback devices held the internal node, and the input kicked the output node up to 1.9 V (block deck of the restorer at tt, 1.2 V, 27 C).
