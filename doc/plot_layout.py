@@ -1,6 +1,6 @@
 """PNG views of the drawn cells for the documents.
 
-Run with klayout -zz -r doc/plot_layout.py -rd cells="qt_schmitt qt_edge", KLAYOUT_PATH set to the kit's klayout folder.
+Run with klayout -zz -r doc/plot_layout.py -rd cells="qt_ring qt_schmitt qt_edge", KLAYOUT_PATH set to the kit's klayout folder.
 """
 
 import os

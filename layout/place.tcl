@@ -173,6 +173,15 @@ proc qt::mim {name w l top bottom} {
     set cursor [qt::snap [expr {$tcol + 0.82 + $pitch / 2.0}]]
 }
 
+# a port with nothing to connect inside the cell, brought out on a column of its own
+proc qt::pin {net} {
+    variable cursor
+    variable pitch
+    set x [qt::snap [expr {$cursor + $pitch}]]
+    qt::terminal $net $x 0
+    set cursor [qt::snap [expr {$x + $pitch}]]
+}
+
 # substrate tie, tied to the net given
 proc qt::ptap {net} {
     variable cursor

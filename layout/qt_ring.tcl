@@ -1,105 +1,117 @@
-# qt_ring: bias groups with their dummies, then the three stages drawn alike, each beside its MIM
+# qt_ring: the bias reference, then three stages drawn alike around their MIMs
 source [file join [file dirname [info script]] place.tcl]
 drc off
 
+# MIM side in um, the same for every stage and the same as the schematic's cap_cmim
+set mim_side 4.5
+
 qt::start qt_ring
 
-# PMOS bias: pb sources interdigitated around their diode, then the ithr headers
+# pb diode among the four PMOS copies of the nb reference, dummies at the ends
 qt::well
 qt::ntap vdda
 qt::mos DP1 sg13_lv_pmos 1 4 vdda vdda vdda
-qt::mos M7 sg13_lv_pmos 1 4 t1 pb vdda
-qt::mos M22 sg13_lv_pmos 1 4 t2 pb vdda
-qt::mos M37 sg13_lv_pmos 1 4 t3 pb vdda
-qt::ntap vdda
-qt::mos M8 sg13_lv_pmos 1 4 t1 pb vdda
-qt::mos M1 sg13_lv_pmos 1 4 pb pb vdda
-qt::mos M23 sg13_lv_pmos 1 4 t2 pb vdda
 qt::mos M2 sg13_lv_pmos 1 4 nb pb vdda
-qt::mos M38 sg13_lv_pmos 1 4 t3 pb vdda
+qt::mos M4 sg13_lv_pmos 1 4 nb pb vdda
 qt::ntap vdda
-qt::mos M9 sg13_lv_pmos 1 4 t1 pb vdda
-qt::mos M24 sg13_lv_pmos 1 4 t2 pb vdda
-qt::mos M39 sg13_lv_pmos 1 4 t3 pb vdda
+qt::mos M1 sg13_lv_pmos 1 4 pb pb vdda
+qt::ntap vdda
+qt::mos M6 sg13_lv_pmos 1 4 nb pb vdda
+qt::mos M8 sg13_lv_pmos 1 4 nb pb vdda
 qt::mos DP2 sg13_lv_pmos 1 4 vdda vdda vdda
-qt::ntap vdda
-qt::mos DP3 sg13_lv_pmos 4 4 vdda vdda vdda
-qt::mos M15 sg13_lv_pmos 4 4 h1 ithr vdda
-qt::mos M4 sg13_lv_pmos 1 4 ithr ithr vdda
-qt::mos M30 sg13_lv_pmos 4 4 h2 ithr vdda
-qt::ntap vdda
-qt::mos M5 sg13_lv_pmos 1 4 nt ithr vdda
-qt::mos M45 sg13_lv_pmos 4 4 h3 ithr vdda
-qt::mos DP4 sg13_lv_pmos 4 4 vdda vdda vdda
 qt::ntap vdda
 qt::end_well
 qt::gap 0.6
 
-# NMOS bias: nb sources interdigitated around their diode, then the nt footers
+# the four nb reference diodes, dummies at the ends
 qt::ptap vss
 qt::mos DN1 sg13_lv_nmos 1 4 vss vss vss
-qt::mos M12 sg13_lv_nmos 1 4 u1 nb vss
-qt::mos M27 sg13_lv_nmos 1 4 u2 nb vss
-qt::mos M42 sg13_lv_nmos 1 4 u3 nb vss
-qt::ptap vss
-qt::mos M13 sg13_lv_nmos 1 4 u1 nb vss
 qt::mos M3 sg13_lv_nmos 1 4 nb nb vss
-qt::mos M28 sg13_lv_nmos 1 4 u2 nb vss
-qt::mos M43 sg13_lv_nmos 1 4 u3 nb vss
+qt::mos M5 sg13_lv_nmos 1 4 nb nb vss
 qt::ptap vss
-qt::mos M14 sg13_lv_nmos 1 4 u1 nb vss
-qt::mos M29 sg13_lv_nmos 1 4 u2 nb vss
-qt::mos M44 sg13_lv_nmos 1 4 u3 nb vss
+qt::mos M7 sg13_lv_nmos 1 4 nb nb vss
+qt::mos M9 sg13_lv_nmos 1 4 nb nb vss
 qt::mos DN2 sg13_lv_nmos 1 4 vss vss vss
-qt::ptap vss
-qt::mos DN3 sg13_lv_nmos 4 4 vss vss vss
-qt::mos M19 sg13_lv_nmos 4 4 f1 nt vss
-qt::mos M6 sg13_lv_nmos 1 4 nt nt vss
-qt::ptap vss
-qt::mos M34 sg13_lv_nmos 4 4 f2 nt vss
-qt::mos M49 sg13_lv_nmos 4 4 f3 nt vss
-qt::mos DN4 sg13_lv_nmos 4 4 vss vss vss
 qt::ptap vss
 qt::gap 0.6
 
-# stages: switch pair, load inverter and buffer beside the stage MIM
-foreach {k input output switch_p switch_n load_p load_n load_diode buffer_p buffer_n cap} {
-    1 a1 a2 M10 M11 M16 M17 M18 M20 M21 C1
-    2 a2 a3 M25 M26 M31 M32 M33 M35 M36 C2
-    3 a3 {} M40 M41 M46 M47 M48 {} {} C3
-} {
+# Stage k: starving sources on t$k and u$k, node n$k on its MIM, load stage y$k between header h$k and
+# footer f$k, output a(k+1). Stage 3 ends in the osc_en NAND, whose output is a1.
+#
+# Each stage's sources sit next to its own switch. While a switch is open its source net rests at the
+# rail, and that net's whole charge lands on the stage node when the switch closes, so t and u must
+# stay short. The load stage's inputs face each other across the well edge and the MIM follows them,
+# so y never crosses the MIM and n crosses it once.
+proc stage {k input output sources_p sources_n switch_p switch_n load_p load_n header footer last_p last_n} {
+    global mim_side
+    set dummy [expr {$k + 2}]
+
     qt::well
     qt::ntap vdda
-    qt::mos $switch_p sg13_lv_pmos 0.5 0.13 n$k $input t$k
-    qt::mos $load_p sg13_lv_pmos 0.15 0.13 y$k n$k h$k
+    qt::mos $header sg13_lv_pmos 6 4 vdda pb h$k
+    qt::ntap vdda
+    qt::mos DP$dummy sg13_lv_pmos 1 4 vdda vdda vdda
+    foreach source $sources_p {
+        qt::mos $source sg13_lv_pmos 1 4 vdda pb t$k
+    }
+    qt::mos $switch_p sg13_lv_pmos 0.5 0.13 t$k $input n$k
+    qt::gap 0.6
+    qt::mos $load_p sg13_lv_pmos 0.8 0.13 h$k n$k y$k
     if {$k < 3} {
-        qt::mos $buffer_p sg13_lv_pmos 0.15 0.13 $output y$k vdda
+        qt::mos $last_p sg13_lv_pmos 0.3 0.13 $output y$k vdda
     } else {
-        qt::mos M50 sg13_lv_pmos 0.15 0.13 a1 y3 vdda
-        qt::mos M51 sg13_lv_pmos 0.3 0.5 a1 osc_en vdda
-        qt::mos M54 sg13_lv_pmos 0.3 0.13 out a1 vdda
+        lassign $last_p nand_y nand_enable
+        qt::mos $nand_y sg13_lv_pmos 0.3 0.13 a1 y3 vdda
+        qt::mos $nand_enable sg13_lv_pmos 0.3 0.5 a1 osc_en vdda
     }
     qt::ntap vdda
     qt::end_well
     qt::gap 0.6
-    qt::ptap vss
-    qt::mos $switch_n sg13_lv_nmos 0.3 0.13 n$k $input u$k
-    qt::mos $load_n sg13_lv_nmos 0.15 1 y$k n$k s$k
-    qt::mos $load_diode sg13_lv_nmos 0.15 1 s$k s$k f$k
+
     if {$k < 3} {
-        qt::mos $buffer_n sg13_lv_nmos 0.15 0.13 $output y$k vss
+        qt::mos $last_n sg13_lv_nmos 0.15 0.13 $output y$k vss
     } else {
-        qt::mos M52 sg13_lv_nmos 0.15 0.13 a1 y3 x3
-        qt::mos M53 sg13_lv_nmos 0.15 0.13 x3 osc_en vss
-        qt::mos M55 sg13_lv_nmos 0.15 0.13 out a1 vss
+        lassign $last_n nand_y nand_enable
+        qt::mos $nand_enable sg13_lv_nmos 0.15 0.13 vss osc_en x3
+        qt::mos $nand_y sg13_lv_nmos 0.15 0.13 x3 y3 a1
     }
+    qt::mos $load_n sg13_lv_nmos 0.2 0.13 y$k n$k f$k
     qt::ptap vss
-    qt::mim $cap 4.4 4.4 n$k vss
+    qt::mim C$k $mim_side $mim_side n$k vss
+    qt::mos $switch_n sg13_lv_nmos 0.3 0.13 n$k $input u$k
+    foreach source $sources_n {
+        qt::mos $source sg13_lv_nmos 1 4 u$k nb vss
+    }
+    qt::mos DN$dummy sg13_lv_nmos 1 4 vss vss vss
+    qt::ptap vss
+    qt::mos $footer sg13_lv_nmos 6 4 f$k nb vss
+    qt::ptap vss
     qt::gap 0.6
 }
 
-# stage nodes, each mostly its MIM, and the switched source nodes, which must not kick one another
-qt::quiet {n1 n2 n3 t1 t2 t3 u1 u2 u3 h1 h2 h3 f1 f2 f3}
+# Stage 3 is placed between stages 1 and 2, so the NAND output a1 reaches stage 1 and the
+# decoupling inverter without running the length of the row.
+stage 1 a1 a2 {M10 M12 M14} {M11 M13 M15} M16 M17 M19 M20 M18 M21 M22 M23
+
+qt::well
+qt::ntap vdda
+qt::mos M54 sg13_lv_pmos 0.3 0.13 out a1 vdda
+qt::ntap vdda
+qt::end_well
+qt::gap 0.6
+qt::ptap vss
+qt::mos M55 sg13_lv_nmos 0.15 0.13 out a1 vss
+qt::ptap vss
+qt::gap 0.6
+
+stage 3 a3 a1 {M38 M40 M42} {M39 M41 M43} M44 M45 M47 M48 M46 M49 {M50 M53} {M51 M52}
+stage 2 a2 a3 {M24 M26 M28} {M25 M27 M29} M30 M31 M33 M34 M32 M35 M36 M37
+
+# ithr is a port of the ring that nothing inside uses
+qt::pin ithr
+
+# every switching net, so none couples into another or into pb and nb
+qt::quiet {n1 n2 n3 t1 t2 t3 u1 u2 u3 h1 h2 h3 f1 f2 f3 y1 y2 y3 a1 a2 a3}
 qt::finish {vdda vss pb ithr osc_en out}
 qt::write qt_ring [lindex $argv end]
 quit -noprompt

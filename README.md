@@ -42,9 +42,9 @@ The plot is drawn by doc/plot_oscillator.py from `signoff sim signoff/quiet_tall
 
 ## Layout
 
-The restorer (qt_schmitt) and the edge detector (qt_edge) are drawn. Each has a short Magic script in layout/, on placement and wiring procedures shared in layout/place.tcl, and `make layout` writes build/layout/CELL.gds from them. The devices come from the kit's own generators (sg13g2::sg13_lv_nmos, sg13_lv_pmos and cap_cmim), and everything else is plain paint and the kit's via procedures.
+The ring (qt_ring), the restorer (qt_schmitt) and the edge detector (qt_edge) are drawn. Each has a short Magic script in layout/, on placement and wiring procedures shared in layout/place.tcl, and `make layout` writes build/layout/CELL.gds from them. The devices come from the kit's own generators (sg13g2::sg13_lv_nmos, sg13_lv_pmos and cap_cmim), and everything else is plain paint and the kit's via procedures.
 
-A cell is one row of devices and ties centred on y = 0, with the PMOS in one n-well per supply and the NMOS outside. Every device terminal has a Metal2 column of its own, which rises to a horizontal Metal3 track of its net. The devices use only Metal1 and Metal2, so the tracks run over them: the shortest nets take the lowest free track and the long ones pass above. A substrate tie sits at each end of every NMOS group and after every few devices, so no N+ area outside a well is more than about 10 um from one, and each n-well has its own ties. Ports are labelled on their tracks in the top cell.
+A cell is one row of devices and ties centred on y = 0, with the PMOS in one n-well per supply and the NMOS outside. Every device terminal has a Metal2 column of its own, which rises to a horizontal Metal3 track of its net. The devices use only Metal1 and Metal2, so the tracks run over them: the shortest nets take the lowest free track and the long ones pass above. A substrate tie sits at each end of every NMOS group and after every few devices, so no N+ area outside a well is more than about 10 um from one (17 um in the ring), and each n-well has its own ties. Ports are labelled on their tracks in the top cell.
 
 In the restorer, the isch mirrors (M1, M2, M4, M10) stand side by side in one orientation, as do the ns mirrors (M3, M7, M13). The trigger devices sit on either side of the well boundary with no tie between them, and the trigger node y has no track beside its own, which keeps it near 4 fF. The edge detector's flip-flop is drawn once as a subcell and placed twice, and the XOR is a second subcell, so qt_edge is the drawn leaf and holds both. In the flip-flop the clocked devices and the clock inverters sit on either side of the well boundary, so ckn and ckp, which toggle every clock, stay near 9 and 5 fF, and ck has no track beside its own. Its netlist carries the .subckt of both children, since xschem netlists qt_edge.sch down through its symbols.
 
@@ -52,20 +52,47 @@ In the restorer, the isch mirrors (M1, M2, M4, M10) stand side by side in one or
 |---|---|---|---|---|---|
 | qt_schmitt | 445 um2 (66.8 x 6.7 um) | 59.8 fF | no violation | 17 devices, 6 ports | hysteresis 166.5 / 72.5 / 268.1 mV, at least 100 mV, missed at slow |
 | qt_edge | 1513 um2 (126.5 x 12.0 um) | 235.6 fF | no violation | 56 devices, 5 ports | 16 / 16 / 16 pulses for 16 input edges |
+| qt_ring | 5351 um2 (353.1 x 15.2 um) | 347.0 fF | no violation | 58 devices and 10 dummies, 6 ports | ring alone at 100 nA 2.26 / 2.30 / 2.17 MHz, 2.2 to 3.6 MHz, missed at fast |
 
-The figures are from `signoff run signoff/qt_schmitt.toml` and `signoff run signoff/qt_edge.toml`. The restorer's static hysteresis is 71.8 mV at slow_1p08V_m20C on its schematic too. With both cells drawn, the osc bench at typ_1p20V_27C gives 3.03 MHz and a duty cycle of 56.5 %, against 3.03 MHz and 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). The design failure notes explain the duty cycle. The power bench at typ_1p20V_27C gives 2.86 uW on vdda and 3.13 uW on vddd with both cells drawn (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), against 2.61 and 0.51 uW on the schematic in the results table. Much of the vddd increase is the wiring of the edge detector's clock nets, charged every clock: an earlier layout of the flip-flop, with the clocked devices spread along the row, drew 4.40 uW on vddd on the same bench.
+The figures are from `signoff run signoff/qt_schmitt.toml`, `signoff run signoff/qt_edge.toml` and `signoff run signoff/qt_ring.toml`. The restorer's static hysteresis is 71.8 mV at slow_1p08V_m20C on its schematic too. With both cells drawn, the osc bench at typ_1p20V_27C gives 3.03 MHz and a duty cycle of 56.5 %, against 3.03 MHz and 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). The design failure notes explain the duty cycle. The power bench at typ_1p20V_27C gives 2.86 uW on vdda and 3.13 uW on vddd with both cells drawn (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), against 2.61 and 0.51 uW on the schematic in the results table. Much of the vddd increase is the wiring of the edge detector's clock nets, charged every clock: an earlier layout of the flip-flop, with the clocked devices spread along the row, drew 4.40 uW on vddd on the same bench.
 
-The wire loads in qt_core (cw_ring, cw_restored and cw_edge) stay, because they model the wires between the cells, which qt_core does not draw. The ring's CW1 to CW3 go once the ring is drawn. layout/qt_ring.tcl draws the first-cut ring (bias groups interdigitated around their diodes with dummies at the ends, the three stages drawn alike, each beside its MIM), and passes DRC and LVS against the ring's schematic without CW1 to CW3. It is not built by `make layout` while the ring's load stage is being redesigned. Its stage nodes and switched source nets (t, u, h and f of each stage) get tracks with no neighbour. With the sources interdigitated, the three t nets run side by side along the whole bias group, and on adjacent tracks they coupled so strongly that the extracted ring oscillated in a fast parasitic mode.
+The wire loads in qt_core (cw_ring, cw_restored and cw_edge) stay, because they model the wires between the cells, which qt_core does not draw.
+
+The ring begins with its bias reference. The pb diode M1 stands among the four PMOS copies that feed the nb reference, and the four nb diodes stand side by side, each group with a dummy at either end. The three stages follow, drawn by one procedure, so their devices, MIMs and load stages are alike. Each stage's three starving copies of pb and of nb sit next to their own switch, because the charge on the source net (t or u) lands on the stage node every time the switch closes. An earlier draft that interdigitated the sources of all stages ran its t nets along the whole bias group, and the extracted ring locked into a fast mode with small swings (see the design failure notes). The load stage's PMOS and NMOS face each other across the well edge, and the MIM comes right after them, so the load output y never crosses the MIM and the stage node n crosses it once. Stage 3 is placed between stages 1 and 2, which keeps a1, driven by the osc_en NAND, short. Every switching net has a track with no neighbour. The MIM side is the variable mim_side at the top of layout/qt_ring.tcl, 4.5 um as in the schematic. ithr is a port that nothing inside the ring uses, so it is brought out on a pin of its own.
+
+The ring's schematic keeps its wire-load estimates CW1 to CW3 (2.5 fF on each stage node) for schematic runs. signoff refuses ideal elements in an LVS schematic, so `make layout` also writes build/layout/qt_ring.lvs.spice, the schematic without them, and signoff/qt_ring.toml compares the layout with that. The extracted netlist that signoff simulates, in the ring's own configuration and in quiet_tally.toml, has no CW1 to CW3, only the extracted wiring.
+
+| Stage node (netlist name) | MIM at cap_typ | Schematic, MIM and CW | Extracted wiring | Extracted, MIM and wiring |
+|---|---|---|---|---|
+| n1 (net4) | 31.1 fF | 33.6 fF | 6.1 fF | 37.2 fF |
+| n2 (net11) | 31.1 fF | 33.6 fF | 6.1 fF | 37.2 fF |
+| n3 (net18) | 31.1 fF | 33.6 fF | 6.6 fF | 37.7 fF |
+
+The wiring is the sum of Magic's capacitances on the net in the extracted netlist, and the MIM value is from an AC run of the kit's cap_cmim. Device capacitance comes on top in both columns. An extraction of one MIM alone with its straps gives 1.8 fF, about 1 fF of it inside the kit's cap_cmim cell. On each node 2.8 fF goes to vss, and the rest couples to the stage's own y, h, f and input a.
+
+The ring alone at 100 nA of iosc (bench/ring_alone.sp, an ideal sink at pb) runs 16 to 19 % slower extracted than on its schematic:
+
+| Corner | Schematic with CW1 to CW3 | Schematic without them | Extracted |
+|---|---|---|---|
+| typ_1p20V_27C | 2.68 MHz | 2.90 MHz | 2.26 MHz |
+| slow_1p32V_m20C | 2.25 MHz | 2.42 MHz | 1.95 MHz |
+| fast_1p08V_70C | 3.22 MHz | 3.51 MHz | 2.62 MHz |
+| slow_1p08V_m20C | 2.68 MHz | 2.89 MHz | 2.30 MHz |
+| fast_1p32V_70C | 2.65 MHz | 2.87 MHz | 2.17 MHz |
+
+The extracted column at slow_1p08V_m20C, typ_1p20V_27C and fast_1p32V_70C is the ring's own sign-off run. The other figures are from the same deck body run by ngspice on the schematic, and on the netlist that the sign-off run extracted, with the kit's corner libraries. With the whole circuit, the osc bench gives 2.36 MHz and a duty cycle of 51.7 % at typ_1p20V_27C and 2.04 MHz and 54.0 % at slow_1p32V_m20C with all three cells drawn (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C,slow_1p32V_m20C --samples 0`), so osc_f100 is missed at slow_1p32V_m20C. The design failure notes give the split of the loss and what a smaller MIM gives.
 
 ![The restorer, qt_schmitt](doc/layout_qt_schmitt.png)
 
 ![The edge detector, qt_edge, with the clock buffer, the two flip-flops and the XOR from left to right](doc/layout_qt_edge.png)
 
+![The ring, qt_ring, with the bias reference on the left, then stage 1, the decoupling inverter, stage 3 and stage 2](doc/layout_qt_ring.png)
+
 ## Integration
 
 The trim port (trim_load, trim_n, trim_zero) loads stored words in place of a calibration, and benches use it to run with known words. The count benches load N = 128 and a zero code of 0, so the code is the edge count of a 128-clock window. The ical pin is specified for 1 to 10 pF of pad and wiring capacitance, since its loop has no sensor capacitor and is compensated for that range. vcm carries no DC current.
 
-The calibration search, the model's transfer curve, the logic's own benches and the ring's layout are not built yet. signoff/pending lists them, and every row that is missed, with its reason.
+The calibration search, the model's transfer curve and the logic's own benches are not built yet. signoff/pending lists them, and every row that is missed, with its reason.
 
 ## Using it
 
@@ -74,7 +101,7 @@ Two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make sim` | The main job: the whole circuit at typ_1p20V_27C, transistors with the logic cosimulated through d_cosim and Verilator, converting 10, 50 and 90 nA in a 128-clock frame, and printing each count beside the model's prediction. |
-| `make layout` | Draws the restorer and the edge detector from their Magic scripts into build/layout/. |
+| `make layout` | Draws the ring, the restorer and the edge detector from their Magic scripts into build/layout/, with the ring's LVS netlist. |
 | `make test` | Draws the layout, regenerates the netlists, builds the cosimulated logic, runs the unit tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. |
 
 `make schematics` types out the leaf schematics that scripts in xschem/generate/ describe (all but the edge detector's, which are drawn by hand), and `make netlists` writes circuit/ from xschem/.

@@ -76,3 +76,13 @@ Attempts on the way, all probe decks of the rgc bench at the five corners:
 - The operating point found a false solution at slow_1p32V_m20C, with the ical pin at 1.6 V and vcm sourcing 6.8 uA. A 2 ms transient from the supply ramp settled normally (sens at 0.6028 V), so the bench now sets the pins and X to their levels with a nodeset. In one of 20 mismatch samples there (seed 2) the operating point still failed, gmin and source stepping included. With abstol at 1e-13 in the rgc deck alone it closes, and the nominal figures do not move in the fourth digit (`signoff sim signoff/quiet_tally.toml rgc --corner slow_1p32V_m20C --samples 20`, and a probe of seeds 0 and 2).
 - The ical amplifier with the gain resistor lost its gain (12 to 17 dB at fast) as soon as its output sat a few tens of mV from the level node, because at a 10 nA tail the resistor's current is a sizeable part of the tail. Without the resistor it runs at its own output resistance (30 to 33 dB).
 - A Miller capacitor from the ical pin to the amplifier output in place of the MIM to ground gave no margin at all.
+
+## Ring layout: the extracted ring runs slow
+The drawn ring passes DRC and LVS, but alone at 100 nA of iosc it runs 16 to 19 % slower on its extracted netlist than on its schematic with CW1 to CW3: 2.26 against 2.68 MHz at typ_1p20V_27C, 1.95 against 2.25 MHz at slow_1p32V_m20C and 2.17 against 2.65 MHz at fast_1p32V_70C (ring_alone deck; `signoff run signoff/qt_ring.toml` for the extracted figures at its three corners, probe runs of the same deck for the rest). The ring's own f100 row is missed at fast_1p32V_70C, and with all three cells drawn the osc bench gives 2.04 MHz at slow_1p32V_m20C against the 2.2 MHz of osc_f100 (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C,slow_1p32V_m20C --samples 0`).
+Cause: each stage node carries 6.1 to 6.6 fF of extracted wiring against the 2.5 fF estimate, and the load outputs y and the stage outputs a add delay of their own. With groups of the extracted capacitances taken out of the netlist (typ_1p20V_27C, probe runs) the ring runs at 2.83 MHz without the wiring of n1 to n3, 2.47 MHz without that of y1 to y3, and 2.52 MHz without the couplings of a1 to a3 to other signal nets, against 2.26 MHz as extracted. About 1 fF of each node's wiring is the kit's cap_cmim cell as Magic extracts it.
+Attempts, all at typ_1p20V_27C on the extracted ring alone:
+- The draft as found, with the stages in order, the MIM between the PMOS and NMOS halves of each stage and only the stage nodes and source nets on quiet tracks: a1 coupled 26 fF into pb and 17 fF into a3, and the ring ran at 1.97 MHz.
+- Every switching net on a quiet track, and stage 3 placed between stages 1 and 2 so that a1 stays short: 2.16 MHz.
+- A gap between each switch and its load device, away from the stage node's columns: 2.19 MHz.
+- The MIM after the load stage's NMOS, so that y no longer crosses it: 2.26 MHz. Three free tracks around a1 to a3 in place of one gave the same figure on a taller cell, so they were not kept.
+Still open. The layout leaves little to take off the stage nodes, so the MIM must shrink with the schematic. With mim_side and the schematic's cap_cmim both at 4.2 um the extracted ring gives 2.52, 2.19 and 2.90 MHz at typ_1p20V_27C, slow_1p32V_m20C and fast_1p08V_70C, and at 4.3 um 2.43, 2.11 and 2.81 MHz (probe runs). So even 4.2 um leaves slow_1p32V_m20C under 2.2 MHz, where the schematic itself gives only 2.25 MHz with CW1 to CW3.
