@@ -54,7 +54,7 @@ In the restorer, the isch mirrors (M1, M2, M4, M10) stand side by side in one or
 | qt_edge | 1513 um2 (126.5 x 12.0 um) | 235.6 fF | no violation | 56 devices, 5 ports | 16 / 16 / 16 pulses for 16 input edges |
 | qt_ring | 5351 um2 (353.1 x 15.2 um) | 347.0 fF | no violation | 58 devices and 10 dummies, 6 ports | ring alone at 100 nA 2.26 / 2.30 / 2.17 MHz, 2.2 to 3.6 MHz, missed at fast |
 
-The figures are from `signoff run signoff/qt_schmitt.toml`, `signoff run signoff/qt_edge.toml` and `signoff run signoff/qt_ring.toml`. The restorer's static hysteresis is 71.8 mV at slow_1p08V_m20C on its schematic too. With both cells drawn, the osc bench at typ_1p20V_27C gives 3.03 MHz and a duty cycle of 56.5 %, against 3.03 MHz and 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). The design failure notes explain the duty cycle. The power bench at typ_1p20V_27C gives 2.86 uW on vdda and 3.13 uW on vddd with both cells drawn (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), against 2.61 and 0.51 uW on the schematic in the results table. Much of the vddd increase is the wiring of the edge detector's clock nets, charged every clock: an earlier layout of the flip-flop, with the clocked devices spread along the row, drew 4.40 uW on vddd on the same bench.
+The figures are from `signoff run signoff/qt_schmitt.toml`, `signoff run signoff/qt_edge.toml` and `signoff run signoff/qt_ring.toml`. The restorer's static hysteresis is 71.8 mV at slow_1p08V_m20C on its schematic too. With these two cells drawn and the ring still on its schematic, the osc bench at typ_1p20V_27C gave 3.03 MHz and a duty cycle of 56.5 %, against 3.03 MHz and 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). The design failure notes explain the duty cycle. The power bench at typ_1p20V_27C gave 2.86 uW on vdda and 3.13 uW on vddd with the same two cells drawn (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), against 2.61 and 0.51 uW on the schematic in the results table. Much of the vddd increase is the wiring of the edge detector's clock nets, charged every clock: an earlier layout of the flip-flop, with the clocked devices spread along the row, drew 4.40 uW on vddd on the same bench.
 
 The wire loads in qt_core (cw_ring, cw_restored and cw_edge) stay, because they model the wires between the cells, which qt_core does not draw.
 
@@ -80,7 +80,15 @@ The ring alone at 100 nA of iosc (bench/ring_alone.sp, an ideal sink at pb) runs
 | slow_1p08V_m20C | 2.68 MHz | 2.89 MHz | 2.30 MHz |
 | fast_1p32V_70C | 2.65 MHz | 2.87 MHz | 2.17 MHz |
 
-The extracted column at slow_1p08V_m20C, typ_1p20V_27C and fast_1p32V_70C is the ring's own sign-off run. The other figures are from the same deck body run by ngspice on the schematic, and on the netlist that the sign-off run extracted, with the kit's corner libraries. With the whole circuit, the osc bench gives 2.36 MHz and a duty cycle of 51.7 % at typ_1p20V_27C and 2.04 MHz and 54.0 % at slow_1p32V_m20C with all three cells drawn (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C,slow_1p32V_m20C --samples 0`), so osc_f100 is missed at slow_1p32V_m20C. The design failure notes give the split of the loss and what a smaller MIM gives.
+The extracted column at slow_1p08V_m20C, typ_1p20V_27C and fast_1p32V_70C is the ring's own sign-off run. The other figures are from the same deck body run by ngspice on the schematic, and on the netlist that the sign-off run extracted, with the kit's corner libraries. With all three cells drawn, the osc bench of the whole circuit gives the figures below (`signoff sim signoff/quiet_tally.toml osc --samples 0` at each corner), so osc_f100 is missed at slow_1p32V_m20C. The design failure notes give the split of the loss and what a smaller MIM gives.
+
+| Corner | f at 100 nA | Duty cycle |
+|---|---|---|
+| typ_1p20V_27C | 2.36 MHz | 51.7 % |
+| slow_1p08V_m20C | 2.39 MHz | 55.8 % |
+| slow_1p32V_m20C | 2.04 MHz | 54.0 % |
+| fast_1p08V_70C | 2.71 MHz | 49.7 % |
+| fast_1p32V_70C | 2.26 MHz | 47.9 % |
 
 ![The restorer, qt_schmitt](doc/layout_qt_schmitt.png)
 
