@@ -85,4 +85,4 @@ Attempts, all at typ_1p20V_27C on the extracted ring alone:
 - Every switching net on a quiet track, and stage 3 placed between stages 1 and 2 so that a1 stays short: 2.16 MHz.
 - A gap between each switch and its load device, away from the stage node's columns: 2.19 MHz.
 - The MIM after the load stage's NMOS, so that y no longer crosses it: 2.26 MHz. Three free tracks around a1 to a3 in place of one gave the same figure on a taller cell, so they were not kept.
-Still open. The layout leaves little to take off the stage nodes, so the MIM must shrink with the schematic. With mim_side and the schematic's cap_cmim both at 4.2 um the extracted ring gives 2.52, 2.19 and 2.90 MHz at typ_1p20V_27C, slow_1p32V_m20C and fast_1p08V_70C, and at 4.3 um 2.43, 2.11 and 2.81 MHz (probe runs). So even 4.2 um leaves slow_1p32V_m20C under 2.2 MHz, where the schematic itself gives only 2.25 MHz with CW1 to CW3.
+Still open. The layout leaves little to take off the stage nodes, so the MIM must shrink with the schematic. With mim_side and the schematic's cap_cmim both at 4.2 um the extracted ring gives 2.52, 2.19 and 2.90 MHz at typ_1p20V_27C, slow_1p32V_m20C and fast_1p08V_70C, and at 4.3 um 2.43, 2.11 and 2.81 MHz (probe runs). At 4.0 um it gives 2.72, 2.37 and 3.12 MHz, close to the 2.68, 2.25 and 3.22 MHz of the schematic as it stands with CW1 to CW3.
