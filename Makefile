@@ -27,13 +27,7 @@ sim: netlists cosim
 LAYOUT_CELLS := qt_schmitt qt_edge qt_ring
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS)) $(BUILD)/layout/qt_ring.lvs.spice
-
-# The ring's schematic carries estimated wire loads (CW1 to CW3) for schematic runs. The layout is compared
-# against the schematic without them, because its own wiring is extracted in their place.
-$(BUILD)/layout/%.lvs.spice: circuit/%.spice
-	@mkdir -p $(BUILD)/layout
-	sed -e '/^CW[0-9]* /d' $< > $@
+layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS))
 
 # Magic exits 0 even when the script stops on an error, so the old GDS is removed first and must be written again.
 $(BUILD)/layout/%.gds: layout/%.tcl layout/place.tcl

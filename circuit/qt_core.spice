@@ -8,8 +8,4 @@ xring vdda vss pb ithr osc_en ring qt_ring
 xschmitt vdda vss vddd isch ring restored qt_schmitt
 xedge vddd vss restored clk edge qt_edge
 
-* estimated wire loads, until the core is drawn
-cw_ring ring vss 3f
-cw_restored restored vss 3f
-cw_edge edge vss 5f
 .ends

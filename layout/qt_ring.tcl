@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] place.tcl]
 drc off
 
 # MIM side in um, the same for every stage and the same as the schematic's cap_cmim
-set mim_side 4.5
+set mim_side 4.0
 
 qt::start qt_ring
 

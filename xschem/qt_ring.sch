@@ -12,8 +12,8 @@ T {units at 4 iosc, for matching} 220 -90 0 0 0.2 0.2 {}
 T {k = 3 copies of the pb diode, each} 780 -110 0 0 0.2 0.2 {}
 T {its own instance for its own mismatch} 780 -90 0 0 0.2 0.2 {}
 T {k = 3 copies of the nb units} 780 680 0 0 0.2 0.2 {}
-T {30 fF MIM, most of the 36 fF node} 1200 680 0 0 0.2 0.2 {}
-T {2.5 fF wiring estimate until drawn} 1500 720 0 0 0.2 0.2 {}
+T {4u MIM, about 25 fF: the drawn node} 1200 680 0 0 0.2 0.2 {}
+T {adds about 6 fF of wiring and 3 fF of devices} 1200 700 0 0 0.2 0.2 {}
 T {header and footer at 6 iosc, so the} 1760 -110 0 0 0.2 0.2 {}
 T {load delay scales as 1/iosc} 1760 -90 0 0 0.2 0.2 {}
 T {strong inputs, no series diode} 1760 680 0 0 0.2 0.2 {}
@@ -40,8 +40,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1000 140 0 0 {name=M14 l=4u w=1u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=M15 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 260 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 380 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1320 350 0 1 {name=C1 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
-C {capa.sym} 1640 350 0 0 {name=CW1 m=1 value=2.5f}
+C {sg13g2_pr/cap_cmim.sym} 1320 350 0 1 {name=C1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 140 0 0 {name=M18 l=4u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 260 0 0 {name=M19 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 380 0 0 {name=M20 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -56,8 +55,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2300 140 0 0 {name=M28 l=4u w=1u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 500 0 0 {name=M29 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2420 260 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2420 380 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2620 350 0 1 {name=C2 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
-C {capa.sym} 2940 350 0 0 {name=CW2 m=1 value=2.5f}
+C {sg13g2_pr/cap_cmim.sym} 2620 350 0 1 {name=C2 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3080 140 0 0 {name=M32 l=4u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3080 260 0 0 {name=M33 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3080 380 0 0 {name=M34 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -72,8 +70,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3600 140 0 0 {name=M42 l=4u w=1u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 500 0 0 {name=M43 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3720 260 0 0 {name=M44 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3720 380 0 0 {name=M45 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3920 350 0 1 {name=C3 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
-C {capa.sym} 4240 350 0 0 {name=CW3 m=1 value=2.5f}
+C {sg13g2_pr/cap_cmim.sym} 3920 350 0 1 {name=C3 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4380 140 0 0 {name=M46 l=4u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4380 260 0 0 {name=M47 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4380 380 0 0 {name=M48 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -210,7 +207,6 @@ N 1140 290 1140 320 {lab=n1}
 N 1140 320 1140 350 {lab=n1}
 N 1040 320 1100 320 {lab=a1}
 N 1320 380 1320 640 {lab=vss}
-N 1640 380 1640 640 {lab=vss}
 N 1800 0 1800 110 {lab=vdda}
 N 1800 530 1800 640 {lab=vss}
 N 1760 60 1760 140 {lab=pb}
@@ -218,8 +214,7 @@ N 1760 500 1760 580 {lab=nb}
 N 1800 170 1800 230 {lab=h1}
 N 1800 410 1800 470 {lab=f1}
 N 1140 320 1320 320 {lab=n1}
-N 1320 320 1640 320 {lab=n1}
-N 1640 320 1760 320 {lab=n1}
+N 1320 320 1760 320 {lab=n1}
 N 1760 260 1760 320 {lab=n1}
 N 1760 320 1760 380 {lab=n1}
 N 1800 290 1800 320 {lab=y1}
@@ -263,7 +258,6 @@ N 2440 290 2440 320 {lab=n2}
 N 2440 320 2440 350 {lab=n2}
 N 1960 320 2400 320 {lab=a2}
 N 2620 380 2620 640 {lab=vss}
-N 2940 380 2940 640 {lab=vss}
 N 3100 0 3100 110 {lab=vdda}
 N 3100 530 3100 640 {lab=vss}
 N 3060 60 3060 140 {lab=pb}
@@ -271,8 +265,7 @@ N 3060 500 3060 580 {lab=nb}
 N 3100 170 3100 230 {lab=h2}
 N 3100 410 3100 470 {lab=f2}
 N 2440 320 2620 320 {lab=n2}
-N 2620 320 2940 320 {lab=n2}
-N 2940 320 3060 320 {lab=n2}
+N 2620 320 3060 320 {lab=n2}
 N 3060 260 3060 320 {lab=n2}
 N 3060 320 3060 380 {lab=n2}
 N 3100 290 3100 320 {lab=y2}
@@ -316,7 +309,6 @@ N 3740 290 3740 320 {lab=n3}
 N 3740 320 3740 350 {lab=n3}
 N 3260 320 3700 320 {lab=a3}
 N 3920 380 3920 640 {lab=vss}
-N 4240 380 4240 640 {lab=vss}
 N 4400 0 4400 110 {lab=vdda}
 N 4400 530 4400 640 {lab=vss}
 N 4360 60 4360 140 {lab=pb}
@@ -324,8 +316,7 @@ N 4360 500 4360 580 {lab=nb}
 N 4400 170 4400 230 {lab=h3}
 N 4400 410 4400 470 {lab=f3}
 N 3740 320 3920 320 {lab=n3}
-N 3920 320 4240 320 {lab=n3}
-N 4240 320 4360 320 {lab=n3}
+N 3920 320 4360 320 {lab=n3}
 N 4360 260 4360 320 {lab=n3}
 N 4360 320 4360 380 {lab=n3}
 N 4400 290 4400 320 {lab=y3}
@@ -385,22 +376,19 @@ N 540 640 820 640 {lab=vss}
 N 820 640 920 640 {lab=vss}
 N 920 640 1020 640 {lab=vss}
 N 1020 640 1320 640 {lab=vss}
-N 1320 640 1640 640 {lab=vss}
-N 1640 640 1800 640 {lab=vss}
+N 1320 640 1800 640 {lab=vss}
 N 1800 640 1960 640 {lab=vss}
 N 1960 640 2120 640 {lab=vss}
 N 2120 640 2220 640 {lab=vss}
 N 2220 640 2320 640 {lab=vss}
 N 2320 640 2620 640 {lab=vss}
-N 2620 640 2940 640 {lab=vss}
-N 2940 640 3100 640 {lab=vss}
+N 2620 640 3100 640 {lab=vss}
 N 3100 640 3260 640 {lab=vss}
 N 3260 640 3420 640 {lab=vss}
 N 3420 640 3520 640 {lab=vss}
 N 3520 640 3620 640 {lab=vss}
 N 3620 640 3920 640 {lab=vss}
-N 3920 640 4240 640 {lab=vss}
-N 4240 640 4400 640 {lab=vss}
+N 3920 640 4400 640 {lab=vss}
 N 4400 640 4560 640 {lab=vss}
 N 4560 640 4880 640 {lab=vss}
 N 0 60 80 60 {lab=pb}
@@ -443,9 +431,9 @@ C {lab_wire.sym} 4400 440 0 0 {name=w5 sig_type=std_logic lab=f3}
 C {lab_wire.sym} 1800 200 0 0 {name=w6 sig_type=std_logic lab=h1}
 C {lab_wire.sym} 3100 200 0 0 {name=w7 sig_type=std_logic lab=h2}
 C {lab_wire.sym} 4400 200 0 0 {name=w8 sig_type=std_logic lab=h3}
-C {lab_wire.sym} 1480 320 0 0 {name=w9 sig_type=std_logic lab=n1}
-C {lab_wire.sym} 2780 320 0 0 {name=w10 sig_type=std_logic lab=n2}
-C {lab_wire.sym} 4080 320 0 0 {name=w11 sig_type=std_logic lab=n3}
+C {lab_wire.sym} 1540 320 0 0 {name=w9 sig_type=std_logic lab=n1}
+C {lab_wire.sym} 2840 320 0 0 {name=w10 sig_type=std_logic lab=n2}
+C {lab_wire.sym} 4140 320 0 0 {name=w11 sig_type=std_logic lab=n3}
 C {lab_wire.sym} 1370 580 0 0 {name=w12 sig_type=std_logic lab=nb}
 C {lab_wire.sym} 1080 200 0 0 {name=w13 sig_type=std_logic lab=t1}
 C {lab_wire.sym} 2380 200 0 0 {name=w14 sig_type=std_logic lab=t2}

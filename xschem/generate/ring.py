@@ -10,7 +10,7 @@ UNIT = ("1u", "4u")
 P = dict(
     k=3, nb_units=4,
     swp_w="0.5u", swn_w="0.3u", sw_l="0.13u",
-    cap_w="4.5u", cap_l="4.5u", wire="2.5f",
+    cap_w="4u", cap_l="4u",
     hdr_w="6u", hdr_l="4u",
     inp_w="0.8u", inn_w="0.2u", in_l="0.13u",
     bufp_w="0.3u", bufn_w="0.15u", buf_l="0.13u",
@@ -99,12 +99,10 @@ for stage in (1, 2, 3):
 
     # stage capacitance
     d.mim(f"C{stage}", X + 520, NODE + 30, node, "vss", P["cap_w"], P["cap_l"], flip=1)
-    d.capacitor(f"CW{stage}", X + 840, NODE + 30, node, "vss", P["wire"])
     d.wire("vss", (X + 520, NODE + 60), (X + 520, VSS))
-    d.wire("vss", (X + 840, NODE + 60), (X + 840, VSS))
     if stage == 1:
-        d.text("30 fF MIM, most of the 36 fF node", X + 400, VSS + 40)
-        d.text("2.5 fF wiring estimate until drawn", X + 700, VSS + 80)
+        d.text("4u MIM, about 25 fF: the drawn node", X + 400, VSS + 40)
+        d.text("adds about 6 fF of wiring and 3 fF of devices", X + 400, VSS + 60)
 
     # load stage, every current a copy of iosc
     xl = X + 980
