@@ -112,12 +112,12 @@ The first cut was read as at a design review: netlists, benches, the open items 
    * - RV-1
      - The load inverters' delay bends the curve. At 100 nA they take 19 to 24 % of the period at fast_1p32V_70C and slow_1p08V_m20C, and about 3.5 % at 2 nA, so osc_lin reads 1.83 % and 1.45 % against the 0.6 % row.
      - serious
-     - RV1_FIX
+     - The load stage takes its header and footer from pb and nb (6u/4u each), so every current in it scales with iosc and its delay with 1/iosc, and its inputs are strong (0.8u/0.13u PMOS, 0.2u/0.13u NMOS) with no series device. The ring alone, fed by an ideal sink from 6 to 104 nA, bends 0.09 to 0.45 % over the five corners (ring-alone probe deck). The plan was reviewed before it was built (RR-1 to RR-6 below).
      - osc_lin at every corner (row osc_linearity)
    * - RV-2
      - Three of 100 mismatch samples run under 2.2 MHz at the slow corners, because the ring's single 1u/4u bias diode and the mirror's pair set iosc.
      - serious
-     - RV2_FIX
+     - The nb reference is four repeated 1u/4u units, the mirror's limiter pair is 4u/32u (mirror spread 0.64 to 0.81 %), and the stage MIM of 4.5 um puts f100 at 2.80 MHz at typ_1p20V_27C. The single pb diode is still the largest term (RR-1). The osc decks start the front end at its levels, because two slow-corner samples found no operating point from scratch and ran from a wrong start.
      - osc with 20 samples at every corner (row osc_f100_mismatch), which prints the spread beside f100
    * - RV-3
      - CI took 77 minutes on 8 cores, mostly 100 mismatch runs of osc at about 2 minutes each and the whole-circuit runs of window. A 2-core machine would pass the 120-minute limit.
@@ -132,22 +132,22 @@ The first cut was read as at a design review: netlists, benches, the open items 
    * - RV-5
      - The bias nodes pb and nb kick 13 to 15 mV at every switching and recover in about 30 ns, about 0.3 % of bend at fast.
      - moderate
-     - RV5_FIX
+     - The load stage now also hangs on pb and nb, so each switching kicks them as before. Its effect is part of every curve that osc_lin measures, and no decoupling was added, since the ring alone bends at most 0.45 % with it.
      - osc_lin at every corner
    * - RV-6
      - The ical loop has 3 dB of gain at the slow corners and a 5 pF compensation capacitor larger than the ring, and the sensor loop misses its own sens_error row.
      - moderate
-     - RV6_FIX
+     - A source follower now sits between each amplifier and its cascode gate, so the amplifier's output rests a Vgs above the cascode gate and the input pair stays saturated, with a balanced load and the level diode on its own branch. The ical amplifier runs at a 10 nA tail with a 48 um MIM in place of 58 um. At the five corners the sensor loop's amplifier has 25.3 to 31.3 dB, the ical loop's 29.5 to 32.6 dB, the least phase margin is 67.0 degrees and the pin error at 100 nA is at most 4.7 mV (rgc, schematic, status run of the merged design).
      - rgc at every corner, which prints each loop's DC gain (rows input_loop_stability and sens_error, the latter with 20 mismatch samples)
    * - RV-7
      - Above full scale only the limiter keeps the ring under the rate that the edge detector can follow, and nothing guards it through the ring's redesign.
      - moderate
-     - RV7_FIX
+     - The limiter, its twin and its bias diode are 4u/32u, in moderate inversion with a long channel, so above full scale iosc rises by at most 1.7 nA from 0.2 to 10 uA. A new bench puts 1 uA and 10 uA into sens: 3.54 to 5.46 MHz over the five corners (overrange, schematic, status run of the merged design).
      - overrange at every corner (own row)
    * - RV-8
      - settle misses its own row (0.20 LSB against 0.1) because the preset replica settles no faster than node X.
      - moderate
-     - RV8_FIX
+     - The mirror's cascodes are 10u/2u, the same W/L at a quarter of the area, with the replica's cascode copies to match, so X holds less gate charge and relaxes faster after preset: 0.041 LSB at fast_1p08V_70C (settle, schematic, status run of the merged design).
      - settle at fast_1p08V_70C (own row)
    * - RV-9
      - The restored output is high 54 % of the period against the own row's 47 to 53 %.
@@ -162,7 +162,7 @@ The first cut was read as at a design review: netlists, benches, the open items 
    * - RV-11
      - A failure note blamed source junctions for a 2u/8u ring bias that ran at 43 MHz, which they cannot cause.
      - minor
-     - RV11_FIX
+     - The cause is the channel charge of the starving copies: while a switch is open their drain sits at the rail with the copies in triode, and when it closes that charge is shared into the stage node, which jumps 0.37 V with 2u/8u devices (0.25 V with 1u/8u, same junctions as 1u/4u). The note was rewritten, and the bias diode and its copies keep 1u/4u.
      - the rewritten note in the design failures
    * - RV-12
      - make sim took 29 minutes with nothing printed for 12, and the README left its figures and results folder unexplained.
