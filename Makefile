@@ -48,7 +48,7 @@ test: cosim layout
 netlists: $(NETLISTS)
 
 # each block's shortest bench at the crossings outside the sign-off corners, run once and recorded
-crossings: netlists
+crossings: netlists layout
 	signoff sim bench/crossings/crossings.toml osc rgc startup settle --samples 0 --out build/crossings
 	$(PYTHON) doc/crossings_table.py build/crossings/spec/values.csv > doc/crossings.md
 
