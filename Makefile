@@ -52,12 +52,13 @@ crossings: netlists
 	signoff sim bench/crossings/crossings.toml osc rgc startup settle --samples 0 --out build/crossings
 	$(PYTHON) doc/crossings_table.py build/crossings/spec/values.csv > doc/crossings.md
 
-# the leaf schematics that scripts type out; the edge detector's are drawn by hand
+# every leaf schematic comes from a script
 schematics:
-	$(PYTHON) xschem/generate/bias_and_input.py
+	$(PYTHON) xschem/generate/selector.py
 	$(PYTHON) xschem/generate/front_end.py
 	$(PYTHON) xschem/generate/ring.py
 	$(PYTHON) xschem/generate/schmitt.py
+	$(PYTHON) xschem/generate/edge.py
 
 # xschem writes a subcircuit of each leaf schematic. HOME may be empty in CI, so its folder is made first.
 circuit/%.spice: xschem/%.sch

@@ -1,5 +1,7 @@
 """Type out an xschem leaf schematic from a device list, with net labels placed on the pins."""
 
+import re
+
 PIN_OFFSETS = {
     "nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
     "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
@@ -80,28 +82,32 @@ class Schematic:
             handle.write("\n".join(self.lines) + "\n")
 
 
-def write(path, ports, devices, notes=(), source="bias_and_input.py"):
-    """Ports as (symbol, net); devices as (kind, name, nets, sizes, note)."""
-    sheet = Schematic(source)
-    for kind, net in ports:
-        sheet.pin(kind, net)
-    for kind, name, nets, sizes, note in devices:
-        if kind in ("nmos", "pmos"):
-            sheet.mos(kind, name, nets["d"], nets["g"], nets["s"], nets["b"], sizes["w"], sizes["l"], note, sizes.get("ng", 1))
-        elif kind == "cap":
-            sheet.cap(name, nets["p"], nets["m"], sizes["w"], sizes["l"], note)
-        else:
-            sheet.rhigh(name, nets["p"], nets["m"], sizes["w"], sizes["l"], sizes["body"], note)
-    for k, text in enumerate(notes):
-        sheet.text(text, -400, 200 + 40 * k)
-    sheet.write(path)
-
-
 MOS_PINS = {
     "nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
     "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
 }
 TWO_PINS = {"p": (0, -30), "m": (0, 30)}
+
+
+def turn(dx, dy, rotation=0, flip=0):
+    """A pin offset after xschem's flip, then rotation in quarter turns clockwise."""
+    if flip:
+        dx = -dx
+    for _ in range(rotation):
+        dx, dy = -dy, dx
+    return dx, dy
+
+
+def symbol_pins(path):
+    """Pin names and offsets of an xschem symbol, in its pin order."""
+    pins = {}
+    with open(path) as handle:
+        for line in handle:
+            box = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{.*name=(\S+)", line)
+            if box:
+                x1, y1, x2, y2 = (float(v) for v in box.groups()[:4])
+                pins[box.group(5)] = (round((x1 + x2) / 2), round((y1 + y2) / 2))
+    return pins
 
 
 class Drawing:
@@ -120,14 +126,24 @@ class Drawing:
         self.texts = []
         self.pins = []
 
-    def mos(self, kind, name, x, y, nets, w, l, note=None, note_at=None):
+    def mos(self, kind, name, x, y, nets, w, l, note=None, note_at=None, rotation=0, flip=0):
         model = f"sg13_lv_{kind}"
-        self.devices.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng=1 m=1 model={model} spiceprefix=X}}")
-        for pin, (dx, dy) in MOS_PINS[kind].items():
-            self.pins.append((x + dx, y + dy, nets[pin], f"{name}.{pin}"))
+        self.devices.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} {rotation} {flip} {{name={name} l={l} w={w} ng=1 m=1 model={model} spiceprefix=X}}")
+        pins = {pin: (x + dx, y + dy) for pin, (dx, dy) in
+                ((pin, turn(dx, dy, rotation, flip)) for pin, (dx, dy) in MOS_PINS[kind].items())}
+        for pin, (px, py) in pins.items():
+            self.pins.append((px, py, nets[pin], f"{name}.{pin}"))
         if note:
             self.text(note, *(note_at or (x + 30, y - 25)))
-        return {pin: (x + dx, y + dy) for pin, (dx, dy) in MOS_PINS[kind].items()}
+        return pins
+
+    def subcircuit(self, symbol, name, x, y, nets, path):
+        """An instance of one of our own symbols; path is the symbol file, symbol the name the sheet uses."""
+        pins = {pin: (x + dx, y + dy) for pin, (dx, dy) in symbol_pins(path).items()}
+        self.devices.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name}}}")
+        for pin, (px, py) in pins.items():
+            self.pins.append((px, py, nets[pin], f"{name}.{pin}"))
+        return pins
 
     def mim(self, name, x, y, p, m, w, l, note=None, note_at=None, flip=0):
         self.devices.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 {flip} {{name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X}}")
@@ -226,3 +242,64 @@ class Drawing:
             lines.append(f"C {{{kind}.sym}} {x} {y} 0 {int(flip)} {{name=p{k + 1} lab={net}}}")
         with open(path, "w") as handle:
             handle.write("\n".join(lines) + "\n")
+
+
+NMOS, PMOS = ("0.15u", "0.13u"), ("0.3u", "0.13u")
+
+
+class Sheet(Drawing):
+    """A drawing with its supply rail at the top and vss at the bottom, and every bulk on its rail's label."""
+
+    def __init__(self, source, supply, vdd, vss):
+        super().__init__(source)
+        self.supply, self.vdd, self.vss = supply, vdd, vss
+
+    def device(self, kind, name, x, y, nets, size, rotation=0, flip=0, reach=70):
+        """A transistor whose bulk goes out past its size text to its rail's label."""
+        body = self.supply if kind == "pmos" else "vss"
+        pins = self.mos(kind, name, x, y, dict(nets, b=body), *size, rotation=rotation, flip=flip)
+        bx, by = pins["b"]
+        if rotation == 0:
+            end = (bx - reach if flip else bx + reach, by)
+            self.wire(body, (bx, by), end)
+            self.label(*end, body, left=bool(flip))
+        return pins
+
+    def rail(self, pin):
+        """Source pin straight up to the supply or down to vss."""
+        net, y = (self.supply, self.vdd) if pin[1] < (self.vdd + self.vss) / 2 else ("vss", self.vss)
+        self.wire(net, pin, (pin[0], y))
+
+    def inverter(self, names, x, top, bottom, a, y, sizes=(PMOS, NMOS)):
+        """A pmos over an nmos, input on the left and output on the right, both at mid height."""
+        p = self.device("pmos", names[0], x, top, dict(d=y, g=a, s=self.supply), sizes[0])
+        n = self.device("nmos", names[1], x, bottom, dict(d=y, g=a, s="vss"), sizes[1])
+        self.rail(p["s"])
+        self.rail(n["s"])
+        self.wire(a, p["g"], n["g"])
+        self.wire(y, p["d"], n["d"])
+        middle = (top + bottom) // 2
+        return (x - 20, middle), (x + 20, middle)
+
+    def pass_gate(self, names, x, y, left, right, drains, gates, sizes=(PMOS, NMOS)):
+        """A transmission gate on its side from left to right, the pmos gate up and the nmos gate down.
+
+        names, drains and gates are (pmos, nmos); drains names the net on each device's drain.
+        """
+        turned = {("pmos", True): (1, 0), ("pmos", False): (3, 1), ("nmos", True): (3, 0), ("nmos", False): (1, 1)}
+        devices = []
+        for kind, name, drain, gate, offset in zip(("pmos", "nmos"), names, drains, gates, (-120, 120)):
+            source = right if drain == left else left
+            rotation, flip = turned[kind, drain == left]
+            device = self.device(kind, name, x, y + offset, dict(d=drain, g=gate, s=source),
+                                 sizes[kind == "nmos"], rotation=rotation, flip=flip)
+            bx, by = device["b"]
+            body = (bx, by + 80 if kind == "pmos" else by - 80)
+            net = self.supply if kind == "pmos" else "vss"
+            self.wire(net, device["b"], body)
+            self.label(*body, net)
+            devices.append({device["d"][0]: device["d"], device["s"][0]: device["s"], "g": device["g"]})
+        p, n = devices
+        self.wire(left, p[x - 30], n[x - 30])
+        self.wire(right, p[x + 30], n[x + 30])
+        return (x - 30, y), (x + 30, y), p["g"], n["g"]

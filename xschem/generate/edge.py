@@ -1,0 +1,186 @@
+"""Edge detector leaf schematics: the flip-flop, the XOR and the edge detector around them."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+from schematic import Sheet  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SHEETS = sys.argv[1] if len(sys.argv) > 1 else os.path.join(HERE, "..")
+
+
+def flip_flop():
+    vdd, lane, ckp_top, ckn_top, top, middle, bottom, back, ckn_bottom, ckp_bottom, vss = \
+        0, 40, 70, 100, 200, 260, 320, 440, 470, 500, 540
+    d = Sheet("edge.py", "vddd", vdd, vss)
+
+    def clocked(names, x, left, right, drains, gates):
+        """A pass gate with its gates on the clock buses."""
+        buses = {("ckp", "top"): ckp_top, ("ckn", "top"): ckn_top, ("ckp", "bottom"): ckp_bottom, ("ckn", "bottom"): ckn_bottom}
+        into, out, p_gate, n_gate = d.pass_gate(names, x, middle, left, right, drains, gates)
+        d.wire(gates[0], p_gate, (x, buses[gates[0], "top"]))
+        d.wire(gates[1], n_gate, (x, buses[gates[1], "bottom"]))
+        return into, out
+
+    # local clock pair
+    clk_in, ckn_out = d.inverter(("M1", "M2"), 120, top, bottom, "clk", "ckn")
+    ckn_in, ckp_out = d.inverter(("M3", "M4"), 300, top, bottom, "ckn", "ckp")
+    d.wire("clk", (0, middle), clk_in)
+    d.port("ipin", "clk", 0, middle)
+    d.wire("ckn", ckn_out, ckn_in)
+    d.wire("ckn", (230, ckn_top), (230, middle), (230, ckn_bottom))
+    d.wire("ckp", ckp_out, (410, middle))
+    d.wire("ckp", (410, ckp_top), (410, ckp_bottom))
+    d.wire("ckp", (410, ckp_top), (1700, ckp_top))
+    d.wire("ckn", (230, ckn_top), (1200, ckn_top))
+    d.wire("ckn", (230, ckn_bottom), (1700, ckn_bottom))
+    d.wire("ckp", (410, ckp_bottom), (1200, ckp_bottom))
+    d.text("local clock pair", 60, -60)
+
+    # master
+    into, out = clocked(("M5", "M6"), 520, "d", "m", ("m", "d"), ("ckp", "ckn"))
+    d.wire("d", (0, lane), (470, lane), (470, middle), into)
+    d.port("ipin", "d", 0, lane)
+    m_in, mb_out = d.inverter(("M7", "M8"), 680, top, bottom, "m", "mb")
+    d.wire("m", out, m_in)
+    mb_in, mf_out = d.inverter(("M9", "M10"), 860, top, bottom, "mb", "mf")
+    d.wire("mb", mb_out, mb_in)
+    into, out = clocked(("M11", "M12"), 1020, "mf", "m", ("m", "mf"), ("ckn", "ckp"))
+    d.wire("mf", mf_out, into)
+    d.wire("m", out, (1080, middle), (1080, back), (600, back), (600, middle))
+    d.text("master, open while clk is low", 440, -60)
+
+    # slave
+    into, out = clocked(("M13", "M14"), 1200, "mb", "s", ("s", "mb"), ("ckn", "ckp"))
+    d.wire("mb", (790, middle), (790, lane), (1140, lane), (1140, middle), into)
+    s_in, q_out = d.inverter(("M15", "M16"), 1360, top, bottom, "s", "q")
+    d.wire("s", out, s_in)
+    q_in, sf_out = d.inverter(("M17", "M18"), 1540, top, bottom, "q", "sf")
+    d.wire("q", q_out, q_in)
+    into, out = clocked(("M19", "M20"), 1700, "sf", "s", ("s", "sf"), ("ckp", "ckn"))
+    d.wire("sf", sf_out, into)
+    d.wire("s", out, (1760, middle), (1760, back), (1280, back), (1280, middle))
+    d.wire("q", (1470, middle), (1470, lane), (1860, lane), (1860, middle))
+    d.port("opin", "q", 1860, middle)
+    d.text("slave, open while clk is high", 1120, -60)
+    d.text("gated feedback, so the loops never fight a write", 860, vss + 40)
+
+    # rails
+    d.wire("vddd", (0, vdd), (1780, vdd))
+    d.wire("vss", (0, vss), (1780, vss))
+    d.port("iopin", "vddd", 0, vdd)
+    d.port("iopin", "vss", 0, vss)
+    d.text("every device at minimum width (nmos 0.15u, pmos 0.3u): the clock nets dominate vddd power,", 0, -120)
+    d.text("and a 62.5 ns period leaves ample margin for the slow edges", 0, -100)
+    d.write(os.path.join(SHEETS, "qt_dff.sch"), order=("vddd", "vss", "d", "clk", "q"))
+
+
+def xor():
+    vdd, lane_a, p1, up, p2, out, n1, dn, n2, lane_b, lane_an, lane_bn, vss = \
+        0, 50, 140, 200, 260, 330, 400, 460, 520, 590, 620, 650, 700
+    d = Sheet("edge.py", "vddd", vdd, vss)
+
+    # input inverters
+    a_in, an_out = d.inverter(("M1", "M2"), 200, p2, n1, "a", "an")
+    b_in, bn_out = d.inverter(("M3", "M4"), 420, p2, n1, "b", "bn")
+    d.text("input inverters,", 140, -70)
+    d.text("minimum width", 140, -50)
+
+    # inputs and their complements on vertical buses between the two halves of the gate
+    bus = {"a": 780, "b": 810, "an": 840, "bn": 870}
+    d.wire("a", (0, out), a_in)
+    d.wire("a", (100, out), (100, lane_a), (bus["a"], lane_a), (bus["a"], n1))
+    d.wire("b", (0, lane_b), (bus["b"], lane_b), (bus["b"], p1))
+    d.wire("b", (350, lane_b), (350, out), b_in)
+    d.wire("an", an_out, (320, out), (320, lane_an), (bus["an"], lane_an), (bus["an"], p2))
+    d.wire("bn", bn_out, (540, out), (540, lane_bn), (bus["bn"], lane_bn), (bus["bn"], p2))
+    d.port("ipin", "a", 0, out)
+    d.port("ipin", "b", 0, lane_b)
+
+    # complementary gate: the left half faces the buses, so every gate tap is short
+    left, right = 720, 940
+    wide_p, wide_n = ("0.6u", "0.13u"), ("0.3u", "0.13u")
+    m5 = d.device("pmos", "M5", left, p1, dict(d="up", g="a", s="vddd"), wide_p, flip=1)
+    m6 = d.device("pmos", "M6", right, p1, dict(d="up", g="b", s="vddd"), wide_p)
+    m7 = d.device("pmos", "M7", left, p2, dict(d="y", g="an", s="up"), wide_p, flip=1)
+    m8 = d.device("pmos", "M8", right, p2, dict(d="y", g="bn", s="up"), wide_p)
+    m9 = d.device("nmos", "M9", left, n1, dict(d="y", g="a", s="dn1"), wide_n, flip=1)
+    m10 = d.device("nmos", "M10", left, n2, dict(d="dn1", g="b", s="vss"), wide_n, flip=1)
+    m11 = d.device("nmos", "M11", right, n1, dict(d="y", g="an", s="dn2"), wide_n)
+    m12 = d.device("nmos", "M12", right, n2, dict(d="dn2", g="bn", s="vss"), wide_n)
+    for device, net in ((m5, "a"), (m7, "an"), (m9, "a"), (m10, "b")):
+        d.wire(net, device["g"], (bus[net], device["g"][1]))
+    for device, net in ((m6, "b"), (m8, "bn"), (m11, "an"), (m12, "bn")):
+        d.wire(net, (bus[net], device["g"][1]), device["g"])
+    for device in (m5, m6, m10, m12):
+        d.rail(device["s"])
+    d.wire("up", m5["d"], m7["s"])
+    d.wire("up", m6["d"], m8["s"])
+    d.wire("up", (left - 20, up), (right + 20, up))
+    d.wire("dn1", m9["s"], m10["d"])
+    d.wire("dn2", m11["s"], m12["d"])
+    d.wire("y", m7["d"], m9["d"])
+    d.wire("y", m8["d"], m11["d"])
+    d.wire("y", (left - 20, out), (right + 20, out), (1140, out))
+    d.port("opin", "y", 1140, out)
+    d.text("complementary XOR, y = a.bn + an.b", 680, -90)
+    d.text("two devices in series each way, so twice", 680, -70)
+    d.text("the inverter widths keep the output edges alike", 680, -50)
+
+    # rails
+    d.wire("vddd", (0, vdd), (right + 20, vdd))
+    d.wire("vss", (0, vss), (right + 20, vss))
+    d.port("iopin", "vddd", 0, vdd)
+    d.port("iopin", "vss", 0, vss)
+    d.write(os.path.join(SHEETS, "qt_xor.sch"), order=("vddd", "vss", "a", "b", "y"))
+
+
+def edge_detector():
+    vdd, lane, top, middle, bottom, clock, vss = 0, 40, 120, 180, 240, 300, 360
+    d = Sheet("edge.py", "vddd", vdd, vss)
+
+    def block(symbol, name, x, nets):
+        """One of our cells, its supply pins taken up to vddd and down to vss."""
+        pins = d.subcircuit(f"xschem/{symbol}.sym", name, x, middle, nets, os.path.join(HERE, "..", f"{symbol}.sym"))
+        d.wire("vddd", pins["vddd"], (x - 80, pins["vddd"][1]), (x - 80, vdd))
+        d.wire("vss", pins["vss"], (x - 100, pins["vss"][1]), (x - 100, vss))
+        return pins
+
+    # clock buffer
+    clk_in, clkb_out = d.inverter(("M1", "M2"), 120, top, bottom, "clk", "clkb")
+    clkb_in, ck_out = d.inverter(("M3", "M4"), 300, top, bottom, "clkb", "ck")
+    d.wire("clk", (0, middle), clk_in)
+    d.port("ipin", "clk", 0, middle)
+    d.wire("clkb", clkb_out, clkb_in)
+    d.wire("ck", ck_out, (400, middle), (400, clock), (780, clock))
+    d.text("clock buffer at minimum width,", 60, -80)
+    d.text("it drives only the two local clock inverters", 60, -60)
+
+    # two flip-flops in a row, then the XOR of their outputs
+    x1 = block("qt_dff", "x1", 600, dict(vddd="vddd", vss="vss", d="in", clk="ck", q="q1"))
+    x2 = block("qt_dff", "x2", 900, dict(vddd="vddd", vss="vss", d="q1", clk="ck", q="q2"))
+    x3 = block("qt_xor", "x3", 1200, dict(vddd="vddd", vss="vss", a="q1", b="q2", y="edge"))
+    d.wire("in", (0, lane), (460, lane), (460, middle), x1["d"])
+    d.port("ipin", "in", 0, lane)
+    d.wire("ck", (480, clock), (480, x1["clk"][1]), x1["clk"])
+    d.wire("ck", (780, clock), (780, x2["clk"][1]), x2["clk"])
+    d.wire("q1", x1["q"], x2["d"])
+    d.wire("q1", (720, middle), (720, lane), (1110, lane), (1110, middle), x3["a"])
+    d.wire("q2", x2["q"], (1000, middle), (1000, x3["b"][1]), x3["b"])
+    d.wire("edge", x3["y"], (1340, middle))
+    d.port("opin", "edge", 1340, middle)
+    d.text("q1 samples the restorer output, q2 is q1 one clock later,", 560, -80)
+    d.text("so edge is high for the clock after each change of in", 560, -60)
+
+    # rails
+    d.wire("vddd", (0, vdd), (1120, vdd))
+    d.wire("vss", (0, vss), (1100, vss))
+    d.port("iopin", "vddd", 0, vdd)
+    d.port("iopin", "vss", 0, vss)
+    d.write(os.path.join(SHEETS, "qt_edge.sch"), order=("vddd", "vss", "in", "clk", "edge"))
+
+
+flip_flop()
+xor()
+edge_detector()

@@ -77,7 +77,7 @@ Two commands cover the work:
 | `make layout` | Draws the restorer and the edge detector from their Magic scripts into build/layout/. |
 | `make test` | Draws the layout, regenerates the netlists, builds the cosimulated logic, runs the unit tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. |
 
-`make schematics` types out the leaf schematics that scripts in xschem/generate/ describe (all but the edge detector's, which are drawn by hand), and `make netlists` writes circuit/ from xschem/.
+`make schematics` writes every leaf schematic from its script in xschem/generate/, and `make netlists` writes circuit/ from xschem/.
 
 `make test` took 77 minutes on 8 cores in the run that the results table comes from, well over the 30 minutes that CI aims at. The 100 mismatch runs of the osc bench and the whole-circuit runs of the window bench take most of it.
 
@@ -89,7 +89,7 @@ The Python model and the tests need numpy, scipy, matplotlib and pytest, which .
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, and the scripts in xschem/generate/ that type out the regular ones |
+| xschem/ | leaf schematics, the symbols of the flip-flop and the XOR, and the scripts in xschem/generate/ that write the schematics |
 | circuit/ | netlists written from xschem (marked so), and the hand-written levels qt_frontend, qt_core, qt_top and the logic's cosimulation wrapper qt_logic |
 | rtl/ | SystemVerilog logic and its cosimulation build |
 | bench/ | ngspice decks and the bench sources |
