@@ -25,50 +25,50 @@ def flip_flop():
 
     # local clock pair
     clk_in, ckn_out = d.inverter(("M1", "M2"), 120, top, bottom, "clk", "ckn")
-    ckn_in, ckp_out = d.inverter(("M3", "M4"), 300, top, bottom, "ckn", "ckp")
+    ckn_in, ckp_out = d.inverter(("M3", "M4"), 360, top, bottom, "ckn", "ckp")
     d.wire("clk", (0, middle), clk_in)
     d.port("ipin", "clk", 0, middle)
     d.wire("ckn", ckn_out, ckn_in)
-    d.wire("ckn", (230, ckn_top), (230, middle), (230, ckn_bottom))
-    d.wire("ckp", ckp_out, (410, middle))
-    d.wire("ckp", (410, ckp_top), (410, ckp_bottom))
-    d.wire("ckp", (410, ckp_top), (1700, ckp_top))
-    d.wire("ckn", (230, ckn_top), (1200, ckn_top))
-    d.wire("ckn", (230, ckn_bottom), (1700, ckn_bottom))
-    d.wire("ckp", (410, ckp_bottom), (1200, ckp_bottom))
+    d.wire("ckn", (270, ckn_top), (270, middle), (270, ckn_bottom))
+    d.wire("ckp", ckp_out, (510, middle))
+    d.wire("ckp", (510, ckp_top), (510, ckp_bottom))
+    d.wire("ckp", (510, ckp_top), (1940, ckp_top))
+    d.wire("ckn", (270, ckn_top), (1380, ckn_top))
+    d.wire("ckn", (270, ckn_bottom), (1940, ckn_bottom))
+    d.wire("ckp", (510, ckp_bottom), (1380, ckp_bottom))
     d.text("local clock pair", 60, -60)
 
     # master
-    into, out = clocked(("M5", "M6"), 520, "d", "m", ("m", "d"), ("ckp", "ckn"))
-    d.wire("d", (0, lane), (470, lane), (470, middle), into)
+    into, out = clocked(("M5", "M6"), 620, "d", "m", ("m", "d"), ("ckp", "ckn"))
+    d.wire("d", (0, lane), (570, lane), (570, middle), into)
     d.port("ipin", "d", 0, lane)
-    m_in, mb_out = d.inverter(("M7", "M8"), 680, top, bottom, "m", "mb")
+    m_in, mb_out = d.inverter(("M7", "M8"), 780, top, bottom, "m", "mb")
     d.wire("m", out, m_in)
-    mb_in, mf_out = d.inverter(("M9", "M10"), 860, top, bottom, "mb", "mf")
+    mb_in, mf_out = d.inverter(("M9", "M10"), 1020, top, bottom, "mb", "mf")
     d.wire("mb", mb_out, mb_in)
-    into, out = clocked(("M11", "M12"), 1020, "mf", "m", ("m", "mf"), ("ckn", "ckp"))
+    into, out = clocked(("M11", "M12"), 1180, "mf", "m", ("m", "mf"), ("ckn", "ckp"))
     d.wire("mf", mf_out, into)
-    d.wire("m", out, (1080, middle), (1080, back), (600, back), (600, middle))
-    d.text("master, open while clk is low", 440, -60)
+    d.wire("m", out, (1240, middle), (1240, back), (700, back), (700, middle))
+    d.text("master, open while clk is low", 560, -60)
 
     # slave
-    into, out = clocked(("M13", "M14"), 1200, "mb", "s", ("s", "mb"), ("ckn", "ckp"))
-    d.wire("mb", (790, middle), (790, lane), (1140, lane), (1140, middle), into)
-    s_in, q_out = d.inverter(("M15", "M16"), 1360, top, bottom, "s", "q")
+    into, out = clocked(("M13", "M14"), 1380, "mb", "s", ("s", "mb"), ("ckn", "ckp"))
+    d.wire("mb", (930, middle), (930, lane), (1320, lane), (1320, middle), into)
+    s_in, q_out = d.inverter(("M15", "M16"), 1540, top, bottom, "s", "q")
     d.wire("s", out, s_in)
-    q_in, sf_out = d.inverter(("M17", "M18"), 1540, top, bottom, "q", "sf")
+    q_in, sf_out = d.inverter(("M17", "M18"), 1780, top, bottom, "q", "sf")
     d.wire("q", q_out, q_in)
-    into, out = clocked(("M19", "M20"), 1700, "sf", "s", ("s", "sf"), ("ckp", "ckn"))
+    into, out = clocked(("M19", "M20"), 1940, "sf", "s", ("s", "sf"), ("ckp", "ckn"))
     d.wire("sf", sf_out, into)
-    d.wire("s", out, (1760, middle), (1760, back), (1280, back), (1280, middle))
-    d.wire("q", (1470, middle), (1470, lane), (1860, lane), (1860, middle))
-    d.port("opin", "q", 1860, middle)
-    d.text("slave, open while clk is high", 1120, -60)
-    d.text("gated feedback, so the loops never fight a write", 860, vss + 40)
+    d.wire("s", out, (2000, middle), (2000, back), (1460, back), (1460, middle))
+    d.wire("q", (1690, middle), (1690, lane), (2100, lane), (2100, middle))
+    d.port("opin", "q", 2100, middle)
+    d.text("slave, open while clk is high", 1300, -60)
+    d.text("gated feedback, so the loops never fight a write", 1080, vss + 40)
 
     # rails
-    d.wire("vddd", (0, vdd), (1780, vdd))
-    d.wire("vss", (0, vss), (1780, vss))
+    d.wire("vddd", (0, vdd), (2020, vdd))
+    d.wire("vss", (0, vss), (2020, vss))
     d.port("iopin", "vddd", 0, vdd)
     d.port("iopin", "vss", 0, vss)
     d.text("every device at minimum width (nmos 0.15u, pmos 0.3u): the clock nets dominate vddd power,", 0, -120)
@@ -77,29 +77,29 @@ def flip_flop():
 
 
 def xor():
-    vdd, lane_a, p1, up, p2, out, n1, dn, n2, lane_b, lane_an, lane_bn, vss = \
-        0, 50, 140, 200, 260, 330, 400, 460, 520, 590, 620, 650, 700
+    vdd, lane_a, p1, up, p2, out, n1, n2, lane_b, lane_an, lane_bn, vss = \
+        0, 50, 140, 200, 260, 330, 400, 520, 590, 620, 650, 700
     d = Sheet("edge.py", "vddd", vdd, vss)
 
     # input inverters
     a_in, an_out = d.inverter(("M1", "M2"), 200, p2, n1, "a", "an")
-    b_in, bn_out = d.inverter(("M3", "M4"), 420, p2, n1, "b", "bn")
+    b_in, bn_out = d.inverter(("M3", "M4"), 460, p2, n1, "b", "bn")
     d.text("input inverters,", 140, -70)
     d.text("minimum width", 140, -50)
 
     # inputs and their complements on vertical buses between the two halves of the gate
-    bus = {"a": 780, "b": 810, "an": 840, "bn": 870}
+    bus = {"a": 820, "b": 850, "an": 880, "bn": 910}
     d.wire("a", (0, out), a_in)
     d.wire("a", (100, out), (100, lane_a), (bus["a"], lane_a), (bus["a"], n1))
     d.wire("b", (0, lane_b), (bus["b"], lane_b), (bus["b"], p1))
-    d.wire("b", (350, lane_b), (350, out), b_in)
-    d.wire("an", an_out, (320, out), (320, lane_an), (bus["an"], lane_an), (bus["an"], p2))
-    d.wire("bn", bn_out, (540, out), (540, lane_bn), (bus["bn"], lane_bn), (bus["bn"], p2))
+    d.wire("b", (380, lane_b), (380, out), b_in)
+    d.wire("an", an_out, (350, out), (350, lane_an), (bus["an"], lane_an), (bus["an"], p2))
+    d.wire("bn", bn_out, (600, out), (600, lane_bn), (bus["bn"], lane_bn), (bus["bn"], p2))
     d.port("ipin", "a", 0, out)
     d.port("ipin", "b", 0, lane_b)
 
     # complementary gate: the left half faces the buses, so every gate tap is short
-    left, right = 720, 940
+    left, right = 760, 980
     wide_p, wide_n = ("0.6u", "0.13u"), ("0.3u", "0.13u")
     m5 = d.device("pmos", "M5", left, p1, dict(d="up", g="a", s="vddd"), wide_p, flip=1)
     m6 = d.device("pmos", "M6", right, p1, dict(d="up", g="b", s="vddd"), wide_p)
@@ -122,11 +122,11 @@ def xor():
     d.wire("dn2", m11["s"], m12["d"])
     d.wire("y", m7["d"], m9["d"])
     d.wire("y", m8["d"], m11["d"])
-    d.wire("y", (left - 20, out), (right + 20, out), (1140, out))
-    d.port("opin", "y", 1140, out)
-    d.text("complementary XOR, y = a.bn + an.b", 680, -90)
-    d.text("two devices in series each way, so twice", 680, -70)
-    d.text("the inverter widths keep the output edges alike", 680, -50)
+    d.wire("y", (left - 20, out), (right + 20, out), (1180, out))
+    d.port("opin", "y", 1180, out)
+    d.text("complementary XOR, y = a.bn + an.b", 720, -90)
+    d.text("two devices in series each way, so twice", 720, -70)
+    d.text("the inverter widths keep the output edges alike", 720, -50)
 
     # rails
     d.wire("vddd", (0, vdd), (right + 20, vdd))
@@ -153,29 +153,29 @@ def edge_detector():
     d.wire("clk", (0, middle), clk_in)
     d.port("ipin", "clk", 0, middle)
     d.wire("clkb", clkb_out, clkb_in)
-    d.wire("ck", ck_out, (400, middle), (400, clock), (780, clock))
+    d.wire("ck", ck_out, (450, middle), (450, clock), (880, clock))
     d.text("clock buffer at minimum width,", 60, -80)
     d.text("it drives only the two local clock inverters", 60, -60)
 
     # two flip-flops in a row, then the XOR of their outputs
-    x1 = block("qt_dff", "x1", 600, dict(vddd="vddd", vss="vss", d="in", clk="ck", q="q1"))
-    x2 = block("qt_dff", "x2", 900, dict(vddd="vddd", vss="vss", d="q1", clk="ck", q="q2"))
-    x3 = block("qt_xor", "x3", 1200, dict(vddd="vddd", vss="vss", a="q1", b="q2", y="edge"))
-    d.wire("in", (0, lane), (460, lane), (460, middle), x1["d"])
+    x1 = block("qt_dff", "x1", 700, dict(vddd="vddd", vss="vss", d="in", clk="ck", q="q1"))
+    x2 = block("qt_dff", "x2", 1000, dict(vddd="vddd", vss="vss", d="q1", clk="ck", q="q2"))
+    x3 = block("qt_xor", "x3", 1300, dict(vddd="vddd", vss="vss", a="q1", b="q2", y="edge"))
+    d.wire("in", (0, lane), (560, lane), (560, middle), x1["d"])
     d.port("ipin", "in", 0, lane)
-    d.wire("ck", (480, clock), (480, x1["clk"][1]), x1["clk"])
-    d.wire("ck", (780, clock), (780, x2["clk"][1]), x2["clk"])
+    d.wire("ck", (580, clock), (580, x1["clk"][1]), x1["clk"])
+    d.wire("ck", (880, clock), (880, x2["clk"][1]), x2["clk"])
     d.wire("q1", x1["q"], x2["d"])
-    d.wire("q1", (720, middle), (720, lane), (1110, lane), (1110, middle), x3["a"])
-    d.wire("q2", x2["q"], (1000, middle), (1000, x3["b"][1]), x3["b"])
-    d.wire("edge", x3["y"], (1340, middle))
-    d.port("opin", "edge", 1340, middle)
-    d.text("q1 samples the restorer output, q2 is q1 one clock later,", 560, -80)
-    d.text("so edge is high for the clock after each change of in", 560, -60)
+    d.wire("q1", (820, middle), (820, lane), (1210, lane), (1210, middle), x3["a"])
+    d.wire("q2", x2["q"], (1100, middle), (1100, x3["b"][1]), x3["b"])
+    d.wire("edge", x3["y"], (1440, middle))
+    d.port("opin", "edge", 1440, middle)
+    d.text("q1 samples the restorer output, q2 is q1 one clock later,", 660, -80)
+    d.text("so edge is high for the clock after each change of in", 660, -60)
 
     # rails
-    d.wire("vddd", (0, vdd), (1120, vdd))
-    d.wire("vss", (0, vss), (1100, vss))
+    d.wire("vddd", (0, vdd), (1220, vdd))
+    d.wire("vss", (0, vss), (1200, vss))
     d.port("iopin", "vddd", 0, vdd)
     d.port("iopin", "vss", 0, vss)
     d.write(os.path.join(SHEETS, "qt_edge.sch"), order=("vddd", "vss", "in", "clk", "edge"))
