@@ -57,8 +57,8 @@ def channel(x0, first, ch, i, lane, note=False):
     xa = xn + 780
     hp = mos("pmos", next(names), xa, P2, dict(d=net["gd"], g=net["e"], s="vdda"), SMALL_P)
     ip = mos("pmos", next(names), xa + 160, P2, dict(d=net["gd"], g=net["h"], s="vdda"), SMALL_P)
-    hn = mos("nmos", next(names), xa, N1, dict(d=net["gd"], g=net["e"], s=net["nand"]), SMALL_P)
-    nn = mos("nmos", next(names), xa, N2, dict(d=net["nand"], g=net["h"], s="vss"), SMALL_P)
+    hn = mos("nmos", next(names), xa, N1, dict(d=net["gd"], g=net["e"], s=net["nand"]), ("0.6u", "0.13u"))
+    nn = mos("nmos", next(names), xa, N2, dict(d=net["nand"], g=net["h"], s="vss"), ("0.6u", "0.13u"))
     d.rail(hp["s"])
     d.rail(ip["s"])
     d.rail(nn["s"])
