@@ -49,8 +49,8 @@ XM45 pn preset vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM46 pn preset vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM47 pp pn vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM48 pp pn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM50 x pn vpn vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XM49 x pp vpn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XM52 pb pn vpp vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XM50 x pn vpn vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XM51 pb pp vpp vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM52 pb pn vpp vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 .ends

@@ -67,10 +67,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 4600 260 0 0 {name=M45 l=0.13u w=0.6u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 400 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 260 0 0 {name=M47 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 400 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5060 210 1 0 {name=M50 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5060 450 3 0 {name=M49 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5260 210 3 1 {name=M52 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5060 210 1 0 {name=M50 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5260 450 1 1 {name=M51 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5260 210 3 1 {name=M52 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 190 260 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} 190 400 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 350 260 0 1 {name=l3 lab=vdda}
@@ -119,10 +119,10 @@ C {lab_pin.sym} 4690 260 0 1 {name=l45 lab=vdda}
 C {lab_pin.sym} 4690 400 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 4890 260 0 1 {name=l47 lab=vdda}
 C {lab_pin.sym} 4890 400 0 1 {name=l48 lab=vss}
-C {lab_pin.sym} 5060 310 0 0 {name=l49 lab=vdda}
-C {lab_pin.sym} 5060 350 0 0 {name=l50 lab=vss}
-C {lab_pin.sym} 5260 310 0 0 {name=l51 lab=vdda}
-C {lab_pin.sym} 5260 350 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 5060 350 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} 5060 310 0 0 {name=l50 lab=vdda}
+C {lab_pin.sym} 5260 350 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 5260 310 0 0 {name=l52 lab=vdda}
 N 120 260 190 260 {lab=vdda}
 N 120 400 190 400 {lab=vss}
 N 120 0 120 230 {lab=vdda}
@@ -387,8 +387,8 @@ N 4820 330 4960 330 {lab=pp}
 N 4960 330 4960 560 {lab=pp}
 N 4960 560 5060 560 {lab=pp}
 N 5060 560 5260 560 {lab=pp}
-N 5060 230 5060 310 {lab=vdda}
 N 5060 350 5060 430 {lab=vss}
+N 5060 230 5060 310 {lab=vdda}
 N 5030 230 5030 330 {lab=x}
 N 5030 330 5030 430 {lab=x}
 N 5090 230 5090 330 {lab=vpn}
@@ -402,8 +402,8 @@ N 5000 330 5030 330 {lab=x}
 N 5090 330 5120 330 {lab=vpn}
 N 5120 40 5120 330 {lab=vpn}
 N 5120 40 5420 40 {lab=vpn}
-N 5260 230 5260 310 {lab=vdda}
 N 5260 350 5260 430 {lab=vss}
+N 5260 230 5260 310 {lab=vdda}
 N 5230 230 5230 330 {lab=vpp}
 N 5230 330 5230 430 {lab=vpp}
 N 5290 230 5290 330 {lab=pb}

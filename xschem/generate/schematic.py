@@ -287,8 +287,10 @@ class Sheet(Drawing):
         names, drains and gates are (pmos, nmos); drains names the net on each device's drain.
         """
         turned = {("pmos", True): (1, 0), ("pmos", False): (3, 1), ("nmos", True): (3, 0), ("nmos", False): (1, 1)}
-        devices = []
-        for kind, name, drain, gate, offset in zip(("pmos", "nmos"), names, drains, gates, (-120, 120)):
+        devices = {}
+        # placed in name order, which xschem keeps in the netlist
+        for kind, name, drain, gate, offset in sorted(zip(("pmos", "nmos"), names, drains, gates, (-120, 120)),
+                                                      key=lambda device: int(device[1].lstrip("M"))):
             source = right if drain == left else left
             rotation, flip = turned[kind, drain == left]
             device = self.device(kind, name, x, y + offset, dict(d=drain, g=gate, s=source),
@@ -298,8 +300,8 @@ class Sheet(Drawing):
             net = self.supply if kind == "pmos" else "vss"
             self.wire(net, device["b"], body)
             self.label(*body, net)
-            devices.append({device["d"][0]: device["d"], device["s"][0]: device["s"], "g": device["g"]})
-        p, n = devices
+            devices[kind] = {device["d"][0]: device["d"], device["s"][0]: device["s"], "g": device["g"]}
+        p, n = devices["pmos"], devices["nmos"]
         self.wire(left, p[x - 30], n[x - 30])
         self.wire(right, p[x + 30], n[x + 30])
         return (x - 30, y), (x + 30, y), p["g"], n["g"]
