@@ -24,14 +24,14 @@ vhalf half 0 {vddd/2}
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
 * pb and node X settle in about four periods after enable, so timing starts 1 us after it, and
-* three periods still fit a ring as slow as 1.6 MHz
+* three periods still fit a ring as slow as 2 MHz, 10 % under the row
 * Some mismatch samples at the slow corners find no operating point from scratch (gmin and source
 * stepping fail), and the front end then starts far from its level, so the pins and X start there.
 .nodeset v(sens)=0.6 v(ical)=0.6 v(xcore.xfront.x)=0.3 v(xcore.xfront.is)=0.3 v(xcore.xfront.ir)=0.3
 + v(xcore.xfront.comp_s)=0.6 v(xcore.xfront.comp_r)=0.6 v(xcore.xfront.fol_s)=0.4 v(xcore.xfront.fol_r)=0.4
 + v(xcore.xfront.lev_s)=0.6
 
-.tran 2n 3.8u
+.tran 2n 3.2u
 .control
 set num_threads=1
 save v(xcore.restored) v(half)

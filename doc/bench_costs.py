@@ -13,11 +13,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CPU = re.compile(r"^Total analysis time \(seconds\) = ([\d.eE+-]+)", re.M)
+# a model run whose deck had already run elsewhere copies that log and adds this line
+REUSED = re.compile(r"^reused: ", re.M)
 
 
 def costs(runs):
-    """{(configuration, bench): [runs, CPU seconds]} over every ngspice log below runs."""
-    table = defaultdict(lambda: [0, 0.0])
+    """{(configuration, bench): [runs, reused runs, CPU seconds]} over every ngspice log below runs."""
+    table = defaultdict(lambda: [0, 0, 0.0])
     for log in sorted(runs.rglob("*.log")):
         found = CPU.findall(log.read_text(errors="replace"))
         if not found:
@@ -27,8 +29,11 @@ def costs(runs):
         # a bench's runs sit under spec/BENCH/..., a fault's under its own folder
         bench = parts[2] if len(parts) > 3 and parts[1] == "spec" else "/".join(parts[1:3])
         entry = table[(configuration, bench)]
+        if REUSED.search(log.read_text(errors="replace")):
+            entry[1] += 1
+            continue
         entry[0] += len(found)
-        entry[1] += sum(float(value) for value in found)
+        entry[2] += sum(float(value) for value in found)
     return table
 
 
@@ -36,13 +41,15 @@ def main(runs):
     table = costs(runs)
     if not table:
         raise SystemExit(f"{runs}: no ngspice log with a CPU time")
-    print("| Configuration | Bench | Runs | CPU s |")
-    print("|---|---|---|---|")
+    print("| Configuration | Bench | Runs | Reused runs | CPU s |")
+    print("|---|---|---|---|---|")
     total = 0.0
-    for (configuration, bench), (count, seconds) in sorted(table.items(), key=lambda item: -item[1][1]):
-        print(f"| {configuration} | {bench} | {count} | {seconds:.0f} |")
+    for (configuration, bench), (count, reused, seconds) in sorted(table.items(), key=lambda item: -item[1][2]):
+        print(f"| {configuration} | {bench} | {count} | {reused} | {seconds:.0f} |")
         total += seconds
-    print(f"| all | | {sum(count for count, _ in table.values())} | {total:.0f} ({total / 60:.0f} core-minutes) |")
+    runs = sum(count for count, _, _ in table.values())
+    reused = sum(reused for _, reused, _ in table.values())
+    print(f"| all | | {runs} | {reused} | {total:.0f} ({total / 60:.0f} core-minutes) |")
 
 
 if __name__ == "__main__":

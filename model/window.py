@@ -58,7 +58,7 @@ def run_top(setting, current):
     setting = sim.worker(setting, name)
     stop = RELEASE + CLOCK * FRAME * (FRAME_INDEX + 1) + 0.5e-6
     body = top_deck(setting, current, stop).replace("top.dat", f"{name}.dat")
-    sim.run(setting, name, body, minutes=15)
+    sim.run(setting, name, body, reuse=False)
     time, (restored, frame, *code) = edges.read_table(setting.folder / f"{name}.dat", 10)
     half = setting.vddd / 2
     strobes, _ = edges.crossings(time, frame, half)
