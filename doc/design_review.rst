@@ -127,7 +127,7 @@ The first cut was read as at a design review: netlists, benches, the open items 
    * - RV-4
      - The typed-out leaf schematics are grids of unconnected devices joined by labels, so their topology can't be read.
      - moderate
-     - RV4_FIX
+     - Every leaf that this work changed or drew is now typed out by a script under xschem/generate with wires: the ring, the bias, the input amplifier, the mirror, the selector, the flip-flop, the XOR and the edge detector, with bias on the left, supplies at top and bottom and each reason beside its device. The ring's inner nets carry their names (n1 to n3, t, u, h, f, y and a of each stage). The netlists of the redrawn selector, flip-flop, XOR and edge detector stayed byte for byte the same.
      - reading the schematics in xschem
    * - RV-5
      - The bias nodes pb and nb kick 13 to 15 mV at every switching and recover in about 30 ns, about 0.3 % of bend at fast.
