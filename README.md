@@ -46,14 +46,24 @@ The restorer (qt_schmitt) and the edge detector (qt_edge) are drawn. Each has a 
 
 A cell is one row of devices and ties centred on y = 0, with the PMOS in one n-well per supply and the NMOS outside. Every device terminal has a Metal2 column of its own, which rises to a horizontal Metal3 track of its net. The devices use only Metal1 and Metal2, so the tracks run over them: the shortest nets take the lowest free track and the long ones pass above. A substrate tie sits at each end of every NMOS group and after every few devices, so no N+ area outside a well is more than about 10 um from one, and each n-well has its own ties. Ports are labelled on their tracks in the top cell.
 
-In the restorer, the isch mirrors (M1, M2, M4, M10) stand side by side in one orientation, as do the ns mirrors (M3, M7, M13). The trigger devices sit on either side of the well boundary with no tie between them, and the trigger node y has no track beside its own, which keeps it near 4 fF. The edge detector's flip-flop is drawn once as a subcell and placed twice, and the XOR is a second subcell, so qt_edge is the drawn leaf and holds both. In the flip-flop the clocked devices and the clock inverters sit on either side of the well boundary, so ckn and ckp, which toggle every clock, stay near 9 and 5 fF, and ck has no track beside its own. Its netlist carries the .subckt of both children, since xschem netlists qt_edge.sch down through its symbols.
+In the restorer, the isch mirrors (M1, M2, M4, M10) stand side by side in one orientation, as do the ns mirrors (M3, M7, M13). The trigger devices sit on either side of the well boundary with no tie between them, and the trigger node y has no track beside its own, which keeps it near 4 fF. The header (M4, 9.5 um wide) and the footer (M7, 8 um) set the row's height of 11.4 um. The edge detector's flip-flop is drawn once as a subcell and placed twice, and the XOR is a second subcell, so qt_edge is the drawn leaf and holds both. In the flip-flop the clocked devices and the clock inverters sit on either side of the well boundary, so ckn and ckp, which toggle every clock, stay near 9 and 5 fF, and ck has no track beside its own. Its netlist carries the .subckt of both children, since xschem netlists qt_edge.sch down through its symbols.
 
 | Cell | Area | Wiring (pex) | DRC | LVS | Row on the cell alone, typ / slow_1p08V_m20C / fast_1p32V_70C |
 |---|---|---|---|---|---|
-| qt_schmitt | 445 um2 (66.8 x 6.7 um) | 59.8 fF | no violation | 17 devices, 6 ports | hysteresis 166.5 / 72.5 / 268.1 mV, at least 100 mV, missed at slow |
+| qt_schmitt | 770 um2 (67.6 x 11.4 um) | 62.1 fF | no violation | 17 devices, 6 ports | hysteresis 174.8 / 127.8 / 231.6 mV, at least 100 mV |
 | qt_edge | 1513 um2 (126.5 x 12.0 um) | 235.6 fF | no violation | 56 devices, 5 ports | 16 / 16 / 16 pulses for 16 input edges |
 
-The figures are from `signoff run signoff/qt_schmitt.toml` and `signoff run signoff/qt_edge.toml`. The restorer's static hysteresis is 71.8 mV at slow_1p08V_m20C on its schematic too. With both cells drawn, the osc bench at typ_1p20V_27C gives 3.03 MHz and a duty cycle of 56.5 %, against 3.03 MHz and 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). The design failure notes explain the duty cycle. The power bench at typ_1p20V_27C gives 2.86 uW on vdda and 3.13 uW on vddd with both cells drawn (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), against 2.61 and 0.51 uW on the schematic in the results table. Much of the vddd increase is the wiring of the edge detector's clock nets, charged every clock: an earlier layout of the flip-flop, with the clocked devices spread along the row, drew 4.40 uW on vddd on the same bench.
+The figures are from `signoff run signoff/qt_schmitt.toml` and `signoff run signoff/qt_edge.toml`. On its schematic the restorer's static hysteresis is 174.4, 127.2 and 230.1 mV at the same three corners. With both cells drawn, the osc bench gives the restored duty cycle below (`signoff sim signoff/quiet_tally.toml osc --samples 0`, with the five corners named). In probe copies of the same deck the ring's own output is high for 46.5 to 51.1 % of the period, so the restorer adds 0.7 to 1.2 % at every corner but fast_1p08V_70C, where it adds 0.4 %.
+
+| Corner | f at 100 nA | Duty cycle |
+|---|---|---|
+| typ_1p20V_27C | 2.80 MHz | 50.1 % |
+| slow_1p08V_m20C | 2.79 MHz | 52.2 % |
+| slow_1p32V_m20C | 2.35 MHz | 51.5 % |
+| fast_1p08V_70C | 3.31 MHz | 48.9 % |
+| fast_1p32V_70C | 2.76 MHz | 47.6 % |
+
+The power bench at typ_1p20V_27C gives 3.57 uW on vdda and 3.03 uW on vddd with both cells drawn (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), against 2.61 and 0.51 uW on the schematic in the results table. The first-cut restorer, drawn, gives 3.56 and 3.02 uW in the same run with the present ring, so the vdda figure's excess over the 3 uW kept for margin does not come from the restorer. Much of the vddd increase is the wiring of the edge detector's clock nets, charged every clock: an earlier layout of the flip-flop, with the clocked devices spread along the row, drew 4.40 uW on vddd on the same bench.
 
 The wire loads in qt_core (cw_ring, cw_restored and cw_edge) stay, because they model the wires between the cells, which qt_core does not draw. The ring's CW1 to CW3 go once the ring is drawn. layout/qt_ring.tcl draws the first-cut ring (bias groups interdigitated around their diodes with dummies at the ends, the three stages drawn alike, each beside its MIM), and passes DRC and LVS against the ring's schematic without CW1 to CW3. It is not built by `make layout` while the ring's load stage is being redesigned. Its stage nodes and switched source nets (t, u, h and f of each stage) get tracks with no neighbour. With the sources interdigitated, the three t nets run side by side along the whole bias group, and on adjacent tracks they coupled so strongly that the extracted ring oscillated in a fast parasitic mode.
 

@@ -29,12 +29,24 @@ After the front end changed, the osc and power decks stalled again at typ_1p20V_
 
 ## Restorer: a plain six-transistor Schmitt trigger
 A standard six-transistor Schmitt trigger, starved at its header and footer, did not work here. The feedback devices held the internal node, and the input kicked the output node up to 1.9 V (block deck of the restorer at tt, 1.2 V, 27 C).
-Fix: a starved input inverter followed by a regenerative pair whose keeper is limited by its own current sources to about 40 % of the input stage's current, which sets the hysteresis (203 mV at tt). At ss, -20 C with vdda at 1.08 V and vddd at 1.32 V the hysteresis is 78 mV against the 100 mV target, which is still open.
+Fix: a starved input inverter followed by a regenerative pair whose keeper is limited by its own current sources to about 40 % of the input stage's current, which sets the hysteresis (203 mV at tt). At ss, -20 C with vdda at 1.08 V and vddd at 1.32 V the hysteresis was 78 mV against the 100 mV target. The note on the restorer's slow corner and duty below has the sizes that met it.
 
 ## Restorer: the trigger node is too slow once drawn
 With the restorer and the edge detector drawn, the osc bench gives a duty cycle of 56.5 % at typ_1p20V_27C, against 53.8 % on the schematic (`signoff sim signoff/quiet_tally.toml osc --corner typ_1p20V_27C --samples 0`, with and without `--schematic`). A block deck of the restorer alone with a 3 MHz square input with 5 ns edges (tt, 1.2 V, 27 C) shows where the time goes. On the extracted restorer the trigger node y rises 26 ns after the input falls and falls 8 ns after it rises, against 2.3 ns both ways on the schematic. y is pulled by the starved header or footer against the starved keeper, a net current near 100 nA. On the schematic its fast edges come from the charge stored on hp and fn, which the input device shares onto y as it turns on. The drawn y carries about 4 fF of wiring, and 3 fF added to y on the schematic alone already stretches its rising delay from 2.3 to 12.9 ns in the same deck.
 The first layout, with the trigger's PMOS and NMOS far apart in the row and every track above the tallest device, put 16 fF on y and gave 65.2 % in the same osc run. The trigger's devices next to each other and the tracks run low over the devices gave 6 fF, 58 ns of rising delay and 61.1 %. Taking the ties out from between them gave 5 fF, 42 ns and 58.6 %, and keeping the tracks beside y's empty gave the 4 fF and 56.5 % above.
-Still open. The layout can't take y much lower, so the trigger needs a circuit change that keeps its edges fast with a few fF of wiring on y. None has been tried yet.
+The layout can't take y much lower. Resizing the starving copies fixed it without a circuit change, because a wide header stores enough charge on hp to lift y at once (see the next note).
+
+## Restorer: hysteresis at the slow corner and the restored duty
+The drawn first-cut restorer had 72.5 mV of hysteresis at slow_1p08V_m20C against 100 mV (166.5 and 268.1 mV at typ_1p20V_27C and fast_1p32V_70C, `signoff run signoff/qt_schmitt.toml`). With the ring's load stage on copied bias and both cells drawn, a probe copy of the osc deck put the restored duty at 51.7, 56.2, 54.0, 49.7 and 47.5 % at typ_1p20V_27C, slow_1p08V_m20C, slow_1p32V_m20C, fast_1p08V_70C and fast_1p32V_70C, against 49.5, 51.1, 50.3, 48.5 and 46.5 % for the ring's own output in the same runs.
+Cause: both trips were set on the input NMOS M6. The upper trip is where M6 carries the header's current plus the PMOS keeper's, and the lower one where it carries the header's less the NMOS keeper's. The PMOS keeper was small, and at 1.08 V and -20 C the 0.3u input PMOS was no longer fully on at the upper trip, so the two trips sat at 0.543 and 0.471 V. The NMOS copies also run far above their width ratio through the narrow-width effect: a DC probe with the drains at vdda/2 puts a 4u/4u NMOS copy of the 1u/4u diode at 6.0 to 8.7 times its current over the five corners (8u/4u at 16 to 26), while the PMOS copies stay near their ratio (8u/4u at 6.3 to 7.0). The 1.8u NMOS keeper therefore came close to the 4u PMOS header, and y rose 16 to 26 ns after the input fell against 5 to 8 ns for its fall.
+Attempts, each in a block deck of the restorer alone with the first layout's wiring added (slow triangle as in the hysteresis bench, and a 3 MHz square through a copy of the ring's output inverter), then a probe copy of the osc deck:
+1. M5 at 1u/0.13u and M6 at 0.15u/1u: 194, 127 and 301 mV (typ, slow_1p08V_m20C, fast_1p32V_70C), but y rose 24 to 35 ns late and the restorer alone added 5 to 8 % of duty.
+2. The header at 8u alone: y rose within 1 ns, but with header and keeper above the footer the upper trip moved to the PMOS side, 46 mV at slow_1p08V_m20C and 579 mV at fast_1p32V_70C.
+3. Every starving copy doubled (header and footer 8u, keepers 3.6u): 140 to 144 mV at the three corners, but at slow_1p32V_m20C the NMOS keeper outran the header and the output never returned on the triangle.
+4. Header and footer 8u, NMOS keeper 2.7u, PMOS keeper 6u, M5 and M6 as in attempt 1, M8 at 0.3u: 154, 123 and 187 mV, and 49.4, 52.5, 51.0, 47.7 and 46.1 % in the osc probe, under 47 % at fast_1p32V_70C.
+5. The same with M8 at 0.45u, M9 at 0.3u and M14 at 0.3u/0.5u: 49.8, 52.5, 51.3, 48.3 and 46.8 %.
+Fix: the header at 9.5u, the NMOS keeper at 3.15u and M8 at 1u/0.13u, the rest as in attempt 5. Both trips stay on M6 (0.52 and 0.39 V at slow_1p08V_m20C on the schematic), and the header's drain charge lifts y within a few ns, so y no longer sets the duty. The strong M8 makes y rise further before w falls, which delays the falling output most at the fast corners, where the ring's own duty is lowest. `signoff run signoff/qt_schmitt.toml` gives 174.8, 127.8 and 231.6 mV, and the osc bench at the five corners (`signoff sim signoff/quiet_tally.toml osc --samples 0`, the corners named with --corner) gives 50.1, 52.2, 51.5, 48.9 and 47.6 % with both cells drawn. The margin to 53 % at slow_1p08V_m20C and to 47 % at fast_1p32V_70C is under 1 %, so the duty must be run again once the ring's layout changes its output.
+Note that qt_core feeds the restorer more isch than the hysteresis bench's 50 nA, about 60 nA at typ_1p20V_27C and 80 nA at fast_1p32V_70C (the isch node's voltage in the osc deck against the diode's curve). A block deck with an ideal 50 nA source therefore read the duty at fast_1p32V_70C 1.4 % high. The sweeps for the fix replayed the ring's recorded output into the restorer instead, with isch from a copy of the bias block's mirror, and matched the osc probe within 0.02 %. On the triangle, the drawn restorer keeps 119 to 317 mV at all five corners with isch from 40 to 80 nA.
 
 ## Ring layout: coupled source nets
 The first draft of the ring's layout script put the switched source nets t1, t2 and t3 on adjacent tracks, which run side by side along the whole interdigitated PMOS bias group. Magic extracted 32 to 35 fF between neighbours, about the size of a stage's MIM, and a block deck of the ring alone at 100 nA of iosc (typ_1p20V_27C) ran at 16.0 MHz with the stage nodes swinging only from 0.40 to 0.92 V. The schematic gives 3.13 MHz without CW1 to CW3 and 2.88 MHz with them in the same deck.
