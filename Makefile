@@ -48,9 +48,10 @@ test: cosim layout
 netlists: $(NETLISTS)
 
 # each block's shortest bench at the crossings outside the sign-off corners, run once and recorded
+# the table is written even when a row is missed there, and the target then still fails
 crossings: netlists layout
-	signoff sim bench/crossings/crossings.toml osc rgc startup settle --samples 0 --out build/crossings
-	$(PYTHON) doc/crossings_table.py build/crossings/spec/values.csv > doc/crossings.md
+	status=0; signoff sim bench/crossings/crossings.toml osc rgc startup settle --samples 0 --out build/crossings || status=$$?; \
+	$(PYTHON) doc/crossings_table.py build/crossings/spec/values.csv > doc/crossings.md && exit $$status
 
 # every leaf schematic comes from a script
 schematics:

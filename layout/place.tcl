@@ -45,6 +45,7 @@ proc qt::start {name} {
     variable ports [list]
     variable obstacles [list]
     variable quiet [list]
+    variable shields [list]
     cellname create $name
     load $name
     box 0 0 0 0
@@ -234,6 +235,12 @@ proc qt::quiet {nets} {
     set quiet [concat $quiet $nets]
 }
 
+# nets routed right after the quiet ones, so their tracks lie between the quiet nets and the nets routed last
+proc qt::shield {nets} {
+    variable shields
+    set shields [concat $shields $nets]
+}
+
 # an instance of a cell built earlier in this run, its exits joined to nets of this cell
 proc qt::place {cell name connections} {
     variable built
@@ -311,17 +318,21 @@ proc qt::finish {ports {exit_ports 0}} {
     # lowest free track at or above its floor, so local nets stay short and low and the long ones pass above them.
     # Quiet nets go first and keep the tracks on either side of theirs empty along their span.
     variable quiet
+    variable shields
     set lengths [lsort -real -index 1 [lmap {net span} $spans {list $net [expr {[lindex $span 1] - [lindex $span 0]}]}]]
     set first [list]
+    set second [list]
     set rest [list]
     foreach item $lengths {
         if {[lsearch -exact $quiet [lindex $item 0]] >= 0} {
             lappend first $item
+        } elseif {[lsearch -exact $shields [lindex $item 0]] >= 0} {
+            lappend second $item
         } else {
             lappend rest $item
         }
     }
-    set order [concat $first $rest]
+    set order [concat $first $second $rest]
     set occupied [dict create]
     set highest 0.0
     foreach item $order {

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] place.tcl]
 drc off
 
 # MIM side in um, the same for every stage and the same as the schematic's cap_cmim
-set mim_side 4.0
+set mim_side 4.1
 
 qt::start qt_ring
 
@@ -112,6 +112,10 @@ qt::pin ithr
 
 # every switching net, so none couples into another or into pb and nb
 qt::quiet {n1 n2 n3 t1 t2 t3 u1 u2 u3 h1 h2 h3 f1 f2 f3 y1 y2 y3 a1 a2 a3}
+
+# The supply tracks go in next, between the switching nets and pb and nb. Every a edge coupled into pb
+# moves all the starving currents, and the ring speeds up at low current, so the curve bows.
+qt::shield {vdda vss}
 qt::finish {vdda vss pb ithr osc_en out}
 qt::write qt_ring [lindex $argv end]
 quit -noprompt

@@ -97,4 +97,22 @@ Attempts, all at typ_1p20V_27C on the extracted ring alone:
 - Every switching net on a quiet track, and stage 3 placed between stages 1 and 2 so that a1 stays short: 2.16 MHz.
 - A gap between each switch and its load device, away from the stage node's columns: 2.19 MHz.
 - The MIM after the load stage's NMOS, so that y no longer crosses it: 2.26 MHz. Three free tracks around a1 to a3 in place of one gave the same figure on a taller cell, so they were not kept.
-Still open. The layout leaves little to take off the stage nodes, so the MIM must shrink with the schematic. With mim_side and the schematic's cap_cmim both at 4.2 um the extracted ring gives 2.52, 2.19 and 2.90 MHz at typ_1p20V_27C, slow_1p32V_m20C and fast_1p08V_70C, and at 4.3 um 2.43, 2.11 and 2.81 MHz (probe runs). At 4.0 um it gives 2.72, 2.37 and 3.12 MHz, close to the 2.68, 2.25 and 3.22 MHz of the schematic as it stands with CW1 to CW3.
+The layout leaves little to take off the stage nodes, so the MIM must shrink with the schematic. With mim_side and the schematic's cap_cmim both at 4.2 um the extracted ring gives 2.52, 2.19 and 2.90 MHz at typ_1p20V_27C, slow_1p32V_m20C and fast_1p08V_70C, and at 4.3 um 2.43, 2.11 and 2.81 MHz (probe runs). At 4.0 um it gives 2.72, 2.37 and 3.12 MHz, close to the 2.68, 2.25 and 3.22 MHz of the schematic as it stands with CW1 to CW3.
+Fix: mim_side and the schematic's cap_cmim at 4.0 um, so that the extracted stage node holds about what the schematic's 4.5 um MIM and estimated wiring held. The crossings later moved it to 4.1 um (see the note on the oscillator frequency at the crossings).
+
+## Oscillator linearity on the extracted core
+With the ring, the restorer and the edge detector drawn and extracted, osc_lin at slow_1p08V_m20C gives 0.612 % against the 0.6 % row (`signoff sim signoff/quiet_tally.toml osc_lin --corner slow_1p08V_m20C --samples 0`, f from 0.176 MHz at 2 nA to 2.914 MHz at 100 nA). The curve is smoothly concave: its slope falls from about 0.285 to 0.270 MHz per 10 nA between 2 and 100 nA, with the best-fit residual at -0.33 % at 2 nA, +0.4 % from 40 to 60 nA and -0.6 % at 100 nA. The mirror is not the cause: a DC probe of the same extracted front end at that corner, with the ring stopped and its bias current measured, keeps iosc within 0.044 % of its best-fit line from 2 to 100 nA. The ring alone on the schematic bent 0.10 % at that corner (see the note on the oscillator linearity away from the typical corner), so the drawn ring adds most of the bend. A fixed delay of about 8.6 ns a period, some 1.4 ns at each of the six transitions that does not scale with 1/iosc, would give this slope change; the minimum-size inverters that drive the switches and the extracted wiring of a and y are the candidates, and a copy ratio of the starving sources that falls as their Vgs rises towards their drains' level is another (RR-3).
+Attempt 1, the drawn ring as merged, with every switching net on a quiet track: 0.612 % at slow_1p08V_m20C (the run above).
+Attempt 2, the supply tracks routed right after the switching nets (qt::shield in layout/place.tcl), so that vdda and vss lie between the switching nets and pb and nb: 0.599 % in the same run, met by less than 0.001 %.
+Attempt 3, the stage MIM at 4.1 um instead of 4.0 um with the shields of attempt 2, to centre f100 over the crossings: 0.635 % at slow_1p08V_m20C and 0.540 % at fast_1p32V_70C (`signoff sim signoff/quiet_tally.toml osc_lin --corner slow_1p08V_m20C,fast_1p32V_70C --samples 0`). The larger capacitor should shorten the fixed delay's share of the period; that the bend grew instead suggests that the remaining term is not a plain fixed delay, or that the re-routed wiring moved it.
+The design keeps attempt 3, because with 4.0 um f100 leaves the window at a crossing (next note), while the two linearity figures are 0.036 % apart. The row stays in the open items with the figure of the last whole CI run. A fix at the cause needs a stage whose trip does not move with iosc or whose starving copies see their diodes' drain level, a change of the ring's topology that goes through a design review first.
+
+## Oscillator frequency at the crossings
+With the stage MIM at 4.0 um, `make crossings` put f100 at 3.621 MHz at ss_1p08V_70C_bcs (slow MOS hot at the low supply, MIM at its low end), over the 3.6 MHz of osc_f100, and 2.420 MHz at ff_1p32V_m20C_wcs. The five sign-off corners gave 2.48 to 3.25 MHz, and the 20 mismatch samples at slow_1p32V_m20C 2.404 to 2.542 MHz, a sigma of 1.83 % (`signoff sim signoff/quiet_tally.toml osc --corner slow_1p32V_m20C --samples 20`). The ring's f100 falls about 20 % from 1.08 to 1.32 V, since each stage node ramps to a trip that follows vdda.
+Fix: the stage MIM at 4.1 um in the layout script and the schematic, which lowers f100 by about 3.5 %: 2.33 to 3.47 MHz over the six crossings and 2.38 to 3.14 MHz over the five sign-off corners (osc at the five corners and at the six crossings). With the mismatch sigma above, the lowest of 20 samples at slow_1p32V_m20C should fall near 2.31 MHz.
+
+## Power at typical
+The power bench gives 3.84 uW on vdda at typ_1p20V_27C with the three cells drawn (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), inside the specification's 4 uW but over the 3 uW that keeps a margin. A copy of that run with a 0 V source in each block's vdda gives the split at 100 nA: ring 1.79 uA, sensor loop amplifier 0.61 uA, bias 0.39 uA, restorer 0.36 uA, ical loop amplifier 0.05 uA and selector 2 nA, of 3.20 uA in all. The plan budgeted 0.93 uA for the ring. Its nb reference now runs four units at four times iosc (0.4 uA at full scale, for RV-2), the starving copies charge and discharge each node at three times iosc, and the load stage's 6u/4u header, a copy of pb at about six times iosc, carries crowbar current for much of each slow ramp.
+Attempt 1, the load stage's header and footer at 4u/4u: 3.40 uW at typ_1p20V_27C with the restorer drawn, but osc_lin on the ring-alone deck rose to 0.29 % at typ_1p20V_27C and 0.41 % at fast_1p32V_70C, against 0.23 % for both with 6u/4u, and linearity has no margin left once the ring is drawn (previous notes), so it was not kept.
+Still open. The split shows that 3 uW needs about 0.7 uA less in the ring. A load stage without crowbar current, or fewer nb units with a lower-mismatch pb diode, is a change of topology for a later design review.
+
