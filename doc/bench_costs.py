@@ -1,7 +1,10 @@
-"""Runs and CPU seconds of each bench in a whole sign-off run, from the ngspice logs it left.
+"""Runs and ngspice analysis seconds of each bench in a whole sign-off run, from the ngspice logs it left.
 
 Every deck and every run of the model ends with `rusage time`, so each ngspice log holds its
-'Total analysis time'. The table goes to standard output, in the form of the README's.
+'Total analysis time'. That time includes the time a run waits for a core: when more runs than cores go
+side by side, the sum exceeds the CPU time that the machine gave, so the table is a measure of each
+bench's share and the CPU time of the whole run comes from `time`. The table goes to standard output,
+in the form of the README's.
 
     python3 doc/bench_costs.py [build/signoff]
 """
@@ -12,16 +15,16 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CPU = re.compile(r"^Total analysis time \(seconds\) = ([\d.eE+-]+)", re.M)
+TIME = re.compile(r"^Total analysis time \(seconds\) = ([\d.eE+-]+)", re.M)
 # a model run whose deck had already run elsewhere copies that log and adds this line
 REUSED = re.compile(r"^reused: ", re.M)
 
 
 def costs(runs):
-    """{(configuration, bench): [runs, reused runs, CPU seconds]} over every ngspice log below runs."""
+    """{(configuration, bench): [runs, reused runs, analysis seconds]} over every ngspice log below runs."""
     table = defaultdict(lambda: [0, 0, 0.0])
     for log in sorted(runs.rglob("*.log")):
-        found = CPU.findall(log.read_text(errors="replace"))
+        found = TIME.findall(log.read_text(errors="replace"))
         if not found:
             continue
         parts = log.relative_to(runs).parts
@@ -40,8 +43,8 @@ def costs(runs):
 def main(runs):
     table = costs(runs)
     if not table:
-        raise SystemExit(f"{runs}: no ngspice log with a CPU time")
-    print("| Configuration | Bench | Runs | Reused runs | CPU s |")
+        raise SystemExit(f"{runs}: no ngspice log with an analysis time")
+    print("| Configuration | Bench | Runs | Reused runs | Analysis s |")
     print("|---|---|---|---|---|")
     total = 0.0
     for (configuration, bench), (count, reused, seconds) in sorted(table.items(), key=lambda item: -item[1][2]):
@@ -49,7 +52,7 @@ def main(runs):
         total += seconds
     runs = sum(count for count, _, _ in table.values())
     reused = sum(reused for _, reused, _ in table.values())
-    print(f"| all | | {runs} | {reused} | {total:.0f} ({total / 60:.0f} core-minutes) |")
+    print(f"| all | | {runs} | {reused} | {total:.0f} ({total / 60:.0f} minutes of analysis) |")
 
 
 if __name__ == "__main__":

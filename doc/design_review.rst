@@ -117,13 +117,13 @@ The first cut was read as at a design review: netlists, benches, the open items 
    * - RV-2
      - Three of 100 mismatch samples run under 2.2 MHz at the slow corners, because the ring's single 1u/4u bias diode and the mirror's pair set iosc.
      - serious
-     - The nb reference is four repeated 1u/4u units, the mirror's limiter pair is 4u/32u (mirror spread 0.64 to 0.81 %), and the stage MIM of 4.5 um puts f100 at 2.80 MHz at typ_1p20V_27C. The single pb diode is still the largest term (RR-1). The osc decks start the front end at its levels, because two slow-corner samples found no operating point from scratch and ran from a wrong start.
+     - The nb reference is four repeated 1u/4u units, the mirror's limiter pair is 4u/32u (mirror spread 0.64 to 0.81 %), and the stage MIM, 4.1 um once the ring was drawn, puts f100 at 2.759 MHz at typ_1p20V_27C on the extracted ring and 2.381 to 3.138 MHz over the five corners. Over 20 mismatch samples at each corner f100 stays within 2.241 to 3.331 MHz, so the row holds, but sigma over mean is 2.44 % at slow_1p08V_m20C and 2.70 to 2.92 % at the other four corners, over the 2.5 % asked for (CI run on a clean clone of commit 0f6b854). The single pb diode is still the largest term (RR-1). The osc decks start the front end at its levels, because two slow-corner samples found no operating point from scratch and ran from a wrong start.
      - osc with 20 samples at every corner (row osc_f100_mismatch), which prints the spread beside f100
    * - RV-3
      - CI took 77 minutes on 8 cores, mostly 100 mismatch runs of osc at about 2 minutes each and the whole-circuit runs of window. A 2-core machine would pass the 120-minute limit.
      - serious
-     - The osc and startup decks hold the clock (the edge detector still loads the restorer) and time three periods after the first, the model's oscillator runs skip one period and time three to five, and the command benches run their simulations side by side, each in its own folder.
-     - the README's table of runs and CPU seconds per bench, from the last whole CI run
+     - The osc and startup decks hold the clock (the edge detector still loads the restorer) and time three periods after the first, the model's oscillator runs skip one period and time three to five, and the command benches run their simulations side by side, each in its own folder, and reuse a deck that already ran. Not met: the CI run on a clean clone of commit 0f6b854 took 39 min 31 s on 8 cores and 299 minutes of CPU, against 30 minutes and 200 core-minutes, because the window bench's 15 whole-circuit runs take most of it (the design failure notes, run time of the whole-circuit runs).
+     - the README's table of runs and analysis seconds per bench, from the last whole CI run
    * - RV-4
      - The typed-out leaf schematics are grids of unconnected devices joined by labels, so their topology can't be read.
      - moderate
@@ -137,22 +137,22 @@ The first cut was read as at a design review: netlists, benches, the open items 
    * - RV-6
      - The ical loop has 3 dB of gain at the slow corners and a 5 pF compensation capacitor larger than the ring, and the sensor loop misses its own sens_error row.
      - moderate
-     - A source follower now sits between each amplifier and its cascode gate, so the amplifier's output rests a Vgs above the cascode gate and the input pair stays saturated, with a balanced load and the level diode on its own branch. The ical amplifier runs at a 10 nA tail with a 48 um MIM in place of 58 um. At the five corners the sensor loop's amplifier has 25.3 to 31.3 dB, the ical loop's 29.5 to 32.6 dB, the least phase margin is 67.0 degrees and the pin error at 100 nA is at most 4.7 mV (rgc, schematic, status run of the merged design).
+     - A source follower now sits between each amplifier and its cascode gate, so the amplifier's output rests a Vgs above the cascode gate and the input pair stays saturated, with a balanced load and the level diode on its own branch. The ical amplifier runs at a 10 nA tail with a 48 um MIM in place of 58 um. At the five corners the sensor loop's amplifier has 25.3 to 31.3 dB, the ical loop's 29.5 to 32.6 dB, the least phase margin is 67.0 degrees and the pin error at 100 nA is at most 4.7 mV (rgc, schematic, status run of the merged design; in the CI run on a clean clone of commit 0f6b854 the least phase margin is 67.0 degrees and the pin error at 100 nA at most 4.69 mV, 6.90 mV over 20 mismatch samples).
      - rgc at every corner, which prints each loop's DC gain (rows input_loop_stability and sens_error, the latter with 20 mismatch samples)
    * - RV-7
      - Above full scale only the limiter keeps the ring under the rate that the edge detector can follow, and nothing guards it through the ring's redesign.
      - moderate
-     - The limiter, its twin and its bias diode are 4u/32u, in moderate inversion with a long channel, so above full scale iosc rises by at most 1.7 nA from 0.2 to 10 uA. A new bench puts 1 uA and 10 uA into sens: 3.54 to 5.46 MHz over the five corners (overrange, schematic, status run of the merged design).
+     - The limiter, its twin and its bias diode are 4u/32u, in moderate inversion with a long channel, so above full scale iosc rises by at most 1.7 nA from 0.2 to 10 uA. A new bench puts 1 uA and 10 uA into sens: 3.54 to 5.46 MHz over the five corners on the schematic ring (overrange, status run of the merged design), and 3.56 to 5.14 MHz with the ring, restorer and edge detector extracted (CI run on a clean clone of commit 0f6b854).
      - overrange at every corner (own row)
    * - RV-8
      - settle misses its own row (0.20 LSB against 0.1) because the preset replica settles no faster than node X.
      - moderate
-     - The mirror's cascodes are 10u/2u, the same W/L at a quarter of the area, with the replica's cascode copies to match, so X holds less gate charge and relaxes faster after preset: 0.041 LSB at fast_1p08V_70C (settle, schematic, status run of the merged design).
+     - The mirror's cascodes are 10u/2u, the same W/L at a quarter of the area, with the replica's cascode copies to match, so X holds less gate charge and relaxes faster after preset: 0.041 LSB at fast_1p08V_70C (settle, schematic, status run of the merged design), 0.043 LSB with the drawn cells extracted (CI run on a clean clone of commit 0f6b854).
      - settle at fast_1p08V_70C (own row)
    * - RV-9
      - The restored output is high 54 % of the period against the own row's 47 to 53 %.
      - minor
-     - RV9_FIX
+     - The restorer was resized so that both of its trips stay on the input NMOS and the header's drain charge lifts the trigger node within a few ns (header 9.5u, NMOS keeper 3.15u, M8 1u/0.13u; the design failure notes give the five attempts before it). With the ring, restorer and edge detector extracted, the restored duty is 50.2, 52.0, 51.4, 49.0 and 47.9 % at typ_1p20V_27C, slow_1p08V_m20C, slow_1p32V_m20C, fast_1p08V_70C and fast_1p32V_70C (CI run on a clean clone of commit 0f6b854), and 48.7 to 52.1 % at the six crossings (the crossings table).
      - osc at every corner (own row duty)
    * - RV-10
      - The configuration listed qt_edge with its children qt_dff and qt_xor, and a listed parent hides its children's layout.
@@ -167,7 +167,7 @@ The first cut was read as at a design review: netlists, benches, the open items 
    * - RV-12
      - make sim took 29 minutes with nothing printed for 12, and the README left its figures and results folder unexplained.
      - minor
-     - make sim runs its nine simulations side by side and prints each as it starts and ends, and the README explains every figure and where the runs go.
+     - make sim runs its nine simulations side by side and prints each as it starts and ends, and the README explains every figure and where the runs go. Not met: on the idle 8-core machine it took 10 min 12 s on commit 0f6b854 against 6 minutes, since its whole-circuit run at 90 nA alone takes 8 to 10 minutes.
      - make sim on an idle machine (time in the README)
 
 
@@ -253,5 +253,5 @@ The new load stage and the ring's bias (RV-1, RV-2, RV-11) were planned first an
    * - RR-6
      - Power would be about 3.6 uW with the new load stage and nb reference, over the 3 uW kept at typical.
      - minor
-     - POWER_FIX
+     - Not met. The power bench gives 3.82 uW at typ_1p20V_27C with the three cells extracted (CI run on a clean clone of commit 0f6b854): the row's 4 uW holds, the 3 uW kept for margin does not. A probe with a 0 V source in each block's supply puts 1.79 uA of the 3.20 uA in the ring, 0.61 uA in the sensor loop amplifier, 0.39 uA in the bias and 0.36 uA in the restorer. A header and footer of 4u/4u in the load stage gave 3.40 uW but bent the ring-alone curve to 0.41 % at fast_1p32V_70C, with no margin left for the extracted ring, and was not kept. 3 uW needs about 0.7 uA less in the ring, a change of its topology for a review of its own (the design failure notes, power at typical).
      - power at every corner (row power)

@@ -46,7 +46,7 @@ def main(runs):
     bottom.set_xlabel("input current (nA)")
     bottom.set_ylabel("deviation (% of full scale)")
     bottom.grid(True)
-    figure.suptitle("Front end, ring and restorer, schematic")
+    figure.suptitle("Front end on its schematic; ring, restorer and edge detector extracted")
     figure.tight_layout()
     figure.savefig(ROOT / "doc/oscillator_curve.png", dpi=80)
 

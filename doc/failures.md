@@ -105,6 +105,7 @@ With the ring, the restorer and the edge detector drawn and extracted, osc_lin a
 Attempt 1, the drawn ring as merged, with every switching net on a quiet track: 0.612 % at slow_1p08V_m20C (the run above).
 Attempt 2, the supply tracks routed right after the switching nets (qt::shield in layout/place.tcl), so that vdda and vss lie between the switching nets and pb and nb: 0.599 % in the same run, met by less than 0.001 %.
 Attempt 3, the stage MIM at 4.1 um instead of 4.0 um with the shields of attempt 2, to centre f100 over the crossings: 0.635 % at slow_1p08V_m20C and 0.540 % at fast_1p32V_70C (`signoff sim signoff/quiet_tally.toml osc_lin --corner slow_1p08V_m20C,fast_1p32V_70C --samples 0`). The larger capacitor should shorten the fixed delay's share of the period; that the bend grew instead suggests that the remaining term is not a plain fixed delay, or that the re-routed wiring moved it.
+The CI run on a clean clone of commit 0f6b854 gave the same figures for attempt 3 (0.635 % at slow_1p08V_m20C, 0.540 % at fast_1p32V_70C, 0.175 to 0.382 % at the other three corners). The extracted netlist of that run puts 10.7, 23.7 and 16.8 fF of wiring on the switch drives a1, a2 and a3 (a2 has 11 fF to the vdda shield beside it), which the minimum inverters (0.3u/0.15u) drive in a time that does not scale with iosc: this is the most likely part of the fixed delay. Larger drive inverters would shorten it but draw crowbar current from the slow y edges, several uA at the widths needed, so shorter a routes or a drive whose current follows iosc are the candidates for the next layout.
 The design keeps attempt 3, because with 4.0 um f100 leaves the window at a crossing (next note), while the two linearity figures are 0.036 % apart. The row stays in the open items with the figure of the last whole CI run. A fix at the cause needs a stage whose trip does not move with iosc or whose starving copies see their diodes' drain level, a change of the ring's topology that goes through a design review first.
 
 ## Oscillator frequency at the crossings
@@ -115,4 +116,10 @@ Fix: the stage MIM at 4.1 um in the layout script and the schematic, which lower
 The power bench gives 3.84 uW on vdda at typ_1p20V_27C with the three cells drawn (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), inside the specification's 4 uW but over the 3 uW that keeps a margin. A copy of that run with a 0 V source in each block's vdda gives the split at 100 nA: ring 1.79 uA, sensor loop amplifier 0.61 uA, bias 0.39 uA, restorer 0.36 uA, ical loop amplifier 0.05 uA and selector 2 nA, of 3.20 uA in all. The plan budgeted 0.93 uA for the ring. Its nb reference now runs four units at four times iosc (0.4 uA at full scale, for RV-2), the starving copies charge and discharge each node at three times iosc, and the load stage's 6u/4u header, a copy of pb at about six times iosc, carries crowbar current for much of each slow ramp.
 Attempt 1, the load stage's header and footer at 4u/4u: 3.40 uW at typ_1p20V_27C with the restorer drawn, but osc_lin on the ring-alone deck rose to 0.29 % at typ_1p20V_27C and 0.41 % at fast_1p32V_70C, against 0.23 % for both with 6u/4u, and linearity has no margin left once the ring is drawn (previous notes), so it was not kept.
 Still open. The split shows that 3 uW needs about 0.7 uA less in the ring. A load stage without crowbar current, or fewer nb units with a lower-mismatch pb diode, is a change of topology for a later design review.
+
+## Run time of the whole-circuit runs
+The CI run on a clean clone of commit 0f6b854 took 39 min 31 s on 8 cores and 299 minutes of CPU, against 30 minutes and 200 core-minutes, and `make sim` took 8 min 27 s and, in a second run, 10 min 12 s on the idle machine against 6 minutes. In both, the window bench's whole-circuit runs set the time: at typ_1p20V_27C on the schematic the run at 90 nA took 506 s and the one at 10 nA 309 s, each alone on a core, for 17 us of the whole circuit. The 10 nA run holds 70,641 time points, 84 % of them within 4 ns of a clock edge, where the steps fall to a few ps while the edge detector's flip-flops switch; at 90 nA each extra ring edge costs about 530 more points.
+Probes, each 3 us of the same 10 nA deck at typ_1p20V_27C (38.8 s as it stands): reltol 1e-3 instead of 1e-4 gave 22.4 s; chgtol 1e-15 instead of 1e-16 gave 29.0 s; abstol 1e-12 with chgtol 1e-14, the defaults, 16.8 s; ngspice's KLU solver 39.7 s. The tolerances were set to end the transient stalls (see the note on them), so none was changed without a run of every bench over the mismatch samples.
+Attempt 1: start each whole-circuit run with node X and pb at the levels of an operating point with the sensor on X, release reset after one clock, and load a first frame of 32 clocks before the counted one, so that 10.6 us replace 17 us. In `make sim` the run at 90 nA still took 460 s, since its ring edges, not its clock edges, set its time, and the count came out 50 against a prediction of 52 (52 and 52 with the 128-clock settling frame), so the ring had not settled as the model's runs had. It was not kept.
+Still open. The next step is to split the whole-circuit cost, for example by running the 10 nA case, which the clock dominates, with a shorter settling frame, and to try a looser charge tolerance over a whole CI run with its mismatch samples.
 
