@@ -15,12 +15,12 @@ The sensor returns to vcm through its 1 nF and 100 MOhm. Its current enters sens
 
 ## Results
 
-The figures in this section come from one whole CI run, `bash .ci/run` on a clean clone of commit 0f6b854 with an empty HOME, on this machine's 8 cores (2026-12-24). Later commits changed only documents, plots and the labels of the cost table. The ring, the restorer and the edge detector are simulated from their extracted netlists; the bias, the input loops, the selector and the mirror from their schematics. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
+The figures in this section come from one whole CI run, `bash .ci/run` on a clean clone of commit 13bc7ec with an empty HOME, on this machine's 8 cores (2026-12-24). Later commits changed only documents and the open items. The ring, the restorer and the edge detector are simulated from their extracted netlists; the bias, the input loops, the selector and the mirror from their schematics. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
 
 | Figure (row) | Result | Limit | Worst at |
 |---|---|---|---|
-| Window count against the model at 10, 50 and 90 nA (count_typ) | 0 edges off, counts 6, 23, 39 | at most 1 | typ_1p20V_27C |
-| The same at every corner (count_corners) | at most 1 edge off | at most 1 | slow_1p08V_m20C (40 against 41 at 90 nA) and fast_1p08V_70C (7 against 8 at 10 nA, 44 against 45 at 90 nA) |
+| Window count against the model at 10, 50 and 90 nA (count_typ) | 1 edge off, counts 6, 23, 39 against 6, 24, 39 | at most 1 | typ_1p20V_27C, at 50 nA |
+| The same at every corner (count_corners) | at most 1 edge off | at most 1 | typ_1p20V_27C (as above), fast_1p08V_70C (7 against 8 at 10 nA, 44 against 45 at 90 nA) and fast_1p32V_70C (22 against 23 at 50 nA) |
 | Smallest rise of the count, 10 to 50 and 50 to 90 nA (count_monotonic) | 14 edges | at least 1 | slow_1p32V_m20C |
 | f at 100 nA (osc_f100) | 2.381 to 3.138 MHz | 2.2 to 3.6 MHz | 2.381 at slow_1p32V_m20C, 3.138 at fast_1p08V_70C |
 | f at 100 nA, 20 mismatch samples at each corner (osc_f100_mismatch) | 2.241 to 3.331 MHz | 2.2 to 3.6 MHz | 2.241 at slow_1p32V_m20C, sample 14 |
@@ -66,7 +66,7 @@ Each stage node holds a 4.1 um square MIM of 25.9 fF (an AC run of the kit's cap
 
 The extracted netlist also puts 10.7 to 23.7 fF of wiring on the switch drives a1 to a3, which the minimum-size inverters drive with a delay that does not scale with iosc; the design failure notes name it as a likely part of the bow.
 
-f at 100 nA of the whole circuit (osc bench): the extracted column is the CI run above; the schematic column is `signoff sim signoff/quiet_tally.toml osc --samples 0 --schematic` on commit 0f6b854. The MIM is sized for the extracted ring, so the schematic alone runs 27 to 36 % faster and leaves the window at three corners; sign-off judges the extracted core.
+f at 100 nA of the whole circuit (osc bench): the extracted column is the CI run above; the schematic column, from the same osc deck, is `signoff sim signoff/quiet_tally.toml osc --samples 0 --schematic` on commit 0f6b854. The MIM is sized for the extracted ring, so the schematic alone runs 27 to 36 % faster and leaves the window at three corners; sign-off judges the extracted core.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
@@ -136,34 +136,34 @@ The calibration search, the model's transfer curve and the logic's own benches a
 - count_err: the largest distance between count and predicted over the three currents (the rows count_typ and count_corners);
 - count_step_min: the smallest rise of the count from 10 to 50 nA and from 50 to 90 nA (row count_monotonic).
 
-On commit 0f6b854 with the machine otherwise idle, `make sim` took 10 min 12 s (24.4 minutes of CPU), over the 6 minutes it should keep; an earlier run of the same simulations that day took 8 min 27 s. The six oscillator runs were copied from build/reuse/ in that run. The whole-circuit runs ended after 366, 492 and 611 s, and it printed:
+With the decks of commit 13bc7ec and the machine otherwise idle, `QT_JOBS=9 python3 model/window.py`, the command that `make sim` runs once the netlists and the cosimulated logic are built, took 6 min 31 s (15.4 minutes of CPU), still over the 6 minutes it should keep. The six oscillator runs were copied from build/reuse/ in that run. The whole-circuit runs ended after 235, 298 and 389 s, and it printed:
 
 | Current | count | predicted | direct | phase |
 |---|---|---|---|---|
-| 10 nA | 7 | 8 | 7 | 0.022 |
-| 50 nA | 29 | 29 | 29 | 0.027 |
-| 90 nA | 52 | 52 | 52 | 0.368 |
+| 10 nA | 8 | 8 | 8 | 0.073 |
+| 50 nA | 29 | 29 | 29 | 0.080 |
+| 90 nA | 52 | 52 | 52 | 0.488 |
 
-with count_err = 1 and count_step_min = 22. These are schematic figures: the ring runs faster on its schematic than extracted (see the side-by-side table), so the counts are higher than the CI run's 6, 23 and 39.
+with count_err = 0 and count_step_min = 21. These are schematic figures: the ring runs faster on its schematic than extracted (see the side-by-side table), so the counts are higher than the CI run's 6, 23 and 39. Before the whole-circuit runs took reltol 1e-3, the same command took 10 min 12 s and printed 7, 29 and 52 against predictions of 8, 29 and 52.
 
 ### Run time
 
-The CI run above took 39 min 31 s on 8 cores and 299 minutes of CPU (user time from `time`), over the 30 minutes and 200 core-minutes that CI must keep; on a 2-core machine it would pass the 120-minute limit. The table gives each bench's runs and the analysis time that ngspice printed in each log. That time counts the time a run waits for a core, so it adds up to more than the machine gave: 580 minutes against 299 of CPU.
+The CI run above took 30 min 37 s on 8 cores and 228 minutes of CPU (user time from `time`), over the 30 minutes and 200 core-minutes that CI must keep, by 37 s and 28 minutes. On a 2-core machine its simulations alone would take about 114 minutes, under the 120-minute stop with almost no margin. The table gives each bench's runs and the analysis time that ngspice printed in each log. That time counts the time a run waits for a core, so it adds up to more than the machine gave: 394 minutes against 228 of CPU.
 
 | Configuration | Bench | Runs | Reused runs | Analysis s |
 |---|---|---|---|---|
-| quiet_tally | window | 45 | 0 | 25067 |
-| quiet_tally | osc | 105 | 0 | 6550 |
-| quiet_tally | osc_lin | 27 | 33 | 2275 |
-| quiet_tally | model | 3 | 32 | 279 |
-| quiet_tally | startup | 5 | 0 | 249 |
-| quiet_tally | power | 1 | 0 | 127 |
-| quiet_tally | settle | 1 | 0 | 113 |
-| quiet_tally | faults/ring_cap_doubled | 5 | 0 | 110 |
-| quiet_tally | rgc | 45 | 0 | 7 |
-| all | | 237 | 65 | 34776 (580 minutes of analysis) |
+| quiet_tally | window | 45 | 0 | 14578 |
+| quiet_tally | osc | 105 | 0 | 5570 |
+| quiet_tally | osc_lin | 27 | 33 | 2473 |
+| quiet_tally | model | 3 | 32 | 305 |
+| quiet_tally | startup | 5 | 0 | 276 |
+| quiet_tally | power | 1 | 0 | 144 |
+| quiet_tally | faults/ring_cap_doubled | 5 | 0 | 135 |
+| quiet_tally | settle | 1 | 0 | 122 |
+| quiet_tally | rgc | 45 | 0 | 8 |
+| all | | 237 | 65 | 23613 (394 minutes of analysis) |
 
-The window bench takes most of it: its 15 whole-circuit runs (three currents at five corners) each simulate 17 us of the whole circuit with the 16 MHz clock. Most of their time points fall within 4 ns of a clock edge, where the edge detector switches, and each ring edge costs several hundred more. The design failure notes (run time of the whole-circuit runs) record what was tried.
+The window bench takes most of it: its 15 whole-circuit runs (three currents at five corners) each simulate 17 us of the whole circuit with the 16 MHz clock. Most of their time points fall within 4 ns of a clock edge, where the edge detector switches, and each ring edge costs several hundred more. They run with reltol 1e-3 in place of sign-off's 1e-4 (see model/window.py for the comparison), which took 39 minutes of CPU off the previous CI run (39 min 31 s and 299 minutes on commit 0f6b854). The design failure notes (run time of the whole-circuit runs) record the other attempts.
 
 ## The sign-off tool
 

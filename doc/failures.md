@@ -121,5 +121,7 @@ Still open. The split shows that 3 uW needs about 0.7 uA less in the ring. A loa
 The CI run on a clean clone of commit 0f6b854 took 39 min 31 s on 8 cores and 299 minutes of CPU, against 30 minutes and 200 core-minutes, and `make sim` took 8 min 27 s and, in a second run, 10 min 12 s on the idle machine against 6 minutes. In both, the window bench's whole-circuit runs set the time: at typ_1p20V_27C on the schematic the run at 90 nA took 506 s and the one at 10 nA 309 s, each alone on a core, for 17 us of the whole circuit. The 10 nA run holds 70,641 time points, 84 % of them within 4 ns of a clock edge, where the steps fall to a few ps while the edge detector's flip-flops switch; at 90 nA each extra ring edge costs about 530 more points.
 Probes, each 3 us of the same 10 nA deck at typ_1p20V_27C (38.8 s as it stands): reltol 1e-3 instead of 1e-4 gave 22.4 s; chgtol 1e-15 instead of 1e-16 gave 29.0 s; abstol 1e-12 with chgtol 1e-14, the defaults, 16.8 s; ngspice's KLU solver 39.7 s. The tolerances were set to end the transient stalls (see the note on them), so none was changed without a run of every bench over the mismatch samples.
 Attempt 1: start each whole-circuit run with node X and pb at the levels of an operating point with the sensor on X, release reset after one clock, and load a first frame of 32 clocks before the counted one, so that 10.6 us replace 17 us. In `make sim` the run at 90 nA still took 460 s, since its ring edges, not its clock edges, set its time, and the count came out 50 against a prediction of 52 (52 and 52 with the 128-clock settling frame), so the ring had not settled as the model's runs had. It was not kept.
-Still open. The next step is to split the whole-circuit cost, for example by running the 10 nA case, which the clock dominates, with a shorter settling frame, and to try a looser charge tolerance over a whole CI run with its mismatch samples.
+Attempt 2, kept: reltol 1e-3 in the whole-circuit runs alone, the oscillator runs of the model's curve keeping 1e-4. In `make sim` the counts came out 8, 29 and 52 against predictions of 8, 29 and 52 (7, 29 and 52 with 1e-4, the 10 nA frame opening right at a ring edge), and the runs took 235, 298 and 389 s. The CI run on a clean clone of commit 13bc7ec then took 30 min 37 s and 228 minutes of CPU, with count_err at most 1 at every corner.
+Attempt 3: chgtol 1e-15 on top of attempt 2 cut the runs to 178, 238 and 287 s, but at 90 nA the logic strobed 255: the edge detector gave two pulses on consecutive clocks, which the logic takes as an over-range, so chgtol stays at 1e-16.
+Still open, 37 s and 28 core-minutes over. The next step is to split the whole-circuit cost, for example by running the 10 nA case, which the clock dominates, with a shorter settling frame once X starts at its level, and to look at why a ring edge costs several hundred time points.
 
