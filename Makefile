@@ -51,7 +51,7 @@ netlists: $(NETLISTS)
 # the table is written even when a row is missed there, and the target then still fails
 crossings: netlists layout
 	status=0; signoff sim bench/crossings/crossings.toml osc rgc startup settle --samples 0 --out build/crossings || status=$$?; \
-	$(PYTHON) doc/crossings_table.py build/crossings/spec/values.csv > doc/crossings.md && exit $$status
+	$(PYTHON) doc/crossings_table.py build/crossings/spec/values.csv "$$(git describe --always --dirty)" > doc/crossings.md && exit $$status
 
 # every leaf schematic comes from a script
 schematics:
