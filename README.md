@@ -148,7 +148,7 @@ with count_err = 0 and count_step_min = 21. These are schematic figures: the rin
 
 ### Run time
 
-The CI run above took 30 min 37 s on 8 cores and 228 minutes of CPU (user time from `time`), over the 30 minutes and 200 core-minutes that CI must keep, by 37 s and 28 minutes. On a 2-core machine its simulations alone would take about 114 minutes, under the 120-minute stop with almost no margin. The table gives each bench's runs and the analysis time that ngspice printed in each log. That time counts the time a run waits for a core, so it adds up to more than the machine gave: 394 minutes against 228 of CPU.
+The CI run above took 30 min 37 s on 8 cores and 228 minutes of CPU (user time from `time`), over the 30 minutes and 200 core-minutes that CI must keep, by 37 s and 28 minutes. On a 2-core machine the same CPU time would need at least 114 minutes (228 divided by 2, an estimate, not a run), under the 120-minute stop with almost no margin. The table gives each bench's runs and the analysis time that ngspice printed in each log. That time counts the time a run waits for a core, so it adds up to more than the machine gave: 394 minutes against 228 of CPU.
 
 | Configuration | Bench | Runs | Reused runs | Analysis s |
 |---|---|---|---|---|
