@@ -24,8 +24,8 @@ FRAME_INDEX = 1
 # the code strobed at boundary clock b counts the edges that the first flip-flop sampled at clocks b-N .. b-1
 LAG = 1
 MAX_STEP = 2e-9
-# The whole-circuit runs take reltol 1e-3 in place of sign-off's 1e-4, which leaves most of their time
-# points at the clock's and the ring's fast edges. At typ_1p20V_27C on the schematic the counts stayed
+# The whole-circuit runs take reltol 1e-3 in place of sign-off's 1e-4. Most of their time points fall at
+# the clock's and the ring's fast edges, where reltol sets the step. At typ_1p20V_27C on the schematic the counts stayed
 # within one edge of the 1e-4 runs (8, 29, 52 against 7, 29, 52, the 10 nA frame opening right at a ring
 # edge) and predicted stayed 8, 29, 52, while the runs took 36 to 39 % less time. A charge tolerance of
 # 1e-15 as well put a double pulse into the edge detector at 90 nA, so chgtol stays at sign-off's value.

@@ -38,29 +38,26 @@ def flip_flop():
     d.wire("ckp", (510, ckp_bottom), (1380, ckp_bottom))
     d.text("local clock pair", 60, -60)
 
-    # master
-    into, out = clocked(("M5", "M6"), 620, "d", "m", ("m", "d"), ("ckp", "ckn"))
-    d.wire("d", (0, lane), (570, lane), (570, middle), into)
-    d.port("ipin", "d", 0, lane)
-    m_in, mb_out = d.inverter(("M7", "M8"), 780, top, bottom, "m", "mb")
-    d.wire("m", out, m_in)
-    mb_in, mf_out = d.inverter(("M9", "M10"), 1020, top, bottom, "mb", "mf")
-    d.wire("mb", mb_out, mb_in)
-    into, out = clocked(("M11", "M12"), 1180, "mf", "m", ("m", "mf"), ("ckn", "ckp"))
-    d.wire("mf", mf_out, into)
-    d.wire("m", out, (1240, middle), (1240, back), (700, back), (700, middle))
-    d.text("master, open while clk is low", 560, -60)
+    def latch(x, names, source, source_path, node, out, back_net, clocks):
+        """A pass gate into node, two inverters to out and back_net, and a feedback pass gate on the other
+        clock phase, so the latch is open while its input gate conducts."""
+        into, gate_out = clocked(names[0], x, source, node, (node, source), clocks)
+        d.wire(source, *source_path, into)
+        node_in, out_drive = d.inverter(names[1], x + 160, top, bottom, node, out)
+        d.wire(node, gate_out, node_in)
+        out_in, back_drive = d.inverter(names[2], x + 400, top, bottom, out, back_net)
+        d.wire(out, out_drive, out_in)
+        into, gate_out = clocked(names[3], x + 560, back_net, node, (node, back_net), clocks[::-1])
+        d.wire(back_net, back_drive, into)
+        d.wire(node, gate_out, (x + 620, middle), (x + 620, back), (x + 80, back), (x + 80, middle))
 
-    # slave
-    into, out = clocked(("M13", "M14"), 1380, "mb", "s", ("s", "mb"), ("ckn", "ckp"))
-    d.wire("mb", (930, middle), (930, lane), (1320, lane), (1320, middle), into)
-    s_in, q_out = d.inverter(("M15", "M16"), 1540, top, bottom, "s", "q")
-    d.wire("s", out, s_in)
-    q_in, sf_out = d.inverter(("M17", "M18"), 1780, top, bottom, "q", "sf")
-    d.wire("q", q_out, q_in)
-    into, out = clocked(("M19", "M20"), 1940, "sf", "s", ("s", "sf"), ("ckp", "ckn"))
-    d.wire("sf", sf_out, into)
-    d.wire("s", out, (2000, middle), (2000, back), (1460, back), (1460, middle))
+    # master and slave, the same latch on opposite clock phases
+    d.port("ipin", "d", 0, lane)
+    latch(620, (("M5", "M6"), ("M7", "M8"), ("M9", "M10"), ("M11", "M12")), "d", [(0, lane), (570, lane), (570, middle)],
+          "m", "mb", "mf", ("ckp", "ckn"))
+    d.text("master, open while clk is low", 560, -60)
+    latch(1380, (("M13", "M14"), ("M15", "M16"), ("M17", "M18"), ("M19", "M20")), "mb",
+          [(930, middle), (930, lane), (1320, lane), (1320, middle)], "s", "q", "sf", ("ckn", "ckp"))
     d.wire("q", (1690, middle), (1690, lane), (2100, lane), (2100, middle))
     d.port("opin", "q", 2100, middle)
     d.text("slave, open while clk is high", 1300, -60)
