@@ -10,7 +10,7 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,circuit/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists schematics clean test sim crossings layout
+.PHONY: all netlists schematics clean test sim crossings layout full-calibration
 
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -52,6 +52,10 @@ netlists: $(NETLISTS)
 crossings: netlists layout
 	status=0; signoff sim bench/crossings/crossings.toml osc rgc startup settle --samples 0 --out build/crossings || status=$$?; \
 	$(PYTHON) doc/crossings_table.py build/crossings/spec/values.csv "$$(git describe --always --dirty)" > doc/crossings.md && exit $$status
+
+# a whole calibration on transistors, about 1 ms of the whole circuit and hours of CPU, recorded in doc/
+full-calibration: netlists cosim
+	$(PYTHON) model/full_calibration.py typ_1p20V_27C "$$(git describe --always --dirty)"
 
 # every leaf schematic comes from a script
 schematics:

@@ -23,21 +23,31 @@ vhalf half 0 {vddd/2}
 
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
-* pb and node X settle in about four periods after enable, so timing starts 1 us after it, and
-* three periods still fit a ring as slow as 2 MHz, 10 % under the row
+* The ring's first switching pulls pb down by about 6 mV, which recovers with a time constant of about
+* 1.5 us, so the period starts 11 % short and settles within 0.1 % only about 4 us after enable
+* (typ_1p20V_27C). Timing starts 4 us after enable, and three periods still fit a ring as slow as 2 MHz.
 * Some mismatch samples at the slow corners find no operating point from scratch (gmin and source
 * stepping fail), and the front end then starts far from its level, so the pins and X start there.
 .nodeset v(sens)=0.6 v(ical)=0.6 v(xcore.xfront.x)=0.3 v(xcore.xfront.is)=0.3 v(xcore.xfront.ir)=0.3
 + v(xcore.xfront.comp_s)=0.6 v(xcore.xfront.comp_r)=0.6 v(xcore.xfront.fol_s)=0.4 v(xcore.xfront.fol_r)=0.4
 + v(xcore.xfront.lev_s)=0.6
 
-.tran 2n 3.2u
+* The settling runs with reltol 1e-3 up to 1 us before timing, then with sign-off's 1e-4, and the whole
+* run with chgtol 1e-15 in place of 1e-16, which together take a quarter off the run. On the extracted
+* core at typ_1p20V_27C f100 came out 2.71465 MHz this way against 2.71350 MHz with sign-off's
+* reltol throughout (0.04 %).
+.option chgtol=1e-15 reltol=1e-3
+.tran 2n 6.4u
 .control
 set num_threads=1
 save v(xcore.restored) v(half)
+stop when time > 3.2u
 run
-meas tran tstart when v(xcore.restored)=v(half) rise=1 td=1.2u
-meas tran tstop when v(xcore.restored)=v(half) rise=4 td=1.2u
+delete all
+option reltol=1e-4
+resume
+meas tran tstart when v(xcore.restored)=v(half) rise=1 td=4.2u
+meas tran tstop when v(xcore.restored)=v(half) rise=4 td=4.2u
 meas tran vmean avg v(xcore.restored) from=$&tstart to=$&tstop
 let f100_mhz = 3 / (tstop - tstart) / 1e6
 let duty_pct = 50 * vmean / v(half)[0]

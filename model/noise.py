@@ -84,7 +84,7 @@ def run(setting, current=50e-9):
     for stale in (f"{name}.raw", f"{name}_op.raw"):
         (setting.folder / stale).unlink(missing_ok=True)
     started = time.monotonic()
-    log = sim.run(setting, name, deck(setting, current, name), reuse=False)
+    log = sim.run(setting, name, deck(setting, current, name))
     seconds = time.monotonic() - started
     if "Using SPARSE" not in log:
         raise sim.SimulationError(f"{name}: the log does not show the sparse solver, so the noise figures can't be trusted")

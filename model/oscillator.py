@@ -8,12 +8,21 @@ from . import edges, sim
 
 PEDESTAL_GUESS = 4e-9
 # the model's grid brackets 10, 50 and 90 nA and leaves out 50 nA, where it is compared with a direct run
-GRID = [10e-9, 30e-9, 40e-9, 60e-9, 70e-9, 90e-9]
-F100_GUESS = 2.9e6
-ENABLE = 0.5e-6
-# pb and node X take about four periods at 100 nA to settle after the ring starts, 0.85 % of the period
-# at the second and 0.01 % at the sixth (typ_1p20V_27C), so timing starts this long after enable
-SETTLE = 1.5e-6
+GRID = [10e-9, 30e-9, 70e-9, 100e-9]
+F100_GUESS = 2.8e6
+ENABLE = 0.2e-6
+# After enable the ring's first switching pulls pb down by about 6 mV, and pb recovers with a time
+# constant of about 1.5 us. The period is 11 % short at first and takes about 14 periods at 100 nA
+# (4 us) and 5 periods at 10 nA to settle within 0.1 % (typ_1p20V_27C), so timing starts only after
+# SETTLE and SETTLE_PERIODS, whichever is later.
+SETTLE = 4e-6
+SETTLE_PERIODS = 5
+PERIODS = 3
+# A charge tolerance of 1e-15 in place of sign-off's 1e-16 cuts the time points of these runs by about
+# 30 %. On the osc deck at typ_1p20V_27C (extracted core) f100 moved by 0.005 % and duty by 0.01 %.
+# A looser reltol while the ring settles left pb off its level for over a microsecond (0.2 % in f at
+# 50 nA), so reltol stays at sign-off's value throughout.
+OPTIONS = ".option chgtol=1e-15"
 
 
 def sources(current):
@@ -27,8 +36,13 @@ xical vcm ical qt_reference iref=80n
 xibias vcm ibias qt_reference iref=100n"""
 
 
-def core_deck(setting, iin, stop, clock=True, save="v(xcore.restored)", table="restored.dat", extra="", step=2e-9):
-    """Front end, ring, restorer and edge detector with the bench's sources, enabled at 0.5 us."""
+def core_deck(setting, iin, stop, clock=True, save="v(xcore.restored)", table="restored.dat", extra="",
+              step=2e-9, sel="sensor"):
+    """Front end, ring, restorer and edge detector with the bench's sources, enabled at ENABLE.
+
+    sel picks what feeds node X: the sensor, the calibration reference, or neither (open).
+    """
+    sel_s, sel_r = {"sensor": ("{vddd}", "0"), "reference": ("0", "{vddd}"), "open": ("0", "0")}[sel]
     clk = "vclk clk 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)" if clock else "vclk clk 0 0"
     return f"""
 .include "{sim.local_copy(setting, "qt_core.spice")}"
@@ -36,10 +50,11 @@ def core_deck(setting, iin, stop, clock=True, save="v(xcore.restored)", table="r
 {clk}
 ven osc_en 0 pulse(0 {{vddd}} {ENABLE:.6g} 1n 1n 1 2)
 vpreset preset 0 0
-vsel_s sel_s 0 {{vddd}}
-vsel_r sel_r 0 0
+vsel_s sel_s 0 {sel_s}
+vsel_r sel_r 0 {sel_r}
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 {extra}
+{OPTIONS}
 .tran {step:.3g} {stop:.6g}
 .control
 save {save}
@@ -56,30 +71,32 @@ class Point:
     duty: float
 
 
-def measure(setting, current, periods=None, clock=False, name=None):
-    """Frequency and duty at one input current, over whole periods once the ring has settled.
+def measure(setting, current, periods=PERIODS, clock=False, name=None, sel="sensor", extra=""):
+    """Frequency and duty at one input current, over whole periods of the settled ring.
 
-    Timing starts at the first rising edge after SETTLE, and never before the second edge after enable,
-    because the stage nodes start from their reset levels. Below 20 nA fewer periods are taken, since
-    each is long and the kit's devices force short steps.
+    With sel="open" the current is ignored and the ring runs on the pedestal alone; with
+    sel="reference" it runs on the 80 nA reference.
     """
-    periods = periods or (3 if current < 20e-9 else 5)
-    guess = F100_GUESS * (current + PEDESTAL_GUESS) / (100e-9 + PEDESTAL_GUESS)
-    stop = ENABLE + max(SETTLE, 1.3 / guess) + 1.3 * (periods + 1) / guess
-    name = name or f"osc_{current * 1e9:g}na"
+    feed = {"sensor": current, "reference": 80e-9, "open": 0.0}[sel]
+    guess = F100_GUESS * (feed + PEDESTAL_GUESS) / (100e-9 + PEDESTAL_GUESS)
+    settled = ENABLE + max(SETTLE, 1.2 * SETTLE_PERIODS / guess)
+    stop = settled + 1.3 * (periods + 1) / guess
+    name = name or (f"osc_{current * 1e9:g}na" if sel == "sensor" else f"osc_{sel}")
     setting = sim.worker(setting, name)
-    # a step limit of a two-hundredth of the period, 2 to 10 ns, keeps the edges sharp and the slow ramps cheap
-    step = min(max(1 / (200 * guess), 2e-9), 10e-9)
+    # a step limit of a two-hundredth of the period, 2 to 20 ns, keeps the edges sharp and the slow ramps cheap
+    step = min(max(1 / (200 * guess), 2e-9), 20e-9)
     for _ in range(3):
-        sim.run(setting, name, core_deck(setting, current, stop, clock=clock, table=f"{name}.dat", step=step))
+        sim.run(setting, name, core_deck(setting, current, stop, clock=clock, table=f"{name}.dat", step=step,
+                                         sel=sel, extra=extra))
         time, (volts,) = edges.read_table(setting.folder / f"{name}.dat", 1)
         rising, falling = edges.crossings(time, volts, setting.vddd / 2)
-        skip = max(1, int(np.count_nonzero(rising < ENABLE + SETTLE)))
-        if rising.size >= skip + periods + 1:
+        skip = int(np.count_nonzero(rising < settled))
+        if skip >= SETTLE_PERIODS and rising.size >= skip + periods + 1:
             frequency, duty = edges.frequency_and_duty(rising, falling, periods, skip)
-            return Point(current, frequency, duty)
-        stop *= 2
-    raise sim.SimulationError(f"{name}: the ring gave {rising.size} rising edges, too few to measure")
+            return Point(feed, frequency, duty)
+        settled += (SETTLE_PERIODS + 1) / guess
+        stop = settled + 1.3 * (periods + 1) / guess
+    raise sim.SimulationError(f"{name}: the ring gave {rising.size} rising edges, too few to measure a settled period")
 
 
 def curve(setting, currents, clock=False):

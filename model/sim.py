@@ -1,10 +1,7 @@
 """ngspice runs of the project's circuits, at the corner that sign-off or the caller names."""
 
 import dataclasses
-import fcntl
-import hashlib
 import os
-import shutil
 import re
 import subprocess
 import sys
@@ -120,40 +117,14 @@ def local_copy(setting, name):
     return path
 
 
-def run(setting, name, body, reuse=True):
+def run(setting, name, body):
     """Run one deck and return its log. The deck's title, models, cells and .end are added here.
 
     A run that stalls with 'timestep too small' is run once more with the Gear method, because
-    the kit's devices stall now under one method and now under the other.
-
-    osc_lin, model and window ask for several of the same oscillator runs at each corner. A deck whose
-    text and included files match one that already ran is not run again: its log and tables are copied
-    from build/reuse/, and the log says so, so that the bench cost table counts the run once. Decks with
-    the cosimulated logic are always run, since the logic's library is not part of the fingerprint.
+    the kit's devices stall now under one method and now under the other. Every run is made afresh,
+    since benches share no results and keep no cache.
     """
-    if not reuse:
-        return _run_once(setting, name, body)
-    key = _fingerprint(setting, body)
-    store = ROOT / "build" / "reuse" / key
-    store.parent.mkdir(parents=True, exist_ok=True)
-    with open(store.parent / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (store / "done").exists():
-            for path in store.iterdir():
-                if path.name != "done":
-                    shutil.copy(path, setting.folder / path.name.replace("@", name))
-            log = (setting.folder / f"{name}.log").read_text()
-            log += f"\nreused: the same deck ran before, in {(store / 'done').read_text().strip()}\n"
-            (setting.folder / f"{name}.log").write_text(log)
-            return log
-        before = {path: path.stat().st_mtime for path in setting.folder.iterdir()}
-        log = _run_once(setting, name, body)
-        store.mkdir(exist_ok=True)
-        for path in setting.folder.iterdir():
-            if path.is_file() and before.get(path) != path.stat().st_mtime and not path.name.endswith(".sp"):
-                shutil.copy(path, store / path.name.replace(name, "@"))
-        (store / "done").write_text(f"{setting.folder}\n")
-        return log
+    return _run_once(setting, name, body)
 
 
 def _run_once(setting, name, body):
@@ -163,24 +134,6 @@ def _run_once(setting, name, body):
         if "timestep too small" not in str(error).lower():
             raise
         return _run(setting, name, body, ".option method=gear")
-
-
-def _fingerprint(setting, body):
-    """A hash of the deck without its comments, with the hash of each included file's text in place of its path."""
-
-    def digest(text, folder):
-        lines = []
-        for line in text.splitlines():
-            if line.lstrip().startswith("*"):
-                continue
-            match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line)
-            if match:
-                path = Path(match[1] if os.path.isabs(match[1]) else folder / match[1])
-                line = f".include {digest(path.read_text(errors='replace'), path.parent)}"
-            lines.append(line)
-        return hashlib.sha256("\n".join(lines).encode()).hexdigest()
-
-    return digest("\n".join([setting.header, setting.netlist, body]), setting.folder)[:24]
 
 
 def _run(setting, name, body, option):

@@ -18,9 +18,11 @@ CURRENTS = [10e-9, 50e-9, 90e-9]
 CLOCK = 62.5e-9
 FRAME = 128
 RELEASE = 0.53e-6
-# frame whose count is compared, counted from the first strobe after reset release; the first lets
-# the front end settle after preset
+# frame whose count is compared, counted from the first strobe after reset release. The first frame
+# is 64 clocks long (4 us), in which pb settles after enable, and the trim port then switches to 128.
 FRAME_INDEX = 1
+FIRST_FRAME = 64
+SWITCH = RELEASE + CLOCK * FIRST_FRAME / 2
 # the code strobed at boundary clock b counts the edges that the first flip-flop sampled at clocks b-N .. b-1
 LAG = 1
 MAX_STEP = 2e-9
@@ -32,11 +34,21 @@ MAX_STEP = 2e-9
 WHOLE_OPTIONS = ".option reltol=1e-3"
 
 
-def bits(value, width, prefix):
-    return "\n".join(f"v{prefix}{k} {prefix}{k} 0 {{vddd * {(value >> k) & 1}}}" for k in range(width))
+def bits(value, width, prefix, later=None, at=0.0):
+    """Sources of a bus holding value, and from time at on later, if given."""
+    lines = []
+    for k in range(width):
+        first = (value >> k) & 1
+        second = first if later is None else (later >> k) & 1
+        if first == second:
+            lines.append(f"v{prefix}{k} {prefix}{k} 0 {{vddd * {first}}}")
+        else:
+            lines.append(f"v{prefix}{k} {prefix}{k} 0 pwl(0 {{vddd * {first}}} {at:.6g} {{vddd * {first}}} "
+                         f"{at + 1e-9:.6g} {{vddd * {second}}})")
+    return "\n".join(lines)
 
 
-def top_deck(setting, current, stop):
+def top_deck(setting, current, stop, frame=FRAME, zero=0):
     saved = "v(xtop.xcore.restored) v(frame) " + " ".join(f"v(code{k})" for k in range(8))
     ports = " ".join([f"trim_n{k}" for k in range(10)] + [f"trim_zero{k}" for k in range(13)] + [f"code{k}" for k in range(8)])
     return f"""
@@ -46,8 +58,8 @@ vclk clk 0 pulse(0 {{vddd}} 0 1n 1n {CLOCK / 2 - 1e-9:.6g} {CLOCK:.6g})
 vrst rst_n 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 1e-9:.6g} {{vddd}})
 vcal cal_req 0 0
 vload trim_load 0 {{vddd}}
-{bits(FRAME, 10, "trim_n")}
-{bits(0, 13, "trim_zero")}
+{bits(FIRST_FRAME, 10, "trim_n", frame, SWITCH)}
+{bits(zero, 13, "trim_zero")}
 xtop vdda vddd 0 vcm sens ical ibias clk rst_n cal_req trim_load {ports} frame cal_busy cal_fail qt_top
 {WHOLE_OPTIONS}
 .tran 1n {stop:.6g} 0 {MAX_STEP:.3g}
@@ -59,13 +71,16 @@ wrdata top.dat {saved}
 """
 
 
-def run_top(setting, current):
-    """Codes with their strobe times, the restored edges with their levels, from one whole-circuit run."""
-    name = f"top_{current * 1e9:g}na"
+def run_top(setting, current, frame=FRAME, zero=0, name=None):
+    """Codes with their strobe times, the restored edges with their levels, from one whole-circuit run.
+
+    The trim port loads a first frame of FIRST_FRAME clocks, then frames of frame clocks and the zero word zero.
+    """
+    name = name or f"top_{current * 1e9:g}na"
     setting = sim.worker(setting, name)
-    stop = RELEASE + CLOCK * FRAME * (FRAME_INDEX + 1) + 0.5e-6
-    body = top_deck(setting, current, stop).replace("top.dat", f"{name}.dat")
-    sim.run(setting, name, body, reuse=False)
+    stop = RELEASE + CLOCK * (FIRST_FRAME + frame) + 0.3e-6
+    body = top_deck(setting, current, stop, frame, zero).replace("top.dat", f"{name}.dat")
+    sim.run(setting, name, body)
     time, (restored, frame, *code) = edges.read_table(setting.folder / f"{name}.dat", 10)
     half = setting.vddd / 2
     strobes, _ = edges.crossings(time, frame, half)
