@@ -5,6 +5,8 @@
 + trim_zero0 trim_zero1 trim_zero2 trim_zero3 trim_zero4 trim_zero5 trim_zero6 trim_zero7 trim_zero8 trim_zero9 trim_zero10 trim_zero11 trim_zero12
 + code0 code1 code2 code3 code4 code5 code6 code7
 + frame cal_busy cal_fail sel_s sel_r preset osc_en
++ cal_n0 cal_n1 cal_n2 cal_n3 cal_n4 cal_n5 cal_n6 cal_n7 cal_n8 cal_n9
++ cal_zero0 cal_zero1 cal_zero2 cal_zero3 cal_zero4 cal_zero5 cal_zero6 cal_zero7 cal_zero8 cal_zero9 cal_zero10 cal_zero11 cal_zero12
 + params: vddd=1.2
 
 * input bridges
@@ -46,6 +48,9 @@ acore [
 + ] [
 + d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_frame d_cal_busy d_cal_fail d_sel_s d_sel_r d_preset d_osc_en
++ d_cal_n9 d_cal_n8 d_cal_n7 d_cal_n6 d_cal_n5 d_cal_n4 d_cal_n3 d_cal_n2 d_cal_n1 d_cal_n0
++ d_cal_zero12 d_cal_zero11 d_cal_zero10 d_cal_zero9 d_cal_zero8 d_cal_zero7 d_cal_zero6 d_cal_zero5
++ d_cal_zero4 d_cal_zero3 d_cal_zero2 d_cal_zero1 d_cal_zero0
 + ] qt_logic_core
 
 * output bridges
@@ -64,6 +69,29 @@ aout_sel_s [d_sel_s] [%vd(sel_s vss)] qt_logic_out
 aout_sel_r [d_sel_r] [%vd(sel_r vss)] qt_logic_out
 aout_preset [d_preset] [%vd(preset vss)] qt_logic_out
 aout_osc_en [d_osc_en] [%vd(osc_en vss)] qt_logic_out
+aout_cal_n9 [d_cal_n9] [%vd(cal_n9 vss)] qt_logic_out
+aout_cal_n8 [d_cal_n8] [%vd(cal_n8 vss)] qt_logic_out
+aout_cal_n7 [d_cal_n7] [%vd(cal_n7 vss)] qt_logic_out
+aout_cal_n6 [d_cal_n6] [%vd(cal_n6 vss)] qt_logic_out
+aout_cal_n5 [d_cal_n5] [%vd(cal_n5 vss)] qt_logic_out
+aout_cal_n4 [d_cal_n4] [%vd(cal_n4 vss)] qt_logic_out
+aout_cal_n3 [d_cal_n3] [%vd(cal_n3 vss)] qt_logic_out
+aout_cal_n2 [d_cal_n2] [%vd(cal_n2 vss)] qt_logic_out
+aout_cal_n1 [d_cal_n1] [%vd(cal_n1 vss)] qt_logic_out
+aout_cal_n0 [d_cal_n0] [%vd(cal_n0 vss)] qt_logic_out
+aout_cal_zero12 [d_cal_zero12] [%vd(cal_zero12 vss)] qt_logic_out
+aout_cal_zero11 [d_cal_zero11] [%vd(cal_zero11 vss)] qt_logic_out
+aout_cal_zero10 [d_cal_zero10] [%vd(cal_zero10 vss)] qt_logic_out
+aout_cal_zero9 [d_cal_zero9] [%vd(cal_zero9 vss)] qt_logic_out
+aout_cal_zero8 [d_cal_zero8] [%vd(cal_zero8 vss)] qt_logic_out
+aout_cal_zero7 [d_cal_zero7] [%vd(cal_zero7 vss)] qt_logic_out
+aout_cal_zero6 [d_cal_zero6] [%vd(cal_zero6 vss)] qt_logic_out
+aout_cal_zero5 [d_cal_zero5] [%vd(cal_zero5 vss)] qt_logic_out
+aout_cal_zero4 [d_cal_zero4] [%vd(cal_zero4 vss)] qt_logic_out
+aout_cal_zero3 [d_cal_zero3] [%vd(cal_zero3 vss)] qt_logic_out
+aout_cal_zero2 [d_cal_zero2] [%vd(cal_zero2 vss)] qt_logic_out
+aout_cal_zero1 [d_cal_zero1] [%vd(cal_zero1 vss)] qt_logic_out
+aout_cal_zero0 [d_cal_zero0] [%vd(cal_zero0 vss)] qt_logic_out
 
 * The vector order matches the wrapper: the first node is the top bit.
 .model qt_logic_core d_cosim simulation="$ROOT/build/cosim/qt_logic_cosim.so" delay=100p

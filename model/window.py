@@ -48,7 +48,7 @@ vcal cal_req 0 0
 vload trim_load 0 {{vddd}}
 {bits(FRAME, 10, "trim_n")}
 {bits(0, 13, "trim_zero")}
-xtop vdda vddd 0 vcm sens ical ibias clk rst_n cal_req trim_load {ports} frame cal_busy cal_fail qt_top
+xtop vdda vddd 0 vcm sens ical ibias clk rst_n cal_req trim_load {ports} frame cal_busy cal_fail {' '.join([f'cal_n{k}' for k in range(10)] + [f'cal_zero{k}' for k in range(13)])} qt_top
 {WHOLE_OPTIONS}
 .tran 1n {stop:.6g} 0 {MAX_STEP:.3g}
 .control

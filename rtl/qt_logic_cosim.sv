@@ -2,7 +2,7 @@
 
 module qt_logic_cosim (
   input  logic [27:0] in,
-  output logic [14:0] out
+  output logic [37:0] out
 );
 
   logic        clk;
@@ -20,12 +20,13 @@ module qt_logic_cosim (
   logic        sel_r;
   logic        preset;
   logic        osc_en;
+  logic [9:0]  cal_n;
+  logic [12:0] cal_zero;
 
   // d_cosim puts the first node of a vector on its top bit
   assign {clk, rst_n, edge_in, cal_req, trim_load, trim_n, trim_zero} = in;
-  assign out = {code, frame, cal_busy, cal_fail, sel_s, sel_r, preset, osc_en};
+  assign out = {code, frame, cal_busy, cal_fail, sel_s, sel_r, preset, osc_en, cal_n, cal_zero};
 
-  /* verilator lint_off PINCONNECTEMPTY */
   qt_logic logic_core (
     .clk       (clk),
     .rst_n     (rst_n),
@@ -42,9 +43,8 @@ module qt_logic_cosim (
     .sel_r     (sel_r),
     .preset    (preset),
     .osc_en    (osc_en),
-    .cal_n     (),
-    .cal_zero  ()
+    .cal_n     (cal_n),
+    .cal_zero  (cal_zero)
   );
-  /* verilator lint_on PINCONNECTEMPTY */
 
 endmodule
