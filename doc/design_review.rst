@@ -36,12 +36,12 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - A one-frame count is off by up to one edge at each end, so D is off by 2 and Z by 1, 3.6 LSB at 90 nA.
      - serious
      - Interpolate each calibration count at both ends and keep D and Z with three fraction bits.
-     - model_code at the worst start phase, and the logic bench (both open in signoff/pending)
+     - model_code at the worst start phase (open in signoff/pending), and the logic bench with known fractional start phases (row logic_bench)
    * - DR-6
      - Counting trials alone hides guards and long trials, so calibration takes 25.8 frames at 3.6 MHz against 24.
      - moderate
      - cal_frames is elapsed time over the final frame, bit 9 of N is set without a trial, guards are short once X is preset, and cal_fail flags a search that ends off target.
-     - cal_frames over the oscillator envelope (open in signoff/pending)
+     - the logic bench over the oscillator envelope (row cal_frames)
    * - DR-7
      - The loop's unity-gain frequency cannot stay under 5 kHz from 20 to 30 dB, and with the amplifier pole at 15 kHz the margin is 52 degrees.
      - serious
@@ -83,7 +83,7 @@ A second reading of the plan found three more cases. The first and third concern
      - At the start of an open frame the last four edges are still reference edges (3.3 clocks apart against about 69 open), so the start fraction reads about 6 edges where the truth is 0.3, D is 6 high and N about 3 % wrong. If that frame supplies Z, every code shifts by about 6 LSB.
      - serious
      - The start fraction of an open frame is taken from the clocks until the first edge inside the frame over the mean spacing of the following edges in that frame. The model uses the same rule.
-     - not built yet: calibration search and model (signoff/pending, open_frame_interpolation)
+     - the logic bench, which compares the RTL with the cycle model clock by clock and each search with the ideal N and Z (row logic_bench), and the planted fault open_lead_reference_spacing
    * - SR-2
      - The ical pin has no sensor capacitance, so its own pin pole and the amplifier pole sit close together, and the rgc bench measured only the sensor loop.
      - moderate
