@@ -45,10 +45,16 @@ class Oscillator:
         # At zero input the sensor's cascode carries nothing, so the sensor path runs on the pedestal alone.
         if currents[0] > 0:
             currents, frequencies = np.r_[0.0, currents], np.r_[self.open, frequencies]
-        self._curve = PchipInterpolator(currents, frequencies, extrapolate=True)
+        self._curve = PchipInterpolator(currents, frequencies, extrapolate=False)
+        self._ends = currents[[0, -1]]
+        self._slope = self._curve.derivative()(self._ends[-1])
 
     def frequency(self, current):
-        return self._curve(np.asarray(current, float))
+        """The monotone cubic through the grid, and a straight line on from its top point."""
+        current = np.asarray(current, float)
+        top = self._ends[-1]
+        inside = self._curve(np.clip(current, self._ends[0], top))
+        return np.where(current > top, self._curve(top) + self._slope * (current - top), inside)
 
 
 class MeasuredRing(ring.Ring):

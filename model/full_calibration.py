@@ -5,6 +5,7 @@ outside CI (make full-calibration) and writes its result to doc/full_calibration
 Usage: python3 model/full_calibration.py [CORNER] [DESCRIBE]
 """
 
+import re
 import sys
 import time
 from pathlib import Path
@@ -13,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from model import converter, edges, oscillator, sim, window  # noqa: E402
+from model import converter, oscillator, sim, window  # noqa: E402
 
 # the search takes about 22 frames of up to 1001 clocks, so the run stops at 1.6 ms or when cal_busy falls
 LIMIT = 1.6e-3
@@ -24,8 +25,10 @@ MAX_STEP = 10e-9
 
 def deck(setting):
     words = [f"cal_n{k}" for k in range(10)] + [f"cal_zero{k}" for k in range(13)]
-    saved = "v(cal_busy) v(cal_fail) " + " ".join(f"v({word})" for word in words)
     ports = " ".join([f"trim_n{k}" for k in range(10)] + [f"trim_zero{k}" for k in range(13)] + [f"code{k}" for k in range(8)])
+    # only the last values are printed, since a table of the whole run would take hundreds of MB
+    ends = "\n".join(f'let end_{name} = v({name})[length(time) - 1]\necho "end_{name} = $&end_{name}"'
+                      for name in ["cal_busy", "cal_fail"] + words)
     return f"""
 .include "{sim.local_copy(setting, "qt_top.spice")}"
 {oscillator.sources(50e-9)}
@@ -39,10 +42,16 @@ xtop vdda vddd 0 vcm sens ical ibias clk rst_n cal_req trim_load {ports} frame c
 {window.WHOLE_OPTIONS}
 .tran 1n {LIMIT:.6g} 0 {MAX_STEP:.3g}
 .control
-save {saved}
-stop when v(cal_busy) < {{vddd / 2}} after={window.RELEASE + 1e-6:.6g}
+save v(cal_busy) v(cal_fail) {" ".join(f"v({name})" for name in words)}
+stop when time > {window.RELEASE + 1e-6:.6g} when v(cal_busy) < {setting.vddd / 2:.4g}
 run
-wrdata calibration.dat {saved}
+let busy_fell = time[length(time) - 1]
+echo "busy_fell = $&busy_fell"
+let later = busy_fell + {2 * window.CLOCK:.4g}
+delete all
+stop when time > $&later
+resume
+{ends}
 .endc
 """
 
@@ -79,26 +88,26 @@ def main():
         "",
     ]
     if outcome == "finished":
-        time_axis, values = edges.read_table(run.folder / "calibration.dat", 25)
+        log = (run.folder / "calibration.log").read_text()
+        ends = {name: float(value) for name, value in re.findall(r"^(end_\w+|busy_fell) = (\S+)\s*$", log, re.M)}
         half = setting.vddd / 2
-        busy, fail, bits = values[0], values[1], values[2:]
-        falls = edges.crossings(time_axis, busy, half)[1]
-        done = falls[falls > window.RELEASE + 1e-6]
-        if done.size:
-            at = np.searchsorted(time_axis, done[0] + window.CLOCK)
-            at = min(at, time_axis.size - 1)
-            n = sum(int(bits[k][at] > half) << k for k in range(10))
-            zero = sum(int(bits[10 + k][at] > half) << k for k in range(13))
-            clocks = (done[0] - window.RELEASE) / window.CLOCK
+        needed = ["busy_fell", "end_cal_busy", "end_cal_fail"] + [f"end_cal_n{k}" for k in range(10)] + \
+            [f"end_cal_zero{k}" for k in range(13)]
+        if any(name not in ends for name in needed):
+            raise sim.SimulationError("the calibration run did not print every word")
+        if ends["end_cal_busy"] > half:
+            lines += [f"cal_busy did not fall within {LIMIT * 1e3:g} ms: the calibration failed on transistors. "
+                      f"The model's words at this corner are N = {model.n} and Z = {model.zero / 8:.3f}."]
+        else:
+            n = sum(int(ends[f"end_cal_n{k}"] > half) << k for k in range(10))
+            zero = sum(int(ends[f"end_cal_zero{k}"] > half) << k for k in range(13))
+            clocks = (ends["busy_fell"] - window.RELEASE) / window.CLOCK
             lines += ["| Figure | Transistors | Model |", "|---|---|---|",
                       f"| N | {n} | {model.n} |",
                       f"| Z (edges) | {zero / 8:.3f} | {model.zero / 8:.3f} |",
-                      f"| cal_fail | {int(fail[at] > half)} | {model.fail} |",
+                      f"| cal_fail | {int(ends['end_cal_fail'] > half)} | {model.fail} |",
                       f"| clocks from reset release to cal_busy falling | {clocks:.0f} | {model.clocks} |",
                       f"| frames of the final N | {clocks / max(n, 1):.2f} | {model.clocks / model.n:.2f} |"]
-        else:
-            lines += [f"cal_busy did not fall within {LIMIT * 1e3:g} ms: the calibration failed on transistors. "
-                      f"The model's words at this corner are N = {model.n} and Z = {model.zero / 8:.3f}."]
     else:
         lines += [f"The run {outcome}. The model's words at this corner are N = {model.n} and "
                   f"Z = {model.zero / 8:.3f}."]

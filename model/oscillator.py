@@ -13,11 +13,14 @@ F100_GUESS = 2.8e6
 ENABLE = 0.2e-6
 # After enable the ring's first switching pulls pb down by about 6 mV, and pb recovers with a time
 # constant of about 1.5 us. The period is 11 % short at first and takes about 14 periods at 100 nA
-# (4 us) and 5 periods at 10 nA to settle within 0.1 % (typ_1p20V_27C), so timing starts only after
-# SETTLE and SETTLE_PERIODS, whichever is later.
+# (4 us) to settle within 0.1 % (typ_1p20V_27C). At 10 nA it is 0.35 % short in the fourth period and
+# 0.09 % in the fifth, which is 0.03 % of full scale, so timing starts after SETTLE or SETTLE_PERIODS,
+# whichever is later, and a slow ring is timed over fewer periods.
 SETTLE = 4e-6
-SETTLE_PERIODS = 5
+SETTLE_PERIODS = 3
 PERIODS = 3
+SLOW_PERIODS = 2
+SLOW = 20e-9
 # A charge tolerance of 1e-15 in place of sign-off's 1e-16 cuts the time points of these runs by about
 # 30 %. On the osc deck at typ_1p20V_27C (extracted core) f100 moved by 0.005 % and duty by 0.01 %.
 # A looser reltol while the ring settles left pb off its level for over a microsecond (0.2 % in f at
@@ -71,13 +74,14 @@ class Point:
     duty: float
 
 
-def measure(setting, current, periods=PERIODS, clock=False, name=None, sel="sensor", extra=""):
+def measure(setting, current, periods=None, clock=False, name=None, sel="sensor", extra=""):
     """Frequency and duty at one input current, over whole periods of the settled ring.
 
     With sel="open" the current is ignored and the ring runs on the pedestal alone; with
     sel="reference" it runs on the 80 nA reference.
     """
     feed = {"sensor": current, "reference": 80e-9, "open": 0.0}[sel]
+    periods = periods or (SLOW_PERIODS if feed < SLOW else PERIODS)
     guess = F100_GUESS * (feed + PEDESTAL_GUESS) / (100e-9 + PEDESTAL_GUESS)
     settled = ENABLE + max(SETTLE, 1.2 * SETTLE_PERIODS / guess)
     stop = settled + 1.3 * (periods + 1) / guess
@@ -90,8 +94,8 @@ def measure(setting, current, periods=PERIODS, clock=False, name=None, sel="sens
                                          sel=sel, extra=extra))
         time, (volts,) = edges.read_table(setting.folder / f"{name}.dat", 1)
         rising, falling = edges.crossings(time, volts, setting.vddd / 2)
-        skip = int(np.count_nonzero(rising < settled))
-        if skip >= SETTLE_PERIODS and rising.size >= skip + periods + 1:
+        skip = max(int(np.count_nonzero(rising < settled)), SETTLE_PERIODS)
+        if rising.size >= skip + periods + 1:
             frequency, duty = edges.frequency_and_duty(rising, falling, periods, skip)
             return Point(feed, frequency, duty)
         settled += (SETTLE_PERIODS + 1) / guess
