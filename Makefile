@@ -10,7 +10,7 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,circuit/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists schematics clean test sim crossings layout
+.PHONY: all netlists schematics clean test sim crossings layout flow
 
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -22,6 +22,10 @@ all: netlists cosim
 # main job: the whole circuit at the typical corner converting 10, 50 and 90 nA, with its nine runs side by side
 sim: netlists cosim
 	QT_JOBS=9 $(PYTHON) model/window.py
+
+# the logic through the kit's OpenROAD flow into build/flow, then timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
 
 # drawn cells, each from its Magic script
 LAYOUT_CELLS := qt_schmitt qt_edge qt_ring

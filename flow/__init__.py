@@ -1,0 +1,1 @@
+"""OpenROAD flow bench of the logic."""
