@@ -28,8 +28,8 @@ set edge_late 3.0
 # the tree is built (::clock_tree_built, set by the flow's post-CTS step and by
 # the timing script). Until then edge_in is an input of the clk domain.
 
-# First register clock pin behind the nets, through buffers and inverters
-proc clock_pin_behind {frontier} {
+# Nearest register clock pins behind the nets, through buffers and inverters
+proc clock_pins_behind {frontier} {
   set found {}
   for {set level 0} {$level < 8 && [llength $frontier] > 0} {incr level} {
     set next {}
@@ -58,8 +58,14 @@ proc clock_pin_behind {frontier} {
     }
     set frontier $next
   }
+  return $found
+}
+
+# The next ripple stage behind a stage's clock pin, or nothing after the last
+proc ripple_link {clock_pin} {
+  set found [clock_pins_behind [register_outputs $clock_pin]]
   if {[llength $found] > 1} {
-    error "[llength $found] register clock pins found behind one ripple stage"
+    error "[get_full_name $clock_pin] clocks [llength $found] registers behind it"
   }
   return [lindex $found 0]
 }
@@ -84,15 +90,21 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_clock_latency -source -early $edge_early [get_clocks edge]
   set_clock_latency -source -late $edge_late [get_clocks edge]
 
-  set first_stage [clock_pin_behind [list [list [get_ports edge_in] [get_nets edge_in] 0]]]
-  if {$first_stage eq ""} {
-    error "edge_in clocks no register"
+  # Stage 0 is the register on edge_in that clocks another one behind it.
+  set first_stages {}
+  foreach item [clock_pins_behind [list [list [get_ports edge_in] [get_nets edge_in] 0]]] {
+    if {[ripple_link [lindex $item 1]] ne ""} {
+      lappend first_stages [lindex $item 1]
+    }
+  }
+  if {[llength $first_stages] != 1} {
+    error "edge_in clocks [llength $first_stages] ripple counters, not one"
   }
   set master_source [get_ports edge_in]
-  set clock_pin [lindex $first_stage 1]
+  set clock_pin [lindex $first_stages 0]
   set ripple_stage 1
-  while {[set ripple_link [clock_pin_behind [register_outputs $clock_pin]]] ne ""} {
-    lassign $ripple_link gate_output next_clock_pin inverted
+  while {[set link [ripple_link $clock_pin]] ne ""} {
+    lassign $link gate_output next_clock_pin inverted
     if {[get_cells -of_objects $gate_output] eq [get_cells -of_objects $clock_pin]} {
       error "ripple stage $ripple_stage has no gate between its registers"
     }
@@ -104,9 +116,6 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set master_source $gate_output
     set clock_pin $next_clock_pin
     incr ripple_stage
-  }
-  if {$ripple_stage < 2} {
-    error "no ripple stage found behind the register that edge_in clocks"
   }
 } else {
   set_input_delay -min $edge_early -clock clk [get_ports edge_in]
