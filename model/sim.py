@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -138,12 +139,19 @@ def _run_once(setting, name, body):
 
 def _run(setting, name, body, option):
     deck = setting.folder / f"{name}.sp"
-    # rusage leaves the run's CPU time in its log, from which the README's table of bench costs is made
+    # rusage leaves ngspice's analysis time in the log
     deck.write_text("\n".join([f"* {name}", setting.header, setting.netlist, option, body,
                                 ".control", "rusage time", ".endc", ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, env=setting.environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    with tempfile.TemporaryFile("w+") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=setting.folder, env=setting.environment,
+                                   stdout=output, stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        log = output.read()
+    # the run's own CPU time, which unlike ngspice's analysis time leaves out waiting for a core
+    log += f"\nCPU seconds of the run = {usage.ru_utime + usage.ru_stime:.2f}\n"
+    done = process
     (setting.folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or FATAL.search(log):
         line = FATAL.search(log)

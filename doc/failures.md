@@ -128,4 +128,4 @@ Still open, 37 s and 28 core-minutes over. The next step is to split the whole-c
 
 ## Oscillator frequency read before the ring had settled
 Every frequency of the oscillator benches was timed from about 1 us after enable. A 12 us run of the ring at typ_1p20V_27C (schematic core, 100, 50 and 10 nA, each period printed) shows why that is too early: the ring's first switching pulls pb down by about 6 mV, and pb climbs back with a time constant of about 1.5 us. The first period is 11 % short, and the period comes within 0.1 % of its final value only after about 14 periods at 100 nA (4 us), 9 at 50 nA (5 us) and 5 at 10 nA (10 us). The osc deck on the extracted core read 2.759 MHz at typ_1p20V_27C timed from 1 us after enable and 2.713 MHz from 6 us, so f100, its mismatch spread and the model's curve all read 1 to 3 % high, by an amount that changes with current and so bends the linearity figure as well. The converter itself runs the ring without a stop, so the settled frequency is the one that counts.
-Fix: the osc deck times three periods from 4 us after enable, and the command benches from 4 us or five periods after enable, whichever is later. Both take chgtol 1e-15, which moved f100 by 0.005 % on the extracted core at typ_1p20V_27C (a 3.2 us run, 2.75909 against 2.75896 MHz) and pays for about a third of the longer runs. A looser reltol while the ring settles was tried as well (reltol 1e-3 until 1 us before timing, then 1e-4), but it left f 0.2 % high at 50 nA, so it was not kept. The window bench's first frame is 64 clocks (4 us) instead of 128, since the counted frame now needs only the ring's settling before it.
+Fix: the osc deck times three periods from 4.2 us after enable, and the command benches from 4 us or three periods after enable, whichever is later. Both take chgtol 1e-15, which moved f100 by 0.005 % on the extracted core at typ_1p20V_27C (a 3.2 us run, 2.75909 against 2.75896 MHz) and pays for about a third of the longer runs. A looser reltol while the ring settles (1e-3 until 1 us before timing, then 1e-4) left f 0.2 % high at 50 nA in the command benches, so they keep 1e-4 throughout. The osc deck, which runs only at 100 nA, does keep it: reltol 1e-3 up to 3.2 us, then 1e-4, gave 2.71465 against 2.71350 MHz with 1e-4 throughout (0.04 %) in 41 s instead of 55 s (extracted core, typ_1p20V_27C). The window bench's first frame is 64 clocks (4 us) instead of 128, since the counted frame now needs only the ring's settling before it.
