@@ -32,11 +32,11 @@ xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 + v(xcore.xfront.comp_s)=0.6 v(xcore.xfront.comp_r)=0.6 v(xcore.xfront.fol_s)=0.4 v(xcore.xfront.fol_r)=0.4
 + v(xcore.xfront.lev_s)=0.6
 
-* The settling runs with reltol 1e-3 up to 1 us before timing, then with sign-off's 1e-4, and the whole
-* run with chgtol 1e-15 in place of 1e-16, which together take a quarter off the run. On the extracted
-* core at typ_1p20V_27C f100 came out 2.71465 MHz this way against 2.71350 MHz with sign-off's
-* reltol throughout (0.04 %).
-.option chgtol=1e-15 reltol=1e-3
+* The settling runs with reltol 1e-3 up to 1 us before timing, then with sign-off's 1e-4, which takes a
+* quarter off the run. On the extracted core at typ_1p20V_27C f100 came out 2.71465 MHz this way against
+* 2.71350 MHz with sign-off's reltol throughout (0.04 %). chgtol stays at sign-off's 1e-16, since 1e-15
+* stalled 6 of 100 mismatch samples in the settling part.
+.option reltol=1e-3
 .tran 2n 6.4u
 .control
 set num_threads=1

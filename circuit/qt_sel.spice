@@ -19,8 +19,8 @@ XM15 gd_s e_s vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM16 gd_s h_s vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM17 gd_s e_s nand_s vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XM18 nand_s h_s vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM19 is gx_s x vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-XM20 is gd_s dump_s vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+XM19 is gx_s x vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM20 is gd_s dump_s vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM21 dm_s dump_s vss vss sg13_lv_nmos w=1u l=20u ng=1 m=1
 XM22 dump_s dump_s dm_s vss sg13_lv_nmos w=20u l=4u ng=1 m=1
 XM23 n_r sel_r vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
@@ -41,8 +41,8 @@ XM37 gd_r e_r vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM38 gd_r h_r vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM39 gd_r e_r nand_r vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XM40 nand_r h_r vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM41 ir gx_r x vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-XM42 ir gd_r dump_r vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+XM41 ir gx_r x vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM42 ir gd_r dump_r vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM43 dm_r dump_r vss vss sg13_lv_nmos w=1u l=20u ng=1 m=1
 XM44 dump_r dump_r dm_r vss sg13_lv_nmos w=20u l=4u ng=1 m=1
 XM45 pn preset vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1

@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - A one-frame count is off by up to one edge at each end, so D is off by 2 and Z by 1, 3.6 LSB at 90 nA.
      - serious
      - Interpolate each calibration count at both ends and keep D and Z with three fraction bits.
-     - model_code at the worst start phase (open in signoff/pending), and the logic bench with known fractional start phases (row logic_bench)
+     - model_code at the worst of eight calibration phases and 64 frame phases at every corner, and the logic bench with known fractional start phases (rows model_code and logic_bench)
    * - DR-6
      - Counting trials alone hides guards and long trials, so calibration takes 25.8 frames at 3.6 MHz against 24.
      - moderate
@@ -56,7 +56,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - 150 nA in the amplifier gives 140 nV/rtHz, 0.7 to 1.1 LSB rms against the 0.5 LSB stretch row.
      - moderate
      - About 230 nA in each input device of the sensor amplifier.
-     - noise stretch row (open in signoff/pending)
+     - noise stretch row, printed by the model bench at every corner as an estimate from .noise: 0.47 to 0.60 LSB rms, so the stretch row is missed (97 % of it from the four devices of the sensor amplifier)
    * - DR-10
      - ical at node X's voltage loses 0.35 nA in a source with 1 GOhm in parallel, so 100 nA reads 1.1 LSB high.
      - moderate
@@ -68,7 +68,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - The window bench records the ring's last edge and level at the window's first clock, and the model predicts the count from them.
      - window (rows count_typ, count_corners)
 
-A second reading of the plan found three more cases. The first and third concern parts that are not built yet, so their rules are written here and the cases stand in signoff/pending until those parts land.
+A second reading of the plan found three more cases. The first and third concern the calibration and the model, which came later, so their rules were written here first.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ A second reading of the plan found three more cases. The first and third concern
      - The code-error budget leaves out the integer count of the frame and the output rounding, so a design on budget can read 3.5 LSB off at 90 nA at the worst start phase.
      - moderate
      - Frame quantisation and rounding enter the code-error budget, and the other errors are held to 2.0 LSB in sum.
-     - not built yet: model calibration (signoff/pending, code_error_budget)
+     - the model bench prints the budget's terms at every corner (budget_quantisation_lsb, budget_rounding_lsb and budget_other_lsb, the last held to 2.0 LSB), row model_code
 
 Review of the first cut
 -----------------------
@@ -204,7 +204,7 @@ The redesign of the input loops, the limiter and the mirror was reviewed the sam
      - The input stage's noise reaches 0.9 to 1.55 LSB rms against the 0.5 LSB stretch row in a weighted .noise estimate.
      - moderate
      - The sensor amplifier keeps 230 nA in each input device and now runs its pair in weak inversion. The estimate belongs to the model's .noise run.
-     - noise stretch row (open in signoff/pending, model_noise)
+     - noise stretch row, printed by the model bench at every corner: 0.47 to 0.60 LSB rms, an estimate from .noise of the input stage and mirror with the sensor attached, so the stretch row is missed
    * - FR-5
      - The pin error moves with the input current, and the sensor's 100 MOhm turns the change into a current error that an open-input calibration does not see.
      - minor

@@ -32,6 +32,7 @@ def main():
     runs = sim.parallel(lambda current: window.run_top(setting, current, words.n, words.zero,
                                                        name=f"convert_{current * 1e9:g}na"),
                         CURRENTS, lambda current: f"{setting.corner} whole circuit converting {current * 1e9:g} nA")
+    differences = []
     for current, (strobes, codes, rising, falling) in zip(CURRENTS, runs):
         if len(strobes) <= window.FRAME_INDEX:
             raise sim.SimulationError(f"{current * 1e9:g} nA: {len(strobes)} frame strobes, too few")
@@ -45,9 +46,13 @@ def main():
                                           float(ring.frequency(current)), ring.duty)
         tag = f"{current * 1e9:g}na"
         print(f"code_{tag} = {codes[window.FRAME_INDEX]}")
-        print(f"code_model_{tag} = {int(converter.codes(np.array(predicted), words.zero))}")
+        modelled = int(converter.codes(np.array(predicted), words.zero))
+        differences.append(abs(codes[window.FRAME_INDEX] - modelled))
+        print(f"code_model_{tag} = {modelled}")
         print(f"code_ideal_{tag} = {float(converter.ideal(current)):.2f}")
         print(f"edges_{tag} = {edges.edges_in_window(every, start, stop)}")
+
+    print(f"code_model_err = {max(differences)}")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,8 @@ T {long channel, sets the} 440 -80 0 0 0.2 0.2 {}
 T {make-before-break overlap} 440 -60 0 0 0.2 0.2 {}
 T {NOR of sel and delayed sel} 800 -60 0 0 0.2 0.2 {}
 T {switch to x closes at once, opens late} 1140 -60 0 0 0.2 0.2 {}
-T {steering switch to x} 1380 730 0 0 0.2 0.2 {}
+T {steering switch to x, minimum} 1380 730 0 0 0.2 0.2 {}
+T {for little gate and off leakage} 1380 750 0 0 0.2 0.2 {}
 T {NAND, dump switch closes} 1580 -80 0 0 0.2 0.2 {}
 T {at once, opens late} 1580 -60 0 0 0.2 0.2 {}
 T {steering switch to the dummy} 1980 -60 0 0 0.2 0.2 {}
@@ -37,8 +38,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1640 260 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 400 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 490 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 260 0 0 {name=M19 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 260 0 0 {name=M20 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 260 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 260 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 490 0 0 {name=M21 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 400 0 0 {name=M22 l=4u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2360 260 0 0 {name=M23 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -59,8 +60,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3900 260 0 0 {name=M37 l=0.13u w=0.6u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 4060 260 0 0 {name=M38 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 400 0 0 {name=M39 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 490 0 0 {name=M40 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3680 260 0 0 {name=M41 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4300 260 0 0 {name=M42 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3680 260 0 0 {name=M41 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 260 0 0 {name=M42 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 490 0 0 {name=M43 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 400 0 0 {name=M44 l=4u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 260 0 0 {name=M45 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -10,7 +10,9 @@ from schematic import Sheet  # noqa: E402
 VDD, IS, IR, E, P1, P2, OUT, N1, N2, H, X, SEL_R, PRESET, VSS = \
     0, 40, 70, 100, 170, 260, 330, 400, 490, 560, 590, 620, 650, 690
 SMALL_P, SMALL_N = ("0.6u", "0.13u"), ("0.3u", "0.13u")
-SWITCH, SERIES = ("1u", "0.5u"), ("1u", "0.13u")
+# The steering switches are minimum devices. At fast_1p32V_70C a 1u/0.5u switch passed 0.9 nA of gate
+# leakage into x when on and leaked 0.5 nA out of x when off, which a few kOhm of on-resistance never costs.
+SWITCH, SERIES = ("0.3u", "0.13u"), ("1u", "0.13u")
 
 d = Sheet("selector.py", "vdda", VDD, VSS)
 
@@ -98,7 +100,8 @@ def channel(x0, first, ch, i, lane, note=False):
         d.text("make-before-break overlap", x0 + 440, -60)
         d.text("NOR of sel and delayed sel", xn - 60, -60)
         d.text("switch to x closes at once, opens late", xn + 280, -60)
-        d.text("steering switch to x", xs - 40, VSS + 40)
+        d.text("steering switch to x, minimum", xs - 40, VSS + 40)
+        d.text("for little gate and off leakage", xs - 40, VSS + 60)
         d.text("NAND, dump switch closes", xa - 60, -80)
         d.text("at once, opens late", xa - 60, -60)
         d.text("steering switch to the dummy", xd - 60, -60)

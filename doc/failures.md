@@ -128,4 +128,13 @@ Still open, 37 s and 28 core-minutes over. The next step is to split the whole-c
 
 ## Oscillator frequency read before the ring had settled
 Every frequency of the oscillator benches was timed from about 1 us after enable. A 12 us run of the ring at typ_1p20V_27C (schematic core, 100, 50 and 10 nA, each period printed) shows why that is too early: the ring's first switching pulls pb down by about 6 mV, and pb climbs back with a time constant of about 1.5 us. The first period is 11 % short, and the period comes within 0.1 % of its final value only after about 14 periods at 100 nA (4 us), 9 at 50 nA (5 us) and 5 at 10 nA (10 us). The osc deck on the extracted core read 2.759 MHz at typ_1p20V_27C timed from 1 us after enable and 2.713 MHz from 6 us, so f100, its mismatch spread and the model's curve all read 1 to 3 % high, by an amount that changes with current and so bends the linearity figure as well. The converter itself runs the ring without a stop, so the settled frequency is the one that counts.
-Fix: the osc deck times three periods from 4.2 us after enable, and the command benches from 4 us or three periods after enable, whichever is later. Both take chgtol 1e-15, which moved f100 by 0.005 % on the extracted core at typ_1p20V_27C (a 3.2 us run, 2.75909 against 2.75896 MHz) and pays for about a third of the longer runs. A looser reltol while the ring settles (1e-3 until 1 us before timing, then 1e-4) left f 0.2 % high at 50 nA in the command benches, so they keep 1e-4 throughout. The osc deck, which runs only at 100 nA, does keep it: reltol 1e-3 up to 3.2 us, then 1e-4, gave 2.71465 against 2.71350 MHz with 1e-4 throughout (0.04 %) in 41 s instead of 55 s (extracted core, typ_1p20V_27C). The window bench's first frame is 64 clocks (4 us) instead of 128, since the counted frame now needs only the ring's settling before it.
+Fix: the osc deck times three periods from 4.2 us after enable, and the command benches from 4 us or three periods after enable, whichever is later. The command benches take chgtol 1e-15, which moved f100 by 0.005 % on the extracted core at typ_1p20V_27C (a 3.2 us run, 2.75909 against 2.75896 MHz) and pays for about a third of the longer runs. A looser reltol while the ring settles (1e-3 until 1 us before timing, then 1e-4) left f 0.2 % high at 50 nA in the command benches, so they keep 1e-4 throughout. The osc deck, which runs only at 100 nA, does keep it: reltol 1e-3 up to 3.2 us, then 1e-4, gave 2.71465 against 2.71350 MHz with 1e-4 throughout (0.04 %) in 41 s instead of 55 s (extracted core, typ_1p20V_27C). The window bench's first frame is 64 clocks (4 us) instead of 128, since the counted frame now needs only the ring's settling before it.
+The osc deck first took chgtol 1e-15 as well. In a whole sign-off run of commit 68a6fe3, 6 of its 100 mismatch runs then stalled with a timestep too small between 0.34 and 2.5 us, all in the part at reltol 1e-3, at fast_1p08V_70C, slow_1p08V_m20C and slow_1p32V_m20C. With chgtol back at 1e-16 and reltol 1e-3 kept for the settling, the same six samples ran (2.225 to 3.138 MHz), so the osc deck keeps sign-off's chgtol.
+
+## Selector leakage at the hot fast corners
+The whole sign-off run of commit 68a6fe3 missed model_code and model_inl at fast_1p32V_70C alone: 3.5 LSB at 50 nA against 3, and 2.07 LSB against 2. The model's systematic error there was 2.4 LSB, against 1.3 to 1.6 LSB at the other corners. Two effects at 70 C on fast devices caused it. The reference read 0.6 % slow against the sensor path at 80 nA (1.0 % at fast_1p08V_70C), so the calibrated gain was off, and the osc_lin runs put the sensor path at zero input 0.9 nA above the open input that sets Z. Operating points of the osc deck with a 0 V source in each branch at node X (fast_1p32V_70C, ring stopped) traced both to the 1u/0.5u steering switches of qt_sel. The switch that is on passes gate leakage from its gate at vdda into x, and the sensor's switch to x, while off, leaks from x into its dummy branch whenever the reference or the open input is selected. Longer switches made it worse: 0.3u/2u gave 1.86 nA between the sensor at zero and the open input.
+Fix: the four steering switches are minimum devices, 0.3u/0.13u. In the same operating points the sensor at zero now sits 0.30 nA above the open input instead of 1.10 nA, and the reference path 0.04 nA under the sensor path at 80 nA instead of 0.51 nA. At fast_1p08V_70C the gap at 80 nA fell from 0.83 to 0.09 nA, and the other corners moved by 0.03 nA at most. The model bench then gave 1.5 LSB of code error and 1.59 LSB of INL at fast_1p32V_70C, and 1.5 and 0.76 LSB at fast_1p08V_70C (`signoff sim signoff/quiet_tally.toml model --corner fast_1p32V_70C,fast_1p08V_70C`).
+
+## Transistor conversion left out of the sign-off run
+The convert bench, which converts 10, 50 and 90 nA on the whole circuit with the model's words, had no row, so the sign-off run of commit 68a6fe3 did not run it ('not run, as no row uses them'). It now prints code_model_err, the largest difference between a transistor code and the model's code for the same frame, and our own row convert_agreement holds it to 1 at typical.
+
