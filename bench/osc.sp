@@ -32,20 +32,13 @@ xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 + v(xcore.xfront.comp_s)=0.6 v(xcore.xfront.comp_r)=0.6 v(xcore.xfront.fol_s)=0.4 v(xcore.xfront.fol_r)=0.4
 + v(xcore.xfront.lev_s)=0.6
 
-* The settling runs with reltol 1e-3 up to 1 us before timing, then with sign-off's 1e-4, which takes a
-* quarter off the run. On the extracted core at typ_1p20V_27C f100 came out 2.71465 MHz this way against
-* 2.71350 MHz with sign-off's reltol throughout (0.04 %). chgtol stays at sign-off's 1e-16, since 1e-15
-* stalled 6 of 100 mismatch samples in the settling part.
-.option reltol=1e-3
+* The whole run keeps sign-off's tolerances. A looser reltol while the ring settled took a quarter off,
+* but stalled 3 to 6 of the 100 mismatch runs with a timestep too small.
 .tran 2n 6.4u
 .control
 set num_threads=1
 save v(xcore.restored) v(half)
-stop when time > 3.2u
 run
-delete all
-option reltol=1e-4
-resume
 meas tran tstart when v(xcore.restored)=v(half) rise=1 td=4.2u
 meas tran tstop when v(xcore.restored)=v(half) rise=4 td=4.2u
 meas tran vmean avg v(xcore.restored) from=$&tstart to=$&tstop

@@ -108,6 +108,8 @@ Attempt 3, the stage MIM at 4.1 um instead of 4.0 um with the shields of attempt
 The CI run on a clean clone of commit 0f6b854 gave the same figures for attempt 3 (0.635 % at slow_1p08V_m20C, 0.540 % at fast_1p32V_70C, 0.175 to 0.382 % at the other three corners). The extracted netlist of that run puts 10.7, 23.7 and 16.8 fF of wiring on the switch drives a1, a2 and a3 (a2 has 11 fF to the vdda shield beside it), which the minimum inverters (0.3u/0.15u) drive in a time that does not scale with iosc: this is the most likely part of the fixed delay. Larger drive inverters would shorten it but draw crowbar current from the slow y edges, several uA at the widths needed, so shorter a routes or a drive whose current follows iosc are the candidates for the next layout.
 The design keeps attempt 3, because with 4.0 um f100 leaves the window at a crossing (next note), while the two linearity figures are 0.036 % apart. The row stays in the open items with the figure of the last whole CI run. A fix at the cause needs a stage whose trip does not move with iosc or whose starving copies see their diodes' drain level, a change of the ring's topology that goes through a design review first.
 
+Resolved without a change of the ring: once every frequency was timed after the ring had settled (the note on it below), osc_lin gave 0.577 % at slow_1p08V_m20C and 0.111 to 0.415 % at the other corners in the sign-off run of commit 68a6fe3. The early timing had read low currents, whose settling is slowest, further off than high ones, and so added to the bend. With the selector's minimum switches (note below) the figures are 0.571 % at slow_1p08V_m20C, 0.551 % at fast_1p32V_70C and 0.154 to 0.352 % elsewhere (`signoff sim signoff/quiet_tally.toml osc_lin` at the five corners, in two runs), so the row is met with 0.03 % to spare and leaves the open items.
+
 ## Oscillator frequency at the crossings
 With the stage MIM at 4.0 um, `make crossings` put f100 at 3.621 MHz at ss_1p08V_70C_bcs (slow MOS hot at the low supply, MIM at its low end), over the 3.6 MHz of osc_f100, and 2.420 MHz at ff_1p32V_m20C_wcs. The five sign-off corners gave 2.48 to 3.25 MHz, and the 20 mismatch samples at slow_1p32V_m20C 2.404 to 2.542 MHz, a sigma of 1.83 % (`signoff sim signoff/quiet_tally.toml osc --corner slow_1p32V_m20C --samples 20`). The ring's f100 falls about 20 % from 1.08 to 1.32 V, since each stage node ramps to a trip that follows vdda.
 Fix: the stage MIM at 4.1 um in the layout script and the schematic, which lowers f100 by about 3.5 %: 2.33 to 3.47 MHz over the six crossings and 2.38 to 3.14 MHz over the five sign-off corners (osc at the five corners and at the six crossings). With the mismatch sigma above, the lowest of 20 samples at slow_1p32V_m20C should fall near 2.31 MHz.
@@ -128,8 +130,8 @@ Still open, 37 s and 28 core-minutes over. The next step is to split the whole-c
 
 ## Oscillator frequency read before the ring had settled
 Every frequency of the oscillator benches was timed from about 1 us after enable. A 12 us run of the ring at typ_1p20V_27C (schematic core, 100, 50 and 10 nA, each period printed) shows why that is too early: the ring's first switching pulls pb down by about 6 mV, and pb climbs back with a time constant of about 1.5 us. The first period is 11 % short, and the period comes within 0.1 % of its final value only after about 14 periods at 100 nA (4 us), 9 at 50 nA (5 us) and 5 at 10 nA (10 us). The osc deck on the extracted core read 2.759 MHz at typ_1p20V_27C timed from 1 us after enable and 2.713 MHz from 6 us, so f100, its mismatch spread and the model's curve all read 1 to 3 % high, by an amount that changes with current and so bends the linearity figure as well. The converter itself runs the ring without a stop, so the settled frequency is the one that counts.
-Fix: the osc deck times three periods from 4.2 us after enable, and the command benches from 4 us or three periods after enable, whichever is later. The command benches take chgtol 1e-15, which moved f100 by 0.005 % on the extracted core at typ_1p20V_27C (a 3.2 us run, 2.75909 against 2.75896 MHz) and pays for about a third of the longer runs. A looser reltol while the ring settles (1e-3 until 1 us before timing, then 1e-4) left f 0.2 % high at 50 nA in the command benches, so they keep 1e-4 throughout. The osc deck, which runs only at 100 nA, does keep it: reltol 1e-3 up to 3.2 us, then 1e-4, gave 2.71465 against 2.71350 MHz with 1e-4 throughout (0.04 %) in 41 s instead of 55 s (extracted core, typ_1p20V_27C). The window bench's first frame is 64 clocks (4 us) instead of 128, since the counted frame now needs only the ring's settling before it.
-The osc deck first took chgtol 1e-15 as well. In a whole sign-off run of commit 68a6fe3, 6 of its 100 mismatch runs then stalled with a timestep too small between 0.34 and 2.5 us, all in the part at reltol 1e-3, at fast_1p08V_70C, slow_1p08V_m20C and slow_1p32V_m20C. With chgtol back at 1e-16 and reltol 1e-3 kept for the settling, the same six samples ran (2.225 to 3.138 MHz), so the osc deck keeps sign-off's chgtol.
+Fix: the osc deck times three periods from 4.2 us after enable, and the command benches from 4 us or three periods after enable, whichever is later. The command benches take chgtol 1e-15, which moved f100 by 0.005 % on the extracted core at typ_1p20V_27C (a 3.2 us run, 2.75909 against 2.75896 MHz) and pays for about a third of the longer runs. A looser reltol while the ring settles (1e-3 until 1 us before timing, then 1e-4) left f 0.2 % high at 50 nA in the command benches, so they keep 1e-4 throughout. The osc deck, which runs only at 100 nA, kept it for a while: reltol 1e-3 up to 3.2 us, then 1e-4, gave 2.71465 against 2.71350 MHz with 1e-4 throughout (0.04 %) in 41 s instead of 55 s (extracted core, typ_1p20V_27C), but it stalled mismatch runs (below). The window bench's first frame is 64 clocks (4 us) instead of 128, since the counted frame now needs only the ring's settling before it.
+The osc deck first took chgtol 1e-15 as well. In a whole sign-off run of commit 68a6fe3, 6 of its 100 mismatch runs then stalled with a timestep too small between 0.34 and 2.5 us, all in the part at reltol 1e-3, at fast_1p08V_70C, slow_1p08V_m20C and slow_1p32V_m20C. With chgtol back at 1e-16 and reltol 1e-3 kept for the settling, the same six samples ran (2.225 to 3.138 MHz), so the osc deck went back to sign-off's chgtol. The next run of the osc bench over its 100 mismatch runs (`signoff sim signoff/quiet_tally.toml osc --samples 20`) then stalled three other samples, at typ_1p20V_27C, slow_1p32V_m20C and fast_1p32V_70C, again in the part at reltol 1e-3. With sign-off's tolerances throughout, those three and the nominal typ_1p20V_27C run ran (2.231 to 2.714 MHz, f100 at typ_1p20V_27C 2.7141 against 2.7145 MHz), so the osc deck now keeps sign-off's tolerances for the whole run.
 
 ## Selector leakage at the hot fast corners
 The whole sign-off run of commit 68a6fe3 missed model_code and model_inl at fast_1p32V_70C alone: 3.5 LSB at 50 nA against 3, and 2.07 LSB against 2. The model's systematic error there was 2.4 LSB, against 1.3 to 1.6 LSB at the other corners. Two effects at 70 C on fast devices caused it. The reference read 0.6 % slow against the sensor path at 80 nA (1.0 % at fast_1p08V_70C), so the calibrated gain was off, and the osc_lin runs put the sensor path at zero input 0.9 nA above the open input that sets Z. Operating points of the osc deck with a 0 V source in each branch at node X (fast_1p32V_70C, ring stopped) traced both to the 1u/0.5u steering switches of qt_sel. The switch that is on passes gate leakage from its gate at vdda into x, and the sensor's switch to x, while off, leaks from x into its dummy branch whenever the reference or the open input is selected. Longer switches made it worse: 0.3u/2u gave 1.86 nA between the sensor at zero and the open input.
