@@ -98,7 +98,12 @@ def measure(setting, current, periods=None, clock=False, name=None, sel="sensor"
         if rising.size >= skip + periods + 1:
             frequency, duty = edges.frequency_and_duty(rising, falling, periods, skip)
             return Point(feed, frequency, duty)
-        settled += (SETTLE_PERIODS + 1) / guess
+        # A ring slower than the guess gives too few edges however late it is timed, so the next run
+        # takes its guess from the last edges that this one gave.
+        if rising.size >= 2:
+            last = rising[-min(rising.size, 4):]
+            guess = min(guess, (last.size - 1) / (last[-1] - last[0]))
+        settled = max(settled + (SETTLE_PERIODS + 1) / guess, ENABLE + max(SETTLE, 1.2 * SETTLE_PERIODS / guess))
         stop = settled + 1.3 * (periods + 1) / guess
     raise sim.SimulationError(f"{name}: the ring gave {rising.size} rising edges, too few to measure a settled period")
 

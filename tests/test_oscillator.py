@@ -39,3 +39,47 @@ def test_interpolation_passes_the_points_and_needs_a_rising_grid():
     assert oscillator.interpolate(points, 50e-9) == pytest.approx(1e5 + 2.8e13 * 50e-9, rel=1e-9)
     with pytest.raises(ValueError):
         oscillator.interpolate(points[::-1], 50e-9)
+
+
+def fake_ring(monkeypatch, tmp_path, frequency):
+    """measure() on a square wave of the given frequency in place of ngspice; returns the stop times asked for."""
+    from model import edges, sim
+
+    stops = []
+
+    def run(setting, name, body):
+        stops.append(float(body.split(".tran ")[1].split()[1]))
+
+    def read_table(path, columns):
+        time = np.linspace(0, stops[-1], 40001)
+        phase = (time - oscillator.ENABLE) * frequency
+        return time, (np.where((time > oscillator.ENABLE) & (phase % 1 < 0.5), 1.2, 0.0),)
+
+    monkeypatch.setattr(sim, "run", run)
+    monkeypatch.setattr(sim, "worker", lambda setting, name: setting)
+    monkeypatch.setattr(sim, "local_copy", lambda setting, name: tmp_path / name)
+    monkeypatch.setattr(edges, "read_table", read_table)
+    setting = sim.Setting("typ_1p20V_27C", 1.2, 1.2, 27, "", "", tmp_path, {})
+    return setting, stops
+
+
+def test_a_ring_as_fast_as_guessed_is_timed_in_one_run(monkeypatch, tmp_path):
+    setting, stops = fake_ring(monkeypatch, tmp_path, 2.8e6)
+    point = oscillator.measure(setting, 100e-9)
+    assert point.frequency == pytest.approx(2.8e6, rel=1e-3)
+    assert point.duty == pytest.approx(0.5, abs=0.02)
+    assert len(stops) == 1
+
+
+def test_a_ring_at_half_the_guess_is_timed_from_its_own_edges(monkeypatch, tmp_path):
+    setting, stops = fake_ring(monkeypatch, tmp_path, 1.4e6)
+    point = oscillator.measure(setting, 100e-9)
+    assert point.frequency == pytest.approx(1.4e6, rel=1e-3)
+    assert len(stops) == 2
+
+
+def test_a_ring_that_never_starts_fails(monkeypatch, tmp_path):
+    setting, stops = fake_ring(monkeypatch, tmp_path, 1e3)
+    with pytest.raises(Exception, match="too few"):
+        oscillator.measure(setting, 100e-9)
+    assert len(stops) == 3

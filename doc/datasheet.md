@@ -8,13 +8,23 @@ Each figure below is marked by its source:
 - **extracted**: a transistor run with the ring, restorer and edge detector from their extracted layouts and the front end from its schematic;
 - **schematic**: a transistor run with every block from its schematic.
 
-@RUNS@
+The model and extracted figures come from the whole sign-off run inside `bash .ci/run` on a clean clone of commit 9c50387 (2026-12-25), called the CI run below. The schematic figures come from `signoff sim signoff/quiet_tally.toml ... --corner typ_1p20V_27C --schematic` on the same design (the schematic run). Other runs are named where they are used.
 
 ## Main figures
 
 | Figure | Value | Source |
 |---|---|---|
-@MAIN@
+| Input range | 0 to 100 nA into sens, code 0 to 255, 1 LSB = 0.392 nA | specification |
+| Conversion rate | 20.4 kS/s at typ_1p20V_27C (N = 784), 17.8 to 23.0 kS/s over the five corners (N = 696 to 900) | model, CI run |
+| Code error after calibration at 10, 50 and 90 nA, worst start phase | 1.5 LSB at typ_1p20V_27C, at most 2.5 LSB over the five corners | model, CI run |
+| INL after calibration | 1.56 LSB at typ_1p20V_27C, at most 1.66 LSB over the five corners | model, CI run |
+| DNL, missing codes | at most 0.11 LSB, no missing code | model, CI run |
+| Codes of the whole circuit with the model's words, 10, 50 and 90 nA | 26, 128, 229 (model 27, 128, 229; ideal 25.5, 127.5, 229.5) | extracted, typ_1p20V_27C, CI run |
+| Calibration time | 17.2 frames (0.84 ms) at typ_1p20V_27C, at most 20.2 frames over the oscillator's envelope | model and logic bench, CI run |
+| Analog supply power at 100 nA | 3.82 uW on vdda at typ_1p20V_27C | extracted, CI run |
+| Edge detector on vddd | 2.92 uW at typ_1p20V_27C | extracted, CI run |
+| Input-referred noise at 50 nA | 0.47 to 0.60 LSB rms over the five corners, an estimate from .noise | model, CI run |
+| Zero drift from -20 to 70 C, words held | 1.25 LSB at typ_1p20V_27C, 0.58 to 3.7 LSB over the five corners | model, CI run |
 
 ## Pins
 
@@ -44,17 +54,35 @@ code = clamp(floor(C - Z/8 + 1/2), 0, 255)
 
 where C is the number of restored ring edges, rising and falling, in the frame. frame is high for one clock with each new code. The conversion rate is f_clk / N, one code a frame.
 
-@RATE@
+N comes from the calibration and moves with the ring's frequency at each corner, so the rate does too. The model's calibrations in the CI run found N = 784 at typ_1p20V_27C (20.4 kS/s) and N = 696 to 900 over the five corners (17.8 to 23.0 kS/s). A 16 MHz clock gives 62.5 ns a clock, so a frame at typical lasts 49 us.
 
-An input above full scale never reads low. A limiter in the mirror keeps the ring under 6 MHz with 1 uA and 10 uA into sens (@OVERRANGE@), so two ring edges never fall inside one clock. A frame in which the edge output is high on two consecutive clocks reads 255.
+An input above full scale never reads low. A limiter in the mirror keeps the ring under 6 MHz with 1 uA and 10 uA into sens (3.56 to 5.14 MHz over the five corners, extracted, CI run), so two ring edges never fall inside one clock. A frame in which the edge output is high on two consecutive clocks reads 255.
 
 ## Transfer curve
 
-@TRANSFER@
+The plot shows the model's transfer curve and INL at typ_1p20V_27C after its calibration, swept in steps of a twentieth of an LSB at 16 frame start phases. It is drawn by doc/plot_transfer.py from the model bench's output in the CI run. INL is measured against the best-fit line through the code transitions, for each start phase, and the worst phase is quoted. The largest INL sits at the lowest codes, where the ring's frequency rises a little faster with current than above 10 nA.
+
+| Corner | N | Z (edges) | Code error at 10 / 50 / 90 nA (LSB) | INL (LSB) | DNL (LSB) | Missing codes |
+|---|---|---|---|---|---|---|
+| typ_1p20V_27C | 784 | 11.875 | 1.5 / 1.5 / 1.5 | 1.56 | 0.09 | 0 |
+| slow_1p08V_m20C | 760 | 10.375 | 1.5 / 2.5 / 0.5 | 1.66 | 0.07 | 0 |
+| slow_1p32V_m20C | 900 | 11.75 | 1.5 / 1.5 / 1.5 | 1.45 | 0.07 | 0 |
+| fast_1p08V_70C | 696 | 15.25 | 1.5 / 1.5 / 1.5 | 0.76 | 0.08 | 0 |
+| fast_1p32V_70C | 840 | 16.875 | 0.5 / 1.5 / 1.5 | 1.59 | 0.11 | 0 |
+
+Code errors are against 255 I / 100 nA, at the worst of eight calibration start phases and 64 frame start phases. A single frame reads within one count of its mean, so each code error holds the frame quantisation (at most 1.0 LSB at any corner here), the output rounding (at most 0.5 LSB) and the rest (at most 1.51 LSB, against the 2.0 LSB allowed for it).
 
 ![Transfer curve and INL at typ_1p20V_27C, model](transfer_curve.png)
 
-@OFFSETGAIN@
+Offset and gain after calibration, with the raw figures beside them (model, CI run). The raw figures are those of an uncalibrated converter with N = 700 and Z = 0: the pedestal's count as offset, and the full-scale count against 255 as gain error.
+
+| Corner | Offset, calibrated | Offset, raw | Gain error, calibrated | Gain error, raw |
+|---|---|---|---|---|
+| typ_1p20V_27C | -0.04 LSB | 10.6 LSB | -0.32 % | -11.0 % |
+| slow_1p08V_m20C | 0.03 LSB | 9.6 LSB | -0.62 % | -8.5 % |
+| slow_1p32V_m20C | -0.01 LSB | 9.1 LSB | -0.40 % | -22.5 % |
+| fast_1p08V_70C | 0.07 LSB | 15.4 LSB | 0.13 % | 0.7 % |
+| fast_1p32V_70C | 0.06 LSB | 14.1 LSB | -0.79 % | -17.3 % |
 
 ## Calibration
 
@@ -68,27 +96,49 @@ A calibration runs after reset release and after a one-clock pulse on cal_req. c
 
 Both counts of a trial are interpolated at the frame ends from the clocks since the last edge over the mean spacing of the last edges, and kept with three fraction bits. The open frame's start fraction comes from the edges inside that frame, since the last edges before it are still reference edges.
 
-@CALTIME@
+The calibration takes 12.1 to 19.0 frames of the final N over the five corners (model, CI run), which is 0.84 ms at typ_1p20V_27C. Over the oscillator envelope of every corner and its mismatch extremes, the logic bench (70 cases against the cycle model) measured at most 20.2 frames from the start to cal_busy falling, within the 24 frames that the specification allows. The search ends within 2.5 steps of the N that would give D = 204 exactly, with D at most 0.62 edges from 204, so cal_fail stays low.
 
-@FULLCAL@
+A whole calibration on the transistors (`make full-calibration`, about 1 ms of the whole circuit on its schematics, outside CI) is recorded in doc/full_calibration.md with the model's words at the same corner.
 
 ## Trim port
 
 A host that stores the words, for example from cal_n and cal_zero after a calibration, can restore them at power-up instead of calibrating. Hold trim_load high with trim_n and trim_zero valid. The words take effect at the next frame boundary, a calibration in progress is abandoned, cal_busy and cal_fail stay low, and cal_req is ignored while trim_load is high. The first code after trim_load rises with rst_n comes one full frame after the first boundary. Words stored at another temperature carry the zero drift below. The transistor benches load the model's words through this port.
 
-@CONVERT@
+In the CI run the whole circuit (extracted ring, restorer and edge detector, logic cosimulated) converted 10, 50 and 90 nA at typ_1p20V_27C with the model's words N = 784 and Z = 11.875 loaded through this port, one frame after a 64-clock settling frame (convert bench):
+
+| Input | Transistor code | Model's code for the same frame | 255 I / 100 nA |
+|---|---|---|---|
+| 10 nA | 26 | 27 | 25.5 |
+| 50 nA | 128 | 128 | 127.5 |
+| 90 nA | 229 | 229 | 229.5 |
 
 ## Power
 
-@POWER@
+| Supply | Block | Power at typ_1p20V_27C, 100 nA | Source |
+|---|---|---|---|
+| vdda | front end, ring and restorer | 3.82 uW (specification at most 4 uW) | extracted, CI run |
+| vddd | edge detector | 2.92 uW | extracted, CI run |
+| vddd | logic | about 0.63 mW at the slow and 0.97 mW at the fast Liberty corner | OpenROAD's report_power after routing, default activity, an estimate (flow bench, CI run) |
+
+The logic's estimate is far above the analog supply's: it clocks 310 flip-flops at 16 MHz with no clock gating. The analog supply splits as the ring 1.79 uA, the sensor loop amplifier 0.61 uA, the bias 0.39 uA, the restorer 0.36 uA and the ical loop amplifier 0.05 uA (a probe run with a 0 V source in each block's supply, on the design of commit 0f6b854).
 
 ## Noise and zero drift
 
-@NOISE@
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate. The model bench runs .noise of the input stage and the mirror with the sensor attached, the ring held still at 50 nA, and weights the current noise at node X with the frame's averaging (a sinc squared of the frame length N). It gives 0.47 to 0.60 LSB rms over the five corners (0.55 at typ_1p20V_27C), over the 0.5 LSB of the specification's stretch row. The four devices of the sensor loop amplifier give about 97 % of it.
+
+Zero drift: with the words held from a calibration at the corner's own temperature, the zero-input code moves by 0.58 to 3.7 LSB between -20 and 70 C over the five corners (model, from open-input runs at those temperatures), against the 1 LSB stretch row. The fast corners drift most. A system that spans the whole temperature range should calibrate again (cal_req) when the temperature has moved.
 
 ## Area
 
-@AREA@
+| Part | Area | Source |
+|---|---|---|
+| ring (qt_ring) | 5333 um2 (351.9 x 15.2 um) | drawn |
+| restorer (qt_schmitt) | 770 um2 (67.6 x 11.4 um) | drawn |
+| edge detector (qt_edge) | 1513 um2 (126.6 x 12.0 um) | drawn |
+| front end (bias, two input loops, selector, mirror) | not drawn; its devices alone take 6090 um2 (MOS 2287, MIM 2304, resistor 1500) | doc/device_area.py on the netlists |
+| logic | 48842 um2 of cells (3436 cells), 143402 um2 of die at 40 % utilisation | OpenROAD flow, CI run |
+
+The front end's figure is the sum of its device areas, the least that its drawing can take.
 
 ## Corner table
 
