@@ -1,6 +1,6 @@
 # quiet-tally
 
-quiet-tally is a self-calibrating current-to-digital converter IP for the amperometric gas-sensor channel of an industrial sensor-interface chip, on IHP SG13G2 with sg13_lv devices. It converts 0 to 100 nA into an 8-bit code at 4 uW or less on the analog supply, by frequency-to-digital sigma-delta modulation. A current-starved ring oscillator integrates the input current into phase, and a clocked edge detector samples that phase, so there is no feedback DAC. The logic counts ring edges in each frame of N clocks of the 16 MHz sample clock and subtracts a stored zero code.
+quiet-tally is a self-calibrating current-to-digital converter IP for the amperometric gas-sensor channel of an industrial sensor-interface chip, on IHP SG13G2 with sg13_lv devices. It converts 0 to 100 nA into an 8-bit code at 4 uW or less on the analog supply, by frequency-to-digital sigma-delta modulation. A current-starved ring oscillator integrates the input current into phase, and a clocked edge detector samples that phase, so there is no feedback DAC. The logic counts ring edges in each frame of N clocks of the 16 MHz sample clock and subtracts a stored zero code. A start-up calibration finds N against an 80 nA reference and the zero code from a frame with the input open. doc/datasheet.md describes the converter for an integrator.
 
 ```
  vcm 0.6 V ──┬──────────────┐                      ibias 100 nA ──> qt_bias ── pedestal, amplifier tails, limiter,
@@ -15,44 +15,73 @@ The sensor returns to vcm through its 1 nF and 100 MOhm. Its current enters sens
 
 ## Results
 
-The figures in this section come from one whole CI run, `bash .ci/run` on a clean clone of commit 13bc7ec with an empty HOME, on this machine's 8 cores (2026-12-24). Later commits changed only documents and the open items. The ring, the restorer and the edge detector are simulated from their extracted netlists; the bias, the input loops, the selector and the mirror from their schematics. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
+The figures in this section come from one whole CI run, `bash .ci/run` on a clean clone of commit c5478b5 with an empty HOME, on this machine's 8 cores (2026-12-25), called the CI run. It ended SIGNOFF PASS for every configuration. Later commits changed only documents, plots and the open items. The ring, the restorer and the edge detector are simulated from their extracted netlists; the bias, the input loops, the selector and the mirror from their schematics. Model figures come from the model bench, which runs the same netlists at each corner. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
 
 | Figure (row) | Result | Limit | Worst at |
 |---|---|---|---|
-| Window count against the model at 10, 50 and 90 nA (count_typ) | 1 edge off, counts 6, 23, 39 against 6, 24, 39 | at most 1 | typ_1p20V_27C, at 50 nA |
-| The same at every corner (count_corners) | at most 1 edge off | at most 1 | typ_1p20V_27C (as above), fast_1p08V_70C (7 against 8 at 10 nA, 44 against 45 at 90 nA) and fast_1p32V_70C (22 against 23 at 50 nA) |
+| Window count against the model at 10, 50 and 90 nA (count_typ) | 1 edge off, counts 6, 23, 40 against 7, 23, 40 | at most 1 | typ_1p20V_27C, at 10 nA |
+| The same at every corner (count_corners) | at most 1 edge off | at most 1 | typ_1p20V_27C (as above) and fast_1p08V_70C (26 against 27 at 50 nA, 44 against 45 at 90 nA) |
 | Smallest rise of the count, 10 to 50 and 50 to 90 nA (count_monotonic) | 14 edges | at least 1 | slow_1p32V_m20C |
-| f at 100 nA (osc_f100) | 2.381 to 3.138 MHz | 2.2 to 3.6 MHz | 2.381 at slow_1p32V_m20C, 3.138 at fast_1p08V_70C |
-| f at 100 nA, 20 mismatch samples at each corner (osc_f100_mismatch) | 2.241 to 3.331 MHz | 2.2 to 3.6 MHz | 2.241 at slow_1p32V_m20C, sample 14 |
-| Deviation from the best-fit line, 2 to 100 nA (osc_linearity) | 0.175 to 0.635 % of full scale, missed | at most 0.6 % | 0.635 at slow_1p08V_m20C, 0.540 at fast_1p32V_70C |
-| Model against a direct run, f at 50 nA (model_agreement) | at most 0.37 % | at most 1 % | fast_1p32V_70C |
+| f at 100 nA (osc_f100) | 2.362 to 3.111 MHz | 2.2 to 3.6 MHz | 2.362 at slow_1p32V_m20C, 3.111 at fast_1p08V_70C |
+| f at 100 nA, 20 mismatch samples at each corner (osc_f100_mismatch) | 2.225 to 3.293 MHz | 2.2 to 3.6 MHz | 2.225 at slow_1p32V_m20C, sample 14 |
+| Deviation from the best-fit line, 2 to 100 nA (osc_linearity) | 0.154 to 0.571 % of full scale | at most 0.6 % | slow_1p08V_m20C |
+| Code error after calibration at 10, 50 and 90 nA, worst start phase (model_code) | 1.5 to 2.5 LSB | at most 3 LSB | slow_1p08V_m20C |
+| INL after calibration (model_inl) | 0.76 to 1.66 LSB | at most 2 LSB | slow_1p08V_m20C |
+| Missing codes (model_missing_codes) | none | none | |
+| Model against a direct run, f at 50 nA (model_agreement) | at most 0.15 % | at most 1 % | slow_1p08V_m20C |
 | Analog supply power at 100 nA (power) | 3.82 uW | at most 4 uW | typ_1p20V_27C |
 | Input loop phase margin, least over the sensor and ical cases (input_loop_stability) | 67.0 to 68.3 degrees | at least 60 | slow_1p32V_m20C |
-| Restored edges in the 64 us after supply ramp and enable, zero input (startup) | 11 to 22 edges | at least 4 | both slow corners |
-| Duty cycle after the restorer at 100 nA (own row) | 47.9 to 52.0 % | 47 to 53 % | fast_1p32V_70C, slow_1p08V_m20C |
+| Restored edges in the 64 us after supply ramp and enable, zero input (startup) | 11 to 21 edges | at least 4 | slow_1p08V_m20C |
+| Calibration time over N at the final N, logic bench (cal_frames) | 20.2 frames | at most 24 | over the oscillator envelope |
+| Logic bench failures (logic_bench) | 0 of 70 cases | 0 | |
+| Unknown outputs after reset, Icarus (logic_reset) | 0 | 0 | |
+| Violations after detailed routing (flow_routing) | 0 | 0 | |
+| Worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (flow_setup, flow_hold) | 36.2 ns and 0.18 ns | at least 0 | |
+| Duty cycle after the restorer at 100 nA (own row) | 47.97 to 52.02 % | 47 to 53 % | fast_1p32V_70C, slow_1p08V_m20C |
 | Sensor pin from vcm at 100 nA (own row) | 1.45 to 4.69 mV | at most 10 mV | fast_1p32V_70C |
 | The same over 20 mismatch samples (own row) | at most 6.90 mV | at most 10 mV | fast_1p32V_70C, sample 17 |
-| Mirror output spread at 100 nA, sigma over mean of 20 samples (own row) | 0.84 to 0.96 % | at most 1.5 % | slow_1p32V_m20C |
-| Open-frame error after a switch from the reference, preset and guard (own row) | 0.043 LSB | at most 0.1 LSB | fast_1p08V_70C |
-| Ring frequency with 1 uA and 10 uA into sens (own row overrange) | 3.56 to 5.14 MHz | at most 6 MHz | fast_1p08V_70C |
+| Mirror output spread at 100 nA, sigma over mean of 20 samples (own row) | 0.83 to 0.96 % | at most 1.5 % | slow_1p32V_m20C |
+| Open-frame error after a switch from the reference, preset and guard (own row) | 0.025 LSB | at most 0.1 LSB | fast_1p08V_70C |
+| Ring frequency with 1 uA and 10 uA into sens (own row overrange) | 3.42 to 5.04 MHz | at most 6 MHz | fast_1p08V_70C |
+| Whole-circuit codes with the model's words against the model's codes, 10, 50 and 90 nA (own row convert_agreement) | 1 LSB (26, 128, 229 against 27, 128, 229) | at most 1 | typ_1p20V_27C, at 10 nA |
 
-The model rows of the calibrated transfer curve (model_code, model_inl, model_missing_codes), the logic's rows and the flow's rows have no bench yet, and the noise and zero-drift stretch rows are not measured yet. signoff/pending lists each of them with osc_linearity.
+The two stretch rows are printed and missed: the noise estimate is 0.47 to 0.60 LSB rms against 0.5, and the zero drift from -20 to 70 C is 0.58 to 3.7 LSB against 1 (see the datasheet). signoff/pending lists what is still open: the project's own figures for run time, power margin, f100 spread, the logic's power and size, and the step of N that the calibration ends on.
 
 f at 100 nA and its spread over the 20 mismatch samples at each corner (osc bench, same run):
 
 | Corner | f100, nominal | Mean of 20 samples | Lowest and highest sample | sigma over mean |
 |---|---|---|---|---|
-| typ_1p20V_27C | 2.759 MHz | 2.758 MHz | 2.607 to 2.891 MHz | 2.70 % |
-| slow_1p08V_m20C | 2.796 MHz | 2.785 MHz | 2.637 to 2.872 MHz | 2.44 % |
-| slow_1p32V_m20C | 2.381 MHz | 2.381 MHz | 2.241 to 2.504 MHz | 2.92 % |
-| fast_1p08V_70C | 3.138 MHz | 3.140 MHz | 2.964 to 3.331 MHz | 2.76 % |
-| fast_1p32V_70C | 2.616 MHz | 2.615 MHz | 2.470 to 2.788 MHz | 2.78 % |
+| typ_1p20V_27C | 2.714 MHz | 2.714 MHz | 2.569 to 2.858 MHz | 2.69 % |
+| slow_1p08V_m20C | 2.776 MHz | 2.766 MHz | 2.620 to 2.851 MHz | 2.41 % |
+| slow_1p32V_m20C | 2.362 MHz | 2.361 MHz | 2.225 to 2.481 MHz | 2.87 % |
+| fast_1p08V_70C | 3.111 MHz | 3.111 MHz | 2.946 to 3.293 MHz | 2.66 % |
+| fast_1p32V_70C | 2.571 MHz | 2.570 MHz | 2.436 to 2.732 MHz | 2.66 % |
 
 The row holds at every sample, but the spread is over the 2.5 % that the design review set for the ring's bias at four of the five corners. The single pb diode of the ring is its largest term (see the design review, review of the ring's load stage, RR-1).
 
 ![Frequency against input current at the five corners, with the deviation from the best-fit line](doc/oscillator_curve.png)
 
-The plot is drawn by doc/plot_oscillator.py from the osc_lin runs of the same CI run. The curve bows most at slow_1p08V_m20C, where the point at 100 nA lies 0.635 % of full scale under the line, and the design failure notes (oscillator linearity on the extracted core) give the three attempts on it.
+The plot is drawn by doc/plot_oscillator.py from the osc_lin runs of the same CI run. The curve bows most at slow_1p08V_m20C. Every frequency is timed once the ring has settled, 4 us or three periods after enable, since the ring's first edges pull its bias node down for a few microseconds (design failure notes, oscillator frequency read before the ring had settled).
+
+### The model, calibrated
+
+The model bench calibrates the model at each corner with the logic's own search (model/logic.py, the same cycle model that the logic bench checks the RTL against), then reads codes and the transfer curve. Per corner, in the CI run:
+
+| Corner | N, Z | Calibration, frames | Code error at 10 / 50 / 90 nA | Budget: quantisation, rounding, other | INL | DNL | Missing codes | f50 model against direct |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_27C | 784, 11.875 | 17.2 | 1.5 / 1.5 / 1.5 | 0.81, 0.25, 1.17 | 1.56 | 0.09 | 0 | 0.019 % |
+| slow_1p08V_m20C | 760, 10.375 | 12.1 | 1.5 / 2.5 / 0.5 | 0.74, 0.50, 1.51 | 1.66 | 0.07 | 0 | 0.147 % |
+| slow_1p32V_m20C | 900, 11.75 | 14.6 | 1.5 / 1.5 / 1.5 | 1.00, 0.38, 1.25 | 1.45 | 0.07 | 0 | 0.026 % |
+| fast_1p08V_70C | 696, 15.25 | 19.0 | 1.5 / 1.5 / 1.5 | 0.86, 0.38, 0.90 | 0.76 | 0.08 | 0 | 0.054 % |
+| fast_1p32V_70C | 840, 16.875 | 12.6 | 0.5 / 1.5 / 1.5 | 0.80, 0.12, 1.27 | 1.59 | 0.11 | 0 | 0.066 % |
+
+All figures in LSB except the frames and the last column. With the model's words the whole circuit (convert bench, extracted core, typ_1p20V_27C) converted 10, 50 and 90 nA to codes 26, 128 and 229, against the model's 27, 128 and 229 for the same frames. The datasheet (doc/datasheet.md) gives the transfer curve, offset and gain, raw and calibrated, and the corner table.
+
+### The logic
+
+qt_logic (rtl/qt_logic.sv) holds the ripple counter, the frame timer, the output register and the start-up calibration. Its bench (bench/logic/) drives the Verilator model of the RTL with edge streams built from the oscillator's envelope over every corner and its mismatch extremes, at known fractional phases, and checks every clock's outputs against the cycle model in model/logic.py, which the model's calibration also uses. In the CI run its 70 cases (780207 clocks) gave no failure, at most 20.2 frames of calibration, and, against the exact edge counts of each case's envelope, D within 0.62 edges of 204 and Z within 0.17 edges of the open count at the final N. The reset test (bench/reset/, Icarus Verilog) finds no unknown output after reset.
+
+The flow bench (flow/run.py) takes the logic through the kit's stock OpenROAD flow for sg13g2_stdcell on 2 cores, then times the routed netlist at the slow and fast Liberty corners with a 5 % derate. The ripple counter's stages are generated clocks (flow/constraint.sdc), made after the clock tree since the tree builder does not take them. In the CI run: no route violation, setup slack 36.2 ns and hold slack 0.18 ns, 3436 cells and 48842 um2 of cells. That is far more than the 400 cells that the architecture's budget allowed; the calibration's interpolation, divider and search registers take most of it, and OpenROAD's power estimate (0.63 to 0.97 mW at its default activity) is far over the analog supply's. Both stand in signoff/pending.
 
 ### Schematic and extracted, side by side
 
@@ -66,23 +95,23 @@ Each stage node holds a 4.1 um square MIM of 25.9 fF (an AC run of the kit's cap
 
 The extracted netlist also puts 10.7 to 23.7 fF of wiring on the switch drives a1 to a3, which the minimum-size inverters drive with a delay that does not scale with iosc; the design failure notes name it as a likely part of the bow.
 
-f at 100 nA of the whole circuit (osc bench): the extracted column is the CI run above; the schematic column, from the same osc deck, is `signoff sim signoff/quiet_tally.toml osc --samples 0 --schematic` on commit 0f6b854. The MIM is sized for the extracted ring, so the schematic alone runs 27 to 36 % faster and leaves the window at three corners; sign-off judges the extracted core.
+f at 100 nA of the whole circuit (osc bench): the extracted column is the CI run above; the schematic column, from the same osc deck, is `signoff sim signoff/quiet_tally.toml osc --samples 0 --schematic` on commit c5478b5. The MIM is sized for the extracted ring, so the schematic alone runs 28 to 36 % faster and leaves the window at two corners; sign-off judges the extracted core.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
-| typ_1p20V_27C | 3.648 MHz | 2.759 MHz |
-| slow_1p08V_m20C | 3.629 MHz | 2.796 MHz |
-| slow_1p32V_m20C | 3.042 MHz | 2.381 MHz |
-| fast_1p08V_70C | 4.283 MHz | 3.138 MHz |
-| fast_1p32V_70C | 3.498 MHz | 2.616 MHz |
+| typ_1p20V_27C | 3.583 MHz | 2.714 MHz |
+| slow_1p08V_m20C | 3.602 MHz | 2.776 MHz |
+| slow_1p32V_m20C | 3.019 MHz | 2.362 MHz |
+| fast_1p08V_70C | 4.222 MHz | 3.111 MHz |
+| fast_1p32V_70C | 3.430 MHz | 2.571 MHz |
 
 ### Crossings outside the sign-off corners
 
-`make crossings` runs the shortest bench of each block (osc, rgc, startup, settle) once at six crossings that the specification's ranges allow: slow MOS at 70 C and fast MOS at -20 C, fast and hot at the low supply, the MIM and resistors at the end opposite to the MOS corner, and vdda and vddd at opposite ends. The table that the same target writes, Crossings outside the sign-off corners, holds every figure. With the stage MIM at 4.0 um, f100 reached 3.621 MHz at ss_1p08V_70C_bcs, over the 3.6 MHz row; at 4.1 um every figure there is inside its row, f100 from 2.331 to 3.470 MHz.
+`make crossings` runs the shortest bench of each block (osc, rgc, startup, settle) once at six crossings that the specification's ranges allow: slow MOS at 70 C and fast MOS at -20 C, fast and hot at the low supply, the MIM and resistors at the end opposite to the MOS corner, and vdda and vddd at opposite ends. The table that the same target writes, Crossings outside the sign-off corners, holds every figure. With the stage MIM at 4.0 um, f100 reached 3.621 MHz at ss_1p08V_70C_bcs, over the 3.6 MHz row; at 4.1 um every figure there is inside its row, f100 from 2.331 to 3.470 MHz. Those runs were made on the design of commit 0f6b854, before the selector's switches became minimum devices and before the oscillator runs were timed after the ring had settled, and have not been made again since.
 
 ### Power
 
-The power bench gives 3.82 uW on vdda at typ_1p20V_27C, inside the specification's 4 uW but over the 3 uW that the project keeps for margin. A copy of that run with a 0 V source in each block's supply splits it at 100 nA: ring 1.79 uA, sensor loop amplifier 0.61 uA, bias 0.39 uA, restorer 0.36 uA, ical loop amplifier 0.05 uA (a probe run on the design just before the MIM change of commit 0f6b854, 3.84 uW in all). The design failure notes (power at typical) give the attempt and what a fix needs.
+The power bench gives 3.82 uW on vdda at typ_1p20V_27C, inside the specification's 4 uW but over the 3 uW that the project keeps for margin. A copy of that run with a 0 V source in each block's supply splits it at 100 nA: ring 1.79 uA, sensor loop amplifier 0.61 uA, bias 0.39 uA, restorer 0.36 uA, ical loop amplifier 0.05 uA (a probe run on the design just before the MIM change of commit 0f6b854, 3.84 uW in all). The design failure notes (power at typical) give the attempt and what a fix needs. On vddd the same run gives 2.92 uW for the edge detector. The logic is not in that run; OpenROAD's report_power after routing estimates it at 0.63 mW at the slow and 0.97 mW at the fast Liberty corner with its default activity (flow bench), most of it the clock of 310 flip-flops, and it stands in signoff/pending.
 
 ## Layout
 
@@ -112,9 +141,7 @@ qt_core has no wire loads of its own; the extracted cells carry theirs. qt_top k
 
 ## Integration
 
-The trim port (trim_load, trim_n, trim_zero) loads stored words in place of a calibration, and benches use it to run with known words. The count benches load N = 128 and a zero code of 0, so the code is the edge count of a 128-clock window. The ical pin is specified for 1 to 10 pF of pad and wiring capacitance, since its loop has no sensor capacitor and is compensated for that range. vcm carries no DC current. After the selector first sends the sensor's current to node X, X takes several microseconds to settle (the ring's period is within 1 % of its final value about 4 us later at 90 nA and about 8 us later at 10 nA, in the whole-circuit runs of make sim at typ_1p20V_27C), so the first frame after reset is not a converted one.
-
-The calibration search, the model's transfer curve and the logic's own benches are not built yet. signoff/pending lists them, and every row that is missed, with its reason.
+doc/datasheet.md is the integrator's view: pins, conversion, the transfer curve, calibration, the trim port, power, area and the corner table. The trim port (trim_load, trim_n, trim_zero) loads stored words in place of a calibration, and benches use it to run with known words. The count benches load N = 128 and a zero code of 0, so the code is the edge count of a 128-clock window, and the convert bench loads the model's words. The ical pin is specified for 1 to 10 pF of pad and wiring capacitance, since its loop has no sensor capacitor and is compensated for that range. vcm carries no DC current.
 
 ## Using it
 
@@ -123,11 +150,13 @@ The calibration search, the model's transfer curve and the logic's own benches a
 | `make sim` | The main job: the whole circuit at typ_1p20V_27C on its schematics, with the logic cosimulated through d_cosim and Verilator, converting 10, 50 and 90 nA in a 128-clock frame beside the model's curve, and printing each count beside the model's prediction. |
 | `make test` | The README's test command, which .ci/run calls: draws the layout, regenerates the netlists and checks them against circuit/, builds the cosimulated logic, runs the unit tests and the layout rule script, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. |
 | `make layout` | Draws the ring, the restorer and the edge detector from their Magic scripts into build/layout/. |
+| `make flow` | Takes the logic through the OpenROAD flow into build/flow/ and times it, as the flow bench does. |
 | `make crossings` | Runs the crossings outside the sign-off corners and writes their table. |
+| `make full-calibration` | A whole calibration of the converter on its schematics at typ_1p20V_27C, hours of CPU, written to doc/full_calibration.md. |
 
 `make schematics` writes every leaf schematic from its script in xschem/generate/, and `make netlists` writes circuit/ from xschem/.
 
-`make sim` runs its nine simulations side by side, the three whole-circuit runs and the six oscillator runs of the model's curve, and prints a line as each starts and ends, with the seconds since the start. The runs go to build/runs/window/typ_1p20V_27C/, one folder a run (top_10na, osc_30na and so on), each with its deck, log and table. Runs of the model's curve whose deck text and included files match a run that finished before are copied from build/reuse/ instead of run again, and their log says so. At the end it prints, for each current:
+`make sim` runs its seven simulations side by side, the three whole-circuit runs and the four oscillator runs of the model's curve, and prints a line as each starts and ends, with the seconds since the start. The runs go to build/runs/window/typ_1p20V_27C/, one folder a run (top_10na, osc_30na and so on), each with its deck and log. Each whole-circuit run loads a first frame of 64 clocks through the trim port, in which the input settles, then frames of 128 clocks with a zero code of 0. At the end it prints, for each current:
 
 - count_10na and the others: the code that the logic strobed for the second frame after reset, which with N = 128 and a zero code of 0 is the number of restored edges it counted;
 - predicted_: the count that the model predicts for the same 128 clocks, from the ring's last edge before the frame, its level there, and the model's frequency and duty at that current;
@@ -136,40 +165,38 @@ The calibration search, the model's transfer curve and the logic's own benches a
 - count_err: the largest distance between count and predicted over the three currents (the rows count_typ and count_corners);
 - count_step_min: the smallest rise of the count from 10 to 50 nA and from 50 to 90 nA (row count_monotonic).
 
-With the decks of commit 13bc7ec and the machine otherwise idle, `QT_JOBS=9 python3 model/window.py`, the command that `make sim` runs once the netlists and the cosimulated logic are built, took 6 min 31 s (15.4 minutes of CPU), still over the 6 minutes it should keep. The six oscillator runs were copied from build/reuse/ in that run. The whole-circuit runs ended after 235, 298 and 389 s, and it printed:
-
-| Current | count | predicted | direct | phase |
-|---|---|---|---|---|
-| 10 nA | 8 | 8 | 8 | 0.073 |
-| 50 nA | 29 | 29 | 29 | 0.080 |
-| 90 nA | 52 | 52 | 52 | 0.488 |
-
-with count_err = 0 and count_step_min = 21. These are schematic figures: the ring runs faster on its schematic than extracted (see the side-by-side table), so the counts are higher than the CI run's 6, 23 and 39. Before the whole-circuit runs took reltol 1e-3, the same command took 10 min 12 s and printed 7, 29 and 52 against predictions of 8, 29 and 52.
+@MAKESIM@
 
 ### Run time
 
-The CI run above took 30 min 37 s on 8 cores and 228 minutes of CPU (user time from `time`), over the 30 minutes and 200 core-minutes that CI must keep, by 37 s and 28 minutes. On a 2-core machine the same CPU time would need at least 114 minutes (228 divided by 2, an estimate, not a run), under the 120-minute stop with almost no margin. The table gives each bench's runs and the analysis time that ngspice printed in each log. That time counts the time a run waits for a core, so it adds up to more than the machine gave: 394 minutes against 228 of CPU.
+The CI run took 48 min 2 s on 8 cores and 278 minutes of CPU (user and system time from `time`), over the 30 minutes and 200 core-minutes that CI must keep. A whole calibration on the transistors (`make full-calibration`, one ngspice process) ran beside it on one core. On a 2-core machine the same CPU time would need at least 139 minutes (278 divided by 2, an estimate, not a run), past the 120-minute stop, so the item stays in signoff/pending. The previous CI run, on commit 9c50387, took 47 min 54 s and 277 minutes, and failed because the limiter fault went uncaught (design failure notes, model bench without a figure under the limiter fault).
 
-| Configuration | Bench | Runs | Reused runs | Analysis s |
+The table gives each bench's ngspice runs with their CPU time and with ngspice's analysis time. The runs that the model's scripts make log their own CPU time. The decks that sign-off runs itself (osc, startup, power, settle, rgc) can give only the analysis time, which counts the time a run waits for a core, so it adds up to more than the machine gave. The flow, the logic bench, the reset test and the layout checks make no ngspice run and are not in the table; the flow took 400 s of wall time on 2 cores.
+
+| Configuration | Bench | Runs | CPU s (runs timed) | Analysis s |
 |---|---|---|---|---|
-| quiet_tally | window | 45 | 0 | 14578 |
-| quiet_tally | osc | 105 | 0 | 5570 |
-| quiet_tally | osc_lin | 27 | 33 | 2473 |
-| quiet_tally | model | 3 | 32 | 305 |
-| quiet_tally | startup | 5 | 0 | 276 |
-| quiet_tally | power | 1 | 0 | 144 |
-| quiet_tally | faults/ring_cap_doubled | 5 | 0 | 135 |
-| quiet_tally | settle | 1 | 0 | 122 |
-| quiet_tally | rgc | 45 | 0 | 8 |
-| all | | 237 | 65 | 23613 (394 minutes of analysis) |
+| quiet_tally | window | 35 | 3647 (35) | 8583 |
+| quiet_tally | osc | 105 | not logged | 6786 |
+| quiet_tally | osc_lin | 60 | 1831 (60) | 5216 |
+| quiet_tally | model | 46 | 1205 (46) | 3120 |
+| quiet_tally | convert | 9 | 2180 (9) | 2231 |
+| quiet_tally | faults/limiter_half_fingers | 46 | 992 (46) | 1031 |
+| quiet_tally | startup | 5 | not logged | 271 |
+| quiet_tally | faults/ring_cap_doubled | 5 | not logged | 168 |
+| quiet_tally | power | 1 | not logged | 115 |
+| quiet_tally | settle | 1 | not logged | 96 |
+| quiet_tally | rgc | 45 | not logged | 6 |
+| all | | 358 | 9855 (196) | 27622 (460 minutes of analysis) |
 
-The window bench takes most of it: its 15 whole-circuit runs (three currents at five corners) each simulate 17 us of the whole circuit with the 16 MHz clock. Most of their time points fall within 4 ns of a clock edge, where the edge detector switches, and each ring edge costs several hundred more. They run with reltol 1e-3 in place of sign-off's 1e-4 (see model/window.py for the comparison), which took 39 minutes of CPU off the previous CI run (39 min 31 s and 299 minutes on commit 0f6b854). The design failure notes (run time of the whole-circuit runs) record the other attempts.
+Since the last budget was set, the model bench (20 minutes of CPU at five corners), the convert bench (36 minutes), the flow and the limiter fault, which runs the model bench again at every corner (17 minutes), have been added. The oscillator runs now also wait 4 us for the ring to settle, which doubled the osc bench. The window bench's 15 whole-circuit runs are still the largest single part (61 minutes). Sign-off starts the runs in the order of the rows, so the convert bench, whose row is our own and comes last, starts late and its three whole-circuit runs of about 12 minutes each set the end of the run.
 
 ## The sign-off tool
 
 The project needs `signoff`, the sign-off tool installed on this machine, which runs every bench and judges it against the locked rows of the specification (signoff/quiet_tally.limits.toml is an exact copy of the lock, included by signoff/quiet_tally.toml). Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that what failed stands in signoff/pending, and the configuration is not signed off.
 
-The Python model and the tests need numpy, scipy, matplotlib, pytest and the klayout module, which .ci/run installs. ngspice 45, xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT come with the machine.
+The Python model and the tests need numpy, scipy, matplotlib, pytest and the klayout module, which .ci/run installs. ngspice 45, xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts, and the IHP SG13G2 kit under $PDK_ROOT come with the machine.
+
+The cosimulated logic is built with ngspice's own Verilator shim for d_cosim, taken from ngspice's sources on this machine with one change. The shim tests each output bit with an int shift (1 << i), which wraps above bit 31, and the logic has more outputs than that (cal_n and cal_zero), so rtl/logic.mk copies the shim with 1ULL in place of 1 and checks that the change took.
 
 ## Files
 
@@ -178,9 +205,10 @@ The Python model and the tests need numpy, scipy, matplotlib, pytest and the kla
 | xschem/ | leaf schematics, the symbols of the flip-flop and the XOR, and the scripts in xschem/generate/ that write the schematics |
 | circuit/ | netlists written from xschem (marked so), and the hand-written levels qt_frontend, qt_core, qt_top and the logic's cosimulation wrapper qt_logic |
 | rtl/ | SystemVerilog logic and its cosimulation build |
-| bench/ | ngspice decks and the bench sources; bench/crossings/ holds the configuration of the crossings |
-| model/ | the Python model and the measurement code of the command benches |
+| bench/ | ngspice decks and the bench sources, the logic bench (bench/logic/) and the reset test (bench/reset/); bench/crossings/ holds the configuration of the crossings |
+| model/ | the Python model (oscillator curve, ring, edges, converter, logic's cycle model, noise) and the measurement code of the command benches |
+| flow/ | the OpenROAD flow's configuration, constraints and the script of the flow bench |
 | layout/ | Magic scripts of the drawn cells, their shared placement procedures, and the rule script |
 | signoff/ | the configurations (the converter's, and one of kind analog for each drawn cell), the locked limits, and the open items |
-| doc/ | design review, design failures, the crossings table, plots and layout views with their scripts |
-| tests/ | unit tests, the rule script's test layouts (tests/cases/) and planted faults (tests/faults/) |
+| doc/ | datasheet, design review, design failures, the crossings table, the full calibration's record, plots and layout views with their scripts |
+| tests/ | unit tests, test inputs (tests/cases/) and planted faults (tests/faults/) |

@@ -140,3 +140,7 @@ Fix: the four steering switches are minimum devices, 0.3u/0.13u. In the same ope
 ## Transistor conversion left out of the sign-off run
 The convert bench, which converts 10, 50 and 90 nA on the whole circuit with the model's words, had no row, so the sign-off run of commit 68a6fe3 did not run it ('not run, as no row uses them'). It now prints code_model_err, the largest difference between a transistor code and the model's code for the same frame, and our own row convert_agreement holds it to 1 at typical.
 
+
+## Model bench without a figure under the limiter fault
+In the CI run on a clean clone of commit 9c50387 the planted fault limiter_half_fingers was not caught. At slow_1p08V_m20C its model bench stopped with 'osc_100na: the ring gave 16 rising edges, too few to measure a settled period', so model_code had no value there and could not go from pass to fail, although the other corners read 21.5 to 27.5 LSB. With the limiter at half its width the ring runs at about 1.74 MHz at 100 nA, and each of the oscillator run's three tries timed a span meant for the 2.8 MHz guess, so no try held the periods it needed.
+Fix: a try that ends short takes its next guess from the last edges it gave. In the same fault, `signoff sim signoff/quiet_tally.toml model --corner slow_1p08V_m20C` on a copy with the patch applied then gave a value, 39.5 LSB of code error. Unit tests run the measurement on square waves at the guess, at half of it, and on a ring that never starts.
