@@ -165,7 +165,15 @@ doc/datasheet.md is the integrator's view: pins, conversion, the transfer curve,
 - count_err: the largest distance between count and predicted over the three currents (the rows count_typ and count_corners);
 - count_step_min: the smallest rise of the count from 10 to 50 nA and from 50 to 90 nA (row count_monotonic).
 
-@MAKESIM@
+On commit a2aa36e, with the netlists and the cosimulated logic already built and the machine otherwise idle but for one core running a full calibration, `make sim` took 2 min 50 s (8.8 minutes of CPU), inside the 6 minutes it should keep. The whole-circuit runs ended after 106, 141 and 169 s, and it printed:
+
+| Current | count | predicted | direct | phase |
+|---|---|---|---|---|
+| 10 nA | 8 | 8 | 8 | 0.348 |
+| 50 nA | 29 | 30 | 29 | 0.347 |
+| 90 nA | 52 | 52 | 52 | 0.675 |
+
+with count_err = 1 and count_step_min = 21. These are schematic figures: the ring runs faster on its schematic than extracted (see the side-by-side table), so the counts are higher than the CI run's 6, 23 and 40.
 
 ### Run time
 
