@@ -107,7 +107,7 @@ f at 100 nA of the whole circuit (osc bench): the extracted column is the CI run
 
 ### Crossings outside the sign-off corners
 
-`make crossings` runs the shortest bench of each block (osc, rgc, startup, settle) once at six crossings that the specification's ranges allow: slow MOS at 70 C and fast MOS at -20 C, fast and hot at the low supply, the MIM and resistors at the end opposite to the MOS corner, and vdda and vddd at opposite ends. The table that the same target writes, Crossings outside the sign-off corners, holds every figure. With the stage MIM at 4.0 um, f100 reached 3.621 MHz at ss_1p08V_70C_bcs, over the 3.6 MHz row; at 4.1 um every figure there is inside its row, f100 from 2.331 to 3.470 MHz. Those runs were made on the design of commit 0f6b854, before the selector's switches became minimum devices and before the oscillator runs were timed after the ring had settled, and have not been made again since.
+`make crossings` runs the shortest bench of each block (osc, rgc, startup, settle) once at six crossings that the specification's ranges allow: slow MOS at 70 C and fast MOS at -20 C, fast and hot at the low supply, the MIM and resistors at the end opposite to the MOS corner, and vdda and vddd at opposite ends. The table that the same target writes, Crossings outside the sign-off corners, holds every figure. On commit e6efae8 every figure there is inside its row: f100 from 2.301 to 3.425 MHz, the input loop's phase margin at least 62.7 degrees (ss_1p08V_m20C_bcs), and at least 12 edges at startup. That run took 2 min 32 s (15.5 minutes of CPU).
 
 ### Power
 
