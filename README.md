@@ -177,7 +177,7 @@ with count_err = 1 and count_step_min = 21. These are schematic figures: the rin
 
 ### Run time
 
-The CI run took 48 min 2 s on 8 cores and 278 minutes of CPU (user and system time from `time`), over the 30 minutes and 200 core-minutes that CI must keep. A whole calibration on the transistors (`make full-calibration`, one ngspice process) ran beside it on one core. On a 2-core machine the same CPU time would need at least 139 minutes (278 divided by 2, an estimate, not a run), past the 120-minute stop, so the item stays in signoff/pending. The previous CI run, on commit 9c50387, took 47 min 54 s and 277 minutes, and failed because the limiter fault went uncaught (design failure notes, model bench without a figure under the limiter fault).
+The CI run took 48 min 2 s on 8 cores and 278 minutes of CPU (user and system time from `time`), over the 30 minutes and 200 core-minutes that CI must keep. A whole calibration on the transistors (`make full-calibration`, one ngspice process) ran beside it on one core. On a 2-core machine the same CPU time would need at least 139 minutes (278 divided by 2, an estimate, not a run), past the 120-minute stop, so the item stays in signoff/pending. A CI run on a clean clone of commit fbd78c6, which changed only documents, plots and the open items, ended SIGNOFF PASS with the same row values, in 45 min 33 s and 279 minutes of CPU with nothing else running. The previous CI run, on commit 9c50387, took 47 min 54 s and 277 minutes, and failed because the limiter fault went uncaught (design failure notes, model bench without a figure under the limiter fault).
 
 The table gives each bench's ngspice runs with their CPU time and with ngspice's analysis time. The runs that the model's scripts make log their own CPU time. The decks that sign-off runs itself (osc, startup, power, settle, rgc) can give only the analysis time, which counts the time a run waits for a core, so it adds up to more than the machine gave. The flow, the logic bench, the reset test and the layout checks make no ngspice run and are not in the table; the flow took 400 s of wall time on 2 cores.
 
