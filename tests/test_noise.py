@@ -1,7 +1,5 @@
 """Frame noise from a .noise spectrum, and the reading of ngspice's raw file."""
 
-from pathlib import Path
-
 import numpy as np
 import pytest
 from scipy.special import sici
@@ -9,7 +7,47 @@ from scipy.special import sici
 from model import noise
 from model.edges import MeasureError
 
-CASE = Path(__file__).resolve().parent / "cases" / "noise_white.raw"
+# The typed case: a raw file of ngspice's .noise in ASCII, white noise with a gain of 0.8 from the
+# sensor current, the same values at each of eight frequencies
+CASE_VARIABLES = [
+    ("frequency", "frequency grid=3", None),
+    ("inoise_spectrum", "current^2-density", "6.266748000000000e-26"),
+    ("onoise_n.xfront.xmirror.xm3.nsg13_lv_nmos", "voltage^2-density", "1.000000000000000e-26"),
+    ("onoise_n.xfront.xmirror.xm3.nsg13_lv_nmos_flicker", "voltage^2-density", "0.000000000000000e+00"),
+    ("onoise_n.xfront.xmirror.xm3.nsg13_lv_nmos_flicker", "voltage^2-density", "0.000000000000000e+00"),
+    ("onoise_n.xfront.xmirror.xm3.nsg13_lv_nmos_idid", "voltage^2-density", "1.000000000000000e-26"),
+    ("onoise_n.xfront.xrgc_sens.xm1.nsg13_lv_nmos", "voltage^2-density", "3.000000000000000e-26"),
+    ("onoise_n.xfront.xrgc_sens.xm1.nsg13_lv_nmos_idid", "voltage^2-density", "3.000000000000000e-26"),
+    ("onoise_r.xsensor.rsens", "voltage^2-density", "1.060869000000000e-28"),
+    ("onoise_r.xsensor.rsens_thermal", "voltage^2-density", "1.060869000000000e-28"),
+    ("onoise_r.xsensor.rsens_1overf", "voltage^2-density", "0.000000000000000e+00"),
+    ("onoise_r.xibias.rref", "voltage^2-density", "1.000000000000000e-30"),
+    ("onoise_r.xibias.rref_thermal", "voltage^2-density", "1.000000000000000e-30"),
+    ("onoise_r.xical.rref", "voltage^2-density", "1.000000000000000e-33"),
+    ("onoise_r.xical.rref_thermal", "voltage^2-density", "1.000000000000000e-33"),
+    ("onoise_n.xfront.xrgain_s.nr1", "voltage^2-density", "1.000000000000000e-31"),
+    ("onoise_n.xfront.xrgain_s.nr1_body thermal noise", "voltage^2-density", "1.000000000000000e-31"),
+    ("onoise_spectrum", "voltage^2-density", "4.010719000000000e-26"),
+]
+
+
+def case_text():
+    lines = ["Title: * white iosc noise with a gain of 0.8 from the sensor current", "Date: none",
+             "Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz", "Flags: real",
+             f"No. Variables: {len(CASE_VARIABLES)}", "No. Points: 8", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind, _) in enumerate(CASE_VARIABLES)]
+    lines.append("Values:")
+    for point in range(8):
+        lines.append(f" {point}\t{10.0 ** point:.15e}")
+        lines += [f"\t{value}" for _, _, value in CASE_VARIABLES[1:]]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def case(tmp_path):
+    path = tmp_path / "noise_white.raw"
+    path.write_text(case_text())
+    return path
 FRAME = 700 * noise.CLOCK
 BAND = np.geomspace(1.0, 10e6, 141)
 
@@ -113,8 +151,8 @@ def test_contributors_are_weighted_by_the_frame():
 
 # reading ngspice's raw file
 
-def test_typed_case_reads_to_its_known_answer():
-    case = noise.read_spectrum(CASE)
+def test_typed_case_reads_to_its_known_answer(case):
+    case = noise.read_spectrum(case)
     assert list(case.devices) == ["n.xfront.xmirror.xm3.nsg13_lv_nmos", "n.xfront.xrgc_sens.xm1.nsg13_lv_nmos",
                                   "r.xsensor.rsens", "r.xibias.rref", "r.xical.rref", "n.xfront.xrgain_s.nr1"]
     assert case.gain == pytest.approx(np.full(8, 0.8), rel=1e-6, abs=0)
@@ -126,7 +164,7 @@ def test_typed_case_reads_to_its_known_answer():
 
 
 def edited(tmp_path, old, new, count=1):
-    text = CASE.read_text()
+    text = case_text()
     assert old in text
     path = tmp_path / "edited.raw"
     path.write_text(text.replace(old, new, count))
@@ -135,7 +173,7 @@ def edited(tmp_path, old, new, count=1):
 
 def with_values(tmp_path, variable, value):
     """The case with one variable set to value at all eight points (18 lines a point, frequency first)."""
-    lines = CASE.read_text().splitlines()
+    lines = case_text().splitlines()
     start = lines.index("Values:") + 1
     for point in range(8):
         lines[start + 18 * point + variable] = f"\t{value}"
@@ -168,7 +206,7 @@ def test_garbled_files_fail(tmp_path, old, new):
 
 def test_a_truncated_file_fails(tmp_path):
     path = tmp_path / "short.raw"
-    path.write_text("\n".join(CASE.read_text().splitlines()[:-3]) + "\n")
+    path.write_text("\n".join(case_text().splitlines()[:-3]) + "\n")
     with pytest.raises(MeasureError):
         noise.read_spectrum(path)
 
@@ -192,8 +230,8 @@ def test_a_missing_resistor_fails(tmp_path):
         noise.check_resistors(case, 27.0)
 
 
-def test_a_sensor_resistor_of_the_wrong_size_fails():
-    case = noise.read_spectrum(CASE)
+def test_a_sensor_resistor_of_the_wrong_size_fails(case):
+    case = noise.read_spectrum(case)
     # the same figures read as if simulated at 70 C are 12.5 % under 4kT/R
     with pytest.raises(MeasureError, match="rsens"):
         noise.check_resistors(case, 70.0)
