@@ -177,26 +177,26 @@ with count_err = 1 and count_step_min = 21. These are schematic figures: the rin
 
 ### Run time
 
-The CI run took 48 min 2 s on 8 cores and 278 minutes of CPU (user and system time from `time`), over the 30 minutes and 200 core-minutes that CI must keep. A whole calibration on the transistors (`make full-calibration`, one ngspice process) ran beside it on one core. On a 2-core machine the same CPU time would need at least 139 minutes (278 divided by 2, an estimate, not a run), past the 120-minute stop, so the item stays in signoff/pending. A CI run on a clean clone of commit fbd78c6, which changed only documents, plots and the open items, ended SIGNOFF PASS with the same row values, in 45 min 33 s and 279 minutes of CPU with nothing else running. The previous CI run, on commit 9c50387, took 47 min 54 s and 277 minutes, and failed because the limiter fault went uncaught (design failure notes, model bench without a figure under the limiter fault).
+The last whole CI run, on a clean clone of commit fbd78c6 (which changed only documents, plots and the open items after the CI run above, and ended SIGNOFF PASS with the same row values), took 45 min 33 s on 8 cores with nothing else running, and 279 minutes of CPU (user and system time from `time`). That is over the 30 minutes and 200 core-minutes that CI must keep. On a 2-core machine the same CPU time would need at least 140 minutes (279 divided by 2, an estimate, not a run), past the 120-minute stop, so the item stays in signoff/pending. The CI run on commit c5478b5 took 48 min 2 s and 278 minutes with a full calibration running beside it on one core. The one before, on commit 9c50387, took 47 min 54 s and 277 minutes and failed because the limiter fault went uncaught (design failure notes, model bench without a figure under the limiter fault).
 
-The table gives each bench's ngspice runs with their CPU time and with ngspice's analysis time. The runs that the model's scripts make log their own CPU time. The decks that sign-off runs itself (osc, startup, power, settle, rgc) can give only the analysis time, which counts the time a run waits for a core, so it adds up to more than the machine gave. The flow, the logic bench, the reset test and the layout checks make no ngspice run and are not in the table; the flow took 400 s of wall time on 2 cores.
+The table gives each bench's ngspice runs in the run on fbd78c6, with their CPU time and with ngspice's analysis time. The runs that the model's scripts make log their own CPU time. The decks that sign-off runs itself (osc, startup, power, settle, rgc) can give only the analysis time, which counts the time a run waits for a core, so it adds up to more than the machine gave. The flow, the logic bench, the reset test and the layout checks make no ngspice run and are not in the table; the flow took 408 s of wall time on 2 cores.
 
 | Configuration | Bench | Runs | CPU s (runs timed) | Analysis s |
 |---|---|---|---|---|
-| quiet_tally | window | 35 | 3647 (35) | 8583 |
-| quiet_tally | osc | 105 | not logged | 6786 |
-| quiet_tally | osc_lin | 60 | 1831 (60) | 5216 |
-| quiet_tally | model | 46 | 1205 (46) | 3120 |
-| quiet_tally | convert | 9 | 2180 (9) | 2231 |
-| quiet_tally | faults/limiter_half_fingers | 46 | 992 (46) | 1031 |
-| quiet_tally | startup | 5 | not logged | 271 |
-| quiet_tally | faults/ring_cap_doubled | 5 | not logged | 168 |
-| quiet_tally | power | 1 | not logged | 115 |
-| quiet_tally | settle | 1 | not logged | 96 |
+| quiet_tally | window | 35 | 3713 (35) | 8283 |
+| quiet_tally | osc | 105 | not logged | 6191 |
+| quiet_tally | osc_lin | 60 | 1657 (60) | 4221 |
+| quiet_tally | model | 46 | 1166 (46) | 2646 |
+| quiet_tally | convert | 9 | 2273 (9) | 2315 |
+| quiet_tally | faults/limiter_half_fingers | 46 | 947 (46) | 939 |
+| quiet_tally | startup | 5 | not logged | 292 |
+| quiet_tally | faults/ring_cap_doubled | 5 | not logged | 149 |
+| quiet_tally | power | 1 | not logged | 144 |
+| quiet_tally | settle | 1 | not logged | 99 |
 | quiet_tally | rgc | 45 | not logged | 6 |
-| all | | 358 | 9855 (196) | 27622 (460 minutes of analysis) |
+| all | | 358 | 9756 (196) | 25288 (421 minutes of analysis) |
 
-Since the last budget was set, the model bench (20 minutes of CPU at five corners), the convert bench (36 minutes), the flow and the limiter fault, which runs the model bench again at every corner (17 minutes), have been added. The oscillator runs now also wait 4 us for the ring to settle, which doubled the osc bench. The window bench's 15 whole-circuit runs are still the largest single part (61 minutes). Sign-off starts the runs in the order of the rows, so the convert bench, whose row is our own and comes last, starts late and its three whole-circuit runs of about 12 minutes each set the end of the run.
+Since the last budget was set, the model bench (19 minutes of CPU at five corners), the convert bench (38 minutes), the flow and the limiter fault, which runs the model bench again at every corner (16 minutes), have been added. The oscillator runs now also wait 4 us for the ring to settle, which doubled the osc bench. The window bench's 15 whole-circuit runs are still the largest single part (62 minutes). Sign-off starts the runs in the order of the rows, so the convert bench, whose row is our own and comes last, starts late and its three whole-circuit runs of about 12 minutes each set the end of the run.
 
 ## The sign-off tool
 
