@@ -35,10 +35,10 @@ def read_values(path):
 
 
 def specification():
-    """Rows in the order of the locked limits, then our own, each with its figure, bounds and unit."""
+    """Rows in the order of the locked limits, then our own, each with its figure, bounds, unit and source."""
     rows = []
-    for name in ["signoff/quiet_tally.limits.toml", "signoff/quiet_tally.toml"]:
-        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    for name, source in [("signoff/quiet_tally.limits.toml", "specification"), ("signoff/quiet_tally.toml", "own row")]:
+        rows += [dict(row, source=source) for row in tomllib.loads((ROOT / name).read_text()).get("spec", [])]
     return rows
 
 
@@ -74,7 +74,7 @@ def main():
         corners = {where: value for row in nominal for where, value in extracted.get(row["name"], []) if " " not in where}
         sketch = [value for row in nominal for where, value in schematic.get(row["name"], []) if where == TYPICAL][:1]
         samples = [value for row in spread for where, value in extracted.get(row["name"], []) if "sample" in where]
-        kind = "stretch" if main_row.get("stretch") else "own row" if main_row in rows[len(rows) - own_count():] else "specification"
+        kind = "stretch" if main_row.get("stretch") else main_row["source"]
         print(line(main_row["about"], f"limit ({kind})", main_row.get("min"), None, main_row.get("max"), unit))
         if sketch:
             print(line("", "schematic, typical", None, sketch[0], None, unit))
@@ -86,10 +86,6 @@ def main():
         if samples:
             print(line("", f"extracted, {len(samples)} mismatch samples", min(samples), statistics.mean(samples),
                        max(samples), unit))
-
-
-def own_count():
-    return len(tomllib.loads((ROOT / "signoff/quiet_tally.toml").read_text()).get("spec", []))
 
 
 if __name__ == "__main__":

@@ -10,8 +10,9 @@ from schematic import Sheet  # noqa: E402
 VDD, IS, IR, E, P1, P2, OUT, N1, N2, H, X, SEL_R, PRESET, VSS = \
     0, 40, 70, 100, 170, 260, 330, 400, 490, 560, 590, 620, 650, 690
 SMALL_P, SMALL_N = ("0.6u", "0.13u"), ("0.3u", "0.13u")
-# The steering switches are minimum devices. At fast_1p32V_70C a 1u/0.5u switch passed 0.9 nA of gate
-# leakage into x when on and leaked 0.5 nA out of x when off, which a few kOhm of on-resistance never costs.
+# The steering switches are minimum devices, since their on-resistance costs nothing at these currents.
+# At fast_1p32V_70C the gate leakage of the switch that is on and the leakage of the one that is off put
+# the sensor at zero input 1.1 nA above the open input with 1u/0.5u switches, and 0.3 nA with these.
 SWITCH, SERIES = ("0.3u", "0.13u"), ("1u", "0.13u")
 
 d = Sheet("selector.py", "vdda", VDD, VSS)
