@@ -12,8 +12,10 @@ vcm vcm 0 0.6
 xsensor vcm sens qt_sensor iin={iin}
 xical vcm ical qt_reference iref=80n
 xibias vcm ibias qt_reference iref=100n
-* the clock is held, so the edge detector loads the restorer without adding time points
-vclk clk 0 0
+* The clock is held high: the first flip-flop's master is then shut, so the restorer drives only its
+* input switch, as it does in every clock's high half. Held low, the master follows each ring edge and
+* the run took 23 % longer for the same f100 to 0.01 % (typ_1p20V_27C, extracted core).
+vclk clk 0 {vddd}
 ven osc_en 0 pwl(0 0 0.2u 0 0.201u {vddd})
 * preset stays low, so the operating point starts the front end settled at its input current
 vpreset preset 0 0
@@ -23,9 +25,10 @@ vhalf half 0 {vddd/2}
 
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
-* The ring's first switching pulls pb down by about 6 mV, which recovers with a time constant of about
-* 1.5 us, so the period starts 11 % short and settles within 0.1 % only about 4 us after enable
-* (typ_1p20V_27C). Timing starts 4 us after enable, and three periods still fit a ring as slow as 2 MHz.
+* The ring's first switching pulls pb down by about 8 mV, which recovers with a time constant of about
+* 0.8 us, so the first period is 9 % short and the period settles within 0.1 % only about 4 us after
+* enable (typ_1p20V_27C, extracted ring). Timing starts 4 us after enable, and three periods from the first rise still
+* fit by 6.15 us a ring as slow as 2.05 MHz, under the 2.2 MHz that osc_f100 allows.
 * Some mismatch samples at the slow corners find no operating point from scratch (gmin and source
 * stepping fail), and the front end then starts far from its level, so the pins and X start there.
 .nodeset v(sens)=0.6 v(ical)=0.6 v(xcore.xfront.x)=0.3 v(xcore.xfront.is)=0.3 v(xcore.xfront.ir)=0.3
@@ -34,7 +37,7 @@ xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
 * The whole run keeps sign-off's tolerances. A looser reltol while the ring settled took a quarter off,
 * but stalled 3 to 6 of the 100 mismatch runs with a timestep too small.
-.tran 2n 6.4u
+.tran 2n 6.15u
 .control
 set num_threads=1
 save v(xcore.restored) v(half)

@@ -46,7 +46,8 @@ def core_deck(setting, iin, stop, clock=True, save="v(xcore.restored)", table="r
     sel picks what feeds node X: the sensor, the calibration reference, or neither (open).
     """
     sel_s, sel_r = {"sensor": ("{vddd}", "0"), "reference": ("0", "{vddd}"), "open": ("0", "0")}[sel]
-    clk = "vclk clk 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)" if clock else "vclk clk 0 0"
+    # a held clock stays high, so the first flip-flop's master is shut and the restorer drives only its input switch
+    clk = "vclk clk 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)" if clock else "vclk clk 0 {vddd}"
     return f"""
 .include "{sim.local_copy(setting, "qt_core.spice")}"
 {sources(iin)}

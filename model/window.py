@@ -31,7 +31,11 @@ MAX_STEP = 2e-9
 # within one edge of the 1e-4 runs (8, 29, 52 against 7, 29, 52, the 10 nA frame opening right at a ring
 # edge) and predicted stayed 8, 29, 52, while the runs took 36 to 39 % less time. A charge tolerance of
 # 1e-15 as well put a double pulse into the edge detector at 90 nA, so chgtol stays at sign-off's value.
-WHOLE_OPTIONS = ".option reltol=1e-3"
+# ngspice cuts the truncation tolerance trtol from 7 to 1 in any run that holds an XSPICE 'A' device, which
+# the cosimulated logic's bridges are. xtrtol sets it back to the 7 of every other run: a 3 us run of the
+# whole circuit (typ_1p20V_27C, extracted core) then took 4547 time points and 13 s in place of 8990 and 32 s,
+# the points no longer crowding at the clock's edges.
+WHOLE_OPTIONS = ".option reltol=1e-3 xtrtol=7"
 
 
 def bits(value, width, prefix, later=None, at=0.0):
