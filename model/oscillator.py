@@ -10,13 +10,14 @@ PEDESTAL_GUESS = 4e-9
 # the model's grid brackets 10, 50 and 90 nA and leaves out 50 nA, where it is compared with a direct run
 GRID = [10e-9, 30e-9, 70e-9, 100e-9]
 F100_GUESS = 2.8e6
-ENABLE = 0.2e-6
-# After enable the ring's first switching pulls pb down by about 6 mV, and pb recovers with a time
-# constant of about 1.5 us. The period is 11 % short at first and takes about 14 periods at 100 nA
-# (4 us) to settle within 0.1 % (typ_1p20V_27C). At 10 nA it is 0.35 % short in the fourth period and
-# 0.09 % in the fifth, which is 0.03 % of full scale, so timing starts after SETTLE or SETTLE_PERIODS,
-# whichever is later, and a slow ring is timed over fewer periods.
-SETTLE = 4e-6
+# The ring runs from the start, from stage 1's capacitor held empty in the operating point. Enabled by an
+# edge instead, its first switching pulled pb down by about 8 mV, which recovered with a time constant of
+# about 0.8 us, so the first period was 9 % short and the period took about 4 us to settle within 0.1 %
+# (typ_1p20V_27C, extracted core, 100 nA). Started with the capacitor empty, the first period at 100 nA is
+# 0.6 to 5.7 % short, and three periods from the first rise after 3.6 us are within 0.05 % of the period at
+# 7 us at all five corners (the osc deck's note). A slow ring takes SETTLE_PERIODS as well, so timing starts
+# after SETTLE or SETTLE_PERIODS, whichever is later, and a slow ring is timed over fewer periods.
+SETTLE = 3.6e-6
 SETTLE_PERIODS = 3
 PERIODS = 3
 SLOW_PERIODS = 2
@@ -41,7 +42,7 @@ xibias vcm ibias qt_reference iref=100n"""
 
 def core_deck(setting, iin, stop, clock=True, save="v(xcore.restored)", table="restored.dat", extra="",
               step=2e-9, sel="sensor"):
-    """Front end, ring, restorer and edge detector with the bench's sources, enabled at ENABLE.
+    """Front end, ring, restorer and edge detector with the bench's sources, the ring running from the start.
 
     sel picks what feeds node X: the sensor, the calibration reference, or neither (open).
     """
@@ -52,7 +53,8 @@ def core_deck(setting, iin, stop, clock=True, save="v(xcore.restored)", table="r
 .include "{sim.local_copy(setting, "qt_core.spice")}"
 {sources(iin)}
 {clk}
-ven osc_en 0 pulse(0 {{vddd}} {ENABLE:.6g} 1n 1n 1 2)
+ven osc_en 0 {{vddd}}
+.ic v(xcore.xring.n1)=0
 vpreset preset 0 0
 vsel_s sel_s 0 {sel_s}
 vsel_r sel_r 0 {sel_r}
@@ -84,7 +86,7 @@ def measure(setting, current, periods=None, clock=False, name=None, sel="sensor"
     feed = {"sensor": current, "reference": 80e-9, "open": 0.0}[sel]
     periods = periods or (SLOW_PERIODS if feed < SLOW else PERIODS)
     guess = F100_GUESS * (feed + PEDESTAL_GUESS) / (100e-9 + PEDESTAL_GUESS)
-    settled = ENABLE + max(SETTLE, 1.2 * SETTLE_PERIODS / guess)
+    settled = max(SETTLE, 1.2 * SETTLE_PERIODS / guess)
     stop = settled + 1.3 * (periods + 1) / guess
     name = name or (f"osc_{current * 1e9:g}na" if sel == "sensor" else f"osc_{sel}")
     setting = sim.worker(setting, name)
@@ -104,7 +106,7 @@ def measure(setting, current, periods=None, clock=False, name=None, sel="sensor"
         if rising.size >= 2:
             last = rising[-min(rising.size, 4):]
             guess = min(guess, (last.size - 1) / (last[-1] - last[0]))
-        settled = max(settled + (SETTLE_PERIODS + 1) / guess, ENABLE + max(SETTLE, 1.2 * SETTLE_PERIODS / guess))
+        settled = max(settled + (SETTLE_PERIODS + 1) / guess, SETTLE, 1.2 * SETTLE_PERIODS / guess)
         stop = settled + 1.3 * (periods + 1) / guess
     raise sim.SimulationError(f"{name}: the ring gave {rising.size} rising edges, too few to measure a settled period")
 

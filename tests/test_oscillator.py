@@ -52,8 +52,9 @@ def fake_ring(monkeypatch, tmp_path, frequency):
 
     def read_table(path, columns):
         time = np.linspace(0, stops[-1], 40001)
-        phase = (time - oscillator.ENABLE) * frequency
-        return time, (np.where((time > oscillator.ENABLE) & (phase % 1 < 0.5), 1.2, 0.0),)
+        # the ring runs from the start, its first rise a quarter period in
+        phase = time * frequency - 0.25
+        return time, (np.where((phase > 0) & (phase % 1 < 0.5), 1.2, 0.0),)
 
     monkeypatch.setattr(sim, "run", run)
     monkeypatch.setattr(sim, "worker", lambda setting, name: setting)
