@@ -126,12 +126,15 @@ Attempt 1: start each whole-circuit run with node X and pb at the levels of an o
 Attempt 2, kept: reltol 1e-3 in the whole-circuit runs alone, the oscillator runs of the model's curve keeping 1e-4. In `make sim` the counts came out 8, 29 and 52 against predictions of 8, 29 and 52 (7, 29 and 52 with 1e-4, the 10 nA frame opening right at a ring edge), and the runs took 235, 298 and 389 s. The CI run on a clean clone of commit 13bc7ec then took 30 min 37 s and 228 minutes of CPU, with count_err at most 1 at every corner.
 Attempt 3: chgtol 1e-15 on top of attempt 2 cut the runs to 178, 238 and 287 s, but at 90 nA the logic strobed 255: the edge detector gave two pulses on consecutive clocks, which the logic takes as an over-range, so chgtol stays at 1e-16.
 Still open, 37 s and 28 core-minutes over. The next step is to split the whole-circuit cost, for example by running the 10 nA case, which the clock dominates, with a shorter settling frame once X starts at its level, and to look at why a ring edge costs several hundred time points.
+Attempt 4, kept: ngspice cuts the truncation tolerance trtol from 7 to 1 in any run that holds an XSPICE 'A' device, and the cosimulated logic's bridges are such devices; its log says 'Reducing trtol to 1 for xspice 'A' devices'. Probes of 3 us of the window bench's 10 nA deck at typ_1p20V_27C (extracted core, each alone on a core): as it stood, 8990 time points and 31.8 s; without the logic, 4562 points and 16.2 s; with one adc_bridge on a static node and no other logic, 31.5 s; with `.option xtrtol=7`, which sets trtol back to 7, 4547 points and 13.4 s; with xtrtol 7 and sign-off's reltol of 1e-4, 34.8 s. The bridges' and d_cosim's delays (1 ps against 100 ps) and the clock's edges (0.1 ns against 1 ns) changed nothing that mattered. The whole-circuit runs now take `.option reltol=1e-3 xtrtol=7`, the same trtol as every run without the logic. In `signoff sim signoff/quiet_tally.toml window --corner typ_1p20V_27C` the whole-circuit runs took 61, 72 and 86 s in place of 129, 156 and 185 s, the counts stayed 6, 23 and 40 against predictions of 7, 23 and 40, and the ring's phase at the frame's start moved by at most 0.006 of a half period (1.0072, 0.8158 and 0.9170 against 1.008, 0.8175 and 0.9225). The convert bench at typ_1p20V_27C took 18 minutes of CPU in place of 38, with codes 26, 128 and 230 against the model's 27, 129 and 230.
+Attempt 5, a probe not kept: chgtol 1e-15 in the osc deck, with sign-off's reltol of 1e-4 throughout. At typ_1p20V_27C its 21 runs took 18 % less CPU, but one of the 20 mismatch samples stalled with a timestep too small at slow_1p08V_m20C (node ical, 1.07 us) and one at slow_1p32V_m20C (node sens, 1.66 us), so the osc deck keeps chgtol 1e-16.
 
 
 ## Oscillator frequency read before the ring had settled
 Every frequency of the oscillator benches was timed from about 1 us after enable. A 12 us run of the ring at typ_1p20V_27C (schematic core, 100, 50 and 10 nA, each period printed) shows why that is too early: the ring's first switching pulls pb down by about 6 mV, and pb climbs back with a time constant of about 1.5 us. The first period is 11 % short, and the period comes within 0.1 % of its final value only after about 14 periods at 100 nA (4 us), 9 at 50 nA (5 us) and 5 at 10 nA (10 us). The osc deck on the extracted core read 2.759 MHz at typ_1p20V_27C timed from 1 us after enable and 2.713 MHz from 6 us, so f100, its mismatch spread and the model's curve all read 1 to 3 % high, by an amount that changes with current and so bends the linearity figure as well. The converter itself runs the ring without a stop, so the settled frequency is the one that counts.
 Fix: the osc deck times three periods from 4.2 us after enable, and the command benches from 4 us or three periods after enable, whichever is later. The command benches take chgtol 1e-15, which moved f100 by 0.005 % on the extracted core at typ_1p20V_27C (a 3.2 us run, 2.75909 against 2.75896 MHz) and pays for about a third of the longer runs. A looser reltol while the ring settles (1e-3 until 1 us before timing, then 1e-4) left f 0.2 % high at 50 nA in the command benches, so they keep 1e-4 throughout. The osc deck, which runs only at 100 nA, kept it for a while: reltol 1e-3 up to 3.2 us, then 1e-4, gave 2.71465 against 2.71350 MHz with 1e-4 throughout (0.04 %) in 41 s instead of 55 s (extracted core, typ_1p20V_27C), but it stalled mismatch runs (below). The window bench's first frame is 64 clocks (4 us) instead of 128, since the counted frame now needs only the ring's settling before it.
 The osc deck first took chgtol 1e-15 as well. In a whole sign-off run of commit 68a6fe3, 6 of its 100 mismatch runs then stalled with a timestep too small between 0.34 and 2.5 us, all in the part at reltol 1e-3, at fast_1p08V_70C, slow_1p08V_m20C and slow_1p32V_m20C. With chgtol back at 1e-16 and reltol 1e-3 kept for the settling, the same six samples ran (2.225 to 3.138 MHz), so the osc deck went back to sign-off's chgtol. The next run of the osc bench over its 100 mismatch runs (`signoff sim signoff/quiet_tally.toml osc --samples 20`) then stalled three other samples, at typ_1p20V_27C, slow_1p32V_m20C and fast_1p32V_70C, again in the part at reltol 1e-3. With sign-off's tolerances throughout, those three and the nominal typ_1p20V_27C run ran (2.231 to 2.714 MHz, f100 at typ_1p20V_27C 2.7141 against 2.7145 MHz), so the osc deck now keeps sign-off's tolerances for the whole run.
+Later, two changes to the oscillator runs cut their time without a change of tolerance. First, the held clock is high: held low, the first flip-flop's master latch followed every ring edge and the run took 23 % longer (osc deck at typ_1p20V_27C, extracted core: 45.1 s against 36.8 s alone on a core, f100 2.71401 against 2.71410 MHz). Second, the ring runs from the start, with stage 1's capacitor held empty in the operating point, in place of an enable edge at 0.2 us. 8 us runs of the osc deck at the five corners (nominal extracted core, each period printed) show why: after an enable edge the first period is 4.7 to 12.0 % short, and three periods from the first rise after 4.2 us are within 0.05 % of the period at 7 us; from the emptied capacitor the first period is 0.6 to 5.7 % short, and three periods from the first rise after 3.6 us are within 0.05 % as well. The osc deck now times from 3.6 us and ends at 5.55 us, the command benches' runs settle for 3.6 us or three periods, and at 30 nA at slow_1p08V_m20C, where a 20 us run settles to 0.92660 MHz, the command bench now reads 0.92670 MHz against 0.92747 MHz before, since three periods after an enable edge had not been enough there. The osc_lin bench at slow_1p08V_m20C then read 0.5747 % against 0.5708 %.
 
 ## Selector leakage at the hot fast corners
 The whole sign-off run of commit 68a6fe3 missed model_code and model_inl at fast_1p32V_70C alone: 3.5 LSB at 50 nA against 3, and 2.07 LSB against 2. The model's systematic error there was 2.4 LSB, against 1.3 to 1.6 LSB at the other corners. Two effects at 70 C on fast devices caused it. The reference read 0.6 % slow against the sensor path at 80 nA (1.0 % at fast_1p08V_70C), so the calibrated gain was off, and the osc_lin runs put the sensor path at zero input 0.9 nA above the open input that sets Z. Operating points of the osc deck with a 0 V source in each branch at node X (fast_1p32V_70C, ring stopped) traced both to the 1u/0.5u steering switches of qt_sel. The switch that is on passes gate leakage from its gate at vdda into x, and the sensor's switch to x, while off, leaks from x into its dummy branch whenever the reference or the open input is selected. Longer switches made it worse: 0.3u/2u gave 1.86 nA between the sensor at zero and the open input.
@@ -148,4 +151,5 @@ Fix: a try that ends short takes its next guess from the last edges it gave. In 
 ## Full calibration on transistors stalls
 `make full-calibration` on commit b407e96 (typ_1p20V_27C, every block from its schematic, the logic cosimulated, reltol 1e-3 and a 10 ns step limit) did not reach the end of the calibration. The first run stopped at 0.274 ms with a timestep too small at sens, after 4170 s of analysis, and the run made again with the Gear method stopped at 0.244 ms with a timestep too small at ibias, after 8112 s. Both stops fall inside the third trial of the search, some 0.25 ms into a calibration that the model puts at about 0.6 ms on the schematic (N = 598), and cal_busy was still high. Both were made while a CI run and other benches shared the machine. doc/full_calibration.md records the failure as the script wrote it.
 The cause is not found yet. Both nodes are high-impedance nodes of the front end (sens with the sensor's 1 nF, ibias with its reference), and the same nodes never stalled in the 64 to 850-clock runs of the window and convert benches. The next attempts are sign-off's reltol of 1e-4 in this run alone, and starting a run from the operating point that the last one reached, so that a stall no longer costs the whole run. At the rate of these runs, on a loaded machine, each millisecond of the whole circuit took 4.2 hours (first run) and 9.2 hours (Gear).
+Attempt 3: with xtrtol 7 (the note on the run time of the whole-circuit runs), on commit 4bf8f2c, the run stalled with a timestep too small 4.56 us in, under the trapezoidal method and again under Gear, within three minutes. The window and convert benches, which never stalled, use a 2 ns step limit in place of this run's 10 ns, as the note on the transient stalls found, so the full calibration now takes the window bench's step limit.
 
