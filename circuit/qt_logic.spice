@@ -12,7 +12,7 @@
 * input bridges
 ain_clk [%vd(clk vss)] [d_clk] qt_logic_in
 ain_rst_n [%vd(rst_n vss)] [d_rst_n] qt_logic_in
-ain_edge [%vd(edge vss)] [d_edge] qt_logic_in
+ain_edge [%vd(edge vss)] [d_edge] qt_logic_edge
 ain_cal_req [%vd(cal_req vss)] [d_cal_req] qt_logic_in
 ain_trim_load [%vd(trim_load vss)] [d_trim_load] qt_logic_in
 ain_trim_n9 [%vd(trim_n9 vss)] [d_trim_n9] qt_logic_in
@@ -96,6 +96,11 @@ aout_cal_zero0 [d_cal_zero0] [%vd(cal_zero0 vss)] qt_logic_out
 * The vector order matches the wrapper: the first node is the top bit.
 .model qt_logic_core d_cosim simulation="$ROOT/build/cosim/qt_logic_cosim.so" delay=100p
 .model qt_logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
+* The edge detector's output changes a clock-to-output delay after each clock edge, and the logic's
+* flip-flops take it at the next one. Its bridge holds each change back 5 ns, so the logic always takes the
+* value from before its own clock edge: the clock bridge fires only at the first time point past the clock's
+* crossing, which can fall after the edge detector has switched.
+.model qt_logic_edge adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=5n fall_delay=5n
 .model qt_logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 + t_rise=100p t_fall=100p input_load=1f
 .ends

@@ -32,10 +32,11 @@ MAX_STEP = 2e-9
 # edge) and predicted stayed 8, 29, 52, while the runs took 36 to 39 % less time. A charge tolerance of
 # 1e-15 as well put a double pulse into the edge detector at 90 nA, so chgtol stays at sign-off's value.
 # ngspice cuts the truncation tolerance trtol from 7 to 1 in any run that holds an XSPICE 'A' device, which
-# the cosimulated logic's bridges are. xtrtol sets it back to the 7 of every other run: a 3 us run of the
-# whole circuit (typ_1p20V_27C, extracted core) then took 4547 time points and 13 s in place of 8990 and 32 s,
-# the points no longer crowding at the clock's edges.
-WHOLE_OPTIONS = ".option reltol=1e-3 xtrtol=7"
+# the cosimulated logic's bridges are, and these runs keep it there. With xtrtol 7 a 12.8 us run took half the
+# time, but it stepped over restored edges in single steps of about 1 ns, the trapezoidal rule overshot, and
+# the edge detector's slave latch flipped while its clock was low: on the schematic at typ_1p20V_27C the logic
+# read 255 at 10 and 90 nA (design failure notes, run time of the whole-circuit runs).
+WHOLE_OPTIONS = ".option reltol=1e-3"
 
 
 def bits(value, width, prefix, later=None, at=0.0):
