@@ -122,7 +122,7 @@ The first cut was read as at a design review: netlists, benches, the open items 
    * - RV-3
      - CI took 77 minutes on 8 cores, mostly 100 mismatch runs of osc at about 2 minutes each and the whole-circuit runs of window. A 2-core machine would pass the 120-minute limit.
      - serious
-     - The osc and startup decks hold the clock (the edge detector still loads the restorer) and time three periods after the first, the model's oscillator runs skip one period and time three to five, and the command benches run their simulations side by side, each in its own folder, and reuse a deck that already ran. The window bench's whole-circuit runs take reltol 1e-3, with the same counts within one edge at typ_1p20V_27C. Not met: the CI run on a clean clone of commit 13bc7ec took 30 min 37 s on 8 cores and 228 minutes of CPU, against 30 minutes and 200 core-minutes (39 min 31 s and 299 minutes before the tolerance change), because those 15 runs still take most of it (the design failure notes, run time of the whole-circuit runs).
+     - The osc and startup decks hold the clock high (the edge detector still loads the restorer, its first latch shut), the oscillator runs start the ring from stage 1's capacitor held empty and time it once settled, and the command benches run their simulations side by side, each in its own folder. The window and convert benches' whole-circuit runs take reltol 1e-3; xtrtol 7, which keeps ngspice's trtol at 7 beside the logic's XSPICE bridges, halved them but miscounted on the schematic, so they keep trtol at 1. Not met: the CI run on a clean clone of commit 092cdd2 took 40 min 52 s on 8 cores and 247 minutes of CPU, against 30 minutes and 200 core-minutes (45 min 33 s and 279 minutes on commit fbd78c6, 77 minutes at this review); it stays in signoff/pending (the design failure notes, run time of the whole-circuit runs).
      - the README's table of runs and analysis seconds per bench, from the last whole CI run
    * - RV-4
      - The typed-out leaf schematics are grids of unconnected devices joined by labels, so their topology can't be read.
@@ -167,7 +167,7 @@ The first cut was read as at a design review: netlists, benches, the open items 
    * - RV-12
      - make sim took 29 minutes with nothing printed for 12, and the README left its figures and results folder unexplained.
      - minor
-     - make sim runs its nine simulations side by side and prints each as it starts and ends, and the README explains every figure and where the runs go. Not met: on the idle 8-core machine its simulations took 6 min 31 s on commit 13bc7ec against 6 minutes (10 min 12 s before the whole-circuit runs took reltol 1e-3), since its whole-circuit run at 90 nA alone takes 389 s.
+     - make sim runs its nine simulations side by side and prints each as it starts and ends, and the README explains every figure and where the runs go. Met: on commit 092cdd2 it took 3 min 0 s (8.8 minutes of CPU) with another bench running beside it, against 6 minutes; it had taken 6 min 31 s on commit 13bc7ec.
      - make sim on an idle machine (time in the README)
 
 

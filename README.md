@@ -15,20 +15,20 @@ The sensor returns to vcm through its 1 nF and 100 MOhm. Its current enters sens
 
 ## Results
 
-The figures in this section come from one whole CI run, `bash .ci/run` on a clean clone of commit c5478b5 with an empty HOME, on this machine's 8 cores (2026-12-25), called the CI run. It ended SIGNOFF PASS for every configuration. Later commits changed only documents, plots and the open items. The ring, the restorer and the edge detector are simulated from their extracted netlists; the bias, the input loops, the selector and the mirror from their schematics. Model figures come from the model bench, which runs the same netlists at each corner. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
+The figures in this section come from one whole CI run, `bash .ci/run` on a clean clone of commit 092cdd2 with an empty HOME, on this machine's 8 cores (2026-12-25), called the CI run. It ended SIGNOFF PASS for every configuration. Later commits changed only documents, plots and the open items. The ring, the restorer and the edge detector are simulated from their extracted netlists; the bias, the input loops, the selector and the mirror from their schematics. Model figures come from the model bench, which runs the same netlists at each corner. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
 
 | Figure (row) | Result | Limit | Worst at |
 |---|---|---|---|
 | Window count against the model at 10, 50 and 90 nA (count_typ) | 1 edge off, counts 6, 23, 40 against 7, 23, 40 | at most 1 | typ_1p20V_27C, at 10 nA |
-| The same at every corner (count_corners) | at most 1 edge off | at most 1 | typ_1p20V_27C (as above) and fast_1p08V_70C (26 against 27 at 50 nA, 44 against 45 at 90 nA) |
+| The same at every corner (count_corners) | at most 1 edge off | at most 1 | typ_1p20V_27C (as above) and fast_1p08V_70C (44 against 45 at 90 nA) |
 | Smallest rise of the count, 10 to 50 and 50 to 90 nA (count_monotonic) | 14 edges | at least 1 | slow_1p32V_m20C |
-| f at 100 nA (osc_f100) | 2.362 to 3.111 MHz | 2.2 to 3.6 MHz | 2.362 at slow_1p32V_m20C, 3.111 at fast_1p08V_70C |
-| f at 100 nA, 20 mismatch samples at each corner (osc_f100_mismatch) | 2.225 to 3.293 MHz | 2.2 to 3.6 MHz | 2.225 at slow_1p32V_m20C, sample 14 |
-| Deviation from the best-fit line, 2 to 100 nA (osc_linearity) | 0.154 to 0.571 % of full scale | at most 0.6 % | slow_1p08V_m20C |
+| f at 100 nA (osc_f100) | 2.362 to 3.110 MHz | 2.2 to 3.6 MHz | 2.362 at slow_1p32V_m20C, 3.110 at fast_1p08V_70C |
+| f at 100 nA, 20 mismatch samples at each corner (osc_f100_mismatch) | 2.225 to 3.292 MHz | 2.2 to 3.6 MHz | 2.225 at slow_1p32V_m20C, sample 14 |
+| Deviation from the best-fit line, 2 to 100 nA (osc_linearity) | 0.165 to 0.575 % of full scale | at most 0.6 % | slow_1p08V_m20C |
 | Code error after calibration at 10, 50 and 90 nA, worst start phase (model_code) | 1.5 to 2.5 LSB | at most 3 LSB | slow_1p08V_m20C |
-| INL after calibration (model_inl) | 0.76 to 1.66 LSB | at most 2 LSB | slow_1p08V_m20C |
+| INL after calibration (model_inl) | 0.72 to 1.65 LSB | at most 2 LSB | slow_1p08V_m20C |
 | Missing codes (model_missing_codes) | none | none | |
-| Model against a direct run, f at 50 nA (model_agreement) | at most 0.15 % | at most 1 % | slow_1p08V_m20C |
+| Model against a direct run, f at 50 nA (model_agreement) | at most 0.16 % | at most 1 % | slow_1p08V_m20C |
 | Analog supply power at 100 nA (power) | 3.82 uW | at most 4 uW | typ_1p20V_27C |
 | Input loop phase margin, least over the sensor and ical cases (input_loop_stability) | 67.0 to 68.3 degrees | at least 60 | slow_1p32V_m20C |
 | Restored edges in the 64 us after supply ramp and enable, zero input (startup) | 11 to 21 edges | at least 4 | slow_1p08V_m20C |
@@ -37,15 +37,15 @@ The figures in this section come from one whole CI run, `bash .ci/run` on a clea
 | Unknown outputs after reset, Icarus (logic_reset) | 0 | 0 | |
 | Violations after detailed routing (flow_routing) | 0 | 0 | |
 | Worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (flow_setup, flow_hold) | 36.2 ns and 0.18 ns | at least 0 | |
-| Duty cycle after the restorer at 100 nA (own row) | 47.97 to 52.02 % | 47 to 53 % | fast_1p32V_70C, slow_1p08V_m20C |
+| Duty cycle after the restorer at 100 nA (own row) | 47.96 to 52.03 % | 47 to 53 % | fast_1p32V_70C, slow_1p08V_m20C |
 | Sensor pin from vcm at 100 nA (own row) | 1.45 to 4.69 mV | at most 10 mV | fast_1p32V_70C |
 | The same over 20 mismatch samples (own row) | at most 6.90 mV | at most 10 mV | fast_1p32V_70C, sample 17 |
 | Mirror output spread at 100 nA, sigma over mean of 20 samples (own row) | 0.83 to 0.96 % | at most 1.5 % | slow_1p32V_m20C |
 | Open-frame error after a switch from the reference, preset and guard (own row) | 0.025 LSB | at most 0.1 LSB | fast_1p08V_70C |
 | Ring frequency with 1 uA and 10 uA into sens (own row overrange) | 3.42 to 5.04 MHz | at most 6 MHz | fast_1p08V_70C |
-| Whole-circuit codes with the model's words against the model's codes, 10, 50 and 90 nA (own row convert_agreement) | 1 LSB (26, 128, 229 against 27, 128, 229) | at most 1 | typ_1p20V_27C, at 10 nA |
+| Whole-circuit codes with the model's words against the model's codes, 10, 50 and 90 nA (own row convert_agreement) | 1 LSB (26, 128, 230 against 27, 129, 230) | at most 1 | typ_1p20V_27C, at 10 and 50 nA |
 
-The two stretch rows are printed and missed: the noise estimate is 0.47 to 0.60 LSB rms against 0.5, and the zero drift from -20 to 70 C is 0.58 to 3.7 LSB against 1 (see the datasheet). signoff/pending lists what is still open: the project's own figures for run time, power margin, f100 spread, the logic's power and size, and the step of N that the calibration ends on.
+The two stretch rows are printed and missed: the noise estimate is 0.47 to 0.60 LSB rms against 0.5, and the zero drift from -20 to 70 C is 0.57 to 3.7 LSB against 1 (see the datasheet). signoff/pending lists what is still open: the project's own figures for run time, power margin, f100 spread, the logic's power and size, and the step of N that the calibration ends on.
 
 f at 100 nA and its spread over the 20 mismatch samples at each corner (osc bench, same run):
 
@@ -54,14 +54,14 @@ f at 100 nA and its spread over the 20 mismatch samples at each corner (osc benc
 | typ_1p20V_27C | 2.714 MHz | 2.714 MHz | 2.569 to 2.858 MHz | 2.69 % |
 | slow_1p08V_m20C | 2.776 MHz | 2.766 MHz | 2.620 to 2.851 MHz | 2.41 % |
 | slow_1p32V_m20C | 2.362 MHz | 2.361 MHz | 2.225 to 2.481 MHz | 2.87 % |
-| fast_1p08V_70C | 3.111 MHz | 3.111 MHz | 2.946 to 3.293 MHz | 2.66 % |
-| fast_1p32V_70C | 2.571 MHz | 2.570 MHz | 2.436 to 2.732 MHz | 2.66 % |
+| fast_1p08V_70C | 3.110 MHz | 3.111 MHz | 2.947 to 3.292 MHz | 2.65 % |
+| fast_1p32V_70C | 2.572 MHz | 2.570 MHz | 2.436 to 2.732 MHz | 2.66 % |
 
 The row holds at every sample, but the spread is over the 2.5 % that the design review set for the ring's bias at four of the five corners. The single pb diode of the ring is its largest term (see the design review, review of the ring's load stage, RR-1).
 
 ![Frequency against input current at the five corners, with the deviation from the best-fit line](doc/oscillator_curve.png)
 
-The plot is drawn by doc/plot_oscillator.py from the osc_lin runs of the same CI run. The curve bows most at slow_1p08V_m20C. Every frequency is timed once the ring has settled, 4 us or three periods after enable, since the ring's first edges pull its bias node down for a few microseconds (design failure notes, oscillator frequency read before the ring had settled).
+The plot is drawn by doc/plot_oscillator.py from the osc_lin runs of the same CI run. The curve bows most at slow_1p08V_m20C. Every frequency is timed once the ring has settled, 3.6 us or three periods after its start, whichever is later. The ring runs from the start of each run, from stage 1's capacitor held empty in the operating point, because an enable edge pulls its bias node down for a few microseconds (design failure notes, oscillator frequency read before the ring had settled).
 
 ### The model, calibrated
 
@@ -69,13 +69,13 @@ The model bench calibrates the model at each corner with the logic's own search 
 
 | Corner | N, Z | Calibration, frames | Code error at 10 / 50 / 90 nA | Budget: quantisation, rounding, other | INL | DNL | Missing codes | f50 model against direct |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_27C | 784, 11.875 | 17.2 | 1.5 / 1.5 / 1.5 | 0.81, 0.25, 1.17 | 1.56 | 0.09 | 0 | 0.019 % |
-| slow_1p08V_m20C | 760, 10.375 | 12.1 | 1.5 / 2.5 / 0.5 | 0.74, 0.50, 1.51 | 1.66 | 0.07 | 0 | 0.147 % |
-| slow_1p32V_m20C | 900, 11.75 | 14.6 | 1.5 / 1.5 / 1.5 | 1.00, 0.38, 1.25 | 1.45 | 0.07 | 0 | 0.026 % |
-| fast_1p08V_70C | 696, 15.25 | 19.0 | 1.5 / 1.5 / 1.5 | 0.86, 0.38, 0.90 | 0.76 | 0.08 | 0 | 0.054 % |
-| fast_1p32V_70C | 840, 16.875 | 12.6 | 0.5 / 1.5 / 1.5 | 0.80, 0.12, 1.27 | 1.59 | 0.11 | 0 | 0.066 % |
+| typ_1p20V_27C | 786, 11.875 | 17.2 | 1.5 / 1.5 / 1.5 | 0.90, 0.25, 1.08 | 1.50 | 0.09 | 0 | 0.001 % |
+| slow_1p08V_m20C | 760, 10.375 | 12.1 | 1.5 / 2.5 / 0.5 | 0.80, 0.38, 1.32 | 1.65 | 0.07 | 0 | 0.161 % |
+| slow_1p32V_m20C | 900, 11.875 | 14.6 | 1.5 / 1.5 / 1.5 | 0.94, 0.25, 1.19 | 1.41 | 0.07 | 0 | 0.016 % |
+| fast_1p08V_70C | 696, 15.25 | 19.0 | 1.5 / 1.5 / 1.5 | 0.85, 0.38, 0.80 | 0.72 | 0.08 | 0 | 0.076 % |
+| fast_1p32V_70C | 840, 17.0 | 12.6 | 0.5 / 1.5 / 1.5 | 0.82, 0.12, 1.24 | 1.64 | 0.11 | 0 | 0.021 % |
 
-All figures in LSB except the frames and the last column. With the model's words the whole circuit (convert bench, extracted core, typ_1p20V_27C) converted 10, 50 and 90 nA to codes 26, 128 and 229, against the model's 27, 128 and 229 for the same frames. The datasheet (doc/datasheet.md) gives the transfer curve, offset and gain, raw and calibrated, and the corner table.
+All figures in LSB except the frames and the last column. With the model's words the whole circuit (convert bench, extracted core, typ_1p20V_27C) converted 10, 50 and 90 nA to codes 26, 128 and 230, against the model's 27, 129 and 230 for the same frames. The datasheet (doc/datasheet.md) gives the transfer curve, offset and gain, raw and calibrated, and the corner table.
 
 ### The logic
 
@@ -95,15 +95,15 @@ Each stage node holds a 4.1 um square MIM of 25.9 fF (an AC run of the kit's cap
 
 The extracted netlist also puts 10.7 to 23.7 fF of wiring on the switch drives a1 to a3, which the minimum-size inverters drive with a delay that does not scale with iosc; the design failure notes name it as a likely part of the bow.
 
-f at 100 nA of the whole circuit (osc bench): the extracted column is the CI run above; the schematic column, from the same osc deck, is `signoff sim signoff/quiet_tally.toml osc --samples 0 --schematic` on commit c5478b5. The MIM is sized for the extracted ring, so the schematic alone runs 28 to 36 % faster and leaves the window at two corners; sign-off judges the extracted core.
+f at 100 nA of the whole circuit (osc bench): the extracted column is the CI run above; the schematic column, from the same osc deck, is `signoff sim signoff/quiet_tally.toml osc --samples 0 --schematic` at the five corners on commit 092cdd2. The MIM is sized for the extracted ring, so the schematic alone runs 28 to 36 % faster and leaves the window at two corners; sign-off judges the extracted core.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
 | typ_1p20V_27C | 3.583 MHz | 2.714 MHz |
 | slow_1p08V_m20C | 3.602 MHz | 2.776 MHz |
 | slow_1p32V_m20C | 3.019 MHz | 2.362 MHz |
-| fast_1p08V_70C | 4.222 MHz | 3.111 MHz |
-| fast_1p32V_70C | 3.430 MHz | 2.571 MHz |
+| fast_1p08V_70C | 4.223 MHz | 3.110 MHz |
+| fast_1p32V_70C | 3.430 MHz | 2.572 MHz |
 
 ### Crossings outside the sign-off corners
 
@@ -165,7 +165,7 @@ doc/datasheet.md is the integrator's view: pins, conversion, the transfer curve,
 - count_err: the largest distance between count and predicted over the three currents (the rows count_typ and count_corners);
 - count_step_min: the smallest rise of the count from 10 to 50 nA and from 50 to 90 nA (row count_monotonic).
 
-On commit a2aa36e, with the netlists and the cosimulated logic already built and the machine otherwise idle but for one core running a full calibration, `make sim` took 2 min 50 s (8.8 minutes of CPU), inside the 6 minutes it should keep. The whole-circuit runs ended after 106, 141 and 169 s, and it printed:
+On commit 092cdd2, with the netlists and the cosimulated logic already built, and the window bench's sign-off run at typ_1p20V_27C beside it on the same 8 cores, `make sim` took 3 min 0 s (8.8 minutes of CPU), inside the 6 minutes it should keep. The whole-circuit runs ended after 114, 143 and 179 s, and it printed:
 
 | Current | count | predicted | direct | phase |
 |---|---|---|---|---|
@@ -177,26 +177,31 @@ with count_err = 1 and count_step_min = 21. These are schematic figures: the rin
 
 ### Run time
 
-The last whole CI run, on a clean clone of commit fbd78c6 (which changed only documents, plots and the open items after the CI run above, and ended SIGNOFF PASS with the same row values), took 45 min 33 s on 8 cores with nothing else running, and 279 minutes of CPU (user and system time from `time`). That is over the 30 minutes and 200 core-minutes that CI must keep. On a 2-core machine the same CPU time would need at least 140 minutes (279 divided by 2, an estimate, not a run), past the 120-minute stop, so the item stays in signoff/pending. The CI run on commit c5478b5 took 48 min 2 s and 278 minutes with a full calibration running beside it on one core. The one before, on commit 9c50387, took 47 min 54 s and 277 minutes and failed because the limiter fault went uncaught (design failure notes, model bench without a figure under the limiter fault).
+The last whole CI run, on a clean clone of commit 092cdd2 with nothing else running, took 40 min 52 s on 8 cores and 247 minutes of CPU (user and system time from `time`), over the 30 minutes and 200 core-minutes that CI must keep, so the item stays in signoff/pending. On a 2-core machine the same CPU time would need at least 124 minutes (247 divided by 2, an estimate, not a run), past the 120-minute stop. Sign-off's spec checks took 36 min 35 s of it, the planted faults 3 min 17 s, and the build, unit tests, layout checks and the three drawn cells' configurations the first minute. The CI run before these changes, on commit fbd78c6, took 45 min 33 s and 279 minutes of CPU. Two changes to the oscillator runs made the difference (design failure notes, oscillator frequency read before the ring had settled):
 
-The table gives each bench's ngspice runs in the run on fbd78c6, with their CPU time and with ngspice's analysis time. The runs that the model's scripts make log their own CPU time. The decks that sign-off runs itself (osc, startup, power, settle, rgc) can give only the analysis time, which counts the time a run waits for a core, so it adds up to more than the machine gave. The flow, the logic bench, the reset test and the layout checks make no ngspice run and are not in the table; the flow took 408 s of wall time on 2 cores.
+- Every oscillator run holds the clock high, which shuts the edge detector's first latch, instead of low, where that latch followed every ring edge.
+- The oscillator runs start the ring from stage 1's capacitor held empty in the operating point instead of with an enable edge, and are timed from 3.6 us into the run instead of 4.2 us, settled as closely as before.
+
+A third change, `.option xtrtol=7` in the whole-circuit runs, brought a CI run on commit 4ea5046 to 29 min 11 s and 193 minutes of CPU with SIGNOFF PASS, but it is not kept: ngspice cuts trtol from 7 to 1 beside the logic's XSPICE bridges, and at 7 the edge detector's latches flipped on the schematic, so the logic read 255 at 10 and 90 nA (design failure notes, run time of the whole-circuit runs, attempt 4). With trtol at 1 the window and convert benches' 18 whole-circuit runs take 84 of the 247 minutes.
+
+The table gives each bench's ngspice runs in the CI run, with their CPU time and with ngspice's analysis time. The runs that the model's scripts make log their own CPU time. The decks that sign-off runs itself (osc, startup, power, settle, rgc) can give only the analysis time, which counts the time a run waits for a core, so it adds up to more than the machine gave. The flow, the logic bench, the reset test and the layout checks make no ngspice run and are not in the table; the flow took 6 min 34 s of wall time on 2 cores. The table is written by doc/bench_costs.py from the run's folder.
 
 | Configuration | Bench | Runs | CPU s (runs timed) | Analysis s |
 |---|---|---|---|---|
-| quiet_tally | window | 35 | 3713 (35) | 8283 |
-| quiet_tally | osc | 105 | not logged | 6191 |
-| quiet_tally | osc_lin | 60 | 1657 (60) | 4221 |
-| quiet_tally | model | 46 | 1166 (46) | 2646 |
-| quiet_tally | convert | 9 | 2273 (9) | 2315 |
-| quiet_tally | faults/limiter_half_fingers | 46 | 947 (46) | 939 |
-| quiet_tally | startup | 5 | not logged | 292 |
-| quiet_tally | faults/ring_cap_doubled | 5 | not logged | 149 |
-| quiet_tally | power | 1 | not logged | 144 |
-| quiet_tally | settle | 1 | not logged | 99 |
-| quiet_tally | rgc | 45 | not logged | 6 |
-| all | | 358 | 9756 (196) | 25288 (421 minutes of analysis) |
+| quiet_tally | window | 35 | 3532 (35) | 7871 |
+| quiet_tally | osc | 105 | not logged | 5152 |
+| quiet_tally | osc_lin | 60 | 1543 (60) | 4076 |
+| quiet_tally | model | 46 | 1005 (46) | 2406 |
+| quiet_tally | convert | 9 | 2106 (9) | 2129 |
+| quiet_tally | faults/limiter_half_fingers | 46 | 824 (46) | 820 |
+| quiet_tally | startup | 5 | not logged | 219 |
+| quiet_tally | faults/ring_cap_doubled | 5 | not logged | 119 |
+| quiet_tally | power | 1 | not logged | 104 |
+| quiet_tally | settle | 1 | not logged | 78 |
+| quiet_tally | rgc | 45 | not logged | 5 |
+| all | | 358 | 9011 (196) | 22978 (383 minutes of analysis) |
 
-Since the last budget was set, the model bench (19 minutes of CPU at five corners), the convert bench (38 minutes), the flow and the limiter fault, which runs the model bench again at every corner (16 minutes), have been added. The oscillator runs now also wait 4 us for the ring to settle, which doubled the osc bench. The window bench's 15 whole-circuit runs are still the largest single part (62 minutes). Sign-off starts the runs in the order of the rows, so the convert bench, whose row is our own and comes last, starts late and its three whole-circuit runs of about 12 minutes each set the end of the run.
+The window bench is the largest part: its 15 whole-circuit runs took 3024 s of CPU and its 20 oscillator runs 508 s. The convert bench's three whole-circuit runs took about 2000 s. Sign-off starts the runs in the order of the rows, so the flow and the convert bench, whose rows come late, start about 17 minutes in, and the convert bench's runs, 14 minutes each on the loaded machine, end the spec checks. What is left to try is in the design failure notes (run time of the whole-circuit runs).
 
 ## The sign-off tool
 

@@ -8,23 +8,23 @@ Each figure below is marked by its source:
 - **extracted**: a transistor run with the ring, restorer and edge detector from their extracted layouts and the front end from its schematic;
 - **schematic**: a transistor run with every block from its schematic.
 
-The model and extracted figures come from the whole sign-off run inside `bash .ci/run` on a clean clone of commit c5478b5 (2026-12-25), called the CI run below. The schematic figures come from `signoff sim signoff/quiet_tally.toml window osc osc_lin model power rgc startup settle overrange --corner typ_1p20V_27C --schematic` on the same commit (the schematic run). Other runs are named where they are used.
+The model and extracted figures come from the whole sign-off run inside `bash .ci/run` on a clean clone of commit 092cdd2 (2026-12-25), called the CI run below. The schematic figures come from `signoff sim signoff/quiet_tally.toml window osc osc_lin model power rgc startup settle overrange --corner typ_1p20V_27C --schematic` on the same commit (the schematic run). Other runs are named where they are used.
 
 ## Main figures
 
 | Figure | Value | Source |
 |---|---|---|
 | Input range | 0 to 100 nA into sens, code 0 to 255, 1 LSB = 0.392 nA | specification |
-| Conversion rate | 20.4 kS/s at typ_1p20V_27C (N = 784), 17.8 to 23.0 kS/s over the five corners (N = 696 to 900) | model, CI run |
+| Conversion rate | 20.4 kS/s at typ_1p20V_27C (N = 786), 17.8 to 23.0 kS/s over the five corners (N = 696 to 900) | model, CI run |
 | Code error after calibration at 10, 50 and 90 nA, worst start phase | 1.5 LSB at typ_1p20V_27C, at most 2.5 LSB over the five corners | model, CI run |
-| INL after calibration | 1.56 LSB at typ_1p20V_27C, at most 1.66 LSB over the five corners | model, CI run |
+| INL after calibration | 1.50 LSB at typ_1p20V_27C, at most 1.65 LSB over the five corners | model, CI run |
 | DNL, missing codes | at most 0.11 LSB, no missing code | model, CI run |
-| Codes of the whole circuit with the model's words, 10, 50 and 90 nA | 26, 128, 229 (model 27, 128, 229; ideal 25.5, 127.5, 229.5) | extracted, typ_1p20V_27C, CI run |
+| Codes of the whole circuit with the model's words, 10, 50 and 90 nA | 26, 128, 230 (model 27, 129, 230; ideal 25.5, 127.5, 229.5) | extracted, typ_1p20V_27C, CI run |
 | Calibration time | 17.2 frames (0.84 ms) at typ_1p20V_27C, at most 20.2 frames over the oscillator's envelope | model and logic bench, CI run |
 | Analog supply power at 100 nA | 3.82 uW on vdda at typ_1p20V_27C | extracted, CI run |
 | Edge detector on vddd | 2.92 uW at typ_1p20V_27C | extracted, CI run |
 | Input-referred noise at 50 nA | 0.47 to 0.60 LSB rms over the five corners, an estimate from .noise | model, CI run |
-| Zero drift from -20 to 70 C, words held | 1.25 LSB at typ_1p20V_27C, 0.58 to 3.7 LSB over the five corners | model, CI run |
+| Zero drift from -20 to 70 C, words held | 1.25 LSB at typ_1p20V_27C, 0.57 to 3.7 LSB over the five corners | model, CI run |
 
 ## Pins
 
@@ -54,7 +54,7 @@ code = clamp(floor(C - Z/8 + 1/2), 0, 255)
 
 where C is the number of restored ring edges, rising and falling, in the frame. frame is high for one clock with each new code. The conversion rate is f_clk / N, one code a frame.
 
-N comes from the calibration and moves with the ring's frequency at each corner, so the rate does too. The model's calibrations in the CI run found N = 784 at typ_1p20V_27C (20.4 kS/s) and N = 696 to 900 over the five corners (17.8 to 23.0 kS/s). A 16 MHz clock gives 62.5 ns a clock, so a frame at typical lasts 49 us.
+N comes from the calibration and moves with the ring's frequency at each corner, so the rate does too. The model's calibrations in the CI run found N = 786 at typ_1p20V_27C (20.4 kS/s) and N = 696 to 900 over the five corners (17.8 to 23.0 kS/s). A 16 MHz clock gives 62.5 ns a clock, so a frame at typical lasts 49 us.
 
 An input above full scale never reads low. A limiter in the mirror keeps the ring under 6 MHz with 1 uA and 10 uA into sens (3.42 to 5.04 MHz over the five corners, extracted, CI run), so two ring edges do not fall inside one clock. A frame in which the edge output is high on two consecutive clocks reads 255.
 
@@ -64,13 +64,13 @@ The plot shows the model's transfer curve and INL at typ_1p20V_27C after its cal
 
 | Corner | N | Z (edges) | Code error at 10 / 50 / 90 nA (LSB) | INL (LSB) | DNL (LSB) | Missing codes |
 |---|---|---|---|---|---|---|
-| typ_1p20V_27C | 784 | 11.875 | 1.5 / 1.5 / 1.5 | 1.56 | 0.09 | 0 |
-| slow_1p08V_m20C | 760 | 10.375 | 1.5 / 2.5 / 0.5 | 1.66 | 0.07 | 0 |
-| slow_1p32V_m20C | 900 | 11.75 | 1.5 / 1.5 / 1.5 | 1.45 | 0.07 | 0 |
-| fast_1p08V_70C | 696 | 15.25 | 1.5 / 1.5 / 1.5 | 0.76 | 0.08 | 0 |
-| fast_1p32V_70C | 840 | 16.875 | 0.5 / 1.5 / 1.5 | 1.59 | 0.11 | 0 |
+| typ_1p20V_27C | 786 | 11.875 | 1.5 / 1.5 / 1.5 | 1.50 | 0.09 | 0 |
+| slow_1p08V_m20C | 760 | 10.375 | 1.5 / 2.5 / 0.5 | 1.65 | 0.07 | 0 |
+| slow_1p32V_m20C | 900 | 11.875 | 1.5 / 1.5 / 1.5 | 1.41 | 0.07 | 0 |
+| fast_1p08V_70C | 696 | 15.25 | 1.5 / 1.5 / 1.5 | 0.72 | 0.08 | 0 |
+| fast_1p32V_70C | 840 | 17.0 | 0.5 / 1.5 / 1.5 | 1.64 | 0.11 | 0 |
 
-Code errors are against 255 I / 100 nA, at the worst of eight calibration start phases and 64 frame start phases. A single frame reads within one count of its mean, so each code error holds the frame quantisation (at most 1.0 LSB at any corner here), the output rounding (at most 0.5 LSB) and the rest (at most 1.51 LSB, against the 2.0 LSB allowed for it).
+Code errors are against 255 I / 100 nA, at the worst of eight calibration start phases and 64 frame start phases. A single frame reads within one count of its mean, so each code error holds the frame quantisation (at most 1.0 LSB at any corner here), the output rounding (at most 0.5 LSB) and the rest (at most 1.32 LSB, against the 2.0 LSB allowed for it).
 
 ![Transfer curve and INL at typ_1p20V_27C, model](transfer_curve.png)
 
@@ -78,11 +78,11 @@ Offset and gain after calibration, with the raw figures beside them (model, CI r
 
 | Corner | Offset, calibrated | Offset, raw | Gain error, calibrated | Gain error, raw |
 |---|---|---|---|---|
-| typ_1p20V_27C | -0.04 LSB | 10.6 LSB | -0.32 % | -11.0 % |
-| slow_1p08V_m20C | 0.03 LSB | 9.6 LSB | -0.62 % | -8.5 % |
-| slow_1p32V_m20C | -0.01 LSB | 9.1 LSB | -0.40 % | -22.5 % |
-| fast_1p08V_70C | 0.07 LSB | 15.4 LSB | 0.13 % | 0.7 % |
-| fast_1p32V_70C | 0.06 LSB | 14.1 LSB | -0.79 % | -17.3 % |
+| typ_1p20V_27C | -0.01 LSB | 10.6 LSB | -0.06 % | -11.0 % |
+| slow_1p08V_m20C | 0.03 LSB | 9.6 LSB | -0.63 % | -8.5 % |
+| slow_1p32V_m20C | -0.13 LSB | 9.1 LSB | -0.40 % | -22.5 % |
+| fast_1p08V_70C | 0.07 LSB | 15.4 LSB | 0.12 % | 0.7 % |
+| fast_1p32V_70C | -0.06 LSB | 14.1 LSB | -0.78 % | -17.3 % |
 
 ## Calibration
 
@@ -98,19 +98,19 @@ Both counts of a trial are interpolated at the frame ends from the clocks since 
 
 The calibration takes 12.1 to 19.0 frames of the final N over the five corners (model, CI run), which is 0.84 ms at typ_1p20V_27C. Over the oscillator envelope of every corner and its mismatch extremes, the logic bench (70 cases against the cycle model) measured at most 20.2 frames from the start to cal_busy falling, within the 24 frames that the specification allows. The search ends within 2.5 steps of the N that would give D = 204 exactly, with D at most 0.62 edges from 204, so cal_fail stays low.
 
-A whole calibration on the transistors (`make full-calibration`, the whole circuit on its schematics, outside CI) has not yet run to its end. Both attempts stalled in ngspice about 0.25 ms in, during the third trial (doc/full_calibration.md and the design failure notes), so the calibration is shown by the logic bench and the model, and the transistors convert with the model's words.
+A whole calibration on the transistors (`make full-calibration`, the whole circuit on its schematics, outside CI) has not yet run to its end. Two attempts stalled in ngspice about 0.25 ms in, during the third trial, a third stalled 4.56 us in with a looser truncation tolerance that was later found to miscount, and a fourth was stopped (doc/full_calibration.md and the design failure notes), so the calibration is shown by the logic bench and the model, and the transistors convert with the model's words.
 
 ## Trim port
 
 A host that stores the words, for example from cal_n and cal_zero after a calibration, can restore them at power-up instead of calibrating. Hold trim_load high with trim_n and trim_zero valid. The words take effect at the next frame boundary, a calibration in progress is abandoned, cal_busy and cal_fail stay low, and cal_req is ignored while trim_load is high. The first code after trim_load rises with rst_n comes one full frame after the first boundary. Words stored at another temperature carry the zero drift below. The transistor benches load the model's words through this port.
 
-In the CI run the whole circuit (extracted ring, restorer and edge detector, logic cosimulated) converted 10, 50 and 90 nA at typ_1p20V_27C with the model's words N = 784 and Z = 11.875 loaded through this port, one frame after a 64-clock settling frame (convert bench):
+In the CI run the whole circuit (extracted ring, restorer and edge detector, logic cosimulated) converted 10, 50 and 90 nA at typ_1p20V_27C with the model's words N = 786 and Z = 11.875 loaded through this port, one frame after a 64-clock settling frame (convert bench):
 
 | Input | Transistor code | Model's code for the same frame | 255 I / 100 nA |
 |---|---|---|---|
 | 10 nA | 26 | 27 | 25.5 |
-| 50 nA | 128 | 128 | 127.5 |
-| 90 nA | 229 | 229 | 229.5 |
+| 50 nA | 128 | 129 | 127.5 |
+| 90 nA | 230 | 230 | 229.5 |
 
 ## Power
 
@@ -126,7 +126,7 @@ The logic's estimate is far above the analog supply's: it clocks 310 flip-flops 
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate. The model bench runs .noise of the input stage and the mirror with the sensor attached, the ring held still at 50 nA, and weights the current noise at node X with the frame's averaging (a sinc squared of the frame length N). It gives 0.47 to 0.60 LSB rms over the five corners (0.55 at typ_1p20V_27C), over the 0.5 LSB of the specification's stretch row. The four devices of the sensor loop amplifier give about 97 % of it.
 
-Zero drift: with the words held from a calibration at the corner's own temperature, the zero-input code moves by 0.58 to 3.7 LSB between -20 and 70 C over the five corners (model, from open-input runs at those temperatures), against the 1 LSB stretch row. The fast corners drift most. A system that spans the whole temperature range should calibrate again (cal_req) when the temperature has moved.
+Zero drift: with the words held from a calibration at the corner's own temperature, the zero-input code moves by 0.57 to 3.7 LSB between -20 and 70 C over the five corners (model, from open-input runs at those temperatures), against the 1 LSB stretch row. The fast corners drift most. A system that spans the whole temperature range should calibrate again (cal_req) when the temperature has moved.
 
 ## Area
 
@@ -142,7 +142,7 @@ The front end's figure is the sum of its device areas, the least that its drawin
 
 ## Corner table
 
-Generated by doc/datasheet_tables.py from the CI run of commit c5478b5 (extracted) and the schematic run at typ_1p20V_27C on commit c5478b5. Over the corners, typical is the figure at typ_1p20V_27C;
+Generated by doc/datasheet_tables.py from the CI run of commit 092cdd2 (extracted) and the schematic run at typ_1p20V_27C on commit 092cdd2. Over the corners, typical is the figure at typ_1p20V_27C;
 over mismatch it is the mean of the samples.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
@@ -158,28 +158,28 @@ over mismatch it is the mean of the samples.
 | Oscillator frequency at 100 nA input (extracted oscillator) | limit (specification) | 2.2 |  | 3.6 | MHz |
 |  | schematic, typical |  | 3.583 |  | MHz |
 |  | extracted, typical |  | 2.714 |  | MHz |
-|  | extracted, 5 corners | 2.362 | 2.714 | 3.111 | MHz |
-|  | extracted, 100 mismatch samples | 2.225 | 2.704 | 3.293 | MHz |
+|  | extracted, 5 corners | 2.362 | 2.714 | 3.11 | MHz |
+|  | extracted, 100 mismatch samples | 2.225 | 2.704 | 3.292 | MHz |
 | Frequency deviation from a best-fit line over 2 to 100 nA, share of full scale (extracted oscillator) | limit (specification) |  |  | 0.6 | % |
-|  | schematic, typical |  | 0.413 |  | % |
-|  | extracted, typical |  | 0.3518 |  | % |
-|  | extracted, 5 corners | 0.1536 | 0.3518 | 0.5708 | % |
+|  | schematic, typical |  | 0.4472 |  | % |
+|  | extracted, typical |  | 0.3292 |  | % |
+|  | extracted, 5 corners | 0.1654 | 0.3292 | 0.5747 | % |
 | Codes at 10, 50 and 90 nA after calibration, worst distance from 255*I/100 nA (model) | limit (specification) |  |  | 3 | LSB |
 |  | schematic, typical |  | 1.5 |  | LSB |
 |  | extracted, typical |  | 1.5 |  | LSB |
 |  | extracted, 5 corners | 1.5 | 1.5 | 2.5 | LSB |
 | Integral nonlinearity after calibration (model) | limit (specification) |  |  | 2 | LSB |
-|  | schematic, typical |  | 1.158 |  | LSB |
-|  | extracted, typical |  | 1.565 |  | LSB |
-|  | extracted, 5 corners | 0.7582 | 1.565 | 1.659 | LSB |
+|  | schematic, typical |  | 1.177 |  | LSB |
+|  | extracted, typical |  | 1.501 |  | LSB |
+|  | extracted, 5 corners | 0.7153 | 1.501 | 1.655 | LSB |
 | Codes from 0 to 255 that no input reaches after calibration (model) | limit (specification) |  |  | 0 | codes |
 |  | schematic, typical |  | 0 |  | codes |
 |  | extracted, typical |  | 0 |  | codes |
 |  | extracted, 5 corners | 0 | 0 | 0 | codes |
 | Model against the extracted oscillator, frequency at 50 nA | limit (specification) |  |  | 1 | % |
-|  | schematic, typical |  | 0.1136 |  | % |
-|  | extracted, typical |  | 0.0195 |  | % |
-|  | extracted, 5 corners | 0.0195 | 0.0195 | 0.1469 | % |
+|  | schematic, typical |  | 0.069 |  | % |
+|  | extracted, typical |  | 0.0011 |  | % |
+|  | extracted, 5 corners | 0.0011 | 0.0011 | 0.1613 | % |
 | Analog supply power at 100 nA input (transistors) | limit (specification) |  |  | 4 | uW |
 |  | schematic, typical |  | 3.491 |  | uW |
 |  | extracted, typical |  | 3.819 |  | uW |
@@ -205,16 +205,16 @@ over mismatch it is the mean of the samples.
 |  | extracted, typical |  | 0.1831 |  | ns |
 | Input-referred noise at 50 nA, estimated from .noise of the input stage and mirror (model) | limit (stretch) |  |  | 0.5 | LSB |
 |  | schematic, typical |  | 0.6772 |  | LSB |
-|  | extracted, typical |  | 0.5533 |  | LSB |
-|  | extracted, 5 corners | 0.4744 | 0.5533 | 0.5988 | LSB |
+|  | extracted, typical |  | 0.5522 |  | LSB |
+|  | extracted, 5 corners | 0.4744 | 0.5522 | 0.5988 | LSB |
 | Zero-input code drift from -20 to 70 C after calibration (model) | limit (stretch) |  |  | 1 | LSB |
-|  | schematic, typical |  | 1.393 |  | LSB |
-|  | extracted, typical |  | 1.248 |  | LSB |
-|  | extracted, 5 corners | 0.5753 | 1.248 | 3.736 | LSB |
+|  | schematic, typical |  | 1.392 |  | LSB |
+|  | extracted, typical |  | 1.249 |  | LSB |
+|  | extracted, 5 corners | 0.573 | 1.249 | 3.742 | LSB |
 | Duty cycle after the restorer at 100 nA, so the shortest half period stays above two clocks (transistors) | limit (own row) | 47 |  | 53 | % |
 |  | schematic, typical |  | 48.88 |  | % |
-|  | extracted, typical |  | 50.23 |  | % |
-|  | extracted, 5 corners | 47.97 | 50.23 | 52.02 | % |
+|  | extracted, typical |  | 50.24 |  | % |
+|  | extracted, 5 corners | 47.96 | 50.24 | 52.03 | % |
 | Sensor pin distance from vcm at 100 nA, which leaks through the sensor's 100 MOhm (schematic) | limit (own row) |  |  | 10 | mV |
 |  | schematic, typical |  | 1.69 |  | mV |
 |  | extracted, typical |  | 1.69 |  | mV |
@@ -223,9 +223,10 @@ over mismatch it is the mean of the samples.
 | Open-frame error left by the reference after preset and guard, one switch (transistors) | limit (own row) |  |  | 0.1 | LSB |
 |  | schematic, typical |  | 0.006071 |  | LSB |
 | Ring frequency with 1 uA and 10 uA into sens, highest, so two edges never fall inside one 62.5 ns clock (transistors) | limit (own row) |  |  | 6 | MHz |
+|  | schematic, typical |  | 5.729 |  | MHz |
 |  | extracted, typical |  | 4.191 |  | MHz |
-|  | extracted, 5 corners | 3.42 | 4.191 | 5.036 | MHz |
+|  | extracted, 5 corners | 3.42 | 4.191 | 5.037 | MHz |
 | Codes of the whole circuit at 10, 50 and 90 nA with the model's calibration words loaded through the trim port, against the model's codes for the same frames (transistors) | limit (own row) |  |  | 1 | LSB |
 |  | extracted, typical |  | 1 |  | LSB |
 
-The schematic run's overrange deck stalled with a timestep too small at 2.9 us, so that row has no schematic line; on the extracted core it ran at every corner. The schematic run took 42 minutes of CPU.
+The schematic run took 38 minutes of CPU. The MIM is sized for the extracted ring, so on its schematic the ring runs about 32 % faster and nine of its 20 mismatch samples at typical exceed 3.6 MHz; sign-off judges the extracted core.

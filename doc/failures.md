@@ -126,8 +126,10 @@ Attempt 1: start each whole-circuit run with node X and pb at the levels of an o
 Attempt 2, kept: reltol 1e-3 in the whole-circuit runs alone, the oscillator runs of the model's curve keeping 1e-4. In `make sim` the counts came out 8, 29 and 52 against predictions of 8, 29 and 52 (7, 29 and 52 with 1e-4, the 10 nA frame opening right at a ring edge), and the runs took 235, 298 and 389 s. The CI run on a clean clone of commit 13bc7ec then took 30 min 37 s and 228 minutes of CPU, with count_err at most 1 at every corner.
 Attempt 3: chgtol 1e-15 on top of attempt 2 cut the runs to 178, 238 and 287 s, but at 90 nA the logic strobed 255: the edge detector gave two pulses on consecutive clocks, which the logic takes as an over-range, so chgtol stays at 1e-16.
 Still open, 37 s and 28 core-minutes over. The next step is to split the whole-circuit cost, for example by running the 10 nA case, which the clock dominates, with a shorter settling frame once X starts at its level, and to look at why a ring edge costs several hundred time points.
-Attempt 4, kept: ngspice cuts the truncation tolerance trtol from 7 to 1 in any run that holds an XSPICE 'A' device, and the cosimulated logic's bridges are such devices; its log says 'Reducing trtol to 1 for xspice 'A' devices'. Probes of 3 us of the window bench's 10 nA deck at typ_1p20V_27C (extracted core, each alone on a core): as it stood, 8990 time points and 31.8 s; without the logic, 4562 points and 16.2 s; with one adc_bridge on a static node and no other logic, 31.5 s; with `.option xtrtol=7`, which sets trtol back to 7, 4547 points and 13.4 s; with xtrtol 7 and sign-off's reltol of 1e-4, 34.8 s. The bridges' and d_cosim's delays (1 ps against 100 ps) and the clock's edges (0.1 ns against 1 ns) changed nothing that mattered. The whole-circuit runs now take `.option reltol=1e-3 xtrtol=7`, the same trtol as every run without the logic. In `signoff sim signoff/quiet_tally.toml window --corner typ_1p20V_27C` the whole-circuit runs took 61, 72 and 86 s in place of 129, 156 and 185 s, the counts stayed 6, 23 and 40 against predictions of 7, 23 and 40, and the ring's phase at the frame's start moved by at most 0.006 of a half period (1.0072, 0.8158 and 0.9170 against 1.008, 0.8175 and 0.9225). The convert bench at typ_1p20V_27C took 18 minutes of CPU in place of 38, with codes 26, 128 and 230 against the model's 27, 129 and 230.
+Attempt 4, not kept: ngspice cuts the truncation tolerance trtol from 7 to 1 in any run that holds an XSPICE 'A' device, and the cosimulated logic's bridges are such devices; its log says 'Reducing trtol to 1 for xspice 'A' devices'. Probes of 3 us of the window bench's 10 nA deck at typ_1p20V_27C (extracted core, each alone on a core): as it stood, 8990 time points and 31.8 s; without the logic, 4562 points and 16.2 s; with one adc_bridge on a static node and no other logic, 31.5 s; with `.option xtrtol=7`, which sets trtol back to 7, 4547 points and 13.4 s; with xtrtol 7 and sign-off's reltol of 1e-4, 34.8 s. The bridges' and d_cosim's delays (1 ps against 100 ps) and the clock's edges (0.1 ns against 1 ns) changed little. With xtrtol 7 and reltol 1e-3 in the whole-circuit runs, the CI run on a clean clone of commit 4ea5046 ended SIGNOFF PASS in 29 min 11 s and 193 minutes of CPU, with the same window counts as before on the extracted core. But the same window bench on the schematic (`signoff sim ... --corner typ_1p20V_27C --schematic`, commit edc6821) read 255 at 10 and 90 nA against 8 and 52 edges in the waveform, and 28 against 29 at 50 nA. Saving the edge detector's nodes in the 90 nA run showed why: ngspice stepped over a rising restored edge in one step of 1.3 ns while the clock was low, the trapezoidal rule overshot the rails, and the first flip-flop's slave latch flipped with it, so one edge gave a pulse that spanned the next clock edge. On the same 90 nA deck, trtol 7 with reltol 1e-3, 3e-4, or with a 0.1 or 0.2 ns clock edge, and trtol 3, all miscounted; trtol 7 with a 0.5 or 1 ns step limit ended early without an error message, for a reason not looked into; trtol 2 and trtol 1 with reltol 1e-3, and trtol 7 with reltol 1e-4, counted 52, the last taking longer than trtol 1. The whole-circuit runs therefore keep trtol at 1 and reltol at 1e-3, and the window bench on the extracted core (typ_1p20V_27C) and `make sim` on the schematic count 6, 23, 40 and 8, 29, 52 edges again, the logic's counts equal to the edges in the waveform.
+The same probe showed a race in the bench's interface to the logic: the clock's bridge fires at the first time point past the clock's crossing, and a late one can fall after the edge detector's output has changed, so the logic would take the new value. The edge detector's output now reaches the logic through a bridge of its own with a 5 ns delay, so the logic always takes the value from before its clock edge, as its flip-flops do.
 Attempt 5, a probe not kept: chgtol 1e-15 in the osc deck, with sign-off's reltol of 1e-4 throughout. At typ_1p20V_27C its 21 runs took 18 % less CPU, but one of the 20 mismatch samples stalled with a timestep too small at slow_1p08V_m20C (node ical, 1.07 us) and one at slow_1p32V_m20C (node sens, 1.66 us), so the osc deck keeps chgtol 1e-16.
+Still open: the CI run on a clean clone of commit 092cdd2, with trtol at 1 in the whole-circuit runs and the oscillator runs' two savings (the note on the oscillator frequency read before the ring had settled), took 40 min 52 s and 247 minutes of CPU, against 279 on commit fbd78c6. The 18 whole-circuit runs take 84 of those minutes and the 100 mismatch runs of the osc deck most of the rest. Not yet tried: a load in place of the held edge detector in the oscillator runs (a probe without it took 16 % less at typ_1p20V_27C), a shorter settling frame before the counted one, and a logic model that leaves ngspice's trtol alone.
 
 
 ## Oscillator frequency read before the ring had settled
@@ -151,5 +153,6 @@ Fix: a try that ends short takes its next guess from the last edges it gave. In 
 ## Full calibration on transistors stalls
 `make full-calibration` on commit b407e96 (typ_1p20V_27C, every block from its schematic, the logic cosimulated, reltol 1e-3 and a 10 ns step limit) did not reach the end of the calibration. The first run stopped at 0.274 ms with a timestep too small at sens, after 4170 s of analysis, and the run made again with the Gear method stopped at 0.244 ms with a timestep too small at ibias, after 8112 s. Both stops fall inside the third trial of the search, some 0.25 ms into a calibration that the model puts at about 0.6 ms on the schematic (N = 598), and cal_busy was still high. Both were made while a CI run and other benches shared the machine. doc/full_calibration.md records the failure as the script wrote it.
 The cause is not found yet. Both nodes are high-impedance nodes of the front end (sens with the sensor's 1 nF, ibias with its reference), and the same nodes never stalled in the 64 to 850-clock runs of the window and convert benches. The next attempts are sign-off's reltol of 1e-4 in this run alone, and starting a run from the operating point that the last one reached, so that a stall no longer costs the whole run. At the rate of these runs, on a loaded machine, each millisecond of the whole circuit took 4.2 hours (first run) and 9.2 hours (Gear).
-Attempt 3: with xtrtol 7 (the note on the run time of the whole-circuit runs), on commit 4bf8f2c, the run stalled with a timestep too small 4.56 us in, under the trapezoidal method and again under Gear, within three minutes. The window and convert benches, which never stalled, use a 2 ns step limit in place of this run's 10 ns, as the note on the transient stalls found, so the full calibration now takes the window bench's step limit.
+Attempt 3: with xtrtol 7 (the note on the run time of the whole-circuit runs, attempt 4), on commit 4bf8f2c, the run stalled with a timestep too small 4.56 us in, under the trapezoidal method and again under Gear, within three minutes. The window and convert benches, which never stalled, use a 2 ns step limit in place of this run's 10 ns, as the note on the transient stalls found, so the full calibration now takes the window bench's step limit.
+Attempt 4, with that step limit and xtrtol 7 (commit edc6821), was stopped by hand after about 25 minutes without a result, once xtrtol 7 was found to miscount on the schematic. With trtol back at 1 a calibration would take several hours of one core, and it was not run again.
 
