@@ -12,9 +12,7 @@ vcm vcm 0 0.6
 xsensor vcm sens qt_sensor iin={iin}
 xical vcm ical qt_reference iref=80n
 xibias vcm ibias qt_reference iref=100n
-* The clock is held high: the first flip-flop's master is then shut, so the restorer drives only its
-* input switch, as it does in every clock's high half. Held low, the master follows each ring edge and
-* the run took 23 % longer for the same f100 to 0.01 % (typ_1p20V_27C, extracted core).
+* the clock is held high, as in the osc deck, so the first flip-flop's master is shut and follows no ring edge
 vclk clk 0 {vddd}
 ven osc_en 0 pulse(0 {vddd} 0.5u 1n 1n 1 2)
 vpreset preset 0 0

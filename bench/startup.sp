@@ -14,9 +14,7 @@ vcm vcm 0 0.6
 xsensor vcm sens qt_sensor iin=0
 xical vcm ical qt_reference iref=80n
 xibias vcm ibias qt_reference iref={ibias_low}
-* The clock is held high with vddd: the first flip-flop's master is then shut, so the restorer drives only its
-* input switch, as it does in every clock's high half. Held low, the master follows each ring edge and
-* the run took 23 % longer for the same f100 to 0.01 % (typ_1p20V_27C, extracted core).
+* the clock is held high with vddd, as in the osc deck, so the first flip-flop's master is shut and follows no ring edge
 vclk clk vddd 0
 * the logic holds osc_en low and preset high until one clock after reset release at 12 us
 ven osc_en 0 pwl(0 0 12u 0 12.001u {vddd})

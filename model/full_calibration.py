@@ -18,9 +18,10 @@ from model import converter, oscillator, sim, window  # noqa: E402
 
 # the search takes about 22 frames of up to 1001 clocks, so the run stops at 1.6 ms or when cal_busy falls
 LIMIT = 1.6e-3
-# The calibration runs with the window bench's options and its 2 ns step limit. With a 10 ns limit it stalled
-# with a timestep too small 4.56 us into the run, under both integration methods (commit 4bf8f2c), and
-# earlier, with trtol at 1, 0.25 ms in (design failure notes, full calibration on transistors stalls).
+# The calibration runs with the window bench's options and its 2 ns step limit, with which the window and
+# convert benches never stalled. With a 10 ns limit it stalled with a timestep too small 0.25 ms in, and
+# 4.56 us in while the whole-circuit runs tried xtrtol 7 (design failure notes, full calibration on
+# transistors stalls).
 MAX_STEP = window.MAX_STEP
 
 
