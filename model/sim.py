@@ -26,8 +26,24 @@ FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timeste
                    r"message: .*(failed to|cannot open|mismatched)", re.I | re.M)
 
 
+# ngspice's note when gmin and source stepping found no DC solution and it started from a transient instead
+TRANSIENT_OP = re.compile(r"transient op started", re.I)
+
+
 class SimulationError(RuntimeError):
     """ngspice failed, or its log holds an error."""
+
+
+def check_operating_point(log, where):
+    """Raise unless the ngspice log shows a run that began at its DC operating point.
+
+    A run that fell back to a transient operating point starts its latches and bias nodes from
+    wherever that transient left them, so none of its figures count.
+    """
+    if "Circuit:" not in log:
+        raise SimulationError(f"{where}: not an ngspice log, so its operating point can't be checked")
+    if TRANSIENT_OP.search(log):
+        raise SimulationError(f"{where}: no DC operating point (ngspice fell back to a transient one)")
 
 
 @dataclasses.dataclass
@@ -156,4 +172,5 @@ def _run(setting, name, body, option):
     if done.returncode != 0 or FATAL.search(log):
         line = FATAL.search(log)
         raise SimulationError(f"{name}: ngspice failed ({line.group(0).strip() if line else f'exit {done.returncode}'}); see {setting.folder / name}.log")
+    check_operating_point(log, setting.folder / f"{name}.log")
     return log

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import edges  # noqa: E402
+from model import edges, sim  # noqa: E402
 
 ENABLE = 12e-6
 WINDOW = 64e-6
@@ -21,4 +21,12 @@ def count(path):
 
 
 if __name__ == "__main__":
-    print(f"edges = {count(Path(os.environ.get('SIGNOFF_DIR', '.')) / 'startup.dat')}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    if not log.is_file():
+        sys.exit(f"{log}: no log to check")
+    try:
+        sim.check_operating_point(log.read_text(errors="replace"), log)
+    except sim.SimulationError as error:
+        sys.exit(str(error))
+    print(f"edges = {count(folder / 'startup.dat')}")
