@@ -4,8 +4,10 @@ Usage: python3 doc/datasheet_tables.py EXTRACTED_VALUES_CSV SCHEMATIC_VALUES_CSV
 
 The first file comes from a whole sign-off run (the drawn cells extracted), the second from
 `signoff sim ... --schematic` at the typical corner. For each figure the table gives the limit, then
-one line each for the schematic at typical, the extracted core at typical, over the five corners and
-over mismatch, each with its least, typical and greatest value where it has them.
+one line each for the schematic at typical, the sign-off run at typical, over the five corners and
+over mismatch, each with its least, typical and greatest value where it has them. The sign-off run's
+lines name their source: extracted where the figure measures a drawn cell, else the schematic, the
+model or the logic's own bench.
 """
 
 import csv
@@ -16,6 +18,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "typ_1p20V_27C"
+
+# Where a bench's figure comes from. Only figures of the drawn ring, restorer and edge detector are
+# extracted; the input loops are simulated from their schematics, and the logic has no transistors.
+SOURCE = {
+    "rgc": "schematic",
+    "settle": "schematic front end",
+    "power": "extracted core, schematic front end",
+    "model": "model",
+    "logic": "logic bench",
+    "reset": "reset test",
+    "flow": "flow",
+}
 
 
 def read_values(path):
@@ -75,16 +89,17 @@ def main():
         sketch = [value for row in nominal for where, value in schematic.get(row["name"], []) if where == TYPICAL][:1]
         samples = [value for row in spread for where, value in extracted.get(row["name"], []) if "sample" in where]
         kind = "stretch" if main_row.get("stretch") else main_row["source"]
+        source = SOURCE.get(figure.split(".")[0], "extracted")
         print(line(main_row["about"], f"limit ({kind})", main_row.get("min"), None, main_row.get("max"), unit))
         if sketch:
             print(line("", "schematic, typical", None, sketch[0], None, unit))
         if TYPICAL in corners:
-            print(line("", "extracted, typical", None, corners[TYPICAL], None, unit))
+            print(line("", f"{source}, typical", None, corners[TYPICAL], None, unit))
         if len(corners) > 1:
-            print(line("", f"extracted, {len(corners)} corners", min(corners.values()), corners.get(TYPICAL),
+            print(line("", f"{source}, {len(corners)} corners", min(corners.values()), corners.get(TYPICAL),
                        max(corners.values()), unit))
         if samples:
-            print(line("", f"extracted, {len(samples)} mismatch samples", min(samples), statistics.mean(samples),
+            print(line("", f"{source}, {len(samples)} mismatch samples", min(samples), statistics.mean(samples),
                        max(samples), unit))
 
 

@@ -68,7 +68,7 @@ Attempt 4, strong inputs with headers and footers of 5 to 45 copies of 4u/4u fro
 Fix: the load inverter keeps strong inputs (0.8u/0.13u and 0.2u/0.13u, no series diode), and its header and footer are copies of pb and nb (6u/4u each), so every current in it scales with iosc and its delay scales as 1/iosc. In the ring-alone deck (iosc 6 to 104 nA) this gives 0.23 % at fast_1p32V_70C, 0.45 % at fast_1p08V_70C, 0.23 % at typ_1p20V_27C, 0.10 % at slow_1p08V_m20C and 0.09 % at slow_1p32V_m20C, against 2.25, 0.30 and 1.44 % for the first cut in the same deck. Two variants failed. Header and footer built from exact 1u/4u units (six fingers each) gave 0.09 % at fast_1p32V_70C but 2.44 % at typ_1p20V_27C, because with equal limits the inverter's trip is left to the small difference of the two. Footers of 10 to 14 units instead gave 0.50 to 0.57 % at fast_1p32V_70C. The single 6u NMOS footer is about twice six units through the narrow-width effect, which keeps the trip defined by the input NMOS at every corner.
 
 ## Frequency spread over mismatch at the slow corner
-At slow_1p32V_m20C one of 20 mismatch samples runs at 2.15 MHz at 100 nA, under the 2.2 MHz row, while the nominal corner gives 2.40 MHz and the next lowest sample 2.27 MHz (`signoff sim signoff/quiet_tally.toml osc --corner fast_1p08V_70C,slow_1p32V_m20C,slow_1p08V_m20C --samples 20`, stopped after 42 of its 63 runs, schematic). The ring's bias diode is a single 1u/4u device that each stage copies three times, so its threshold mismatch goes straight into every stage current. A deck of the ring alone, fed by an ideal sink at pb, gives 4.6 % sigma on f at 104 nA over 12 seeds at that corner.
+At slow_1p32V_m20C one of 20 mismatch samples runs at 2.15 MHz at 100 nA, under the 2.2 MHz row, while the nominal corner gives 2.40 MHz and the next lowest sample 2.27 MHz (`signoff sim signoff/quiet_tally.toml osc --corner fast_1p08V_70C,slow_1p32V_m20C,slow_1p08V_m20C --samples 20`, schematic, which ended after 42 of its 63 runs and gave no figures for the rest). The ring's bias diode is a single 1u/4u device that each stage copies three times, so its threshold mismatch goes straight into every stage current. A deck of the ring alone, fed by an ideal sink at pb, gives 4.6 % sigma on f at 104 nA over 12 seeds at that corner.
 Attempt 1: the bias diode, its copies and the NMOS starving pair at 2u/8u, the same W/L on four times the area. The ring then ran at 43 MHz at typ_1p20V_27C (osc at typ_1p20V_27C and fast_1p08V_70C). The same change in the ring-alone deck runs at 41.7 MHz at 100 nA, with the stage nodes swinging only between 0.52 and 0.82 V. Each time a switch closes, the node jumps 0.37 V towards its new ramp (0.10 V with 1u/4u). While a switch is open, the drain node of its starving copies sits at the rail with the copies in triode, and the channel charge of those long devices is shared into the stage node when the switch closes. It is the channel, not the source junctions: 1u/8u (same width and junctions as 1u/4u) gives a 0.25 V jump and 3.7 MHz. With a jump that large, the node crosses the load stage's trip at once, and the ring locks into a mode of about six load-stage delays a period with small swings. Copies of 4u/4u fail the same way (10 to 20 MHz).
 Attempt 2: a longer bias diode than its copies (2u/8u or 4u/16u against 1u/4u copies, same W/L) keeps the copies small but moves f at 100 nA by 13 to 50 % over the corners, and a wider one (4u/4u against 1u/4u) by 26 % at typ_1p20V_27C (ring-alone deck), through the short-channel and narrow-width effects. Diode and copies must share W and L.
 Fix in this cut: the NMOS reference is four repeated 1u/4u units at four times iosc, which brings the ring-alone sigma to 3.1 % at slow_1p32V_m20C (12 seeds). Still open: the single pb diode is the largest term. It must match the preset replica's density in qt_bias, and more pb units would need proportionally more copies, whose drain charge brings back the small-swing mode.
@@ -154,5 +154,5 @@ Fix: a try that ends short takes its next guess from the last edges it gave. In 
 `make full-calibration` on commit b407e96 (typ_1p20V_27C, every block from its schematic, the logic cosimulated, reltol 1e-3 and a 10 ns step limit) did not reach the end of the calibration. The first run stopped at 0.274 ms with a timestep too small at sens, after 4170 s of analysis, and the run made again with the Gear method stopped at 0.244 ms with a timestep too small at ibias, after 8112 s. Both stops fall inside the third trial of the search, some 0.25 ms into a calibration that the model puts at about 0.6 ms on the schematic (N = 598), and cal_busy was still high. Both were made while a CI run and other benches shared the machine. doc/full_calibration.md records the failure as the script wrote it.
 The cause is not found yet. Both nodes are high-impedance nodes of the front end (sens with the sensor's 1 nF, ibias with its reference), and the same nodes never stalled in the 64 to 850-clock runs of the window and convert benches. The next attempts are sign-off's reltol of 1e-4 in this run alone, and starting a run from the operating point that the last one reached, so that a stall no longer costs the whole run. At the rate of these runs, on a loaded machine, each millisecond of the whole circuit took 4.2 hours (first run) and 9.2 hours (Gear).
 Attempt 3: with xtrtol 7 (the note on the run time of the whole-circuit runs, attempt 4), on commit 4bf8f2c, the run stalled with a timestep too small 4.56 us in, under the trapezoidal method and again under Gear, within three minutes. The window and convert benches, which never stalled, use a 2 ns step limit in place of this run's 10 ns, as the note on the transient stalls found, so the full calibration now takes the window bench's step limit.
-Attempt 4, with that step limit and xtrtol 7 (commit edc6821), was stopped by hand after about 25 minutes without a result, once xtrtol 7 was found to miscount on the schematic. With trtol back at 1 a calibration would take several hours of one core, and it was not run again.
+Attempt 4, with that step limit and xtrtol 7 (commit edc6821), ended after about 25 minutes without a result, when xtrtol 7 had been found to miscount on the schematic. With trtol back at 1 a calibration would take several hours of one core, and it was not run again.
 
