@@ -2,6 +2,8 @@
 
 .include ../circuit/qt_edge.spice
 .param vdd=1.2 vddd=1.2
+* a conductance floor under nodes that only leakage holds, as in osc.sp
+.option gshunt=1e-14
 
 vddd vddd 0 {vddd}
 vclk clk 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)
@@ -16,6 +18,8 @@ xdut vddd 0 in clk edge qt_edge
 .tran 0.5n 5.8u
 .control
 set num_threads=1
+* no transient fallback for a failed operating point, as in osc.sp
+optran 1 1 1 0 1u 0
 save v(edge) v(half)
 run
 * rising crossings of edge after the flip-flops have settled

@@ -5,6 +5,11 @@
 .include ../circuit/qt_core.spice
 .include sources.spice
 .param vdd=1.2 vddd=1.2 iin=100n
+* The selector's idle dump diode and the logic's stacked-off nodes carry no current, so leakage alone
+* holds them (10 to 600 GOhm at slow_1p32V_m20C), and the operating point's last gmin step could fail
+* on them in some mismatch samples. A 1e-14 S floor on every node keeps them solvable and moves no node
+* that carries current.
+.option gshunt=1e-14
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -35,17 +40,15 @@ xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 * corners, as three periods from 4.2 us were after an enable edge at 0.2 us (nominal extracted core,
 * 8 us runs). Timing starts at 3.6 us, and the three periods still fit by 5.55 us a ring as slow as
 * 2.05 MHz, under the 2.2 MHz that osc_f100 allows.
-* Some mismatch samples at the slow corners find no operating point from scratch (gmin and source
-* stepping fail), and the front end then starts far from its level, so the pins and X start there.
-.nodeset v(sens)=0.6 v(ical)=0.6 v(xcore.xfront.x)=0.3 v(xcore.xfront.is)=0.3 v(xcore.xfront.ir)=0.3
-+ v(xcore.xfront.comp_s)=0.6 v(xcore.xfront.comp_r)=0.6 v(xcore.xfront.fol_s)=0.4 v(xcore.xfront.fol_r)=0.4
-+ v(xcore.xfront.lev_s)=0.6
 
 * The whole run keeps sign-off's tolerances. A looser reltol while the ring settled took a quarter off,
 * but stalled 3 to 6 of the 100 mismatch runs with a timestep too small.
 .tran 2n 5.55u
 .control
 set num_threads=1
+* With gmin and source stepping failed, ngspice would start from a transient instead, far from the
+* operating point, so that fallback is switched off and such a run fails.
+optran 1 1 1 0 1u 0
 save v(xcore.restored) v(half)
 run
 meas tran tstart when v(xcore.restored)=v(half) rise=1 td=3.6u

@@ -5,6 +5,8 @@
 .include ../circuit/qt_core.spice
 .include sources.spice
 .param vdd=1.2 vddd=1.2 iin=1u
+* a conductance floor under nodes that only leakage holds, as in osc.sp
+.option gshunt=1e-14
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -24,6 +26,8 @@ xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
 .control
 set num_threads=1
+* no transient fallback for a failed operating point, as in osc.sp
+optran 1 1 1 0 1u 0
 save v(xcore.restored) v(half)
 let f_all = vector(2)
 let k = 0

@@ -5,6 +5,8 @@
 .include ../circuit/qt_core.spice
 .include sources.spice
 .param vdd=1.2 vddd=1.2 iin=100n
+* a conductance floor under nodes that only leakage holds, as in osc.sp
+.option gshunt=1e-14
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -23,15 +25,12 @@ vhalf half 0 {vddd/2}
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
 * averaged over three periods from 1 us after enable, once pb and node X have settled
-* Some mismatch samples at the slow corners find no operating point from scratch (gmin and source
-* stepping fail), and the front end then starts far from its level, so the pins and X start there.
-.nodeset v(sens)=0.6 v(ical)=0.6 v(xcore.xfront.x)=0.3 v(xcore.xfront.is)=0.3 v(xcore.xfront.ir)=0.3
-+ v(xcore.xfront.comp_s)=0.6 v(xcore.xfront.comp_r)=0.6 v(xcore.xfront.fol_s)=0.4 v(xcore.xfront.fol_r)=0.4
-+ v(xcore.xfront.lev_s)=0.6
 
 .tran 2n 3.8u
 .control
 set num_threads=1
+* no transient fallback for a failed operating point, as in osc.sp
+optran 1 1 1 0 1u 0
 save v(xcore.restored) v(half) i(vdda) i(vddd) v(vdda) v(vddd)
 run
 meas tran tstart when v(xcore.restored)=v(half) rise=1 td=1.2u

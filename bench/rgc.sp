@@ -3,6 +3,8 @@
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .option method=gear reltol=1e-4
+* a conductance floor under nodes that only leakage holds, as in osc.sp
+.option gshunt=1e-14
 * Some mismatch samples' operating points do not close at abstol 1e-15 with the nA nodes of the
 * ical loop; 1e-13 leaves every nominal figure unchanged, and this deck has no transient.
 .option abstol=1e-13
@@ -63,6 +65,8 @@ rsch vdda isch 1Meg
 
 .control
 set num_threads=1
+* no transient fallback for a failed operating point, as in osc.sp
+optran 1 1 1 0 1u 0
 let pm_all = vector(5)
 let gain_sens = vector(3)
 let gain_ical = vector(2)

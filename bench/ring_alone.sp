@@ -4,6 +4,8 @@
 .lib cornerCAP.lib cap_typ
 .include ../circuit/qt_ring.spice
 .param vdd=1.2
+* a conductance floor under nodes that only leakage holds, as in osc.sp
+.option gshunt=1e-14
 
 vdda vdda 0 {vdd}
 * the mirror's output, a sink
@@ -20,6 +22,8 @@ xdut vdda 0 pb ithr osc_en out qt_ring
 .tran 2n 5u
 .control
 set num_threads=1
+* no transient fallback for a failed operating point, as in osc.sp
+optran 1 1 1 0 1u 0
 save v(out) v(half)
 run
 meas tran tstart when v(out)=v(half) rise=3

@@ -2,6 +2,8 @@
 
 .include ../circuit/qt_schmitt.spice
 .param vdd=1.2 vddd=1.2
+* a conductance floor under nodes that only leakage holds, as in osc.sp
+.option gshunt=1e-14
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -17,6 +19,8 @@ xdut vdda 0 vddd isch in out qt_schmitt
 .tran 20n 401u
 .control
 set num_threads=1
+* no transient fallback for a failed operating point, as in osc.sp
+optran 1 1 1 0 1u 0
 save v(in) v(out) v(half)
 run
 meas tran vup find v(in) when v(out)=v(half) rise=1

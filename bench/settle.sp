@@ -8,6 +8,8 @@
 .include sources.spice
 .param vdd=1.2 vddd=1.2
 .param tclk=62.5n tswitch=3u
+* a conductance floor under nodes that only leakage holds, as in osc.sp
+.option gshunt=1e-14
 * one frame of N = 700 clocks after a guard of 32 clocks, preset high for its first 16
 .param tframe={tswitch + 32 * tclk} nframe=700
 
@@ -55,6 +57,8 @@ xschmitt2 vdda 0 vddd isch2 ring2 restored2 qt_schmitt
 .tran 2n 50u
 .control
 set num_threads=1
+* no transient fallback for a failed operating point, as in osc.sp
+optran 1 1 1 0 1u 0
 save i(vprobe) i(vprobe2)
 run
 let excess = i(vprobe) - i(vprobe2)

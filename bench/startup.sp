@@ -5,6 +5,8 @@
 .include ../circuit/qt_core.spice
 .include sources.spice
 .param vdd=1.2 vddd=1.2
+* a conductance floor under nodes that only leakage holds, as in osc.sp
+.option gshunt=1e-14
 * ibias at 3/4 puts the pedestal at its low end of 3 nA, and slows every other bias as well
 .param ibias_low=75n
 
@@ -29,6 +31,8 @@ xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 .tran 10n 76u
 .control
 set num_threads=1
+* no transient fallback for a failed operating point, as in osc.sp
+optran 1 1 1 0 1u 0
 save v(xcore.restored) v(half)
 run
 wrdata startup.dat v(xcore.restored) v(half)

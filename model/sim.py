@@ -20,6 +20,10 @@ KIT_CORNERS = {
     "fast_1p08V_70C": ("ff", 1.08, 70, "bcs"),
     "fast_1p32V_70C": ("ff", 1.32, 70, "bcs"),
 }
+# Every deck starts the same way as the bench decks (see bench/osc.sp): a conductance floor under the
+# nodes that only leakage holds, and no transient fallback when the operating point fails.
+START = "\n".join([".option gshunt=1e-14", ".control", "optran 1 1 1 0 1u 0", ".endc"])
+
 # lines of an ngspice log that void its results
 FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                    r"no such command|unable to open|too (few|many) parameters for subcircuit|"
@@ -140,7 +144,7 @@ def _run_once(setting, name, body):
 def _run(setting, name, body, option):
     deck = setting.folder / f"{name}.sp"
     # rusage leaves ngspice's analysis time in the log
-    deck.write_text("\n".join([f"* {name}", setting.header, setting.netlist, option, body,
+    deck.write_text("\n".join([f"* {name}", setting.header, START, setting.netlist, option, body,
                                 ".control", "rusage time", ".endc", ".end", ""]))
     with tempfile.TemporaryFile("w+") as output:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=setting.folder, env=setting.environment,
