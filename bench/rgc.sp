@@ -48,9 +48,12 @@ xrgain comp_s lev_s 0 rhigh w=0.5u l=3000u m=1 b=0
 xccomp comp_r 0 cap_cmim w=48u l=48u m=1
 xsel vdda 0 is ir x pb vpn vpp sel_s sel_r preset qt_sel
 xmirror 0 x pb ilim qt_mirror
-* the ring's bias diode as the mirror's load, with a probe for iosc
+* the ring's bias diode as the mirror's load (two strings of two 1u/4u units), with a probe for iosc
 vosc pbd pb 0
-xring pbd pbd vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+xring1 pbm1 pbd vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+xring2 pbd pbd pbm1 vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+xring3 pbm2 pbd vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+xring4 pbd pbd pbm2 vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
 
 * logic inputs and the ring's bias sinks
 vsel_s sel_s 0 {sel_sens}

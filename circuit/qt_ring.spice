@@ -1,7 +1,10 @@
 * Generated from xschem/qt_ring.sch by make netlists; do not edit.
 .subckt qt_ring vdda vss pb ithr osc_en out
 *.PININFO vdda:B vss:B pb:B ithr:B osc_en:I out:O
-XM1 pb pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM1 pbm1 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM1B pb pb pbm1 vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM1C pbm2 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM1D pb pb pbm2 vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
 XM2 nb pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
 XM3 nb nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XM4 nb pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1

@@ -7,14 +7,17 @@ set mim_side 4.1
 
 qt::start qt_ring
 
-# pb diode among the four PMOS copies of the nb reference, dummies at the ends
+# pb diode's four units among the four PMOS copies of the nb reference, dummies at the ends
 qt::well
 qt::ntap vdda
 qt::mos DP1 sg13_lv_pmos 1 4 vdda vdda vdda
 qt::mos M2 sg13_lv_pmos 1 4 nb pb vdda
 qt::mos M4 sg13_lv_pmos 1 4 nb pb vdda
 qt::ntap vdda
-qt::mos M1 sg13_lv_pmos 1 4 pb pb vdda
+qt::mos M1 sg13_lv_pmos 1 4 pbm1 pb vdda
+qt::mos M1B sg13_lv_pmos 1 4 pb pb pbm1
+qt::mos M1D sg13_lv_pmos 1 4 pb pb pbm2
+qt::mos M1C sg13_lv_pmos 1 4 pbm2 pb vdda
 qt::ntap vdda
 qt::mos M6 sg13_lv_pmos 1 4 nb pb vdda
 qt::mos M8 sg13_lv_pmos 1 4 nb pb vdda

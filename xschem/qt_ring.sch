@@ -5,10 +5,11 @@ V {}
 S {}
 E {}
 T {Drawn by xschem/generate/ring.py. Edit the script, then run make schematics.} 0 -260 0 0 0.3 0.3 {}
-T {pb diode: 1u/4u like the copies,} 20 -110 0 0 0.2 0.2 {}
-T {the preset replica's density} 20 -90 0 0 0.2 0.2 {}
-T {nb reference: four repeated} 220 -110 0 0 0.2 0.2 {}
-T {units at 4 iosc, for matching} 220 -90 0 0 0.2 0.2 {}
+T {pb diode: two strings of two 1u/4u units,} 20 -110 0 0 0.2 0.2 {}
+T {the copies' W/L on four times their area,} 20 -90 0 0 0.2 0.2 {}
+T {so its mismatch is half of one unit's} 20 -70 0 0 0.2 0.2 {}
+T {nb reference: four repeated} 320 -110 0 0 0.2 0.2 {}
+T {units at 4 iosc, for matching} 320 -90 0 0 0.2 0.2 {}
 T {k = 3 copies of the pb diode, each} 780 -110 0 0 0.2 0.2 {}
 T {its own instance for its own mismatch} 780 -90 0 0 0.2 0.2 {}
 T {k = 3 copies of the nb units} 780 680 0 0 0.2 0.2 {}
@@ -24,14 +25,17 @@ T {0.24 V under vdda} 4640 -90 0 0 0.2 0.2 {}
 T {decoupling inverter} 4840 680 0 0 0.2 0.2 {}
 T {ithr is not used: every load-stage current is a copy of iosc} 40 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 140 0 0 {name=M1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 140 0 0 {name=M2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 500 0 0 {name=M3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 140 0 0 {name=M4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 500 0 0 {name=M5 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 140 0 0 {name=M6 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 500 0 0 {name=M7 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 140 0 0 {name=M8 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 500 0 0 {name=M9 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 230 0 0 {name=M1B l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 140 0 0 {name=M1C l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 230 0 0 {name=M1D l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 140 0 0 {name=M2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 500 0 0 {name=M3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 140 0 0 {name=M4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 500 0 0 {name=M5 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 140 0 0 {name=M6 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 500 0 0 {name=M7 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 140 0 0 {name=M8 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 500 0 0 {name=M9 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 140 0 0 {name=M10 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M11 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 140 0 0 {name=M12 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -82,75 +86,79 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 4680 260 0 0 {name=M53 l=0.5u w=0.3u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 4860 260 0 0 {name=M54 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4860 380 0 0 {name=M55 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 140 0 1 {name=l1 lab=vdda}
-C {lab_pin.sym} 240 140 0 1 {name=l2 lab=vdda}
-C {lab_pin.sym} 240 500 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 340 140 0 1 {name=l4 lab=vdda}
-C {lab_pin.sym} 340 500 0 1 {name=l5 lab=vss}
-C {lab_pin.sym} 440 140 0 1 {name=l6 lab=vdda}
-C {lab_pin.sym} 440 500 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 540 140 0 1 {name=l8 lab=vdda}
-C {lab_pin.sym} 540 500 0 1 {name=l9 lab=vss}
-C {lab_pin.sym} 820 140 0 1 {name=l10 lab=vdda}
-C {lab_pin.sym} 820 500 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 920 140 0 1 {name=l12 lab=vdda}
-C {lab_pin.sym} 920 500 0 1 {name=l13 lab=vss}
-C {lab_pin.sym} 1020 140 0 1 {name=l14 lab=vdda}
-C {lab_pin.sym} 1020 500 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 1140 260 0 1 {name=l16 lab=vdda}
-C {lab_pin.sym} 1140 380 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 1040 320 0 0 {name=l18 lab=a1}
-C {lab_pin.sym} 1800 140 0 1 {name=l19 lab=vdda}
-C {lab_pin.sym} 1800 260 0 1 {name=l20 lab=vdda}
-C {lab_pin.sym} 1800 380 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} 1800 500 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 1960 260 0 1 {name=l23 lab=vdda}
-C {lab_pin.sym} 1960 380 0 1 {name=l24 lab=vss}
-C {lab_pin.sym} 2120 140 0 1 {name=l25 lab=vdda}
-C {lab_pin.sym} 2120 500 0 1 {name=l26 lab=vss}
-C {lab_pin.sym} 2220 140 0 1 {name=l27 lab=vdda}
-C {lab_pin.sym} 2220 500 0 1 {name=l28 lab=vss}
-C {lab_pin.sym} 2320 140 0 1 {name=l29 lab=vdda}
-C {lab_pin.sym} 2320 500 0 1 {name=l30 lab=vss}
-C {lab_pin.sym} 2440 260 0 1 {name=l31 lab=vdda}
-C {lab_pin.sym} 2440 380 0 1 {name=l32 lab=vss}
-C {lab_pin.sym} 3100 140 0 1 {name=l33 lab=vdda}
-C {lab_pin.sym} 3100 260 0 1 {name=l34 lab=vdda}
-C {lab_pin.sym} 3100 380 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 3100 500 0 1 {name=l36 lab=vss}
-C {lab_pin.sym} 3260 260 0 1 {name=l37 lab=vdda}
-C {lab_pin.sym} 3260 380 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} 3420 140 0 1 {name=l39 lab=vdda}
-C {lab_pin.sym} 3420 500 0 1 {name=l40 lab=vss}
-C {lab_pin.sym} 3520 140 0 1 {name=l41 lab=vdda}
-C {lab_pin.sym} 3520 500 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} 3620 140 0 1 {name=l43 lab=vdda}
-C {lab_pin.sym} 3620 500 0 1 {name=l44 lab=vss}
-C {lab_pin.sym} 3740 260 0 1 {name=l45 lab=vdda}
-C {lab_pin.sym} 3740 380 0 1 {name=l46 lab=vss}
-C {lab_pin.sym} 4400 140 0 1 {name=l47 lab=vdda}
-C {lab_pin.sym} 4400 260 0 1 {name=l48 lab=vdda}
-C {lab_pin.sym} 4400 380 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} 4400 500 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} 4560 260 0 1 {name=l51 lab=vdda}
-C {lab_pin.sym} 4560 380 0 1 {name=l52 lab=vss}
-C {lab_pin.sym} 4560 470 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 4700 260 0 1 {name=l54 lab=vdda}
-C {lab_pin.sym} 4880 260 0 1 {name=l55 lab=vdda}
-C {lab_pin.sym} 4880 380 0 1 {name=l56 lab=vss}
-C {lab_pin.sym} 4780 420 0 0 {name=l57 lab=a1}
+C {lab_pin.sym} 120 230 0 1 {name=l2 lab=vdda}
+C {lab_pin.sym} 220 140 0 1 {name=l3 lab=vdda}
+C {lab_pin.sym} 220 230 0 1 {name=l4 lab=vdda}
+C {lab_pin.sym} 340 140 0 1 {name=l5 lab=vdda}
+C {lab_pin.sym} 340 500 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 440 140 0 1 {name=l7 lab=vdda}
+C {lab_pin.sym} 440 500 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 540 140 0 1 {name=l9 lab=vdda}
+C {lab_pin.sym} 540 500 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 640 140 0 1 {name=l11 lab=vdda}
+C {lab_pin.sym} 640 500 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} 820 140 0 1 {name=l13 lab=vdda}
+C {lab_pin.sym} 820 500 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 920 140 0 1 {name=l15 lab=vdda}
+C {lab_pin.sym} 920 500 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} 1020 140 0 1 {name=l17 lab=vdda}
+C {lab_pin.sym} 1020 500 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 1140 260 0 1 {name=l19 lab=vdda}
+C {lab_pin.sym} 1140 380 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 1040 320 0 0 {name=l21 lab=a1}
+C {lab_pin.sym} 1800 140 0 1 {name=l22 lab=vdda}
+C {lab_pin.sym} 1800 260 0 1 {name=l23 lab=vdda}
+C {lab_pin.sym} 1800 380 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 1800 500 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 1960 260 0 1 {name=l26 lab=vdda}
+C {lab_pin.sym} 1960 380 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 2120 140 0 1 {name=l28 lab=vdda}
+C {lab_pin.sym} 2120 500 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 2220 140 0 1 {name=l30 lab=vdda}
+C {lab_pin.sym} 2220 500 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 2320 140 0 1 {name=l32 lab=vdda}
+C {lab_pin.sym} 2320 500 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 2440 260 0 1 {name=l34 lab=vdda}
+C {lab_pin.sym} 2440 380 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 3100 140 0 1 {name=l36 lab=vdda}
+C {lab_pin.sym} 3100 260 0 1 {name=l37 lab=vdda}
+C {lab_pin.sym} 3100 380 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 3100 500 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 3260 260 0 1 {name=l40 lab=vdda}
+C {lab_pin.sym} 3260 380 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 3420 140 0 1 {name=l42 lab=vdda}
+C {lab_pin.sym} 3420 500 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 3520 140 0 1 {name=l44 lab=vdda}
+C {lab_pin.sym} 3520 500 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 3620 140 0 1 {name=l46 lab=vdda}
+C {lab_pin.sym} 3620 500 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 3740 260 0 1 {name=l48 lab=vdda}
+C {lab_pin.sym} 3740 380 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 4400 140 0 1 {name=l50 lab=vdda}
+C {lab_pin.sym} 4400 260 0 1 {name=l51 lab=vdda}
+C {lab_pin.sym} 4400 380 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 4400 500 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 4560 260 0 1 {name=l54 lab=vdda}
+C {lab_pin.sym} 4560 380 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 4560 470 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 4700 260 0 1 {name=l57 lab=vdda}
+C {lab_pin.sym} 4880 260 0 1 {name=l58 lab=vdda}
+C {lab_pin.sym} 4880 380 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 4780 420 0 0 {name=l60 lab=a1}
 N 120 0 120 110 {lab=vdda}
-N 120 170 120 190 {lab=pb}
-N 80 190 120 190 {lab=pb}
-N 80 140 80 190 {lab=pb}
+N 120 170 120 200 {lab=pbm1}
+N 120 260 120 290 {lab=pb}
+N 80 290 120 290 {lab=pb}
+N 80 230 80 290 {lab=pb}
+N 80 140 80 230 {lab=pb}
 N 80 60 80 140 {lab=pb}
-N 240 0 240 110 {lab=vdda}
-N 200 60 200 140 {lab=pb}
-N 240 530 240 640 {lab=vss}
-N 240 170 240 450 {lab=nb}
-N 240 450 240 470 {lab=nb}
-N 200 450 200 500 {lab=nb}
-N 200 450 240 450 {lab=nb}
-N 200 500 200 580 {lab=nb}
+N 220 0 220 110 {lab=vdda}
+N 220 170 220 200 {lab=pbm2}
+N 220 260 220 290 {lab=pb}
+N 180 290 220 290 {lab=pb}
+N 180 230 180 290 {lab=pb}
+N 180 140 180 230 {lab=pb}
+N 180 60 180 140 {lab=pb}
 N 340 0 340 110 {lab=vdda}
 N 300 60 300 140 {lab=pb}
 N 340 530 340 640 {lab=vss}
@@ -175,6 +183,14 @@ N 540 450 540 470 {lab=nb}
 N 500 450 500 500 {lab=nb}
 N 500 450 540 450 {lab=nb}
 N 500 500 500 580 {lab=nb}
+N 640 0 640 110 {lab=vdda}
+N 600 60 600 140 {lab=pb}
+N 640 530 640 640 {lab=vss}
+N 640 170 640 450 {lab=nb}
+N 640 450 640 470 {lab=nb}
+N 600 450 600 500 {lab=nb}
+N 600 450 640 450 {lab=nb}
+N 600 500 600 580 {lab=nb}
 N 820 0 820 110 {lab=vdda}
 N 780 60 780 140 {lab=pb}
 N 820 170 820 200 {lab=t1}
@@ -347,11 +363,12 @@ N 4880 320 4880 350 {lab=out}
 N 4880 320 4980 320 {lab=out}
 N 4780 320 4780 420 {lab=a1}
 N 0 0 120 0 {lab=vdda}
-N 120 0 240 0 {lab=vdda}
-N 240 0 340 0 {lab=vdda}
+N 120 0 220 0 {lab=vdda}
+N 220 0 340 0 {lab=vdda}
 N 340 0 440 0 {lab=vdda}
 N 440 0 540 0 {lab=vdda}
-N 540 0 820 0 {lab=vdda}
+N 540 0 640 0 {lab=vdda}
+N 640 0 820 0 {lab=vdda}
 N 820 0 920 0 {lab=vdda}
 N 920 0 1020 0 {lab=vdda}
 N 1020 0 1800 0 {lab=vdda}
@@ -368,11 +385,11 @@ N 3620 0 4400 0 {lab=vdda}
 N 4400 0 4560 0 {lab=vdda}
 N 4560 0 4700 0 {lab=vdda}
 N 4700 0 4880 0 {lab=vdda}
-N 0 640 240 640 {lab=vss}
-N 240 640 340 640 {lab=vss}
+N 0 640 340 640 {lab=vss}
 N 340 640 440 640 {lab=vss}
 N 440 640 540 640 {lab=vss}
-N 540 640 820 640 {lab=vss}
+N 540 640 640 640 {lab=vss}
+N 640 640 820 640 {lab=vss}
 N 820 640 920 640 {lab=vss}
 N 920 640 1020 640 {lab=vss}
 N 1020 640 1320 640 {lab=vss}
@@ -392,11 +409,12 @@ N 3920 640 4400 640 {lab=vss}
 N 4400 640 4560 640 {lab=vss}
 N 4560 640 4880 640 {lab=vss}
 N 0 60 80 60 {lab=pb}
-N 80 60 200 60 {lab=pb}
-N 200 60 300 60 {lab=pb}
+N 80 60 180 60 {lab=pb}
+N 180 60 300 60 {lab=pb}
 N 300 60 400 60 {lab=pb}
 N 400 60 500 60 {lab=pb}
-N 500 60 780 60 {lab=pb}
+N 500 60 600 60 {lab=pb}
+N 600 60 780 60 {lab=pb}
 N 780 60 880 60 {lab=pb}
 N 880 60 980 60 {lab=pb}
 N 980 60 1760 60 {lab=pb}
@@ -408,10 +426,10 @@ N 3060 60 3380 60 {lab=pb}
 N 3380 60 3480 60 {lab=pb}
 N 3480 60 3580 60 {lab=pb}
 N 3580 60 4360 60 {lab=pb}
-N 200 580 300 580 {lab=nb}
 N 300 580 400 580 {lab=nb}
 N 400 580 500 580 {lab=nb}
-N 500 580 780 580 {lab=nb}
+N 500 580 600 580 {lab=nb}
+N 600 580 780 580 {lab=nb}
 N 780 580 880 580 {lab=nb}
 N 880 580 980 580 {lab=nb}
 N 980 580 1760 580 {lab=nb}
@@ -435,16 +453,18 @@ C {lab_wire.sym} 1540 320 0 0 {name=w9 sig_type=std_logic lab=n1}
 C {lab_wire.sym} 2840 320 0 0 {name=w10 sig_type=std_logic lab=n2}
 C {lab_wire.sym} 4140 320 0 0 {name=w11 sig_type=std_logic lab=n3}
 C {lab_wire.sym} 1370 580 0 0 {name=w12 sig_type=std_logic lab=nb}
-C {lab_wire.sym} 1080 200 0 0 {name=w13 sig_type=std_logic lab=t1}
-C {lab_wire.sym} 2380 200 0 0 {name=w14 sig_type=std_logic lab=t2}
-C {lab_wire.sym} 3680 200 0 0 {name=w15 sig_type=std_logic lab=t3}
-C {lab_wire.sym} 1080 440 0 0 {name=w16 sig_type=std_logic lab=u1}
-C {lab_wire.sym} 2380 440 0 0 {name=w17 sig_type=std_logic lab=u2}
-C {lab_wire.sym} 3680 440 0 0 {name=w18 sig_type=std_logic lab=u3}
-C {lab_wire.sym} 4560 425 0 0 {name=w19 sig_type=std_logic lab=x3}
-C {lab_wire.sym} 1860 320 0 0 {name=w20 sig_type=std_logic lab=y1}
-C {lab_wire.sym} 3160 320 0 0 {name=w21 sig_type=std_logic lab=y2}
-C {lab_wire.sym} 4460 320 0 0 {name=w22 sig_type=std_logic lab=y3}
+C {lab_wire.sym} 120 185 0 0 {name=w13 sig_type=std_logic lab=pbm1}
+C {lab_wire.sym} 220 185 0 0 {name=w14 sig_type=std_logic lab=pbm2}
+C {lab_wire.sym} 1080 200 0 0 {name=w15 sig_type=std_logic lab=t1}
+C {lab_wire.sym} 2380 200 0 0 {name=w16 sig_type=std_logic lab=t2}
+C {lab_wire.sym} 3680 200 0 0 {name=w17 sig_type=std_logic lab=t3}
+C {lab_wire.sym} 1080 440 0 0 {name=w18 sig_type=std_logic lab=u1}
+C {lab_wire.sym} 2380 440 0 0 {name=w19 sig_type=std_logic lab=u2}
+C {lab_wire.sym} 3680 440 0 0 {name=w20 sig_type=std_logic lab=u3}
+C {lab_wire.sym} 4560 425 0 0 {name=w21 sig_type=std_logic lab=x3}
+C {lab_wire.sym} 1860 320 0 0 {name=w22 sig_type=std_logic lab=y1}
+C {lab_wire.sym} 3160 320 0 0 {name=w23 sig_type=std_logic lab=y2}
+C {lab_wire.sym} 4460 320 0 0 {name=w24 sig_type=std_logic lab=y3}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=vdda}
 C {iopin.sym} 0 640 0 0 {name=p2 lab=vss}
 C {iopin.sym} 0 60 0 0 {name=p3 lab=pb}

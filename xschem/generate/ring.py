@@ -42,14 +42,27 @@ def gate_to_bus(pin, bus, net):
 
 
 # bias: pb diode and the nb reference
-g = mos("pmos", 100, TOP, dict(d="pb", g="pb", s="vdda"), *UNIT)
-to_rail(g["s"], VDD)
-d.wire("pb", g["d"], (120, 190), (80, 190), g["g"])
-gate_to_bus(g["g"], PB, "pb")
-d.text("pb diode: 1u/4u like the copies,", 20, -110)
-d.text("the preset replica's density", 20, -90)
+def diode_unit(name, x, y, drain, source):
+    pins = d.mos("pmos", name, x, y, dict(d=drain, g="pb", s=source, b="vdda"), *UNIT)
+    d.label(*pins["b"], "vdda", left=False)
+    return pins
+
+
+# M1B to M1D stay out of the numbering, so the stage devices keep their names
+count += 1
+for x, upper, lower, middle in ((100, "M1", "M1B", "pbm1"), (200, "M1C", "M1D", "pbm2")):
+    top = diode_unit(upper, x, TOP, middle, "vdda")
+    bottom = diode_unit(lower, x, TOP + 90, "pb", middle)
+    to_rail(top["s"], VDD)
+    d.wire(middle, top["d"], bottom["s"])
+    d.wire("pb", bottom["d"], (x + 20, TOP + 150), (x - 20, TOP + 150), bottom["g"])
+    d.wire("pb", bottom["g"], top["g"])
+    gate_to_bus(top["g"], PB, "pb")
+d.text("pb diode: two strings of two 1u/4u units,", 20, -110)
+d.text("the copies' W/L on four times their area,", 20, -90)
+d.text("so its mismatch is half of one unit's", 20, -70)
 for unit in range(P["nb_units"]):
-    x = 220 + 100 * unit
+    x = 320 + 100 * unit
     p = mos("pmos", x, TOP, dict(d="nb", g="pb", s="vdda"), *UNIT)
     to_rail(p["s"], VDD)
     gate_to_bus(p["g"], PB, "pb")
@@ -58,8 +71,8 @@ for unit in range(P["nb_units"]):
     d.wire("nb", p["d"], n["d"])
     d.wire("nb", n["g"], (x - 20, BOT - 50), (x + 20, BOT - 50))
     gate_to_bus(n["g"], NB, "nb")
-d.text("nb reference: four repeated", 220, -110)
-d.text("units at 4 iosc, for matching", 220, -90)
+d.text("nb reference: four repeated", 320, -110)
+d.text("units at 4 iosc, for matching", 320, -90)
 
 last = None
 for stage in (1, 2, 3):
@@ -172,7 +185,7 @@ right = xo + 20
 d.wire("vdda", (0, VDD), (right, VDD))
 d.wire("vss", (0, VSS), (right, VSS))
 d.wire("pb", (0, PB), (STAGE_X + 2 * STAGE_W + 960, PB))
-d.wire("nb", (200, NB), (STAGE_X + 2 * STAGE_W + 960, NB))
+d.wire("nb", (300, NB), (STAGE_X + 2 * STAGE_W + 960, NB))
 d.port("iopin", "vdda", 0, VDD)
 d.port("iopin", "vss", 0, VSS)
 d.port("iopin", "pb", 0, PB)
