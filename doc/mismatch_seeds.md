@@ -1,0 +1,23 @@
+# Mismatch seeds
+
+The osc bench's f100 over mismatch samples, per seed and corner, with the extracted ring, restorer and edge detector. A sample is named by signoff as seed modulo 100000, times 10000, plus its number, so seed 20261225 gives samples 612250001 to 612250030 and the sign-off seed (0) gives 1 to 20. A run that found no operating point would fail with 'simulation(s) aborted', since every deck switches off ngspice's transient fallback.
+
+## Sign-off runs
+
+| Seed | Corner | Samples | Lowest f100 (MHz) | Highest f100 (MHz) | Mean (MHz) | σ/mean | Mean − 3σ (MHz) | Without operating point | Command | Commit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | slow_1p32V_m20C | 20 | 2.252 | 2.488 | 2.379 | 2.23 % | 2.219 | none | `signoff sim signoff/quiet_tally.toml osc --corner slow_1p32V_m20C --samples 20 -j 2` | d5e4518 |
+| 20261225 | slow_1p32V_m20C | 30 | 2.292 | 2.463 | 2.370 | 2.19 % | 2.214 | none | `signoff sim signoff/quiet_tally.toml osc --corner slow_1p32V_m20C --samples 30 --seed 20261225 -j 2` | d5e4518 |
+
+The nominal run at slow_1p32V_m20C in the same command gives 2.374 MHz (2.362 MHz at 4964465). Sample 612250019, which had no operating point at 4964465, runs at 2.321 MHz.
+
+## Operating-point probes
+
+Each probe is the osc deck's circuit and start, run for 2 ns only, so it checks the operating point and nothing else (probe decks under build/, not committed). The kit's mismatch models are loaded with `.option seed=N` as signoff does.
+
+| Seeds | Corners | Samples | Ring | Start | Without operating point |
+|---|---|---|---|---|---|
+| 20261225, 1, 2 | slow_1p08V_m20C, slow_1p32V_m20C, fast_1p08V_70C | 30 each, 270 runs | extracted at d5e4518 (composite pb diode) | d5e4518 | none |
+| 20261225, 1, 2 | slow_1p08V_m20C, slow_1p32V_m20C, fast_1p08V_70C | 30 each, 270 runs | extracted at 4964465 | node floor, no nodeset (as 5215841) | none |
+| 0 | slow_1p08V_m20C, slow_1p32V_m20C | 20 each | extracted at 4964465 | no nodeset, no node floor | none |
+| 20261225 | slow_1p32V_m20C | sample 612250019 | extracted at 4964465 | 4964465 (nodesets) | fails, transient fallback |
