@@ -75,14 +75,14 @@ Fix in this cut: the NMOS reference is four repeated 1u/4u units at four times i
 
 Terms of the spread, split on the ring alone (ring_alone deck's circuit, schematic, slow_1p32V_m20C, 12 seeds, the kit's mismatch switched off with mm_ok=0 on every device outside the group, probe runs on commit 4964465): every device 2.11 %, the pb diode alone 2.02 %, the nb reference (its four PMOS copies and four NMOS diodes) 1.81 %, the stages' starving copies 1.04 %, the load stages' headers and footers 0.12 %, and the switches, load inputs and buffers 0.25 %. The pb diode is the largest term, since every PMOS copy follows it and every NMOS copy follows it through the nb reference.
 Fix in the second cut: the pb diode as two strings of two 1u/4u units in series. Each string is a 1u/8u device made of units, and the two strings in parallel have one unit's W/L on four times its area, so the diode's own mismatch halves while its units, and the copies, stay 1u/4u. The pb term falls to 1.02 % (12 seeds) and the whole ring's spread from 2.58 to 1.88 % (30 seeds each, same probe). Nominal f of the ring alone moves by +0.1, +0.5, +0.6, -0.4 and -0.4 % at typ_1p20V_27C, slow_1p08V_m20C, slow_1p32V_m20C, fast_1p08V_70C and fast_1p32V_70C, because the series units track one another as one longer device would.
-With the ring drawn and extracted, the osc bench at slow_1p32V_m20C gives 2.23 % over the sign-off seed's 20 samples (mean 2.379 MHz, lowest 2.252 MHz, mean less 3 sigma 2.219 MHz) and 2.19 % over seed 20261225's 30 samples (`signoff sim signoff/quiet_tally.toml osc --corner slow_1p32V_m20C --samples 20`, and `--samples 30 --seed 20261225`, commit d5e4518), against 2.87 % for the sign-off seed at 4964465. Mean less 3 sigma is back inside the window at this corner, but sigma is still over the 2.0 % of the margin table.
+With the ring drawn and extracted, the osc bench over the sign-off seed's 20 samples gives 2.23 % at slow_1p32V_m20C (mean 2.379 MHz, lowest 2.252 MHz, mean less 3 sigma 2.219 MHz), 2.05 % at slow_1p08V_m20C and 2.15 % at fast_1p32V_70C, against 2.87, 2.41 and 2.66 % at 4964465, and 2.19 % over seed 20261225's 30 samples at slow_1p32V_m20C (`signoff sim signoff/quiet_tally.toml osc --corner NAME --samples 20`, and `--samples 30 --seed 20261225`, commit d463017). Mean less 3 sigma is back inside the window, but sigma is still over the 2.0 % of the margin table, so RD-4 stays open. The nb reference is the next term.
 Not kept, on the same probe with the composite pb diode: the four nb diodes as 2 by 2 composites of 1u/4u NMOS units gave 1.71 % (30 seeds) and moved f by +1.1 to +4.2 % over the corners, since the upper NMOS unit of each string sits above vss. Two PMOS copies into two such composite diodes, which would save 0.2 uA at full scale, gave 1.94 %. Neither gain is worth a second change of the reference while the mirror adds about 0.9 % in quadrature.
 
 ## Operating point lost in one mismatch sample
 With seed 20261225, the sample that signoff names 612250019 found no operating point at slow_1p32V_m20C (gmin and source stepping failed), ngspice started the transient from its transient fallback with X at 0.23 V, and the ring ran at 0.16 MHz (`signoff sim signoff/quiet_tally.toml osc --corner slow_1p32V_m20C --samples 30 --seed 20261225`, commit 4964465). A probe copy of the osc deck that runs only the operating point and 2 ns (the kit's mismatch models at `.option seed=612250019`, extracted ring of 4964465) shows the same failure.
 Cause: the osc and power decks' nodesets, fitted to two samples of the sign-off seed on an earlier front end, start Newton far from this sample's levels (X at 0.40 V here against the nodeset's 0.30 V, fol_r at 0.32 V against 0.40 V). Without any nodeset the same sample reaches its operating point through gmin stepping, and so do the 20 samples of the sign-off seed at both slow corners. A nodeset on ical alone, or on X alone, is enough to make it fail. Newton's trouble lies in the nodes that carry no current at all. An AC probe of the converged point puts 570 GOhm on the selector's NOR node between two off PMOS devices (nor_s), 100 GOhm on the edge detector's x3_up and 17 GOhm on the idle dump diode (dump_s and dm_s), against at most 40 MOhm on any node that carries current. Dynamic gmin stepping reaches 1e-12 S and then fails at its last step, where the shunt is taken away, which is what such nodes do once leakage is their only conductance. One 1 TOhm resistor placed on such a node, or on some other nodes, also rescued this sample, so single-node probes could not single out one node: any change to the matrix moves Newton's path.
 Fix: every deck, and every deck that model/sim.py writes, starts with a 1e-14 S floor on every node (`.option gshunt=1e-14`), a hundredth of the weakest node's own conductance and 0.4 fA at X, and the osc and power decks drop their nodesets. ngspice's transient fallback is switched off in every deck (`optran 1 1 1 0 1u 0`), so a run without an operating point now fails with 'simulation(s) aborted' instead of running from a wrong start. The rgc deck keeps its nodeset, which steers away from a false solution with the ical pin above vdda in the nominal circuit, not from a sample.
-With this start the probe reached its operating point in every sample of seeds 20261225, 1 and 2 (30 each) at slow_1p08V_m20C, slow_1p32V_m20C and fast_1p08V_70C, 270 runs, on the extracted ring of 4964465. The sign-off runs on the new ring are in doc/mismatch_seeds.md.
+With this start the probe reached its operating point in every sample of seeds 20261225, 1 and 2 (30 each) at slow_1p08V_m20C, slow_1p32V_m20C and fast_1p08V_70C, 270 runs, both on the extracted ring of 4964465 and on that of d463017. The sign-off runs are in doc/mismatch_seeds.md.
 
 ## Mirror spread from the limiter pair
 The mirror's share of the f100 spread was measured as sigma over mean of iosc at 100 nA, 20 fixed seeds per corner, on a DC deck of the front end with the ring's bias diode as load (probe deck). The first cut gave 4.69 % at typ_1p20V_27C, 6.86 % at slow_1p08V_m20C, 6.52 % at slow_1p32V_m20C, 3.25 % at fast_1p08V_70C and 2.91 % at fast_1p32V_70C, with single samples up to 125 nA, against about 1.5 %.

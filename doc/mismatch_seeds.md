@@ -6,10 +6,12 @@ The osc bench's f100 over mismatch samples, per seed and corner, with the extrac
 
 | Seed | Corner | Samples | Lowest f100 (MHz) | Highest f100 (MHz) | Mean (MHz) | σ/mean | Mean − 3σ (MHz) | Without operating point | Command | Commit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | slow_1p32V_m20C | 20 | 2.252 | 2.488 | 2.379 | 2.23 % | 2.219 | none | `signoff sim signoff/quiet_tally.toml osc --corner slow_1p32V_m20C --samples 20 -j 2` | d5e4518 |
-| 20261225 | slow_1p32V_m20C | 30 | 2.292 | 2.463 | 2.370 | 2.19 % | 2.214 | none | `signoff sim signoff/quiet_tally.toml osc --corner slow_1p32V_m20C --samples 30 --seed 20261225 -j 2` | d5e4518 |
+| 0 | slow_1p32V_m20C | 20 | 2.252 | 2.488 | 2.379 | 2.23 % | 2.219 | none | `signoff sim signoff/quiet_tally.toml osc --corner slow_1p32V_m20C --samples 20 -j 2` | d463017 |
+| 0 | slow_1p08V_m20C | 20 | 2.682 | 2.890 | 2.787 | 2.05 % | 2.616 | none | `signoff sim signoff/quiet_tally.toml osc --corner slow_1p08V_m20C,fast_1p32V_70C --samples 20 -j 2` | d463017 |
+| 0 | fast_1p32V_70C | 20 | 2.424 | 2.664 | 2.572 | 2.15 % | 2.406 | none | the same command | d463017 |
+| 20261225 | slow_1p32V_m20C | 30 | 2.292 | 2.463 | 2.370 | 2.19 % | 2.214 | none | `signoff sim signoff/quiet_tally.toml osc --corner slow_1p32V_m20C --samples 30 --seed 20261225 -j 2` | d463017 |
 
-The nominal run at slow_1p32V_m20C in the same command gives 2.374 MHz (2.362 MHz at 4964465). Sample 612250019, which had no operating point at 4964465, runs at 2.321 MHz.
+The sign-off seed's spread at 4964465 was 2.41, 2.87 and 2.66 % at slow_1p08V_m20C, slow_1p32V_m20C and fast_1p32V_70C (README, CI run of 092cdd2's design). The nominal runs in the same commands give 2.789, 2.374 and 2.562 MHz there, against 2.776, 2.362 and 2.572 MHz before. Sample 612250019, which had no operating point at 4964465, runs at 2.321 MHz. typ_1p20V_27C and fast_1p08V_70C were not run with mismatch on d463017.
 
 ## Operating-point probes
 
@@ -17,7 +19,7 @@ Each probe is the osc deck's circuit and start, run for 2 ns only, so it checks 
 
 | Seeds | Corners | Samples | Ring | Start | Without operating point |
 |---|---|---|---|---|---|
-| 20261225, 1, 2 | slow_1p08V_m20C, slow_1p32V_m20C, fast_1p08V_70C | 30 each, 270 runs | extracted at d5e4518 (composite pb diode) | d5e4518 | none |
+| 20261225, 1, 2 | slow_1p08V_m20C, slow_1p32V_m20C, fast_1p08V_70C | 30 each, 270 runs | extracted at d463017 (composite pb diode) | d463017 | none |
 | 20261225, 1, 2 | slow_1p08V_m20C, slow_1p32V_m20C, fast_1p08V_70C | 30 each, 270 runs | extracted at 4964465 | node floor, no nodeset (as 5215841) | none |
 | 0 | slow_1p08V_m20C, slow_1p32V_m20C | 20 each | extracted at 4964465 | no nodeset, no node floor | none |
 | 20261225 | slow_1p32V_m20C | sample 612250019 | extracted at 4964465 | 4964465 (nodesets) | fails, transient fallback |
