@@ -3,6 +3,8 @@
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .option method=gear reltol=1e-4
+* a conductance floor under nodes that only leakage holds, as in osc.sp
+.option gshunt=1e-14
 * Some mismatch samples' operating points do not close at abstol 1e-15 with the nA nodes of the
 * ical loop; 1e-13 leaves every nominal figure unchanged, and this deck has no transient.
 .option abstol=1e-13
@@ -46,9 +48,12 @@ xrgain comp_s lev_s 0 rhigh w=0.5u l=3000u m=1 b=0
 xccomp comp_r 0 cap_cmim w=48u l=48u m=1
 xsel vdda 0 is ir x pb vpn vpp sel_s sel_r preset qt_sel
 xmirror 0 x pb ilim qt_mirror
-* the ring's bias diode as the mirror's load, with a probe for iosc
+* the ring's bias diode as the mirror's load (two strings of two 1u/4u units), with a probe for iosc
 vosc pbd pb 0
-xring pbd pbd vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+xring1 pbm1 pbd vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+xring2 pbd pbd pbm1 vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+xring3 pbm2 pbd vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
+xring4 pbd pbd pbm2 vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
 
 * logic inputs and the ring's bias sinks
 vsel_s sel_s 0 {sel_sens}
@@ -63,6 +68,8 @@ rsch vdda isch 1Meg
 
 .control
 set num_threads=1
+* no transient fallback for a failed operating point, as in osc.sp
+optran 1 1 1 0 1u 0
 let pm_all = vector(5)
 let gain_sens = vector(3)
 let gain_ical = vector(2)
