@@ -51,10 +51,10 @@ test: cosim layout
 
 netlists: $(NETLISTS)
 
-# each block's shortest bench at the crossings outside the sign-off corners, run once and recorded
+# each block's shortest bench and the oscillator's curve at the crossings outside the sign-off corners, run once and recorded
 # the table is written even when a row is missed there, and the target then still fails
 crossings: netlists layout
-	status=0; signoff sim bench/crossings/crossings.toml osc rgc startup settle --samples 0 --out build/crossings || status=$$?; \
+	status=0; signoff sim bench/crossings/crossings.toml osc osc_lin rgc startup settle --samples 0 --out build/crossings || status=$$?; \
 	$(PYTHON) doc/crossings_table.py build/crossings/spec/values.csv "$$(git describe --always --dirty)" > doc/crossings.md && exit $$status
 
 # a whole calibration on transistors, about 1 ms of the whole circuit and hours of CPU, recorded in doc/
