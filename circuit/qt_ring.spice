@@ -18,7 +18,7 @@ XM14 t1 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
 XM15 u1 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XM16 n1 a1 t1 vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XM17 n1 a1 u1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XC1 n1 vss cap_cmim w=4.1u l=4.1u m=1
+XC1 n1 vss cap_cmim w=2.7u l=2.7u m=1
 XM18 h1 pb vdda vdda sg13_lv_pmos w=6u l=4u ng=1 m=1
 XM19 y1 n1 h1 vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XM20 y1 n1 f1 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
@@ -33,7 +33,7 @@ XM28 t2 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
 XM29 u2 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XM30 n2 a2 t2 vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XM31 n2 a2 u2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XC2 n2 vss cap_cmim w=4.1u l=4.1u m=1
+XC2 n2 vss cap_cmim w=2.7u l=2.7u m=1
 XM32 h2 pb vdda vdda sg13_lv_pmos w=6u l=4u ng=1 m=1
 XM33 y2 n2 h2 vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XM34 y2 n2 f2 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
@@ -48,7 +48,7 @@ XM42 t3 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
 XM43 u3 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XM44 n3 a3 t3 vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XM45 n3 a3 u3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XC3 n3 vss cap_cmim w=4.1u l=4.1u m=1
+XC3 n3 vss cap_cmim w=2.7u l=2.7u m=1
 XM46 h3 pb vdda vdda sg13_lv_pmos w=6u l=4u ng=1 m=1
 XM47 y3 n3 h3 vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XM48 y3 n3 f3 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1

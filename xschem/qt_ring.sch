@@ -12,8 +12,8 @@ T {units at 4 iosc, for matching} 220 -90 0 0 0.2 0.2 {}
 T {k = 3 copies of the pb diode, each} 780 -110 0 0 0.2 0.2 {}
 T {its own instance for its own mismatch} 780 -90 0 0 0.2 0.2 {}
 T {k = 3 copies of the nb units} 780 680 0 0 0.2 0.2 {}
-T {4.1u MIM, about 26 fF, puts f100 mid-window;} 1200 680 0 0 0.2 0.2 {}
-T {the drawn node adds about 6 fF of wiring and 3 fF of devices} 1200 700 0 0 0.2 0.2 {}
+T {2.7u MIM, about 11 fF, puts f100 mid-window;} 1200 680 0 0 0.2 0.2 {}
+T {the drawn node adds 13 to 27 fF of wiring and 3 fF of devices} 1200 700 0 0 0.2 0.2 {}
 T {header and footer at 6 iosc, so the} 1760 -110 0 0 0.2 0.2 {}
 T {load delay scales as 1/iosc} 1760 -90 0 0 0.2 0.2 {}
 T {strong inputs, no series diode} 1760 680 0 0 0.2 0.2 {}
@@ -40,7 +40,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1000 140 0 0 {name=M14 l=4u w=1u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=M15 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 260 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 380 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1320 350 0 1 {name=C1 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1320 350 0 1 {name=C1 model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 140 0 0 {name=M18 l=4u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 260 0 0 {name=M19 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 380 0 0 {name=M20 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -55,7 +55,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2300 140 0 0 {name=M28 l=4u w=1u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 500 0 0 {name=M29 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2420 260 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2420 380 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2620 350 0 1 {name=C2 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2620 350 0 1 {name=C2 model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3080 140 0 0 {name=M32 l=4u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3080 260 0 0 {name=M33 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3080 380 0 0 {name=M34 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -70,7 +70,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3600 140 0 0 {name=M42 l=4u w=1u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 500 0 0 {name=M43 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3720 260 0 0 {name=M44 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3720 380 0 0 {name=M45 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3920 350 0 1 {name=C3 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3920 350 0 1 {name=C3 model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4380 140 0 0 {name=M46 l=4u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4380 260 0 0 {name=M47 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4380 380 0 0 {name=M48 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
