@@ -47,7 +47,7 @@ xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 .control
 set num_threads=1
 save v(xcore.restored) v(half) v(vdda)
-+ v(xcore.xring.y2) v(xcore.xring.a3)
++ v(xcore.xring.y1) v(xcore.xring.y2) v(xcore.xring.y3) v(xcore.xring.a1) v(xcore.xring.a2) v(xcore.xring.a3)
 run
 meas tran tstart when v(xcore.restored)=v(half) rise=1 td=3.6u
 meas tran tstop when v(xcore.restored)=v(half) rise=4 td=3.6u
@@ -57,39 +57,52 @@ let duty_pct = 50 * vmean / v(half)[0]
 echo "f100_mhz = $&f100_mhz"
 echo "duty_pct = $&duty_pct"
 
-* Stage 2's inverter, from y2 to the switch drive a3, mid-supply to mid-supply, every edge of the three timed
-* periods. Stages 1 and 3 drive the next switches from their load stages, with no delay of this kind.
+* load output y to next switch drive a, mid-supply to mid-supply, every edge of the three timed periods
 * A failed meas keeps its old value, so each one starts from a time that no edge can give.
 let mid = v(vdda)[0] / 2
-let period = (tstop - tstart) / 3
 let delays = 0
+let period = (tstop - tstart) / 3
 let edges = 0
-foreach rising 1 0
-  let after = tstart
-  repeat 3
-    let ty = -1
-    let ta = -1
-    if $rising = 1
-      meas tran ty when v(xcore.xring.y2)=$&mid rise=1 td=$&after
-      let before = ty - period / 4
-      meas tran ta when v(xcore.xring.a3)=$&mid fall=1 td=$&before
-    else
-      meas tran ty when v(xcore.xring.y2)=$&mid fall=1 td=$&after
-      let before = ty - period / 4
-      meas tran ta when v(xcore.xring.a3)=$&mid rise=1 td=$&before
+foreach stage 1 2 3
+  if $stage = 1
+    set y = v(xcore.xring.y1)
+    set a = v(xcore.xring.a2)
+  end
+  if $stage = 2
+    set y = v(xcore.xring.y2)
+    set a = v(xcore.xring.a3)
+  end
+  if $stage = 3
+    set y = v(xcore.xring.y3)
+    set a = v(xcore.xring.a1)
+  end
+  foreach rising 1 0
+    let after = tstart
+    repeat 3
+      let ty = -1
+      let ta = -1
+      if $rising = 1
+        meas tran ty when $y=$&mid rise=1 td=$&after
+        let before = ty - period / 4
+        meas tran ta when $a=$&mid fall=1 td=$&before
+      else
+        meas tran ty when $y=$&mid fall=1 td=$&after
+        let before = ty - period / 4
+        meas tran ta when $a=$&mid rise=1 td=$&before
+      end
+      if ty > tstart and ty < tstop and ta > before
+        let delays = delays + ta - ty
+        let edges = edges + 1
+      end
+      let after = ty + period / 4
     end
-    if ty > tstart and ty < tstop and ta > before
-      let delays = delays + ta - ty
-      let edges = edges + 1
-    end
-    let after = ty + period / 4
   end
 end
-if edges = 6
+if edges = 18
   let delay_share_pct = 100 * delays / (tstop - tstart)
   echo "delay_share_pct = $&delay_share_pct"
 else
-  echo "delay_share_pct: $&edges of the 6 y-to-a edges found in the timed periods"
+  echo "delay_share_pct: $&edges of the 18 y-to-a edges found in the timed periods"
 end
 rusage time
 .endc

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] place.tcl]
 drc off
 
 # MIM side in um, the same for every stage and the same as the schematic's cap_cmim
-set mim_side 2.85
+set mim_side 2.7
 
 qt::start qt_ring
 
@@ -35,19 +35,17 @@ qt::mos DN2 sg13_lv_nmos 1 4 vss vss vss
 qt::ptap vss
 qt::gap 0.6
 
-# Block k: stage k's starving sources, switches and MIM on node n$k, beside the load stage of the stage
-# before it (stage j), which drives a$k. Stages 1 and 3 drive the next switches straight from their load
-# stages; stage 2 drives them through an inverter from y2. Stage 3's load stage carries the enable, which
-# cuts its pull-down and holds a1 high.
+# Block k: stage k's starving sources, switches and MIM on node n$k, beside the load stage and drive of the
+# stage before it (stage j), which turn node n$j into a$k. Stage 3's drive is the osc_en NAND, whose output is a1.
 #
 # Each stage's sources sit next to its own switch. While a switch is open its source net rests at the
 # rail, and that net's whole charge lands on the stage node when the switch closes, so t and u must
-# stay short. The switch drives a and y stay a few devices long, and the long run between blocks is the
-# stage node, whose wiring only adds to its MIM. The MIM sits at the end that faces the next load stage.
-proc block {k j mim_left sources_p sources_n switch_p switch_n load_p load_n header footer extra_p extra_n} {
+# stay short. The drive inverters switch at a fixed strength whatever iosc is, so their outputs a and
+# inputs y stay a few devices long, and the long run between blocks is the stage node, whose wiring
+# only adds to its MIM. The MIM sits at the end that faces the block with the next load stage.
+proc block {k j mim_left sources_p sources_n switch_p switch_n load_p load_n header footer drive_p drive_n} {
     global mim_side
     set dummy [expr {$k + 2}]
-    set drive [expr {$j == 2 ? "y2" : "a$k"}]
 
     if {$mim_left} {
         qt::ptap vss
@@ -57,36 +55,35 @@ proc block {k j mim_left sources_p sources_n switch_p switch_n load_p load_n hea
 
     qt::well
     qt::ntap vdda
-    qt::mos $header sg13_lv_pmos [expr {$j == 2 ? 6 : 10.5}] 4 vdda pb h$j
+    qt::mos $header sg13_lv_pmos 6 4 vdda pb h$j
     qt::ntap vdda
     qt::mos DP$dummy sg13_lv_pmos 1 4 vdda vdda vdda
     foreach source $sources_p {
         qt::mos $source sg13_lv_pmos 1 4 vdda pb t$k
     }
     qt::mos $switch_p sg13_lv_pmos 0.5 0.13 t$k a$k n$k
-    if {$j == 2} {
-        qt::mos $extra_p sg13_lv_pmos 0.3 0.13 a3 y2 vdda
-    } elseif {$j == 3} {
-        lassign $extra_p hold decouple
-        qt::mos $hold sg13_lv_pmos 0.3 0.5 a1 osc_en vdda
+    if {$j < 3} {
+        qt::mos $drive_p sg13_lv_pmos 0.3 0.13 a$k y$j vdda
+    } else {
+        lassign $drive_p nand_y nand_enable decouple
+        qt::mos $nand_y sg13_lv_pmos 0.3 0.13 a1 y3 vdda
+        qt::mos $nand_enable sg13_lv_pmos 0.3 0.5 a1 osc_en vdda
         qt::mos $decouple sg13_lv_pmos 0.3 0.13 out a1 vdda
     }
-    qt::mos $load_p sg13_lv_pmos 0.8 0.13 h$j n$j $drive
+    qt::mos $load_p sg13_lv_pmos 0.8 0.13 h$j n$j y$j
     qt::ntap vdda
     qt::end_well
     qt::gap 0.6
 
     qt::ptap vss
-    if {$j == 3} {
-        lassign $extra_n enable decouple
-        qt::mos $load_n sg13_lv_nmos 0.2 0.13 a1 n3 e3
-        qt::mos $enable sg13_lv_nmos 0.5 0.13 e3 osc_en f3
-        qt::mos $decouple sg13_lv_nmos 0.15 0.13 out a1 vss
+    qt::mos $load_n sg13_lv_nmos 0.2 0.13 y$j n$j f$j
+    if {$j < 3} {
+        qt::mos $drive_n sg13_lv_nmos 0.15 0.13 vss y$j a$k
     } else {
-        qt::mos $load_n sg13_lv_nmos 0.2 0.13 $drive n$j f$j
-        if {$j == 2} {
-            qt::mos $extra_n sg13_lv_nmos 0.15 0.13 vss y2 a3
-        }
+        lassign $drive_n nand_y nand_enable decouple
+        qt::mos $decouple sg13_lv_nmos 0.15 0.13 out a1 vss
+        qt::mos $nand_enable sg13_lv_nmos 0.15 0.13 vss osc_en x3
+        qt::mos $nand_y sg13_lv_nmos 0.15 0.13 x3 y3 a1
     }
     qt::mos $switch_n sg13_lv_nmos 0.3 0.13 n$k a$k u$k
     foreach source $sources_n {
@@ -107,15 +104,15 @@ proc block {k j mim_left sources_p sources_n switch_p switch_n load_p load_n hea
 
 # Block 3 is placed between blocks 1 and 2, so n3 and n2 run to the neighbouring block and only n1
 # runs the length of the row.
-block 1 3 0 {M10 M12 M14} {M11 M13 M15} M16 M17 M45 M46 M44 M47 {M49 M50} {M48 M51}
-block 3 2 1 {M36 M38 M40} {M37 M39 M41} M42 M43 M31 M32 M30 M33 M34 M35
-block 2 1 1 {M22 M24 M26} {M23 M25 M27} M28 M29 M19 M20 M18 M21 {} {}
+block 1 3 0 {M10 M12 M14} {M11 M13 M15} M16 M17 M47 M48 M46 M49 {M50 M53 M54} {M51 M52 M55}
+block 3 2 1 {M38 M40 M42} {M39 M41 M43} M44 M45 M33 M34 M32 M35 M36 M37
+block 2 1 1 {M24 M26 M28} {M25 M27 M29} M30 M31 M19 M20 M18 M21 M22 M23
 
 # ithr is a port of the ring that nothing inside uses
 qt::pin ithr
 
 # every switching net, so none couples into another or into pb and nb
-qt::quiet {n1 n2 n3 t1 t2 t3 u1 u2 u3 h1 h2 h3 f1 f2 f3 e3 y2 a1 a2 a3}
+qt::quiet {n1 n2 n3 t1 t2 t3 u1 u2 u3 h1 h2 h3 f1 f2 f3 y1 y2 y3 a1 a2 a3}
 
 # The supply tracks go in next, between the switching nets and pb and nb. Every a edge coupled into pb
 # moves all the starving currents, and the ring speeds up at low current, so the curve bows.

@@ -10,13 +10,11 @@ UNIT = ("1u", "4u")
 P = dict(
     k=3, nb_units=4,
     swp_w="0.5u", swn_w="0.3u", sw_l="0.13u",
-    cap_w="2.85u", cap_l="2.85u",
-    hdr_w="6u", hdr_l="4u", direct_hdr_w="10.5u",
+    cap_w="2.7u", cap_l="2.7u",
+    hdr_w="6u", hdr_l="4u",
     inp_w="0.8u", inn_w="0.2u", in_l="0.13u",
     bufp_w="0.3u", bufn_w="0.15u", buf_l="0.13u",
-    en_w="0.5u",
 )
-DIRECT = {1: "a2", 3: "a1"}
 
 # rows
 VDD, PB, TOP, T, SWP, NODE, SWN, U, BOT, NB, VSS = 0, 60, 140, 200, 260, 320, 380, 440, 500, 580, 640
@@ -103,25 +101,21 @@ for stage in (1, 2, 3):
     d.mim(f"C{stage}", X + 520, NODE + 30, node, "vss", P["cap_w"], P["cap_l"], flip=1)
     d.wire("vss", (X + 520, NODE + 60), (X + 520, VSS))
     if stage == 1:
-        d.text("2.85u MIM, about 13 fF, puts f100 mid-window;", X + 400, VSS + 40)
+        d.text("2.7u MIM, about 11 fF, puts f100 mid-window;", X + 400, VSS + 40)
         d.text("the drawn node adds 13 to 27 fF of wiring and 3 fF of devices", X + 400, VSS + 60)
-
-    # stages 1 and 3 drive the next switches straight from the load stage
-    if stage in DIRECT:
-        y = DIRECT[stage]
 
     # load stage, every current a copy of iosc
     xl = X + 980
-    h = mos("pmos", xl, TOP, dict(d=head, g="pb", s="vdda"), P["direct_hdr_w" if stage in DIRECT else "hdr_w"], P["hdr_l"])
+    h = mos("pmos", xl, TOP, dict(d=head, g="pb", s="vdda"), P["hdr_w"], P["hdr_l"])
     ip = mos("pmos", xl, SWP, dict(d=y, g=node, s=head), P["inp_w"], P["in_l"])
-    pull = "e3" if stage == 3 else foot
-    inn = mos("nmos", xl, SWN, dict(d=y, g=node, s=pull), P["inn_w"], P["in_l"])
+    inn = mos("nmos", xl, SWN, dict(d=y, g=node, s=foot), P["inn_w"], P["in_l"])
     f = mos("nmos", xl, BOT, dict(d=foot, g="nb", s="vss"), P["hdr_w"], P["hdr_l"])
     to_rail(h["s"], VDD)
     to_rail(f["s"], VSS)
     gate_to_bus(h["g"], PB, "pb")
     gate_to_bus(f["g"], NB, "nb")
     d.wire(head, h["d"], ip["s"])
+    d.wire(foot, inn["s"], f["d"])
     d.wire(node, (xs + 20, NODE), (xl - 20, NODE))
     d.wire(node, ip["g"], inn["g"])
     d.wire(y, ip["d"], inn["d"])
@@ -129,39 +123,31 @@ for stage in (1, 2, 3):
         d.text("header and footer at 6 iosc, so the", xl - 20, -110)
         d.text("load delay scales as 1/iosc", xl - 20, -90)
         d.text("strong inputs, no series diode", xl - 20, VSS + 40)
-        d.text("no inverter: the load stage drives a2 itself, its header", xl - 20, VSS + 60)
-        d.text("at 10.5u so that a2 rises about as fast as it falls", xl - 20, VSS + 80)
 
-    if stage == 3:
-        # osc_en low cuts the pull-down and holds a1 high, so the ring starts from a known state
-        en = mos("nmos", xl + 140, SWN + 60, dict(d="e3", g="osc_en", s=foot), P["en_w"], P["in_l"])
-        ep = mos("pmos", xl + 140, SWP, dict(d="a1", g="osc_en", s="vdda"), "0.3u", "0.5u")
-        to_rail(ep["s"], VDD)
-        d.wire("e3", inn["s"], (xl + 160, SWN + 30))
-        d.wire(foot, en["s"], f["d"])
-        d.wire("a1", ep["d"], (xl + 160, NODE))
-        d.wire("osc_en", en["g"], (xl + 60, SWN + 60))
-        d.port("ipin", "osc_en", xl + 60, SWN + 60, flip=True)
-        d.label(*ep["g"], "osc_en")
-        d.text("osc_en low holds a1 high and cuts the pull-down,", xl - 40, VSS + 40)
-        d.text("so the ring starts from a known state", xl - 40, VSS + 60)
-        d.text("long osc_en device, which may sit", xl + 100, -110)
-        d.text("0.24 V under vdda", xl + 100, -90)
-    else:
-        d.wire(foot, inn["s"], f["d"])
-
-    if stage in DIRECT:
-        last = (xl + 20, NODE)
-        continue
-
-    # stage 2's inverter keeps the ring's inversions odd
+    # buffer, or the osc_en NAND in stage 3
     xb = X + 1140
-    out = f"a{stage + 1}"
-    bp = mos("pmos", xb, SWP, dict(d=out, g=y, s="vdda"), P["bufp_w"], P["buf_l"])
-    bn = mos("nmos", xb, SWN, dict(d=out, g=y, s="vss"), P["bufn_w"], P["buf_l"])
+    bp = mos("pmos", xb, SWP, dict(d="a1" if stage == 3 else f"a{stage + 1}", g=y, s="vdda"), P["bufp_w"], P["buf_l"])
     to_rail(bp["s"], VDD)
-    to_rail(bn["s"], VSS)
     d.wire(y, (xl + 20, NODE), (xb - 20, NODE))
+    out = "a1" if stage == 3 else f"a{stage + 1}"
+    if stage < 3:
+        bn = mos("nmos", xb, SWN, dict(d=out, g=y, s="vss"), P["bufn_w"], P["buf_l"])
+        to_rail(bn["s"], VSS)
+    else:
+        bn = mos("nmos", xb, SWN, dict(d=out, g=y, s="x3"), P["bufn_w"], P["buf_l"])
+        en = mos("nmos", xb, SWN + 90, dict(d="x3", g="osc_en", s="vss"), P["bufn_w"], P["buf_l"])
+        d.wire("x3", bn["s"], en["d"])
+        to_rail(en["s"], VSS)
+        ep = mos("pmos", xb + 140, SWP, dict(d="a1", g="osc_en", s="vdda"), "0.3u", "0.5u")
+        to_rail(ep["s"], VDD)
+        d.wire("osc_en", en["g"], (xb - 20, SWN + 160), (xb + 200, SWN + 160))
+        d.wire("osc_en", (xb + 120, SWN + 160), ep["g"])
+        d.port("ipin", "osc_en", xb + 200, SWN + 160, flip=True)
+        d.wire("a1", ep["d"], (xb + 160, NODE))
+        d.text("osc_en NAND: low holds a1 high,", xb - 40, VSS + 40)
+        d.text("so the ring starts from a known state", xb - 40, VSS + 60)
+        d.text("long osc_en device, which may sit", xb + 100, -110)
+        d.text("0.24 V under vdda", xb + 100, -90)
     d.wire(y, bp["g"], bn["g"])
     d.wire(out, bp["d"], bn["d"])
     last = (xb + 20, NODE)
