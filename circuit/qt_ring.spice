@@ -23,7 +23,7 @@ XM18 h1 pb vdda vdda sg13_lv_pmos w=6u l=4u ng=1 m=1
 XM19 y1 n1 h1 vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XM20 y1 n1 f1 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 XM21 f1 nb vss vss sg13_lv_nmos w=6u l=4u ng=1 m=1
-XM22 a2 y1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XM22 a2 y1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM23 a2 y1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XM24 t2 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
 XM25 u2 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
@@ -38,7 +38,7 @@ XM32 h2 pb vdda vdda sg13_lv_pmos w=6u l=4u ng=1 m=1
 XM33 y2 n2 h2 vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XM34 y2 n2 f2 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 XM35 f2 nb vss vss sg13_lv_nmos w=6u l=4u ng=1 m=1
-XM36 a3 y2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XM36 a3 y2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM37 a3 y2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XM38 t3 pb vdda vdda sg13_lv_pmos w=1u l=4u ng=1 m=1
 XM39 u3 nb vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
@@ -53,7 +53,7 @@ XM46 h3 pb vdda vdda sg13_lv_pmos w=6u l=4u ng=1 m=1
 XM47 y3 n3 h3 vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XM48 y3 n3 f3 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 XM49 f3 nb vss vss sg13_lv_nmos w=6u l=4u ng=1 m=1
-XM50 a1 y3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XM50 a1 y3 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM51 a1 y3 x3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XM52 x3 osc_en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XM53 a1 osc_en vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1

@@ -63,10 +63,10 @@ proc block {k j mim_left sources_p sources_n switch_p switch_n load_p load_n hea
     }
     qt::mos $switch_p sg13_lv_pmos 0.5 0.13 t$k a$k n$k
     if {$j < 3} {
-        qt::mos $drive_p sg13_lv_pmos 0.3 0.13 a$k y$j vdda
+        qt::mos $drive_p sg13_lv_pmos 0.6 0.13 a$k y$j vdda
     } else {
         lassign $drive_p nand_y nand_enable decouple
-        qt::mos $nand_y sg13_lv_pmos 0.3 0.13 a1 y3 vdda
+        qt::mos $nand_y sg13_lv_pmos 0.6 0.13 a1 y3 vdda
         qt::mos $nand_enable sg13_lv_pmos 0.3 0.5 a1 osc_en vdda
         qt::mos $decouple sg13_lv_pmos 0.3 0.13 out a1 vdda
     }

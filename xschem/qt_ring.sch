@@ -17,6 +17,8 @@ T {the drawn node adds 13 to 27 fF of wiring and 3 fF of devices} 1200 700 0 0 0
 T {header and footer at 6 iosc, so the} 1760 -110 0 0 0.2 0.2 {}
 T {load delay scales as 1/iosc} 1760 -90 0 0 0.2 0.2 {}
 T {strong inputs, no series diode} 1760 680 0 0 0.2 0.2 {}
+T {0.6u PMOS: the drive's trip nearer mid-supply} 1900 720 0 0 0.2 0.2 {}
+T {and its fixed delay shorter, at some crowbar current} 1900 740 0 0 0.2 0.2 {}
 T {osc_en NAND: low holds a1 high,} 4500 680 0 0 0.2 0.2 {}
 T {so the ring starts from a known state} 4500 700 0 0 0.2 0.2 {}
 T {long osc_en device, which may sit} 4640 -110 0 0 0.2 0.2 {}
@@ -45,7 +47,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1780 140 0 0 {name=M18 l=4u w=6u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 260 0 0 {name=M19 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 380 0 0 {name=M20 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 500 0 0 {name=M21 l=4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 260 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 260 0 0 {name=M22 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 380 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 140 0 0 {name=M24 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 500 0 0 {name=M25 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -60,7 +62,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3080 140 0 0 {name=M32 l=4u w=6u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_pmos.sym} 3080 260 0 0 {name=M33 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3080 380 0 0 {name=M34 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3080 500 0 0 {name=M35 l=4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3240 260 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3240 260 0 0 {name=M36 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3240 380 0 0 {name=M37 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 140 0 0 {name=M38 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 500 0 0 {name=M39 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -75,7 +77,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 4380 140 0 0 {name=M46 l=4u w=6u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_pmos.sym} 4380 260 0 0 {name=M47 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4380 380 0 0 {name=M48 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4380 500 0 0 {name=M49 l=4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4540 260 0 0 {name=M50 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4540 260 0 0 {name=M50 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4540 380 0 0 {name=M51 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4540 470 0 0 {name=M52 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4680 260 0 0 {name=M53 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -13,7 +13,7 @@ P = dict(
     cap_w="2.7u", cap_l="2.7u",
     hdr_w="6u", hdr_l="4u",
     inp_w="0.8u", inn_w="0.2u", in_l="0.13u",
-    bufp_w="0.3u", bufn_w="0.15u", buf_l="0.13u",
+    bufp_w="0.6u", bufn_w="0.15u", buf_l="0.13u",
 )
 
 # rows
@@ -133,6 +133,9 @@ for stage in (1, 2, 3):
     if stage < 3:
         bn = mos("nmos", xb, SWN, dict(d=out, g=y, s="vss"), P["bufn_w"], P["buf_l"])
         to_rail(bn["s"], VSS)
+        if stage == 1:
+            d.text("0.6u PMOS: the drive's trip nearer mid-supply", xb - 40, VSS + 80)
+            d.text("and its fixed delay shorter, at some crowbar current", xb - 40, VSS + 100)
     else:
         bn = mos("nmos", xb, SWN, dict(d=out, g=y, s="x3"), P["bufn_w"], P["buf_l"])
         en = mos("nmos", xb, SWN + 90, dict(d="x3", g="osc_en", s="vss"), P["bufn_w"], P["buf_l"])
