@@ -53,7 +53,7 @@ XM46 h3 pb vdda vdda sg13_lv_pmos w=6u l=4u ng=1 m=1
 XM47 y3 n3 h3 vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XM48 y3 n3 f3 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 XM49 f3 nb vss vss sg13_lv_nmos w=6u l=4u ng=1 m=1
-XM50 a1 y3 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM50 a1 y3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XM51 a1 y3 x3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XM52 x3 osc_en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XM53 a1 osc_en vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1

@@ -66,7 +66,7 @@ proc block {k j mim_left sources_p sources_n switch_p switch_n load_p load_n hea
         qt::mos $drive_p sg13_lv_pmos 0.6 0.13 a$k y$j vdda
     } else {
         lassign $drive_p nand_y nand_enable decouple
-        qt::mos $nand_y sg13_lv_pmos 0.6 0.13 a1 y3 vdda
+        qt::mos $nand_y sg13_lv_pmos 0.3 0.13 a1 y3 vdda
         qt::mos $nand_enable sg13_lv_pmos 0.3 0.5 a1 osc_en vdda
         qt::mos $decouple sg13_lv_pmos 0.3 0.13 out a1 vdda
     }
@@ -102,11 +102,13 @@ proc block {k j mim_left sources_p sources_n switch_p switch_n load_p load_n hea
     }
 }
 
-# Block 3 is placed between blocks 1 and 2, so n3 and n2 run to the neighbouring block and only n1
-# runs the length of the row.
-block 1 3 0 {M10 M12 M14} {M11 M13 M15} M16 M17 M47 M48 M46 M49 {M50 M53 M54} {M51 M52 M55}
+# Block 1 is placed between blocks 2 and 3, so n1 and n3 run to the neighbouring block and only n2 runs the
+# length of the row. The long node is the middle stage's of each half period: a stage that ramps up takes a
+# little longer than one that ramps down, and with the extra wiring on n1 instead the two halves differed by
+# enough to bring the duty after the restorer to 46.3 % at fast_1p32V_70C.
+block 2 1 0 {M24 M26 M28} {M25 M27 M29} M30 M31 M19 M20 M18 M21 M22 M23
+block 1 3 1 {M10 M12 M14} {M11 M13 M15} M16 M17 M47 M48 M46 M49 {M50 M53 M54} {M51 M52 M55}
 block 3 2 1 {M38 M40 M42} {M39 M41 M43} M44 M45 M33 M34 M32 M35 M36 M37
-block 2 1 1 {M24 M26 M28} {M25 M27 M29} M30 M31 M19 M20 M18 M21 M22 M23
 
 # ithr is a port of the ring that nothing inside uses
 qt::pin ithr

@@ -13,7 +13,7 @@ P = dict(
     cap_w="2.7u", cap_l="2.7u",
     hdr_w="6u", hdr_l="4u",
     inp_w="0.8u", inn_w="0.2u", in_l="0.13u",
-    bufp_w="0.6u", bufn_w="0.15u", buf_l="0.13u",
+    bufp_w="0.6u", bufn_w="0.15u", buf_l="0.13u", nandp_w="0.3u",
 )
 
 # rows
@@ -126,7 +126,8 @@ for stage in (1, 2, 3):
 
     # buffer, or the osc_en NAND in stage 3
     xb = X + 1140
-    bp = mos("pmos", xb, SWP, dict(d="a1" if stage == 3 else f"a{stage + 1}", g=y, s="vdda"), P["bufp_w"], P["buf_l"])
+    bp = mos("pmos", xb, SWP, dict(d="a1" if stage == 3 else f"a{stage + 1}", g=y, s="vdda"),
+             P["nandp_w"] if stage == 3 else P["bufp_w"], P["buf_l"])
     to_rail(bp["s"], VDD)
     d.wire(y, (xl + 20, NODE), (xb - 20, NODE))
     out = "a1" if stage == 3 else f"a{stage + 1}"
