@@ -118,6 +118,7 @@ Fix: the stage MIM at 4.1 um in the layout script and the schematic, which lower
 The power bench gives 3.84 uW on vdda at typ_1p20V_27C with the three cells drawn (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), inside the specification's 4 uW but over the 3 uW that keeps a margin. A copy of that run with a 0 V source in each block's vdda gives the split at 100 nA: ring 1.79 uA, sensor loop amplifier 0.61 uA, bias 0.39 uA, restorer 0.36 uA, ical loop amplifier 0.05 uA and selector 2 nA, of 3.20 uA in all. The plan budgeted 0.93 uA for the ring. Its nb reference now runs four units at four times iosc (0.4 uA at full scale, for RV-2), the starving copies charge and discharge each node at three times iosc, and the load stage's 6u/4u header, a copy of pb at about six times iosc, carries crowbar current for much of each slow ramp.
 Attempt 1, the load stage's header and footer at 4u/4u: 3.40 uW at typ_1p20V_27C with the restorer drawn, but osc_lin on the ring-alone deck rose to 0.29 % at typ_1p20V_27C and 0.41 % at fast_1p32V_70C, against 0.23 % for both with 6u/4u, and linearity has no margin left once the ring is drawn (previous notes), so it was not kept.
 Still open. The split shows that 3 uW needs about 0.7 uA less in the ring. A load stage without crowbar current, or fewer nb units with a lower-mismatch pb diode, is a change of topology for a later design review.
+Attempt 2: with the ring drawn as blocks (commit 3b6e5db), the ring alone drew 1.61 against 1.69 uA at typ_1p20V_27C and 100 nA (probes on the extracted ring from an ideal sink), 0.51 uA of it in the pb and nb reference, 0.44 uA in the load stages' headers, 0.34 uA in the starving copies and 0.33 uA in the drive inverters. Headers at 4u/4u saved only 0.08 uA there. The drive PMOS at 0.6u (commit 8174c45), kept for linearity, takes back about 0.16 uA. On commit e3ca3a1 the power bench gives 3.878 uW (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), and a copy of that run with a 0 V source in each block's vdda gives ring 1.824 uA, sensor loop amplifier 0.606 uA, bias 0.388 uA, restorer 0.360 uA, ical loop amplifier 0.052 uA and selector 2 nA, of 3.232 uA. The direct drive of the note on the stage delay (attempt 3) brought the ring to 1.725 uA and the bench to 3.816 uW.
 
 ## Run time of the whole-circuit runs
 The CI run on a clean clone of commit 0f6b854 took 39 min 31 s on 8 cores and 299 minutes of CPU, against 30 minutes and 200 core-minutes, and `make sim` took 8 min 27 s and, in a second run, 10 min 12 s on the idle machine against 6 minutes. In both, the window bench's whole-circuit runs set the time: at typ_1p20V_27C on the schematic the run at 90 nA took 506 s and the one at 10 nA 309 s, each alone on a core, for 17 us of the whole circuit. The 10 nA run holds 70,641 time points, 84 % of them within 4 ns of a clock edge, where the steps fall to a few ps while the edge detector's flip-flops switch; at 90 nA each extra ring edge costs about 530 more points.
@@ -156,3 +157,13 @@ The cause is not found yet. Both nodes are high-impedance nodes of the front end
 Attempt 3: with xtrtol 7 (the note on the run time of the whole-circuit runs, attempt 4), on commit 4bf8f2c, the run stalled with a timestep too small 4.56 us in, under the trapezoidal method and again under Gear, within three minutes. The window and convert benches, which never stalled, use a 2 ns step limit in place of this run's 10 ns, as the note on the transient stalls found, so the full calibration now takes the window bench's step limit.
 Attempt 4, with that step limit and xtrtol 7 (commit edc6821), was stopped by hand after about 25 minutes without a result, once xtrtol 7 was found to miscount on the schematic. With trtol back at 1 a calibration would take several hours of one core, and it was not run again.
 
+
+## Stage delay of the drawn ring
+The osc deck now prints delay_share_pct, the delays from each load-stage output y to the next switch drive a (mid-supply to mid-supply) summed over the three timed periods and taken as a share of them. On the ring as merged it gave 5.12 % at slow_1p08V_m20C (commit 448862b, `signoff sim signoff/quiet_tally.toml osc --corner slow_1p08V_m20C --samples 0`), against the 1.5 % of our row delay_share. This delay does not scale with iosc, so its share grows with current and bends the curve (RD-1).
+Probes on the extracted ring alone from an ideal sink at pb (build/probe, slow_1p08V_m20C, 100 nA unless named) split the cause. As drawn: 5.05 % (2.63 % at 10 nA). The a1 to a3 wiring at a fifth: 2.98 %. Drive inverters twice and four times as wide: 4.49 and 3.72 %, with the ring's supply at typ_1p20V_27C up from 1.69 to 1.88 and 2.58 uA, because the inverters draw crowbar current through the whole slow y edge, the same charge per edge at every iosc. At this corner the inverter's threshold sits near mid-supply, so it lags the 8 ns y edge by 2 to 3.4 ns even with short a nets.
+Attempt 1, kept (commit 3b6e5db): the ring drawn as three blocks, each holding one stage's sources, switches and MIM beside the load stage and drive of the stage before it, so a and y stay a few devices long and the stage node carries the run between blocks. Its wiring only adds to the MIM, so every effect of it scales with iosc. The extracted a1 to a3 fell from 10.7 to 23.7 fF to 4.0 to 6.9 fF, and n1 to n3 rose to 13.4 to 26.9 fF, so the MIM went from 4.1 to 2.7 um. osc_lin gave 0.458 % at slow_1p08V_m20C and 0.501 % at fast_1p32V_70C, against 0.571 and 0.551 % before (`QT_JOBS=1 signoff sim signoff/quiet_tally.toml osc_lin --corner slow_1p08V_m20C,fast_1p32V_70C --samples 0 -j 2`).
+Attempt 2, sizes on that layout (probes as above, slow_1p08V_m20C, 100 nA): the delay share was 3.49 % as drawn, 3.19 % with load-stage headers and footers at 12u/4u, 3.70 % with the load inputs three times as wide, 3.06 % with the inverters twice as wide and 2.77 % with both. A pair of feedback devices on each y, gated by a and fed by a copy of pb or nb, gave 3.3 to 3.5 %. None reaches 1.5 % without several tenths of a uA more at typical.
+Attempt 3, reverted (commit 3401de7, reverted by 29cb2e5): stages 1 and 3 without their inverters, their load stages driving the next switches directly and stage 3's load stage gated by osc_en, a change of topology planned in /work/briefs/plan_ring_stage.md. The delay share fell to 0.05 to 1.16 % at the five corners, but with 6u/4u headers the duty after the restorer was 45.8 % at fast_1p32V_70C, since each half period now started two stages on the slow rising edge of a load stage and none on it in the other. Headers of 10.5u/4u on those two stages brought the duty to 50.8 to 51.8 %, but osc_lin rose to 1.692 % at fast_1p32V_70C (0.421 % at slow_1p08V_m20C): with the header as strong as the footer, the load stage's trip is left to the small difference of the two, as in the note on linearity away from the typical corner. Switch sizes moved the duty by 0.3 % at most (probes).
+Attempt 4 (commit 8174c45): the drive inverters' PMOS at 0.6u, which brings their trip nearer mid-supply at the fast corners. On the ring alone the curve's deviation over 5 to 100 nA fell from 0.289 to 0.183 % at fast_1p32V_70C and from 0.323 to 0.304 % at slow_1p08V_m20C. On the core, osc_lin gave 0.398 % at slow_1p08V_m20C, but the fast_1p32V_70C run stopped at 2 nA with a timestep too small, and the duty after the restorer was 46.3 % there (osc at the five corners). The osc_en NAND's PMOS was at 0.6u too and drew 4 uA in the ring alone at that corner, so it went back to 0.3u.
+Attempt 5, kept (commit e3ca3a1): the blocks in the order 2, 1, 3, so the long node is n2, the middle stage of each half period, in place of n1. A stage that ramps up takes a little longer than one that ramps down, and the extra wiring on n1 had tipped the halves apart. At the five corners the osc deck gives f100 from 2.528 MHz (fast_1p32V_70C) to 3.071 MHz (fast_1p08V_70C), duty 49.1 to 51.1 % and a delay share of 0.94 to 3.46 % (`signoff sim signoff/quiet_tally.toml osc --samples 0` at the five corners), and osc_lin 0.479 % at slow_1p08V_m20C and 0.423 % at fast_1p32V_70C (the osc_lin command of attempt 1).
+Still open: the delay share at the slow corners (3.46 % at slow_1p08V_m20C) and osc_lin there (0.479 %). The direct drive of attempt 3 meets both but needs a duty that holds without equal header and footer limits.
