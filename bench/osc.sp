@@ -58,7 +58,8 @@ echo "f100_mhz = $&f100_mhz"
 echo "duty_pct = $&duty_pct"
 
 * load output y to next switch drive a, mid-supply to mid-supply, every edge of the three timed periods
-* A failed meas keeps its old value, so each one starts from a time that no edge can give.
+* A failed meas keeps its old value, so each one starts from a time that no edge can give. The a edge is
+* searched from a quarter period before its y edge, since at the fast corners a can cross first.
 let mid = v(vdda)[0] / 2
 let delays = 0
 let period = (tstop - tstart) / 3
