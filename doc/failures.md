@@ -166,4 +166,5 @@ Attempt 2, sizes on that layout (probes as above, slow_1p08V_m20C, 100 nA): the 
 Attempt 3, reverted (commit 3401de7, reverted by 29cb2e5): stages 1 and 3 without their inverters, their load stages driving the next switches directly and stage 3's load stage gated by osc_en, a change of topology planned in /work/briefs/plan_ring_stage.md. The delay share fell to 0.05 to 1.16 % at the five corners, but with 6u/4u headers the duty after the restorer was 45.8 % at fast_1p32V_70C, since each half period now started two stages on the slow rising edge of a load stage and none on it in the other. Headers of 10.5u/4u on those two stages brought the duty to 50.8 to 51.8 %, but osc_lin rose to 1.692 % at fast_1p32V_70C (0.421 % at slow_1p08V_m20C): with the header as strong as the footer, the load stage's trip is left to the small difference of the two, as in the note on linearity away from the typical corner. Switch sizes moved the duty by 0.3 % at most (probes).
 Attempt 4 (commit 8174c45): the drive inverters' PMOS at 0.6u, which brings their trip nearer mid-supply at the fast corners. On the ring alone the curve's deviation over 5 to 100 nA fell from 0.289 to 0.183 % at fast_1p32V_70C and from 0.323 to 0.304 % at slow_1p08V_m20C. On the core, osc_lin gave 0.398 % at slow_1p08V_m20C, but the fast_1p32V_70C run stopped at 2 nA with a timestep too small, and the duty after the restorer was 46.3 % there (osc at the five corners). The osc_en NAND's PMOS was at 0.6u too and drew 4 uA in the ring alone at that corner, so it went back to 0.3u.
 Attempt 5, kept (commit e3ca3a1): the blocks in the order 2, 1, 3, so the long node is n2, the middle stage of each half period, in place of n1. A stage that ramps up takes a little longer than one that ramps down, and the extra wiring on n1 had tipped the halves apart. At the five corners the osc deck gives f100 from 2.528 MHz (fast_1p32V_70C) to 3.071 MHz (fast_1p08V_70C), duty 49.1 to 51.1 % and a delay share of 0.94 to 3.46 % (`signoff sim signoff/quiet_tally.toml osc --samples 0` at the five corners), and osc_lin 0.479 % at slow_1p08V_m20C and 0.423 % at fast_1p32V_70C (the osc_lin command of attempt 1).
-Still open: the delay share at the slow corners (3.46 % at slow_1p08V_m20C) and osc_lin there (0.479 %). The direct drive of attempt 3 meets both but needs a duty that holds without equal header and footer limits.
+At the crossings the same design gives f100 3.413 and 3.211 MHz, duty 49.9 and 51.1 %, a delay share of 3.26 and 3.63 %, and osc_lin 1.057 % at ss_1p08V_70C_bcs and 0.417 % at ss_1p08V_m20C_bcs, against 0.800 and 0.544 % on the ring as merged (`QT_JOBS=1 signoff sim bench/crossings/crossings.toml osc osc_lin --corner ss_1p08V_70C_bcs,ss_1p08V_m20C_bcs --samples 0 -j 2`, commit e3ca3a1). The curve there is convex, the slope rising from 0.31 to 0.34 MHz per 10 nA. Ring-alone probes at that crossing (5 to 100 nA) put it on the small MIM, not on the drive or the order of the blocks: 0.906 % for the ring as merged, 0.502 % for the layout of attempt 1 with its extracted 4.1 um MIM, 1.056 % for the same layout with a 2.7 um MIM, 1.109 % as it stands and 1.063 % with the drive PMOS back at 0.3u. A fixed charge on the stage node, from the switches and the source nets, weighs more against a smaller MIM.
+Still open: the delay share at the slow corners and crossings (3.46 % at slow_1p08V_m20C), osc_lin at slow_1p08V_m20C (0.479 %) and at ss_1p08V_70C_bcs (1.057 %). The block layout wants a larger MIM for the crossing and a smaller one for the f100 window, so the stage node's wiring between blocks has to shrink, for example with the blocks in two rows. The direct drive of attempt 3 meets the delay share but needs a duty that holds without equal header and footer limits.
