@@ -10,10 +10,10 @@ UNIT = ("1u", "4u")
 P = dict(
     k=3, nb_units=4,
     swp_w="0.5u", swn_w="0.3u", sw_l="0.13u",
-    cap_w="4.1u", cap_l="4.1u",
+    cap_w="2.7u", cap_l="2.7u",
     hdr_w="6u", hdr_l="4u",
     inp_w="0.8u", inn_w="0.2u", in_l="0.13u",
-    bufp_w="0.3u", bufn_w="0.15u", buf_l="0.13u",
+    bufp_w="0.6u", bufn_w="0.15u", buf_l="0.13u", nandp_w="0.3u",
 )
 
 # rows
@@ -114,8 +114,8 @@ for stage in (1, 2, 3):
     d.mim(f"C{stage}", X + 520, NODE + 30, node, "vss", P["cap_w"], P["cap_l"], flip=1)
     d.wire("vss", (X + 520, NODE + 60), (X + 520, VSS))
     if stage == 1:
-        d.text("4.1u MIM, about 26 fF, puts f100 mid-window;", X + 400, VSS + 40)
-        d.text("the drawn node adds about 6 fF of wiring and 3 fF of devices", X + 400, VSS + 60)
+        d.text("2.7u MIM, about 11 fF, puts f100 mid-window;", X + 400, VSS + 40)
+        d.text("the drawn node adds 13 to 27 fF of wiring and 3 fF of devices", X + 400, VSS + 60)
 
     # load stage, every current a copy of iosc
     xl = X + 980
@@ -139,13 +139,17 @@ for stage in (1, 2, 3):
 
     # buffer, or the osc_en NAND in stage 3
     xb = X + 1140
-    bp = mos("pmos", xb, SWP, dict(d="a1" if stage == 3 else f"a{stage + 1}", g=y, s="vdda"), P["bufp_w"], P["buf_l"])
+    bp = mos("pmos", xb, SWP, dict(d="a1" if stage == 3 else f"a{stage + 1}", g=y, s="vdda"),
+             P["nandp_w"] if stage == 3 else P["bufp_w"], P["buf_l"])
     to_rail(bp["s"], VDD)
     d.wire(y, (xl + 20, NODE), (xb - 20, NODE))
     out = "a1" if stage == 3 else f"a{stage + 1}"
     if stage < 3:
         bn = mos("nmos", xb, SWN, dict(d=out, g=y, s="vss"), P["bufn_w"], P["buf_l"])
         to_rail(bn["s"], VSS)
+        if stage == 1:
+            d.text("0.6u PMOS: the drive's trip nearer mid-supply", xb - 40, VSS + 80)
+            d.text("and its fixed delay shorter, at some crowbar current", xb - 40, VSS + 100)
     else:
         bn = mos("nmos", xb, SWN, dict(d=out, g=y, s="x3"), P["bufn_w"], P["buf_l"])
         en = mos("nmos", xb, SWN + 90, dict(d="x3", g="osc_en", s="vss"), P["bufn_w"], P["buf_l"])
