@@ -73,6 +73,33 @@ def predicted_count(last_edge, level_high, start, stop, frequency, duty):
     raise MeasureError("the window holds too many edges")
 
 
+def half_periods(rising, falling, start, stop):
+    """Half periods that begin and end inside (start, stop]: their start times, lengths, and True where high."""
+    rising, falling = np.asarray(rising, float), np.asarray(falling, float)
+    every = np.concatenate([rising, falling])
+    high = np.concatenate([np.ones(rising.size, bool), np.zeros(falling.size, bool)])
+    order = np.argsort(every, kind="stable")
+    every, high = every[order], high[order]
+    if np.any(high[1:] == high[:-1]):
+        raise MeasureError("rising and falling edges do not alternate")
+    if stop <= start:
+        raise MeasureError("the window ends before it starts")
+    inside = (every > start) & (every <= stop)
+    times, levels = every[inside], high[inside]
+    if times.size < 2:
+        raise MeasureError("the window holds no whole half period")
+    return times[:-1], np.diff(times), levels[:-1]
+
+
+def settling_errors(lengths, levels, frequency, duty):
+    """Each half period against the settled ring's high or low half, as a fraction of it."""
+    if not (frequency > 0 and 0 < duty < 1):
+        raise MeasureError("frequency must be positive and duty between 0 and 1")
+    lengths, levels = np.asarray(lengths, float), np.asarray(levels, bool)
+    settled = np.where(levels, duty, 1.0 - duty) / frequency
+    return lengths / settled - 1.0
+
+
 def read_table(path, columns):
     """A table that ngspice's wrdata wrote: pairs of time and value for each vector."""
     try:

@@ -17,12 +17,45 @@ from model import edges, oscillator, sim  # noqa: E402
 CURRENTS = [10e-9, 50e-9, 90e-9]
 CLOCK = 62.5e-9
 FRAME = 128
-RELEASE = 0.53e-6
-# frame whose count is compared, counted from the first strobe after reset release. The first frame
-# is 64 clocks long (4 us), in which pb settles after enable, and the trim port then switches to 128.
+RELEASE = 0.1e-6
+# frame whose count is compared, counted from the first strobe after reset release
 FRAME_INDEX = 1
-FIRST_FRAME = 64
-SWITCH = RELEASE + CLOCK * FIRST_FRAME / 2
+# Reset holds X and pb at their preset levels, and after release the ring's half periods come within 1 % of
+# the settled ones only after 11.2 us at 10 nA, 6.2 us at 50 nA and 5.2 us at 90 nA (typ_1p20V_27C, extracted
+# ring), and after 11.7 us at 10 nA at slow_1p08V_m20C, since pb settles more slowly the lower the current.
+# So each current gets its own settling time after release: (current below, seconds).
+SETTLE = ((20e-9, 13e-6), (60e-9, 7.5e-6), (float("inf"), 6.5e-6))
+# The clock runs for the logic to leave reset and start the ring, and is then held high while the front end
+# settles, since the ring does not need it and a held clock shuts the edge detector's first latch, as in the
+# oscillator runs. A running clock costs about five times the time points. It restarts on its own grid, and
+# the logic then counts a short first frame before the counted one.
+EARLY_CLOCKS = 4
+FIRST_FRAME = 16
+
+
+def restart_clock(current):
+    """Index of the clock period at whose start the held clock runs again."""
+    settle = next(seconds for bound, seconds in SETTLE if current < bound)
+    return int(np.ceil((RELEASE + settle) / CLOCK))
+
+
+def clock_source(restart):
+    """A clock that runs for EARLY_CLOCKS, is held high, and runs again from the period restart on.
+
+    A pulse source that starts at the restart sits in series with one that gives the early clocks and the
+    hold, and falls as the pulse rises, so the sum stays high through the restart.
+    """
+    points = []
+    for k in range(EARLY_CLOCKS):
+        start = k * CLOCK
+        points += [(start, 0), (start + 1e-9, 1), (start + CLOCK / 2, 1), (start + CLOCK / 2 + 1e-9, 0)]
+    held, again = EARLY_CLOCKS * CLOCK, restart * CLOCK
+    points += [(held, 0), (held + 1e-9, 1), (again, 1), (again + 1e-9, 0)]
+    table = " ".join(f"{time:.6g} {{vddd * {level}}}" for time, level in points)
+    return (f"vclk clk clk_held pulse(0 {{vddd}} {again:.6g} 1n 1n {CLOCK / 2 - 1e-9:.6g} {CLOCK:.6g})\n"
+            f"vclk_held clk_held 0 pwl({table})")
+
+
 # the code strobed at boundary clock b counts the edges that the first flip-flop sampled at clocks b-N .. b-1
 LAG = 1
 MAX_STEP = 2e-9
@@ -59,11 +92,11 @@ def top_deck(setting, current, stop, frame=FRAME, zero=0):
     return f"""
 .include "{sim.local_copy(setting, "qt_top.spice")}"
 {oscillator.sources(current)}
-vclk clk 0 pulse(0 {{vddd}} 0 1n 1n {CLOCK / 2 - 1e-9:.6g} {CLOCK:.6g})
+{clock_source(restart_clock(current))}
 vrst rst_n 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 1e-9:.6g} {{vddd}})
 vcal cal_req 0 0
 vload trim_load 0 {{vddd}}
-{bits(FIRST_FRAME, 10, "trim_n", frame, SWITCH)}
+{bits(FIRST_FRAME, 10, "trim_n", frame, CLOCK * (restart_clock(current) + FIRST_FRAME / 2))}
 {bits(zero, 13, "trim_zero")}
 xtop vdda vddd 0 vcm sens ical ibias clk rst_n cal_req trim_load {ports} frame cal_busy cal_fail {' '.join([f'cal_n{k}' for k in range(10)] + [f'cal_zero{k}' for k in range(13)])} qt_top
 {WHOLE_OPTIONS}
@@ -83,7 +116,7 @@ def run_top(setting, current, frame=FRAME, zero=0, name=None):
     """
     name = name or f"top_{current * 1e9:g}na"
     setting = sim.worker(setting, name)
-    stop = RELEASE + CLOCK * (FIRST_FRAME + frame) + 0.3e-6
+    stop = CLOCK * (restart_clock(current) + FIRST_FRAME + frame) + 0.3e-6
     body = top_deck(setting, current, stop, frame, zero).replace("top.dat", f"{name}.dat")
     sim.run(setting, name, body)
     time, (restored, frame, *code) = edges.read_table(setting.folder / f"{name}.dat", 10)
@@ -113,7 +146,7 @@ def main():
 
     results = sim.parallel(one, tasks, lambda task: f"{setting.corner} {task[0]} at {task[1] * 1e9:g} nA")
     runs, points = results[:len(CURRENTS)], results[len(CURRENTS):]
-    errors, counts = [], []
+    errors, counts, worst, table = [], [], [], ["current_na start_us level half_ns settled_ns error_pct"]
     for current, (strobes, codes, rising, falling) in zip(CURRENTS, runs):
         if len(strobes) <= FRAME_INDEX:
             raise sim.SimulationError(f"{current * 1e9:g} nA: {len(strobes)} frame strobes, too few")
@@ -130,14 +163,24 @@ def main():
         count = codes[FRAME_INDEX]
         direct = edges.edges_in_window(every, start, stop)
         tag = f"{current * 1e9:g}na"
+        starts, lengths, levels = edges.half_periods(rising, falling, start, stop)
+        settling = edges.settling_errors(lengths, levels, frequency, duty)
+        for at, length, high, error in zip(starts, lengths, levels, settling):
+            table.append(f"{current * 1e9:g} {at * 1e6:.4f} {'high' if high else 'low'} {length * 1e9:.2f} "
+                         f"{length / (1 + error) * 1e9:.2f} {100 * error:+.3f}")
         print(f"count_{tag} = {count}")
         print(f"predicted_{tag} = {predicted}")
         print(f"direct_{tag} = {direct}")
         print(f"phase_{tag} = {(start - before[-1]) * 2 * frequency:.4f}")
+        print(f"settle_pct_{tag} = {100 * np.max(np.abs(settling)):.3f}")
         errors.append(abs(count - predicted))
         counts.append(count)
+        worst.append(np.max(np.abs(settling)))
+    # each half period of the counted frames against the settled ring's, from the model's curve
+    (setting.folder / "half_periods.txt").write_text("\n".join(table) + "\n")
     print(f"count_err = {max(errors)}")
     print(f"count_step_min = {min(np.diff(counts))}")
+    print(f"settle_pct = {100 * max(worst):.3f}")
 
 
 if __name__ == "__main__":

@@ -40,3 +40,13 @@ def test_startup_fails_when_the_run_ends_early(tmp_path):
     write_startup(path, [20e-6, 30e-6], 50e-6)
     with pytest.raises(edges.MeasureError):
         startup_edges.count(path)
+
+
+def test_clock_restarts_on_its_grid_after_the_front_end_has_settled():
+    restarts = [window.restart_clock(current) for current in window.CURRENTS]
+    assert restarts == sorted(restarts, reverse=True)
+    assert restarts[0] * window.CLOCK >= window.RELEASE + 13e-6
+    source = window.clock_source(210)
+    assert f"pulse(0 {{vddd}} {210 * window.CLOCK:.6g} 1n 1n" in source
+    # the hold ends exactly as the pulse starts, high on both sides
+    assert source.endswith(f"{210 * window.CLOCK:.6g} {{vddd * 1}} {210 * window.CLOCK + 1e-9:.6g} {{vddd * 0}})")

@@ -96,3 +96,24 @@ def test_read_table_rejects_a_missing_or_short_file(tmp_path):
     path.write_text("0 1\n1 garbled\n")
     with pytest.raises(edges.MeasureError):
         edges.read_table(path, 1)
+
+
+def test_half_periods_inside_a_window_of_a_known_square_wave():
+    time, volts = square(1e6, 0.4, 6e-6, start=0.1e-6)
+    rising, falling = edges.crossings(time, volts, 0.6)
+    starts, lengths, levels = edges.half_periods(rising, falling, 1.0e-6, 4.0e-6)
+    # edges inside are 1.1, 1.5, 2.1, 2.5, 3.1, 3.5 us
+    assert starts == pytest.approx([1.1e-6, 1.5e-6, 2.1e-6, 2.5e-6, 3.1e-6], abs=2e-9)
+    assert list(levels) == [True, False, True, False, True]
+    errors = edges.settling_errors(lengths, levels, 1e6, 0.4)
+    assert np.max(np.abs(errors)) < 0.01
+    assert edges.settling_errors([440e-9, 600e-9], [True, False], 1e6, 0.4) == pytest.approx([0.1, 0.0])
+
+
+def test_half_periods_of_edges_that_do_not_alternate_fail():
+    with pytest.raises(edges.MeasureError):
+        edges.half_periods([1e-6, 2e-6], [2.5e-6], 0.0, 3e-6)
+    with pytest.raises(edges.MeasureError):
+        edges.half_periods([1e-6], [1.5e-6], 2e-6, 3e-6)
+    with pytest.raises(edges.MeasureError):
+        edges.settling_errors([1e-6], [True], 0.0, 0.5)
