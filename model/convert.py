@@ -17,10 +17,12 @@ def main():
     setting = sim.setting("convert")
 
     # the model's words at this corner, from its own block runs
+    # Sign-off reaches this bench last, when most cores are free, and the whole-circuit runs wait for the
+    # words, so the six block runs go side by side.
     tasks = [("sensor", current) for current in oscillator.GRID] + [("open", 0.0), ("reference", 0.0)]
     points = sim.parallel(lambda task: oscillator.measure(setting, task[1], sel=task[0]), tasks,
                           lambda task: f"{setting.corner} oscillator, {task[0]}" +
-                          (f" at {task[1] * 1e9:g} nA" if task[0] == "sensor" else ""))
+                          (f" at {task[1] * 1e9:g} nA" if task[0] == "sensor" else ""), workers=sim.jobs(len(tasks)))
     grid, opened, reference = points[:-2], points[-2], points[-1]
     ring = converter.Oscillator([p.current for p in grid], [p.frequency for p in grid], reference.frequency,
                                 opened.frequency, float(np.mean([p.duty for p in grid])))

@@ -72,13 +72,13 @@ def worker(setting, name):
     return dataclasses.replace(setting, folder=folder)
 
 
-def jobs():
-    """Runs side by side within one bench: QT_JOBS, else 3, which with sign-off's corners in parallel fills 8 cores."""
-    return max(1, int(os.environ.get("QT_JOBS", "3")))
+def jobs(default=3):
+    """Runs side by side within one bench: QT_JOBS, else default. Three, with sign-off's corners in parallel, fill 8 cores."""
+    return max(1, int(os.environ.get("QT_JOBS", str(default))))
 
 
-def parallel(function, items, describe):
-    """function(item) for every item, a few at once, printing each run as it starts and ends."""
+def parallel(function, items, describe, workers=None):
+    """function(item) for every item, a few at once (workers, else jobs()), printing each run as it starts and ends."""
     started = time.monotonic()
     lock = threading.Lock()
 
@@ -94,7 +94,7 @@ def parallel(function, items, describe):
         say("done", step)
         return result
 
-    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+    with ThreadPoolExecutor(max_workers=workers or jobs()) as pool:
         return list(pool.map(one, items))
 
 
