@@ -30,11 +30,11 @@ xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
 * Enabled at 0.2 us, the ring's first switching pulls pb down by about 8 mV, which recovers with a time
 * constant of about 0.8 us, so the first period is 9 % short and the period settles within 0.1 % only
-* about 4 us after enable. Started with stage 1's capacitor empty, the first period is 0.6 to 5.7 % short,
-* and three periods from the first rise after 3.6 us are within 0.05 % of the period at 7 us at all five
-* corners, as three periods from 4.2 us were after an enable edge at 0.2 us (nominal extracted core,
-* 8 us runs). Timing starts at 3.6 us, and the three periods still fit by 5.55 us a ring as slow as
-* 2.05 MHz, under the 2.2 MHz that osc_f100 allows.
+* about 4 us after enable. Started with stage 1's capacitor empty, the first period is 0.6 to 5.7 % short.
+* Three periods from the first rise after 3.0 us read f100 at most 0.07 % above three periods from 3.6 us
+* (0.005 % at the slow corners, where f100 is lowest) and the duty within 0.002 points, at all five
+* corners (nominal extracted core). Timing starts at 3.0 us, and the three periods still fit by 4.95 us a
+* ring as slow as 2.05 MHz, under the 2.2 MHz that osc_f100 allows.
 * Some mismatch samples at the slow corners find no operating point from scratch (gmin and source
 * stepping fail), and the front end then starts far from its level, so the pins and X start there.
 .nodeset v(sens)=0.6 v(ical)=0.6 v(xcore.xfront.x)=0.3 v(xcore.xfront.is)=0.3 v(xcore.xfront.ir)=0.3
@@ -43,13 +43,13 @@ xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core
 
 * The whole run keeps sign-off's tolerances. A looser reltol while the ring settled took a quarter off,
 * but stalled 3 to 6 of the 100 mismatch runs with a timestep too small.
-.tran 2n 5.55u
+.tran 2n 4.95u
 .control
 set num_threads=1
 save v(xcore.restored) v(half)
 run
-meas tran tstart when v(xcore.restored)=v(half) rise=1 td=3.6u
-meas tran tstop when v(xcore.restored)=v(half) rise=4 td=3.6u
+meas tran tstart when v(xcore.restored)=v(half) rise=1 td=3.0u
+meas tran tstop when v(xcore.restored)=v(half) rise=4 td=3.0u
 meas tran vmean avg v(xcore.restored) from=$&tstart to=$&tstop
 let f100_mhz = 3 / (tstop - tstart) / 1e6
 let duty_pct = 50 * vmean / v(half)[0]
