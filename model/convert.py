@@ -17,8 +17,8 @@ def main():
     setting = sim.setting("convert")
 
     # the model's words at this corner, from its own block runs
-    # Sign-off reaches this bench last, when most cores are free, and the whole-circuit runs wait for the
-    # words, so the six block runs go side by side.
+    # Sign-off reaches this bench late, as the cores free up, and the whole-circuit runs wait for the words,
+    # so the six block runs go side by side.
     tasks = [("sensor", current) for current in oscillator.GRID] + [("open", 0.0), ("reference", 0.0)]
     points = sim.parallel(lambda task: oscillator.measure(setting, task[1], sel=task[0]), tasks,
                           lambda task: f"{setting.corner} oscillator, {task[0]}" +
