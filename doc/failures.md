@@ -130,13 +130,21 @@ Attempt 4, not kept: ngspice cuts the truncation tolerance trtol from 7 to 1 in 
 The same probe showed a race in the bench's interface to the logic: the clock's bridge fires at the first time point past the clock's crossing, and a late one can fall after the edge detector's output has changed, so the logic would take the new value. The edge detector's output now reaches the logic through a bridge of its own with a 5 ns delay, so the logic always takes the value from before its clock edge, as its flip-flops do.
 Attempt 5, a probe not kept: chgtol 1e-15 in the osc deck, with sign-off's reltol of 1e-4 throughout. At typ_1p20V_27C its 21 runs took 18 % less CPU, but one of the 20 mismatch samples stalled with a timestep too small at slow_1p08V_m20C (node ical, 1.07 us) and one at slow_1p32V_m20C (node sens, 1.66 us), so the osc deck keeps chgtol 1e-16.
 Still open: the CI run on a clean clone of commit 092cdd2, with trtol at 1 in the whole-circuit runs and the oscillator runs' two savings (the note on the oscillator frequency read before the ring had settled), took 40 min 52 s and 247 minutes of CPU, against 279 on commit fbd78c6. The 18 whole-circuit runs take 84 of those minutes and the 100 mismatch runs of the osc deck most of the rest. Not yet tried: a load in place of the held edge detector in the oscillator runs (a probe without it took 16 % less at typ_1p20V_27C), a shorter settling frame before the counted one, and a logic model that leaves ngspice's trtol alone.
-
+How sign-off packs the runs, read from its sources and its help. `signoff run` lists every run (bench, corner and sample) that the rows need, in the order of the rows, the locked file's first and ours after it, and starts them in that order on a pool of as many threads as -j (all cores by default, 8 in CI). Each run holds one core, whatever it starts inside, and a bench's `minutes` is only the time-out of one run. So CI starts the window bench at the five corners and three osc runs, then the other 102 osc runs, osc_lin, model, power, rgc, startup, the logic bench, the reset test and the flow, and the runs of our own rows last. The model's command benches each run QT_JOBS (3) ngspice processes inside their one core, so the machine is oversubscribed at the start. The convert bench, whose row was our last, began about 17 minutes in, and its whole-circuit runs, 11 to 14 minutes each, ended the spec checks.
+The spec checks were estimated, not run, by a list schedule of that pool on 8 cores shared equally by the running processes, with each run's CPU time from the bench totals of the CI run of commit 092cdd2, split between currents as the runs on this machine split (window 172, 200 and 233 s at 10, 50 and 90 nA, convert 560, 670 and 770 s, osc 30 s, osc_lin 26 s, model 22 s a run, the flow 390 s on each of two cores). It gives 33.9 minutes and 212 core-minutes for that CI run, whose spec checks took 36.6 minutes, so it runs about 8 % short. Three changes were made. The window bench's held-clock settling (the note on the window count taken before the ring had settled) costs no more CPU than the runs it replaced, and it should take about 5 % off the convert bench's runs, whose first frame shrinks from 64 clocks to 16. The convert bench's row now comes first among ours, so it starts before the 46 runs of rgc, settle and overrange, and its six block runs go side by side. The estimate then gives 32.6 minutes, and with the osc deck's shorter runs (about 17 % less CPU, the note on the oscillator frequency read before the ring had settled) 31.5 minutes and 201 core-minutes, about 34 minutes if it runs as short as it did for commit 092cdd2. Raising -j to 16 starts the convert bench 1.6 minutes earlier, but its runs then share the cores with more others and the end stays at 31.6 minutes. With the convert and flow runs first in the queue the estimate gives 25.5 minutes, close to the total CPU over 8 cores (25.2 minutes), so about 25 minutes needs the longest runs first as well as the lower CPU. Sign-off takes the rows' order from the locked file, so only the specification's owner can put a convert row first.
 
 ## Oscillator frequency read before the ring had settled
 Every frequency of the oscillator benches was timed from about 1 us after enable. A 12 us run of the ring at typ_1p20V_27C (schematic core, 100, 50 and 10 nA, each period printed) shows why that is too early: the ring's first switching pulls pb down by about 6 mV, and pb climbs back with a time constant of about 1.5 us. The first period is 11 % short, and the period comes within 0.1 % of its final value only after about 14 periods at 100 nA (4 us), 9 at 50 nA (5 us) and 5 at 10 nA (10 us). The osc deck on the extracted core read 2.759 MHz at typ_1p20V_27C timed from 1 us after enable and 2.713 MHz from 6 us, so f100, its mismatch spread and the model's curve all read 1 to 3 % high, by an amount that changes with current and so bends the linearity figure as well. The converter itself runs the ring without a stop, so the settled frequency is the one that counts.
 Fix: the osc deck times three periods from 4.2 us after enable, and the command benches from 4 us or three periods after enable, whichever is later. The command benches take chgtol 1e-15, which moved f100 by 0.005 % on the extracted core at typ_1p20V_27C (a 3.2 us run, 2.75909 against 2.75896 MHz) and pays for about a third of the longer runs. A looser reltol while the ring settles (1e-3 until 1 us before timing, then 1e-4) left f 0.2 % high at 50 nA in the command benches, so they keep 1e-4 throughout. The osc deck, which runs only at 100 nA, kept it for a while: reltol 1e-3 up to 3.2 us, then 1e-4, gave 2.71465 against 2.71350 MHz with 1e-4 throughout (0.04 %) in 41 s instead of 55 s (extracted core, typ_1p20V_27C), but it stalled mismatch runs (below). The window bench's first frame is 64 clocks (4 us) instead of 128, since the counted frame now needs only the ring's settling before it.
 The osc deck first took chgtol 1e-15 as well. In a whole sign-off run of commit 68a6fe3, 6 of its 100 mismatch runs then stalled with a timestep too small between 0.34 and 2.5 us, all in the part at reltol 1e-3, at fast_1p08V_70C, slow_1p08V_m20C and slow_1p32V_m20C. With chgtol back at 1e-16 and reltol 1e-3 kept for the settling, the same six samples ran (2.225 to 3.138 MHz), so the osc deck went back to sign-off's chgtol. The next run of the osc bench over its 100 mismatch runs (`signoff sim signoff/quiet_tally.toml osc --samples 20`) then stalled three other samples, at typ_1p20V_27C, slow_1p32V_m20C and fast_1p32V_70C, again in the part at reltol 1e-3. With sign-off's tolerances throughout, those three and the nominal typ_1p20V_27C run ran (2.231 to 2.714 MHz, f100 at typ_1p20V_27C 2.7141 against 2.7145 MHz), so the osc deck now keeps sign-off's tolerances for the whole run.
-Later, two changes to the oscillator runs cut their time without a change of tolerance. First, the held clock is high: held low, the first flip-flop's master latch followed every ring edge and the run took 23 % longer (osc deck at typ_1p20V_27C, extracted core: 45.1 s against 36.8 s alone on a core, f100 2.71401 against 2.71410 MHz). Second, the ring runs from the start, with stage 1's capacitor held empty in the operating point, in place of an enable edge at 0.2 us. 8 us runs of the osc deck at the five corners (nominal extracted core, each period printed) show why: after an enable edge the first period is 4.7 to 12.0 % short, and three periods from the first rise after 4.2 us are within 0.05 % of the period at 7 us; from the emptied capacitor the first period is 0.6 to 5.7 % short, and three periods from the first rise after 3.6 us are within 0.05 % as well. The osc deck now times from 3.6 us and ends at 5.55 us, the command benches' runs settle for 3.6 us or three periods, and at 30 nA at slow_1p08V_m20C, where a 20 us run settles to 0.92660 MHz, the command bench now reads 0.92670 MHz against 0.92747 MHz before, since three periods after an enable edge had not been enough there. The osc_lin bench at slow_1p08V_m20C then read 0.5747 % against 0.5708 %.
+Later, two changes to the oscillator runs cut their time without a change of tolerance. First, the held clock is high: held low, the first flip-flop's master latch followed every ring edge and the run took 23 % longer (osc deck at typ_1p20V_27C, extracted core: 45.1 s against 36.8 s alone on a core, f100 2.71401 against 2.71410 MHz). Second, the ring runs from the start, with stage 1's capacitor held empty in the operating point, in place of an enable edge at 0.2 us. 8 us runs of the osc deck at the five corners (nominal extracted core, each period printed) show why: after an enable edge the first period is 4.7 to 12.0 % short, and three periods from the first rise after 4.2 us are within 0.05 % of the period at 7 us; from the emptied capacitor the first period is 0.6 to 5.7 % short, and three periods from the first rise after 3.6 us are within 0.05 % as well. The osc deck then timed from 3.6 us and ended at 5.55 us, the command benches' runs settle for 3.6 us or three periods, and at 30 nA at slow_1p08V_m20C, where a 20 us run settles to 0.92660 MHz, the command bench now reads 0.92670 MHz against 0.92747 MHz before, since three periods after an enable edge had not been enough there. The osc_lin bench at slow_1p08V_m20C then read 0.5747 % against 0.5708 %.
+The osc deck now times from 3.0 us and ends at 4.95 us. The same runs timed from both 3.0 and 3.6 us (`signoff sim signoff/quiet_tally.toml osc --samples 0`, nominal extracted core, commit 9543c60 with both measurements in the deck) read f100 0.014, 0.002, 0.005, 0.055 and 0.072 % higher from 3.0 us at typ_1p20V_27C, slow_1p08V_m20C, slow_1p32V_m20C, fast_1p08V_70C and fast_1p32V_70C, and the duty within 0.0014 points. The lowest mismatch sample, at slow_1p32V_m20C, keeps 1.1 % above the 2.2 MHz limit, and the duty 0.96 points inside its range, so neither moves by more than a twentieth of its margin. The deck at typ_1p20V_27C took 76 and 88 s of CPU ending at 4.95 us against 99 and 98 s ending at 5.55 us (two runs each on one core, the machine shared with other work).
+
+## Window count taken before the ring had settled
+In the CI run of commit 092cdd2 the window bench counted 6 edges at 10 nA at typ_1p20V_27C against a prediction of 7, and the ring's half periods inside that frame were 1426, 1449, 1268, 1361 and 1231 ns against 1280 ns settled. The convert bench read 26 against the model's 27 at 10 nA for the same reason. Reset holds X and pb at their preset levels, and the counted frame opened 4 us after release. A probe of the front end, ring, restorer and edge detector at 10 nA with the logic's release of reset copied and the clock held (extracted ring, 24 us, reltol 1e-3) shows X at its level within 3 us, while pb, the ring's bias, moves on for about 10 us: the half periods come within 1 % of the run's last ones 9.7 to 11.7 us after release at four corners, last at slow_1p08V_m20C (fast_1p08V_70C was not run). In the window bench's own runs at typ_1p20V_27C (commit 4964465, `signoff sim signoff/quiet_tally.toml window --corner typ_1p20V_27C --samples 0`) the rings at 50 and 90 nA came within 1 % after 6.2 and 5.2 us.
+Attempt 1, not kept: a first frame of 208, 120 and 104 clocks at 10, 50 and 90 nA with the clock running. At typ_1p20V_27C the 10 and 50 nA runs took 579 and 545 s of CPU against 332 and 385 s, since the time points of these runs gather at the clock's edges (about 230 a clock at 10 nA, more than half of them within 2 ns of one of its edges).
+Fix: the clock runs for four periods, in which the logic leaves reset and starts the ring, and is then held high while the front end settles, 13, 7.5 and 6.5 us after release at 10, 50 and 90 nA. It then runs again on its own grid, and the logic counts a first frame of 16 clocks before the counted one. A held clock shuts the edge detector's first latch, as in the oscillator runs, and the 13 us of held clock at 10 nA took 8,271 of the run's 36,226 time points. The bench writes every half period of the counted frames against the model's to half_periods.txt in its run folder and prints the worst as settle_pct. At typ_1p20V_27C (commit 9543c60, same command) the logic counted 7, 23 and 39 edges, equal to the prediction and to the edges in the waveform, the half periods lay within 0.67, 0.21 and 0.20 % of the model's, and the runs took 322, 400 and 494 s of CPU against 332, 385 and 503 s before. At all five corners (same command with --corner) the logic's counts equal the edges in the waveform and lie within one edge of the prediction (count_err 0 at typ_1p20V_27C, fast_1p08V_70C and fast_1p32V_70C, 1 at 50 nA at slow_1p08V_m20C and slow_1p32V_m20C), no log holds 'Transient op started', and the worst half period lies 0.74 % from the model's, at 10 nA at slow_1p32V_m20C (0.67, 0.40, 0.68 and 0.25 % at the other corners, and at most 0.37 % at 50 and 90 nA).
+At 10 nA the frame's half periods are steady (1328 and 1215 ns) but 0.5 to 0.67 % shorter than the model's point at 10 nA. The model times its 10 nA run from 9.5 us (three periods at its guess), where the probe above was still 0.3 to 1.6 % slow, and it runs at reltol 1e-4 against 1e-3 here, so part of the difference may be the model's own point. That was not looked into further.
 
 ## Selector leakage at the hot fast corners
 The whole sign-off run of commit 68a6fe3 missed model_code and model_inl at fast_1p32V_70C alone: 3.5 LSB at 50 nA against 3, and 2.07 LSB against 2. The model's systematic error there was 2.4 LSB, against 1.3 to 1.6 LSB at the other corners. Two effects at 70 C on fast devices caused it. The reference read 0.6 % slow against the sensor path at 80 nA (1.0 % at fast_1p08V_70C), so the calibrated gain was off, and the osc_lin runs put the sensor path at zero input 0.9 nA above the open input that sets Z. Operating points of the osc deck with a 0 V source in each branch at node X (fast_1p32V_70C, ring stopped) traced both to the 1u/0.5u steering switches of qt_sel. The switch that is on passes gate leakage from its gate at vdda into x, and the sensor's switch to x, while off, leaks from x into its dummy branch whenever the reference or the open input is selected. Longer switches made it worse: 0.3u/2u gave 1.86 nA between the sensor at zero and the open input.
