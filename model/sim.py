@@ -138,14 +138,27 @@ def local_copy(setting, name):
     return path
 
 
+# step limit of a run's last try after a stall under both integration methods
+STALL_STEP = 5e-9
+
+
 def run(setting, name, body):
     """Run one deck and return its log. The deck's title, models, cells and .end are added here.
 
     A run that stalls with 'timestep too small' is run once more with the Gear method, because
-    the kit's devices stall now under one method and now under the other. Every run is made afresh,
+    the kit's devices stall now under one method and now under the other, and once more under the
+    trapezoidal method with its step limit at STALL_STEP if both stall. Every run is made afresh,
     since benches share no results and keep no cache.
     """
     return _run_once(setting, name, body)
+
+
+def stall_limited(body):
+    """The deck with its transient's step limit cut to STALL_STEP, where it was longer."""
+    def limit(match):
+        step, stop = match[1], match[2]
+        return f".tran {step} {stop} 0 {min(float(step), STALL_STEP):.3g}"
+    return re.sub(r"(?m)^\.tran\s+(\S+)\s+(\S+)\s*$", limit, body)
 
 
 def _run_once(setting, name, body):
@@ -154,7 +167,12 @@ def _run_once(setting, name, body):
     except SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
+    try:
         return _run(setting, name, body, ".option method=gear")
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    return _run(setting, name, stall_limited(body), "")
 
 
 def _run(setting, name, body, option):

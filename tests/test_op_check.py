@@ -1,4 +1,4 @@
-"""The operating-point check that every bench applies to its ngspice logs."""
+"""The operating-point check that every bench applies to its ngspice logs, and the last try after a stall."""
 
 import subprocess
 import sys
@@ -71,3 +71,11 @@ def test_post_step_passes_a_dc_start_and_fails_the_rest(tmp_path):
 
 def test_post_step_fails_without_a_log(tmp_path):
     assert post(tmp_path).returncode != 0
+
+
+def test_last_try_after_a_stall_limits_the_step():
+    body = "x\n.tran 2e-08 6.96429e-05\n.control\n"
+    assert ".tran 2e-08 6.96429e-05 0 5e-09\n" in sim.stall_limited(body)
+    # a step already under the limit stays the limit, and a transient with its own limit is left alone
+    assert ".tran 2e-09 5e-06 0 2e-09" in sim.stall_limited(".tran 2e-09 5e-06\n")
+    assert sim.stall_limited(".tran 1n 4e-05 0 2e-09\n") == ".tran 1n 4e-05 0 2e-09\n"
