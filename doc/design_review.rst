@@ -255,3 +255,172 @@ The new load stage and the ring's bias (RV-1, RV-2, RV-11) were planned first an
      - minor
      - Not met. The power bench gives 3.82 uW at typ_1p20V_27C with the three cells extracted (CI run on a clean clone of commit 0f6b854): the row's 4 uW holds, the 3 uW kept for margin does not. A probe with a 0 V source in each block's supply puts 1.79 uA of the 3.20 uA in the ring, 0.61 uA in the sensor loop amplifier, 0.39 uA in the bias and 0.36 uA in the restorer. A header and footer of 4u/4u in the load stage gave 3.40 uW but bent the ring-alone curve to 0.41 % at fast_1p32V_70C, with no margin left for the extracted ring, and was not kept. 3 uW needs about 0.7 uA less in the ring, a change of its topology for a review of its own (the design failure notes, power at typical).
      - power at every corner (row power)
+
+Review of the drawn core
+------------------------
+
+The design as landed with the ring, restorer and edge detector drawn was read as at a design review, with a clean-clone CI run and runs that no project bench makes. Nine findings came out of it. The first three, RD-3, RD-7 and RD-8, concern the logic, the stretch rows and the layout of the sources, and stand open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RD-1
+     - The six delays from each load-stage output y to the next switch drive a take 5.4 % of the period at 100 nA and 2.8 % at 10 nA at slow_1p08V_m20C, which is the 0.575 % bend of osc_linearity. The a nets carried 10.7 to 23.7 fF, and osc_lin was 0.800 % at the crossing ss_1p08V_70C_bcs.
+     - serious
+     - Partly met. The ring is drawn as three blocks, each with one stage's sources, switches and MIM beside the load stage and drive of the stage before it, in the order 2, 1, 3, so a1 to a3 carry 4.0 to 6.9 fF and the stage nodes carry the runs between blocks (MIM 2.7 um). The drive inverters' PMOS is 0.6u. The delay share fell from 5.12 to 3.47 % at slow_1p08V_m20C and is 0.93 to 1.81 % at the other corners, so our row delay_share (1.5 %) is missed at three corners and stands in signoff/pending. A direct drive that meets it was reviewed (RS-1 to RS-4) and not built. The design failure notes (stage delay of the drawn ring) hold five attempts.
+     - osc prints delay_share_pct at every corner (own row delay_share), osc_lin at every corner (row osc_linearity), and `make crossings`, which now runs osc_lin as well
+   * - RD-2
+     - With a second seed, one sample at slow_1p32V_m20C found no operating point, ngspice fell back to a transient one, and the ring ran at 0.16 MHz from a wrong start. The decks' nodesets were fitted to two samples of the sign-off seed.
+     - serious
+     - Nodes that carry no current (the selector's NOR node, the edge detector's x3_up, the idle dump diode, 17 to 570 GOhm) let gmin stepping fail at its last step. Every deck, and every deck of the command benches, starts with a 1e-14 S floor on every node and without ngspice's transient fallback, and the osc and power decks lost their nodesets. Every bench fails a run whose log shows a transient operating point (a post step on the deck benches, the same check in the command benches' runs, with tests).
+     - the osc bench over 30 samples of three seeds at slow_1p08V_m20C, slow_1p32V_m20C and fast_1p08V_70C (mismatch seeds record), and every run of the CI run
+   * - RD-3
+     - The logic clocks 310 flip-flops at 16 MHz and burns 0.68 mW with its inputs quiet, on 0.14 mm2 of die.
+     - serious
+     - Not built yet: clock gating and a smaller interpolation.
+     - signoff/pending (logic_power, logic_size)
+   * - RD-4
+     - f100 over mismatch had no statistical margin: at slow_1p32V_m20C the mean of 20 samples less 3 sigma was 2.16 MHz, under 2.2 MHz, with sigma at 2.87 %.
+     - moderate
+     - Partly met. The ring's pb diode is two strings of two 1u/4u units, its W/L on four times the area, which halves its term (RB-1 to RB-3), and the block layout centred f100 at 2.52 to 3.06 MHz over the five corners. Sigma over mean is still over 2.0 % at some corners (CI run), so f100_spread stays in signoff/pending. The nb reference is the next term.
+     - osc with 20 samples at every corner (row osc_f100_mismatch), the README's f100 table with mean and 3 sigma
+   * - RD-5
+     - Power at 3.82 uW kept 4.5 % of the 4 uW row.
+     - moderate
+     - Not met. The block layout and the stronger drive left the power bench at 3.88 uW. The design failure notes (power at typical) hold three attempts, and the split by block is in the README.
+     - power at typ_1p20V_27C (row power), signoff/pending (power_margin)
+   * - RD-6
+     - The window bench counted 10 nA before the ring had settled, so count_typ's one-edge miss and the convert bench's 26 against 27 were at 10 nA.
+     - moderate
+     - The window bench holds the clock high after reset while X and pb settle, 13, 7.5 and 6.5 us at 10, 50 and 90 nA, then counts a 16-clock first frame and the counted one. It writes every half period of the counted frame against the model's and prints the worst as settle_pct.
+     - window at every corner (rows count_typ and count_corners), with the half periods in the README
+   * - RD-7
+     - Both stretch rows are missed: noise 0.47 to 0.60 LSB rms and zero drift up to 3.7 LSB.
+     - moderate
+     - Not built yet.
+     - signoff/pending (noise_stretch, zero_drift_stretch)
+   * - RD-8
+     - The logic is one long module, the bench drivers live in model/, and every leaf schematic is typed out by a script.
+     - moderate
+     - Not built yet.
+     - signoff/pending (source_structure)
+   * - RD-9
+     - The datasheet marked the input loops', the logic bench's and the flow's figures as extracted, and two failure notes said that a run was stopped by hand.
+     - minor
+     - The corner table names each figure's source (extracted only where a drawn cell is measured), and the notes say how each run ended.
+     - the datasheet's corner table, written by its script from the CI run
+
+Review of the revised plan
+--------------------------
+
+The plan's next steps and its new logic budget were read by one reviewer against the specification and this table. Five faults came back, and the plan was fixed before any of it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR-1
+     - A clock gate opened by cal_busy misses the clock on which cal_req starts a calibration from normal operation, so a recalibration resumes from the last N's bit 0 and ends with cal_fail.
+     - serious
+     - Each gate's enable comes from the next state. Not built yet.
+     - signoff/pending (logic_power)
+   * - PR-2
+     - 10 uW in normal operation can't hold with the frame timer, the edge capture and the output path on the free-running clock (22 to 31 uW).
+     - serious
+     - The logic is budgeted per flip-flop, about a dozen on the free-running clock. Not built yet.
+     - signoff/pending (logic_power)
+   * - PR-3
+     - The plan asked for 3.4 uW of power and a quarter of the f100 window on each side, neither of which is a quarter of the row's range, and the second can't hold while the supply spreads f100 by 1.2.
+     - serious
+     - Each row's closing margin is written once, in the architecture's margin table: power at 3.0 uW, f100 at mean +- 3 sigma inside the window with sigma over mean at 2 % or less.
+     - the README's f100 table and power figure, signoff/pending (power_margin, f100_spread)
+   * - PR-4
+     - The two input loops share one amplifier leaf, so moving either loop's passive into it breaks the other loop.
+     - serious
+     - Each passive gets a leaf of its own when the front end is drawn. Not built yet.
+     - signoff/pending (front_end_layout)
+   * - PR-5
+     - A 30-minute CI and a longer lead-in for the window bench's runs pull against each other.
+     - moderate
+     - The lead-in goes to the low currents only, as a held clock that costs few time points, and every bench keeps its own runs. The convert bench's row comes first among our own and its block runs go side by side, and the osc deck times from 3.0 us. CI still takes more than 30 minutes (README, run time), since sign-off starts the convert bench's long runs late.
+     - the README's table of runs and CPU per bench, from the CI run; signoff/pending (ci_run_time)
+
+Review of the ring's composite bias diode
+-----------------------------------------
+
+The composite pb diode (RD-4) was planned first and read by one reviewer who had only the specification, the plan and the ring's netlist before and after. The reviewer's probe decks used the kit's corner and mismatch models with the ring alone. No serious fault was found, and the diode was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - RB-1
+     - pb carries 9.4 % more gate area, so it settles 7 to 11 % slower: from a cold bias at 2 nA at ss, 1.08 V, -20 C, 71.4 us against 64.1 us with an ideal sink (54.1 against 49.2 us from an NMOS sink), and after a step from 130 to 2 nA 22.3 against 20.8 us.
+     - minor
+     - Accepted. Start-up runs from the supply ramp with preset high until osc_en, and in calibration every step down from the reference is taken with preset high (RB-2).
+     - startup at every corner (row startup)
+   * - RB-2
+     - After a step from the 80 nA reference to open input, the copies carry about 117 fC of extra charge (111 fC before), some 6.8 counts in the open frame that sets Z, if the open frame followed the reference frame directly.
+     - moderate
+     - None needed in the circuit. The calibration holds X and pb at the preset replica for the first 16 clocks of the guard after each switch to open (DR-4), which is the case that the settle bench runs.
+     - settle at fast_1p08V_70C (own row settle)
+   * - RB-3
+     - The plan's before and after mismatch runs were not paired (another instance shifts every later device's draw), and its 12-seed terms do not add up to its whole-ring figure. The conclusion holds: the diode's own term falls from 1.98 to 1.07 % at 100 nA over 200 seeds.
+     - minor
+     - The sign-off runs over fixed seeds judge the result, not the probe.
+     - osc with 20 samples at every corner, and the three seeds' runs
+
+Cases that showed no fault: the composite's current against one unit's lies within 0.9922 to 1.0064 over 18 corners from 2 to 130 nA, the curve's deviation from its best-fit line moves by at most 0.021 points, the stacked diode's headroom and body effect are negligible at ss, 1.08 V, -20 C and 130 nA, and the preset replica still matches it within 1 mV.
+
+Review of the ring's direct drive
+---------------------------------
+
+A change of the stages' topology for RD-1 was read by one reviewer with the specification, the plan and the ring's netlist before and after: stages 1 and 3 without their drive inverters, their load stages driving the next switches directly, and stage 3's load stage gated by osc_en. The reviewer's probes ran the schematic ring alone from an ideal sink. The change was built on a branch, missed the duty row on the extracted core and was reverted, so it is not in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - RS-1
+     - The ring's output duty falls far below 47 % at low current: 37.2 % at 5 nA and 39.4 % at 3 nA at ff, 1.32 V, 70 C, 38.95 % at 3 nA at tt, since a1 is now a slow load-stage output with unequal rise and fall.
+     - serious
+     - Not built. The extracted core gave 45.8 % at fast_1p32V_70C and 100 nA.
+     - the design failure notes (stage delay of the drawn ring, attempt 3)
+   * - RS-2
+     - At ff, 1.32 V, 70 C and 100 nA the duty is 43.35 %, so at 3.6 MHz the short half period is 120 ns, under two clocks.
+     - serious
+     - Not built.
+     - osc at every corner (own row duty)
+   * - RS-3
+     - The plan compared linearity over 5 to 100 nA against 2 to 100 nA; over 2 to 100 nA the schematic ring alone bends 1.43 % at ss, 1.08 V, -20 C with the change and 1.48 % without.
+     - moderate
+     - Not built. Every osc_lin figure is over 2 to 100 nA.
+     - osc_lin at every corner
+   * - RS-4
+     - The plan's probes used a 2.8 um MIM where the netlists had 2.7 um.
+     - minor
+     - Not built.
+     - none needed
+
+Cases that showed no fault: the disabled state and the start from it at every corner from 2 to 130 nA, no mode other than the fundamental, no double crossing of a1 or a2 in 46 runs, and less supply current than the present ring.

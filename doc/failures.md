@@ -182,7 +182,7 @@ The osc deck now prints delay_share_pct, the delays from each load-stage output 
 Probes on the extracted ring alone from an ideal sink at pb (build/probe, slow_1p08V_m20C, 100 nA unless named) split the cause. As drawn: 5.05 % (2.63 % at 10 nA). The a1 to a3 wiring at a fifth: 2.98 %. Drive inverters twice and four times as wide: 4.49 and 3.72 %, with the ring's supply at typ_1p20V_27C up from 1.69 to 1.88 and 2.58 uA, because the inverters draw crowbar current through the whole slow y edge, the same charge per edge at every iosc. At this corner the inverter's threshold sits near mid-supply, so it lags the 8 ns y edge by 2 to 3.4 ns even with short a nets.
 Attempt 1, kept (commit 3b6e5db): the ring drawn as three blocks, each holding one stage's sources, switches and MIM beside the load stage and drive of the stage before it, so a and y stay a few devices long and the stage node carries the run between blocks. Its wiring only adds to the MIM, so every effect of it scales with iosc. The extracted a1 to a3 fell from 10.7 to 23.7 fF to 4.0 to 6.9 fF, and n1 to n3 rose to 13.4 to 26.9 fF, so the MIM went from 4.1 to 2.7 um. osc_lin gave 0.458 % at slow_1p08V_m20C and 0.501 % at fast_1p32V_70C, against 0.571 and 0.551 % before (`QT_JOBS=1 signoff sim signoff/quiet_tally.toml osc_lin --corner slow_1p08V_m20C,fast_1p32V_70C --samples 0 -j 2`).
 Attempt 2, sizes on that layout (probes as above, slow_1p08V_m20C, 100 nA): the delay share was 3.49 % as drawn, 3.19 % with load-stage headers and footers at 12u/4u, 3.70 % with the load inputs three times as wide, 3.06 % with the inverters twice as wide and 2.77 % with both. A pair of feedback devices on each y, gated by a and fed by a copy of pb or nb, gave 3.3 to 3.5 %. None reaches 1.5 % without several tenths of a uA more at typical.
-Attempt 3, reverted (commit 3401de7, reverted by 29cb2e5): stages 1 and 3 without their inverters, their load stages driving the next switches directly and stage 3's load stage gated by osc_en, a change of topology planned in /work/briefs/plan_ring_stage.md. The delay share fell to 0.05 to 1.16 % at the five corners, but with 6u/4u headers the duty after the restorer was 45.8 % at fast_1p32V_70C, since each half period now started two stages on the slow rising edge of a load stage and none on it in the other. Headers of 10.5u/4u on those two stages brought the duty to 50.8 to 51.8 %, but osc_lin rose to 1.692 % at fast_1p32V_70C (0.421 % at slow_1p08V_m20C): with the header as strong as the footer, the load stage's trip is left to the small difference of the two, as in the note on linearity away from the typical corner. Switch sizes moved the duty by 0.3 % at most (probes).
+Attempt 3, reverted (commit 3401de7, reverted by 29cb2e5): stages 1 and 3 without their inverters, their load stages driving the next switches directly and stage 3's load stage gated by osc_en, a change of topology that went to a design reviewer (the design review, review of the ring's direct drive, RS-1 to RS-4). The delay share fell to 0.05 to 1.16 % at the five corners, but with 6u/4u headers the duty after the restorer was 45.8 % at fast_1p32V_70C, since each half period now started two stages on the slow rising edge of a load stage and none on it in the other. Headers of 10.5u/4u on those two stages brought the duty to 50.8 to 51.8 %, but osc_lin rose to 1.692 % at fast_1p32V_70C (0.421 % at slow_1p08V_m20C): with the header as strong as the footer, the load stage's trip is left to the small difference of the two, as in the note on linearity away from the typical corner. Switch sizes moved the duty by 0.3 % at most (probes).
 Attempt 4 (commit 8174c45): the drive inverters' PMOS at 0.6u, which brings their trip nearer mid-supply at the fast corners. On the ring alone the curve's deviation over 5 to 100 nA fell from 0.289 to 0.183 % at fast_1p32V_70C and from 0.323 to 0.304 % at slow_1p08V_m20C. On the core, osc_lin gave 0.398 % at slow_1p08V_m20C, but the fast_1p32V_70C run stopped at 2 nA with a timestep too small, and the duty after the restorer was 46.3 % there (osc at the five corners). The osc_en NAND's PMOS was at 0.6u too and drew 4 uA in the ring alone at that corner, so it went back to 0.3u.
 Attempt 5, kept (commit e3ca3a1): the blocks in the order 2, 1, 3, so the long node is n2, the middle stage of each half period, in place of n1. A stage that ramps up takes a little longer than one that ramps down, and the extra wiring on n1 had tipped the halves apart. At the five corners the osc deck gives f100 from 2.528 MHz (fast_1p32V_70C) to 3.071 MHz (fast_1p08V_70C), duty 49.1 to 51.1 % and a delay share of 0.94 to 3.46 % (`signoff sim signoff/quiet_tally.toml osc --samples 0` at the five corners), and osc_lin 0.479 % at slow_1p08V_m20C and 0.423 % at fast_1p32V_70C (the osc_lin command of attempt 1).
 At the crossings the same design gives f100 3.413 and 3.211 MHz, duty 49.9 and 51.1 %, a delay share of 3.26 and 3.63 %, and osc_lin 1.057 % at ss_1p08V_70C_bcs and 0.417 % at ss_1p08V_m20C_bcs, against 0.800 and 0.544 % on the ring as merged (`QT_JOBS=1 signoff sim bench/crossings/crossings.toml osc osc_lin --corner ss_1p08V_70C_bcs,ss_1p08V_m20C_bcs --samples 0 -j 2`, commit e3ca3a1). The curve there is convex, the slope rising from 0.31 to 0.34 MHz per 10 nA. Ring-alone probes at that crossing (5 to 100 nA) put it on the small MIM, not on the drive or the order of the blocks: 0.906 % for the ring as merged, 0.502 % for the layout of attempt 1 with its extracted 4.1 um MIM, 1.056 % for the same layout with a 2.7 um MIM, 1.109 % as it stands and 1.063 % with the drive PMOS back at 0.3u. A fixed charge on the stage node, from the switches and the source nets, weighs more against a smaller MIM.
