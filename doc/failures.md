@@ -187,3 +187,7 @@ Attempt 4 (commit 8174c45): the drive inverters' PMOS at 0.6u, which brings thei
 Attempt 5, kept (commit e3ca3a1): the blocks in the order 2, 1, 3, so the long node is n2, the middle stage of each half period, in place of n1. A stage that ramps up takes a little longer than one that ramps down, and the extra wiring on n1 had tipped the halves apart. At the five corners the osc deck gives f100 from 2.528 MHz (fast_1p32V_70C) to 3.071 MHz (fast_1p08V_70C), duty 49.1 to 51.1 % and a delay share of 0.94 to 3.46 % (`signoff sim signoff/quiet_tally.toml osc --samples 0` at the five corners), and osc_lin 0.479 % at slow_1p08V_m20C and 0.423 % at fast_1p32V_70C (the osc_lin command of attempt 1).
 At the crossings the same design gives f100 3.413 and 3.211 MHz, duty 49.9 and 51.1 %, a delay share of 3.26 and 3.63 %, and osc_lin 1.057 % at ss_1p08V_70C_bcs and 0.417 % at ss_1p08V_m20C_bcs, against 0.800 and 0.544 % on the ring as merged (`QT_JOBS=1 signoff sim bench/crossings/crossings.toml osc osc_lin --corner ss_1p08V_70C_bcs,ss_1p08V_m20C_bcs --samples 0 -j 2`, commit e3ca3a1). The curve there is convex, the slope rising from 0.31 to 0.34 MHz per 10 nA. Ring-alone probes at that crossing (5 to 100 nA) put it on the small MIM, not on the drive or the order of the blocks: 0.906 % for the ring as merged, 0.502 % for the layout of attempt 1 with its extracted 4.1 um MIM, 1.056 % for the same layout with a 2.7 um MIM, 1.109 % as it stands and 1.063 % with the drive PMOS back at 0.3u. A fixed charge on the stage node, from the switches and the source nets, weighs more against a smaller MIM.
 Still open: the delay share at the slow corners and crossings (3.46 % at slow_1p08V_m20C), osc_lin at slow_1p08V_m20C (0.479 %) and at ss_1p08V_70C_bcs (1.057 %). The block layout wants a larger MIM for the crossing and a smaller one for the f100 window, so the stage node's wiring between blocks has to shrink, for example with the blocks in two rows. The direct drive of attempt 3 meets the delay share but needs a duty that holds without equal header and footer limits.
+
+## Open-input run stalls under the limiter fault
+With the deck start of the note on the lost operating point, a run of the planted fault limiter_half_fingers (`signoff run signoff/quiet_tally.toml --only faults`, commit f124d7b) gave no model_code at fast_1p08V_70C: the model bench's open-input run, 69.6 us long with a 20 ns step limit, stalled with a timestep too small at node sens under the trapezoidal method at 8.3 us and under Gear at 67.8 us, so the fault would not count as caught. Copies of that deck in a probe folder show how narrow the margin is: without the 1e-14 S node floor Gear ran to the end and the trapezoidal method stalled at 45 us, and with the floor and a 2 or 5 ns step limit both methods ran to the end (116 s of analysis for the trapezoidal method at 5 ns, 188 s at 2 ns).
+Fix: the command benches' runs take a third try after both methods stall, trapezoidal with the step limit cut to 5 ns. The fault's model bench at fast_1p08V_70C then gave 28.5 LSB of code error (`signoff sim signoff/quiet_tally.toml model --corner fast_1p08V_70C --samples 0` on a copy with the patch applied, commit cc78526). The decks that sign-off runs itself already use a 2 ns step.
