@@ -47,17 +47,17 @@ The figures in this section come from one whole CI run, `bash .ci/run` on a clea
 
 The two stretch rows are printed and missed: the noise estimate is 0.47 to 0.60 LSB rms against 0.5, and the zero drift from -20 to 70 C is 0.57 to 3.7 LSB against 1 (see the datasheet). signoff/pending lists what is still open: the project's own figures for run time, power margin, f100 spread, the logic's power and size, and the step of N that the calibration ends on.
 
-f at 100 nA and its spread over the 20 mismatch samples at each corner (osc bench, same run):
+f at 100 nA, its spread over the 20 mismatch samples at each corner, and the share of the period that the six y-to-a delays take (osc bench, same run):
 
-| Corner | f100, nominal | Mean of 20 samples | Lowest and highest sample | sigma over mean |
-|---|---|---|---|---|
-| typ_1p20V_27C | 2.714 MHz | 2.714 MHz | 2.569 to 2.858 MHz | 2.69 % |
-| slow_1p08V_m20C | 2.776 MHz | 2.766 MHz | 2.620 to 2.851 MHz | 2.41 % |
-| slow_1p32V_m20C | 2.362 MHz | 2.361 MHz | 2.225 to 2.481 MHz | 2.87 % |
-| fast_1p08V_70C | 3.110 MHz | 3.111 MHz | 2.947 to 3.292 MHz | 2.65 % |
-| fast_1p32V_70C | 2.572 MHz | 2.570 MHz | 2.436 to 2.732 MHz | 2.66 % |
+| Corner | f100, nominal | Mean of 20 samples | sigma over mean | Mean - 3 sigma to mean + 3 sigma | Lowest and highest sample | Delay share |
+|---|---|---|---|---|---|---|
+| typ_1p20V_27C | 2.797 MHz | 2.781 MHz | 2.58 % | 2.566 to 2.997 MHz | 2.671 to 2.962 MHz | 1.63 % |
+| slow_1p08V_m20C | 2.998 MHz | 2.965 MHz | 2.07 % | 2.781 to 3.148 MHz | 2.878 to 3.131 MHz | 3.47 % |
+| slow_1p32V_m20C | 2.544 MHz | 2.528 MHz | 2.68 % | 2.324 to 2.731 MHz | 2.419 to 2.692 MHz | 1.81 % |
+| fast_1p08V_70C | 3.062 MHz | 3.049 MHz | 2.57 % | 2.814 to 3.284 MHz | 2.929 to 3.245 MHz | 1.44 % |
+| fast_1p32V_70C | 2.522 MHz | 2.513 MHz | 2.61 % | 2.316 to 2.709 MHz | 2.409 to 2.669 MHz | 0.93 % |
 
-The row holds at every sample, but the spread is over the 2.5 % that the design review set for the ring's bias at four of the five corners. The single pb diode of the ring is its largest term (see the design review, review of the ring's load stage, RR-1).
+Mean ± 3 sigma now lies inside 2.2 to 3.6 MHz at every corner, since the block layout centred the corners at 2.52 to 3.06 MHz, but sigma over mean is 2.07 to 2.68 %, over the 2.0 % at which the row counts as closed. The composite pb diode halved the diode's own term (design review, RB-3), and the osc bench gave 2.05 to 2.23 % at three corners on the ring as drawn before the block layout (design failure notes, frequency spread over mismatch at the slow corner). The same samples on the block layout spread more, with a smaller MIM on each node. The nb reference is the next term. The delay share is the sum of the six delays from each load-stage output y to the next switch drive a, mid-supply to mid-supply, over the timed periods: it does not scale with iosc, so it bends the curve. Our row holds it to 1.5 %, and three corners miss it (signoff/pending).
 
 ![Frequency against input current at the five corners, with the deviation from the best-fit line](doc/oscillator_curve.png)
 
@@ -85,29 +85,21 @@ The flow bench (flow/run.py) takes the logic through the kit's stock OpenROAD fl
 
 ### Schematic and extracted, side by side
 
-Each stage node holds a 4.1 um square MIM of 25.9 fF (an AC run of the kit's cap_cmim at cap_typ) and the devices on it. The schematic carries no wiring estimate any more; the extracted ring adds the wiring below, the sum of Magic's capacitances on each node in the netlist that the CI run extracted. An earlier extraction of one MIM alone with its straps put about 1 fF of such wiring inside the kit's cap_cmim cell. About 2.7 fF of each node's wiring goes to vss, the rest mostly to the stage's own a, f, h and y nets.
+Each stage node holds a 2.7 um square MIM of 11.4 fF (an AC run of the kit's cap_cmim at cap_typ) and the devices on it. The schematic carries no wiring estimate; the extracted ring adds the wiring below, the sum of Magic's capacitances on each node in the netlist that the CI run extracted. Since the block layout runs the stage nodes between blocks, the wiring is now the larger part of each node, against the two thirds in a MIM that the design review asked for (DR-2). Its capacitance is linear, so it adds to the ramp like the MIM, but it follows the metal's corners instead of the MIM's.
 
-| Stage node | MIM at cap_typ | Schematic: MIM | Extracted wiring | Extracted: MIM and wiring |
+| Stage node | MIM at cap_typ | Extracted wiring | of it to vss | Extracted: MIM and wiring |
 |---|---|---|---|---|
-| n1 | 25.9 fF | 25.9 fF | 6.0 fF | 31.9 fF |
-| n2 | 25.9 fF | 25.9 fF | 6.0 fF | 31.9 fF |
-| n3 | 25.9 fF | 25.9 fF | 6.4 fF | 32.3 fF |
+| n1 | 11.4 fF | 15.3 fF | 5.5 fF | 26.7 fF |
+| n2 | 11.4 fF | 26.3 fF | 16.3 fF | 37.7 fF |
+| n3 | 11.4 fF | 13.3 fF | 4.9 fF | 24.7 fF |
 
-The extracted netlist also puts 10.7 to 23.7 fF of wiring on the switch drives a1 to a3, which the minimum-size inverters drive with a delay that does not scale with iosc; the design failure notes name it as a likely part of the bow.
+The switch drives a1 to a3 carry 6.9, 4.0 and 4.0 fF and the load outputs y1 to y3 2.7 to 3.6 fF, against 10.7 to 23.7 fF on a1 to a3 when each stage was drawn whole.
 
-f at 100 nA of the whole circuit (osc bench): the extracted column is the CI run above; the schematic column, from the same osc deck, is `signoff sim signoff/quiet_tally.toml osc --samples 0 --schematic` at the five corners on commit 092cdd2. The MIM is sized for the extracted ring, so the schematic alone runs 28 to 36 % faster and leaves the window at two corners; sign-off judges the extracted core.
-
-| Corner | Schematic | Extracted |
-|---|---|---|
-| typ_1p20V_27C | 3.583 MHz | 2.714 MHz |
-| slow_1p08V_m20C | 3.602 MHz | 2.776 MHz |
-| slow_1p32V_m20C | 3.019 MHz | 2.362 MHz |
-| fast_1p08V_70C | 4.223 MHz | 3.110 MHz |
-| fast_1p32V_70C | 3.430 MHz | 2.572 MHz |
+The MIM is sized for the extracted ring, so the ring runs much faster on its schematic alone, and sign-off judges the extracted core. The schematic runs at the five corners were not repeated on this design; on the ring as first drawn (4.1 um MIM, commit 092cdd2) the schematic ran 28 to 36 % faster than the extracted core.
 
 ### Crossings outside the sign-off corners
 
-`make crossings` runs the shortest bench of each block (osc, rgc, startup, settle) once at six crossings that the specification's ranges allow: slow MOS at 70 C and fast MOS at -20 C, fast and hot at the low supply, the MIM and resistors at the end opposite to the MOS corner, and vdda and vddd at opposite ends. The table that the same target writes, Crossings outside the sign-off corners, holds every figure. On commit e6efae8 every figure there is inside its row: f100 from 2.301 to 3.425 MHz, the input loop's phase margin at least 62.7 degrees (ss_1p08V_m20C_bcs), and at least 12 edges at startup. That run took 2 min 32 s (15.5 minutes of CPU).
+`make crossings` runs the shortest bench of each block (osc, osc_lin, rgc, startup, settle) once at six crossings that the specification's ranges allow: slow MOS at 70 C and fast MOS at -20 C, fast and hot at the low supply, the MIM and resistors at the end opposite to the MOS corner, and vdda and vddd at opposite ends. The table that the same target writes, Crossings outside the sign-off corners, holds every figure; it is from commit e6efae8 and predates the block layout, and the target was not run again on this design. Two of the crossings were run on the block layout (commit e3ca3a1, osc and osc_lin): f100 3.413 and 3.211 MHz, duty 49.9 and 51.1 %, and osc_lin 1.057 % at ss_1p08V_70C_bcs, over the 0.6 % row, and 0.417 % at ss_1p08V_m20C_bcs (design failure notes, stage delay of the drawn ring).
 
 ### Power
 
@@ -129,7 +121,7 @@ The figures are from the same CI run (`signoff run signoff/qt_schmitt.toml`, `qt
 
 In the restorer, the isch mirrors (M1, M2, M4, M10) stand side by side in one orientation, as do the ns mirrors (M3, M7, M13). The trigger devices sit on either side of the well boundary with no tie between them, and the trigger node y has no track beside its own, which keeps it near 4 fF. The header (M4, 9.5 um wide) and the footer (M7, 8 um) set the row's height. The edge detector's flip-flop is drawn once as a subcell and placed twice, and the XOR is a second subcell, so qt_edge is the drawn leaf and holds both. In the flip-flop the clocked devices and the clock inverters sit on either side of the well boundary, so ckn and ckp, which toggle every clock, stay near 9 and 5 fF, and ck has no track beside its own.
 
-The ring begins with its bias reference. The pb diode M1 stands among the four PMOS copies that feed the nb reference, and the four nb diodes stand side by side, each group with a dummy at either end. The three stages follow, drawn by one procedure, so their devices, MIMs and load stages are alike. Each stage's three starving copies of pb and of nb sit next to their own switch, because the charge on the source net (t or u) lands on the stage node every time the switch closes. The load stage's PMOS and NMOS face each other across the well edge, and the MIM comes right after them, so the load output y never crosses the MIM and the stage node n crosses it once. Stage 3 is placed between stages 1 and 2, which keeps a1, driven by the osc_en NAND, short. Every switching net has a track with no neighbour, and the vdda and vss tracks lie between the switching nets and pb and nb. The MIM side is the variable mim_side at the top of layout/qt_ring.tcl, 4.1 um as in the schematic. ithr is a port that nothing inside the ring uses, so it is brought out on a pin of its own.
+The ring begins with its bias reference. The pb diode is four 1u/4u units in two strings of two, which gives it a unit's W/L on four times its area, so its mismatch, the largest term of the f100 spread, is halved while every unit matches the copies. Its units stand among the four PMOS copies that feed the nb reference, and the four nb diodes stand side by side, each group with a dummy at either end. Three blocks follow, drawn by one procedure and placed in the order 2, 1, 3. Block k holds stage k's starving sources, switches and MIM beside the load stage and drive inverter of the stage before it, so the drive output a and its input y stay a few devices long (4.0 to 6.9 fF extracted, against 10.7 to 23.7 fF when each stage was drawn whole). The run between blocks is the stage node n instead, whose wiring only adds to its MIM, so its effect scales with iosc like the ramps. Each stage's three starving copies of pb and of nb sit next to their own switch, because the charge on the source net (t or u) lands on the stage node every time the switch closes. The order 2, 1, 3 puts the longest run on n2, the middle stage of each half period, which keeps the two halves of the period equal. Every switching net has a track with no neighbour, and the vdda and vss tracks lie between the switching nets and pb and nb. The MIM side is the variable mim_side at the top of layout/qt_ring.tcl, 2.7 um as in the schematic. ithr is a port that nothing inside the ring uses, so it is brought out on a pin of its own.
 
 qt_core has no wire loads of its own; the extracted cells carry theirs. qt_top keeps 5 fF estimates on the logic's four control outputs, since the logic is not drawn.
 
@@ -137,7 +129,7 @@ qt_core has no wire loads of its own; the extracted cells carry theirs. qt_top k
 
 ![The edge detector, qt_edge, with the clock buffer, the two flip-flops and the XOR from left to right](doc/layout_qt_edge.png)
 
-![The ring, qt_ring, with the bias reference on the left, then stage 1, the decoupling inverter, stage 3 and stage 2](doc/layout_qt_ring.png)
+![The ring, qt_ring, with the bias reference on the left, then the blocks of stages 2, 1 and 3](doc/layout_qt_ring.png)
 
 ## Integration
 
@@ -156,14 +148,15 @@ doc/datasheet.md is the integrator's view: pins, conversion, the transfer curve,
 
 `make schematics` writes every leaf schematic from its script in xschem/generate/, and `make netlists` writes circuit/ from xschem/.
 
-`make sim` runs its seven simulations side by side, the three whole-circuit runs and the four oscillator runs of the model's curve, and prints a line as each starts and ends, with the seconds since the start. The runs go to build/runs/window/typ_1p20V_27C/, one folder a run (top_10na, osc_30na and so on), each with its deck and log. Each whole-circuit run loads a first frame of 64 clocks through the trim port, in which the input settles, then frames of 128 clocks with a zero code of 0. At the end it prints, for each current:
+`make sim` runs its seven simulations side by side, the three whole-circuit runs and the four oscillator runs of the model's curve, and prints a line as each starts and ends, with the seconds since the start. The runs go to build/runs/window/typ_1p20V_27C/, one folder a run (top_10na, osc_30na and so on), each with its deck and log. Each whole-circuit run loads N = 128 and a zero code of 0 through the trim port. The clock runs for four periods, in which the logic leaves reset and starts the ring, and is then held high while node X and the ring's bias settle, 13, 7.5 and 6.5 us at 10, 50 and 90 nA. A held clock shuts the edge detector's first latch and costs few time points. The clock then runs again, and the logic counts a first frame of 16 clocks before the counted one. At the end it prints, for each current:
 
 - count_10na and the others: the code that the logic strobed for the second frame after reset, which with N = 128 and a zero code of 0 is the number of restored edges it counted;
 - predicted_: the count that the model predicts for the same 128 clocks, from the ring's last edge before the frame, its level there, and the model's frequency and duty at that current;
 - direct_: the restored edges that fall inside the same 128 clocks in the run's own waveform, counted by the bench without the logic, which checks the logic's counting;
 - phase_: where in its half period the ring stood at the frame's first clock, 0 just after an edge and 1 just before the next;
 - count_err: the largest distance between count and predicted over the three currents (the rows count_typ and count_corners);
-- count_step_min: the smallest rise of the count from 10 to 50 nA and from 50 to 90 nA (row count_monotonic).
+- count_step_min: the smallest rise of the count from 10 to 50 nA and from 50 to 90 nA (row count_monotonic);
+- settle_pct_10na and the others: the largest distance of a half period inside the counted frame from the model's settled half period at that current, in %, and settle_pct the largest of the three. Every half period is written to half_periods.txt in the run's folder.
 
 On commit 092cdd2, with the netlists and the cosimulated logic already built, and the window bench's sign-off run at typ_1p20V_27C beside it on the same 8 cores, `make sim` took 3 min 0 s (8.8 minutes of CPU), inside the 6 minutes it should keep. The whole-circuit runs ended after 114, 143 and 179 s, and it printed:
 

@@ -98,7 +98,7 @@ Both counts of a trial are interpolated at the frame ends from the clocks since 
 
 The calibration takes 12.1 to 19.0 frames of the final N over the five corners (model, CI run), which is 0.84 ms at typ_1p20V_27C. Over the oscillator envelope of every corner and its mismatch extremes, the logic bench (70 cases against the cycle model) measured at most 20.2 frames from the start to cal_busy falling, within the 24 frames that the specification allows. The search ends within 2.5 steps of the N that would give D = 204 exactly, with D at most 0.62 edges from 204, so cal_fail stays low.
 
-A whole calibration on the transistors (`make full-calibration`, the whole circuit on its schematics, outside CI) has not yet run to its end. Two attempts stalled in ngspice about 0.25 ms in, during the third trial, a third stalled 4.56 us in with a looser truncation tolerance that was later found to miscount, and a fourth ended after about 25 minutes without a result (doc/full_calibration.md and the design failure notes), so the calibration is shown by the logic bench and the model, and the transistors convert with the model's words.
+A whole calibration on the transistors (`make full-calibration`, the whole circuit on its schematics, outside CI) has not yet run to its end. Two attempts stalled in ngspice about 0.25 ms in, during the third trial, a third stalled 4.56 us in with a looser truncation tolerance that was later found to miscount, and a fourth ended after about 25 minutes without a result (the full calibration record and the design failure notes), so the calibration is shown by the logic bench and the model, and the transistors convert with the model's words.
 
 ## Trim port
 

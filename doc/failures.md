@@ -82,7 +82,7 @@ Not kept, on the same probe with the composite pb diode: the four nb diodes as 2
 With seed 20261225, the sample that signoff names 612250019 found no operating point at slow_1p32V_m20C (gmin and source stepping failed), ngspice started the transient from its transient fallback with X at 0.23 V, and the ring ran at 0.16 MHz (`signoff sim signoff/quiet_tally.toml osc --corner slow_1p32V_m20C --samples 30 --seed 20261225`, commit 4964465). A probe copy of the osc deck that runs only the operating point and 2 ns (the kit's mismatch models at `.option seed=612250019`, extracted ring of 4964465) shows the same failure.
 Cause: the osc and power decks' nodesets, fitted to two samples of the sign-off seed on an earlier front end, start Newton far from this sample's levels (X at 0.40 V here against the nodeset's 0.30 V, fol_r at 0.32 V against 0.40 V). Without any nodeset the same sample reaches its operating point through gmin stepping, and so do the 20 samples of the sign-off seed at both slow corners. A nodeset on ical alone, or on X alone, is enough to make it fail. Newton's trouble lies in the nodes that carry no current at all. An AC probe of the converged point puts 570 GOhm on the selector's NOR node between two off PMOS devices (nor_s), 100 GOhm on the edge detector's x3_up and 17 GOhm on the idle dump diode (dump_s and dm_s), against at most 40 MOhm on any node that carries current. Dynamic gmin stepping reaches 1e-12 S and then fails at its last step, where the shunt is taken away, which is what such nodes do once leakage is their only conductance. One 1 TOhm resistor placed on such a node, or on some other nodes, also rescued this sample, so single-node probes could not single out one node: any change to the matrix moves Newton's path.
 Fix: every deck, and every deck that model/sim.py writes, starts with a 1e-14 S floor on every node (`.option gshunt=1e-14`), a hundredth of the weakest node's own conductance and 0.4 fA at X, and the osc and power decks drop their nodesets. ngspice's transient fallback is switched off in every deck (`optran 1 1 1 0 1u 0`), so a run without an operating point now fails with 'simulation(s) aborted' instead of running from a wrong start. The rgc deck keeps its nodeset, which steers away from a false solution with the ical pin above vdda in the nominal circuit, not from a sample.
-With this start the probe reached its operating point in every sample of seeds 20261225, 1 and 2 (30 each) at slow_1p08V_m20C, slow_1p32V_m20C and fast_1p08V_70C, 270 runs, both on the extracted ring of 4964465 and on that of d463017. The sign-off runs are in doc/mismatch_seeds.md.
+With this start the probe reached its operating point in every sample of seeds 20261225, 1 and 2 (30 each) at slow_1p08V_m20C, slow_1p32V_m20C and fast_1p08V_70C, 270 runs, both on the extracted ring of 4964465 and on that of d463017. The sign-off runs are in the mismatch seeds record (Mismatch seeds).
 
 ## Mirror spread from the limiter pair
 The mirror's share of the f100 spread was measured as sigma over mean of iosc at 100 nA, 20 fixed seeds per corner, on a DC deck of the front end with the ring's bias diode as load (probe deck). The first cut gave 4.69 % at typ_1p20V_27C, 6.86 % at slow_1p08V_m20C, 6.52 % at slow_1p32V_m20C, 3.25 % at fast_1p08V_70C and 2.91 % at fast_1p32V_70C, with single samples up to 125 nA, against about 1.5 %.
@@ -171,7 +171,7 @@ In the CI run on a clean clone of commit 9c50387 the planted fault limiter_half_
 Fix: a try that ends short takes its next guess from the last edges it gave. In the same fault, `signoff sim signoff/quiet_tally.toml model --corner slow_1p08V_m20C` on a copy with the patch applied then gave a value, 39.5 LSB of code error. Unit tests run the measurement on square waves at the guess, at half of it, and on a ring that never starts.
 
 ## Full calibration on transistors stalls
-`make full-calibration` on commit b407e96 (typ_1p20V_27C, every block from its schematic, the logic cosimulated, reltol 1e-3 and a 10 ns step limit) did not reach the end of the calibration. The first run stopped at 0.274 ms with a timestep too small at sens, after 4170 s of analysis, and the run made again with the Gear method stopped at 0.244 ms with a timestep too small at ibias, after 8112 s. Both stops fall inside the third trial of the search, some 0.25 ms into a calibration that the model puts at about 0.6 ms on the schematic (N = 598), and cal_busy was still high. Both were made while a CI run and other benches shared the machine. doc/full_calibration.md records the failure as the script wrote it.
+`make full-calibration` on commit b407e96 (typ_1p20V_27C, every block from its schematic, the logic cosimulated, reltol 1e-3 and a 10 ns step limit) did not reach the end of the calibration. The first run stopped at 0.274 ms with a timestep too small at sens, after 4170 s of analysis, and the run made again with the Gear method stopped at 0.244 ms with a timestep too small at ibias, after 8112 s. Both stops fall inside the third trial of the search, some 0.25 ms into a calibration that the model puts at about 0.6 ms on the schematic (N = 598), and cal_busy was still high. Both were made while a CI run and other benches shared the machine. The full calibration record holds the failure as the script wrote it.
 The cause is not found yet. Both nodes are high-impedance nodes of the front end (sens with the sensor's 1 nF, ibias with its reference), and the same nodes never stalled in the 64 to 850-clock runs of the window and convert benches. The next attempts are sign-off's reltol of 1e-4 in this run alone, and starting a run from the operating point that the last one reached, so that a stall no longer costs the whole run. At the rate of these runs, on a loaded machine, each millisecond of the whole circuit took 4.2 hours (first run) and 9.2 hours (Gear).
 Attempt 3: with xtrtol 7 (the note on the run time of the whole-circuit runs, attempt 4), on commit 4bf8f2c, the run stalled with a timestep too small 4.56 us in, under the trapezoidal method and again under Gear, within three minutes. The window and convert benches, which never stalled, use a 2 ns step limit in place of this run's 10 ns, as the note on the transient stalls found, so the full calibration now takes the window bench's step limit.
 Attempt 4, with that step limit and xtrtol 7 (commit edc6821), ended after about 25 minutes without a result, when xtrtol 7 had been found to miscount on the schematic. With trtol back at 1 a calibration would take several hours of one core, and it was not run again.

@@ -13,6 +13,20 @@ The osc bench's f100 over mismatch samples, per seed and corner, with the extrac
 
 The sign-off seed's spread at 4964465 was 2.41, 2.87 and 2.66 % at slow_1p08V_m20C, slow_1p32V_m20C and fast_1p32V_70C (README, CI run of 092cdd2's design). The nominal runs in the same commands give 2.789, 2.374 and 2.562 MHz there, against 2.776, 2.362 and 2.572 MHz before. Sample 612250019, which had no operating point at 4964465, runs at 2.321 MHz. typ_1p20V_27C and fast_1p08V_70C were not run with mismatch on d463017.
 
+## On the block layout
+
+The CI run on a clean clone of commit 1431321 (composite pb diode and the ring drawn as blocks) ran the sign-off seed's 20 samples at every corner. Every sample reached its operating point, and every run passed the check for a transient start.
+
+| Seed | Corner | Samples | Lowest f100 (MHz) | Highest f100 (MHz) | Mean (MHz) | σ/mean | Mean − 3σ to mean + 3σ (MHz) |
+|---|---|---|---|---|---|---|---|
+| 0 | typ_1p20V_27C | 20 | 2.671 | 2.962 | 2.781 | 2.58 % | 2.566 to 2.997 |
+| 0 | slow_1p08V_m20C | 20 | 2.878 | 3.131 | 2.965 | 2.07 % | 2.781 to 3.148 |
+| 0 | slow_1p32V_m20C | 20 | 2.419 | 2.692 | 2.528 | 2.68 % | 2.324 to 2.731 |
+| 0 | fast_1p08V_70C | 20 | 2.929 | 3.245 | 3.049 | 2.57 % | 2.814 to 3.284 |
+| 0 | fast_1p32V_70C | 20 | 2.409 | 2.669 | 2.513 | 2.61 % | 2.316 to 2.709 |
+
+The three seeds' sign-off runs at slow_1p08V_m20C, slow_1p32V_m20C and fast_1p08V_70C were not made on this design. The operating-point probes below cover those seeds on the ring before the block layout only.
+
 ## Operating-point probes
 
 Each probe is the osc deck's circuit and start, run for 2 ns only, so it checks the operating point and nothing else (probe decks under build/, not committed). The kit's mismatch models are loaded with `.option seed=N` as signoff does.
