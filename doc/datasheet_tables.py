@@ -2,6 +2,8 @@
 
 Usage: python3 doc/datasheet_tables.py EXTRACTED_VALUES_CSV SCHEMATIC_VALUES_CSV "RUN NAMES" > table.md
 
+SCHEMATIC_VALUES_CSV may be "none" where no schematic run was made; the table then has no schematic lines.
+
 The first file comes from a whole sign-off run (the drawn cells extracted), the second from
 `signoff sim ... --schematic` at the typical corner. For each figure the table gives the limit, then
 one line each for the schematic at typical, the sign-off run at typical, over the five corners and
@@ -67,7 +69,8 @@ def line(label, condition, low, typical, high, unit):
 def main():
     if len(sys.argv) != 4:
         raise SystemExit(__doc__)
-    extracted, schematic, runs = read_values(sys.argv[1]), read_values(sys.argv[2]), sys.argv[3]
+    extracted, runs = read_values(sys.argv[1]), sys.argv[3]
+    schematic = {} if sys.argv[2] == "none" else read_values(sys.argv[2])
     rows = specification()
     figures = {}
     for row in rows:

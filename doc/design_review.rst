@@ -273,7 +273,7 @@ The design as landed with the ring, restorer and edge detector drawn was read as
    * - RD-1
      - The six delays from each load-stage output y to the next switch drive a take 5.4 % of the period at 100 nA and 2.8 % at 10 nA at slow_1p08V_m20C, which is the 0.575 % bend of osc_linearity. The a nets carried 10.7 to 23.7 fF, and osc_lin was 0.800 % at the crossing ss_1p08V_70C_bcs.
      - serious
-     - Partly met. The ring is drawn as three blocks, each with one stage's sources, switches and MIM beside the load stage and drive of the stage before it, in the order 2, 1, 3, so a1 to a3 carry 4.0 to 6.9 fF and the stage nodes carry the runs between blocks (MIM 2.7 um). The drive inverters' PMOS is 0.6u. The delay share fell from 5.12 to 3.47 % at slow_1p08V_m20C and is 0.93 to 1.81 % at the other corners, so our row delay_share (1.5 %) is missed at three corners and stands in signoff/pending. A direct drive that meets it was reviewed (RS-1 to RS-4) and not built. The design failure notes (stage delay of the drawn ring) hold five attempts.
+     - Partly met. The ring is drawn as three blocks, each with one stage's sources, switches and MIM beside the load stage and drive of the stage before it, in the order 2, 1, 3, so a1 to a3 carry 4.0 to 6.9 fF and the stage nodes carry the runs between blocks (MIM 2.7 um). The drive inverters' PMOS is 0.6u. The delay share fell from 5.12 to 3.47 % at slow_1p08V_m20C and is 0.93 to 1.81 % at the other corners, so our row delay_share (1.5 %) is missed at three corners and stands in signoff/pending. osc_lin is 0.118 to 0.512 % (0.571 % before at slow_1p08V_m20C), still over the 0.45 % margin at slow_1p08V_m20C and fast_1p32V_70C, and the stage nodes' wiring now outweighs their MIM (signoff/pending, mim_share). A direct drive that meets it was reviewed (RS-1 to RS-4) and not built. The design failure notes (stage delay of the drawn ring) hold five attempts.
      - osc prints delay_share_pct at every corner (own row delay_share), osc_lin at every corner (row osc_linearity), and `make crossings`, which now runs osc_lin as well
    * - RD-2
      - With a second seed, one sample at slow_1p32V_m20C found no operating point, ngspice fell back to a transient one, and the ring ran at 0.16 MHz from a wrong start. The decks' nodesets were fitted to two samples of the sign-off seed.
@@ -288,17 +288,17 @@ The design as landed with the ring, restorer and edge detector drawn was read as
    * - RD-4
      - f100 over mismatch had no statistical margin: at slow_1p32V_m20C the mean of 20 samples less 3 sigma was 2.16 MHz, under 2.2 MHz, with sigma at 2.87 %.
      - moderate
-     - Partly met. The ring's pb diode is two strings of two 1u/4u units, its W/L on four times the area, which halves its term (RB-1 to RB-3), and the block layout centred f100 at 2.52 to 3.06 MHz over the five corners. Sigma over mean is still over 2.0 % at some corners (CI run), so f100_spread stays in signoff/pending. The nb reference is the next term.
+     - Partly met. The ring's pb diode is two strings of two 1u/4u units, its W/L on four times the area, which halves its term (RB-1 to RB-3), and the block layout centred f100 at 2.52 to 3.06 MHz over the five corners. Mean +- 3 sigma lies inside 2.2 to 3.6 MHz at every corner (2.316 MHz at the lowest, fast_1p32V_70C), but sigma over mean is 2.07 to 2.68 % (CI run of commit 1431321), over 2.0 %, so f100_spread stays in signoff/pending. The nb reference is the next term.
      - osc with 20 samples at every corner (row osc_f100_mismatch), the README's f100 table with mean and 3 sigma
    * - RD-5
      - Power at 3.82 uW kept 4.5 % of the 4 uW row.
      - moderate
-     - Not met. The block layout and the stronger drive left the power bench at 3.88 uW. The design failure notes (power at typical) hold three attempts, and the split by block is in the README.
+     - Not met. The block layout and the stronger drive left the power bench at 3.88 uW (CI run of commit 1431321). The design failure notes (power at typical) hold three attempts, and the split by block is in the README.
      - power at typ_1p20V_27C (row power), signoff/pending (power_margin)
    * - RD-6
      - The window bench counted 10 nA before the ring had settled, so count_typ's one-edge miss and the convert bench's 26 against 27 were at 10 nA.
      - moderate
-     - The window bench holds the clock high after reset while X and pb settle, 13, 7.5 and 6.5 us at 10, 50 and 90 nA, then counts a 16-clock first frame and the counted one. It writes every half period of the counted frame against the model's and prints the worst as settle_pct.
+     - The window bench holds the clock high after reset while X and pb settle, 13, 7.5 and 6.5 us at 10, 50 and 90 nA, then counts a 16-clock first frame and the counted one. It writes every half period of the counted frame against the model's and prints the worst as settle_pct. In the CI run of commit 1431321 every count equals the prediction at every corner, and the worst half period lies 0.81 % from the model's, at 10 nA at typ_1p20V_27C.
      - window at every corner (rows count_typ and count_corners), with the half periods in the README
    * - RD-7
      - Both stretch rows are missed: noise 0.47 to 0.60 LSB rms and zero drift up to 3.7 LSB.

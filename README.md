@@ -15,37 +15,38 @@ The sensor returns to vcm through its 1 nF and 100 MOhm. Its current enters sens
 
 ## Results
 
-The figures in this section come from one whole CI run, `bash .ci/run` on a clean clone of commit 092cdd2 with an empty HOME, on this machine's 8 cores (2026-12-25), called the CI run. It ended SIGNOFF PASS for every configuration. Later commits changed only documents, plots and the open items. The ring, the restorer and the edge detector are simulated from their extracted netlists; the bias, the input loops, the selector and the mirror from their schematics. Model figures come from the model bench, which runs the same netlists at each corner. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
+The figures in this section come from one whole CI run, `bash .ci/run` on a clean clone of commit 1431321 with an empty HOME, on this machine's 8 cores (2026-12-25), called the CI run. It ended @VERDICT@. Later commits changed only documents and signoff/pending. The ring, the restorer and the edge detector are simulated from their extracted netlists; the bias, the input loops, the selector and the mirror from their schematics. Model figures come from the model bench, which runs the same netlists at each corner. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
 
 | Figure (row) | Result | Limit | Worst at |
 |---|---|---|---|
-| Window count against the model at 10, 50 and 90 nA (count_typ) | 1 edge off, counts 6, 23, 40 against 7, 23, 40 | at most 1 | typ_1p20V_27C, at 10 nA |
-| The same at every corner (count_corners) | at most 1 edge off | at most 1 | typ_1p20V_27C (as above) and fast_1p08V_70C (44 against 45 at 90 nA) |
-| Smallest rise of the count, 10 to 50 and 50 to 90 nA (count_monotonic) | 14 edges | at least 1 | slow_1p32V_m20C |
-| f at 100 nA (osc_f100) | 2.362 to 3.110 MHz | 2.2 to 3.6 MHz | 2.362 at slow_1p32V_m20C, 3.110 at fast_1p08V_70C |
-| f at 100 nA, 20 mismatch samples at each corner (osc_f100_mismatch) | 2.225 to 3.292 MHz | 2.2 to 3.6 MHz | 2.225 at slow_1p32V_m20C, sample 14 |
-| Deviation from the best-fit line, 2 to 100 nA (osc_linearity) | 0.165 to 0.575 % of full scale | at most 0.6 % | slow_1p08V_m20C |
-| Code error after calibration at 10, 50 and 90 nA, worst start phase (model_code) | 1.5 to 2.5 LSB | at most 3 LSB | slow_1p08V_m20C |
-| INL after calibration (model_inl) | 0.72 to 1.65 LSB | at most 2 LSB | slow_1p08V_m20C |
+| Window count against the model at 10, 50 and 90 nA (count_typ) | equal at every current, counts 7, 24, 41 | at most 1 | |
+| The same at every corner (count_corners) | equal at every corner and current | at most 1 | |
+| Smallest rise of the count, 10 to 50 and 50 to 90 nA (count_monotonic) | 15 edges | at least 1 | slow_1p32V_m20C, fast_1p32V_70C |
+| f at 100 nA (osc_f100) | 2.522 to 3.062 MHz | 2.2 to 3.6 MHz | fast_1p32V_70C, fast_1p08V_70C |
+| f at 100 nA, 20 mismatch samples at each corner (osc_f100_mismatch) | 2.409 to 3.245 MHz | 2.2 to 3.6 MHz | fast_1p32V_70C and fast_1p08V_70C samples |
+| Deviation from the best-fit line, 2 to 100 nA (osc_linearity) | 0.118 to 0.512 % of full scale | at most 0.6 % | slow_1p08V_m20C |
+| Code error after calibration at 10, 50 and 90 nA, worst start phase (model_code) | 1.5 LSB at every corner | at most 3 LSB | |
+| INL after calibration (model_inl) | 0.34 to 1.50 LSB | at most 2 LSB | slow_1p08V_m20C |
 | Missing codes (model_missing_codes) | none | none | |
-| Model against a direct run, f at 50 nA (model_agreement) | at most 0.16 % | at most 1 % | slow_1p08V_m20C |
-| Analog supply power at 100 nA (power) | 3.82 uW | at most 4 uW | typ_1p20V_27C |
+| Model against a direct run, f at 50 nA (model_agreement) | at most 0.150 % | at most 1 % | slow_1p08V_m20C |
+| Analog supply power at 100 nA (power) | 3.88 uW | at most 4 uW | typ_1p20V_27C |
 | Input loop phase margin, least over the sensor and ical cases (input_loop_stability) | 67.0 to 68.3 degrees | at least 60 | slow_1p32V_m20C |
-| Restored edges in the 64 us after supply ramp and enable, zero input (startup) | 11 to 21 edges | at least 4 | slow_1p08V_m20C |
+| Restored edges in the 64 us after supply ramp and enable, zero input (startup) | 11 to 21 edges | at least 4 | slow_1p32V_m20C |
 | Calibration time over N at the final N, logic bench (cal_frames) | 20.2 frames | at most 24 | over the oscillator envelope |
 | Logic bench failures (logic_bench) | 0 of 70 cases | 0 | |
 | Unknown outputs after reset, Icarus (logic_reset) | 0 | 0 | |
-| Violations after detailed routing (flow_routing) | 0 | 0 | |
-| Worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (flow_setup, flow_hold) | 36.2 ns and 0.18 ns | at least 0 | |
-| Duty cycle after the restorer at 100 nA (own row) | 47.96 to 52.03 % | 47 to 53 % | fast_1p32V_70C, slow_1p08V_m20C |
-| Sensor pin from vcm at 100 nA (own row) | 1.45 to 4.69 mV | at most 10 mV | fast_1p32V_70C |
-| The same over 20 mismatch samples (own row) | at most 6.90 mV | at most 10 mV | fast_1p32V_70C, sample 17 |
-| Mirror output spread at 100 nA, sigma over mean of 20 samples (own row) | 0.83 to 0.96 % | at most 1.5 % | slow_1p32V_m20C |
-| Open-frame error after a switch from the reference, preset and guard (own row) | 0.025 LSB | at most 0.1 LSB | fast_1p08V_70C |
-| Ring frequency with 1 uA and 10 uA into sens (own row overrange) | 3.42 to 5.04 MHz | at most 6 MHz | fast_1p08V_70C |
-| Whole-circuit codes with the model's words against the model's codes, 10, 50 and 90 nA (own row convert_agreement) | 1 LSB (26, 128, 230 against 27, 129, 230) | at most 1 | typ_1p20V_27C, at 10 and 50 nA |
+| Violations after detailed routing (flow_routing) | @ROUTE@ | 0 | |
+| Worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (flow_setup, flow_hold) | @SLACK@ | at least 0 | |
+| y-to-a delays at 100 nA, share of the period (own row delay_share) | 0.93 to 3.47 %, missed at three corners | at most 1.5 % | slow_1p08V_m20C |
+| Duty cycle after the restorer at 100 nA (own row duty) | 49.12 to 51.09 % | 47 to 53 % | fast_1p32V_70C, slow_1p08V_m20C |
+| Sensor pin from vcm at 100 nA (own row sens_error) | 1.45 to 4.69 mV | at most 10 mV | fast_1p32V_70C |
+| The same over 20 mismatch samples (own row sens_error_mismatch) | at most 6.90 mV | at most 10 mV | fast_1p32V_70C |
+| Mirror output spread at 100 nA, sigma over mean of 20 samples (own row mirror_match) | 0.83 to 0.96 % | at most 1.5 % | slow_1p32V_m20C |
+| Open-frame error after a switch from the reference, preset and guard (own row settle) | 0.026 LSB | at most 0.1 LSB | fast_1p08V_70C |
+| Ring frequency with 1 uA and 10 uA into sens (own row overrange) | 3.68 to 4.94 MHz | at most 6 MHz | fast_1p08V_70C |
+| Whole-circuit codes with the model's words against the model's codes, 10, 50 and 90 nA (own row convert_agreement) | @CONVERT@ | at most 1 | typ_1p20V_27C |
 
-The two stretch rows are printed and missed: the noise estimate is 0.47 to 0.60 LSB rms against 0.5, and the zero drift from -20 to 70 C is 0.57 to 3.7 LSB against 1 (see the datasheet). signoff/pending lists what is still open: the project's own figures for run time, power margin, f100 spread, the logic's power and size, and the step of N that the calibration ends on.
+The two stretch rows are printed and missed: the noise estimate is 0.47 to 0.64 LSB rms against 0.5, and the zero drift from -20 to 70 C is 0.66 to 4.09 LSB against 1. signoff/pending lists what is still open: our row delay_share, and the project's own items for linearity, spread and power margin, the stage nodes' MIM share, the three seeds' runs, the run time, the logic's power and size, the step of N, the stretch rows and the parts not built yet.
 
 f at 100 nA, its spread over the 20 mismatch samples at each corner, and the share of the period that the six y-to-a delays take (osc bench, same run):
 
@@ -59,6 +60,19 @@ f at 100 nA, its spread over the 20 mismatch samples at each corner, and the sha
 
 Mean ± 3 sigma now lies inside 2.2 to 3.6 MHz at every corner, since the block layout centred the corners at 2.52 to 3.06 MHz, but sigma over mean is 2.07 to 2.68 %, over the 2.0 % at which the row counts as closed. The composite pb diode halved the diode's own term (design review, RB-3), and the osc bench gave 2.05 to 2.23 % at three corners on the ring as drawn before the block layout (design failure notes, frequency spread over mismatch at the slow corner). The same samples on the block layout spread more, with a smaller MIM on each node. The nb reference is the next term. The delay share is the sum of the six delays from each load-stage output y to the next switch drive a, mid-supply to mid-supply, over the timed periods: it does not scale with iosc, so it bends the curve. Our row holds it to 1.5 %, and three corners miss it (signoff/pending).
 
+The window bench counts each current once node X and the ring have settled (the README's section on `make sim` describes its start). In the CI run every count equals the model's prediction and the edges in the waveform at every corner (count_err 0), and the worst half period inside a counted frame lies 0.81 % from the model's settled one, at 10 nA at typ_1p20V_27C. Its six half periods there:
+
+| Level | Half period in the frame | Settled (model) | Error |
+|---|---|---|---|
+| low | 1290.96 ns | 1301.50 ns | -0.81 % |
+| high | 1203.13 ns | 1209.15 ns | -0.50 % |
+| low | 1297.01 ns | 1301.50 ns | -0.35 % |
+| high | 1206.40 ns | 1209.15 ns | -0.23 % |
+| low | 1299.17 ns | 1301.50 ns | -0.18 % |
+| high | 1207.44 ns | 1209.15 ns | -0.14 % |
+
+The other corners stay within 0.32 %, and 50 and 90 nA within 0.32 % everywhere.
+
 ![Frequency against input current at the five corners, with the deviation from the best-fit line](doc/oscillator_curve.png)
 
 The plot is drawn by doc/plot_oscillator.py from the osc_lin runs of the same CI run. The curve bows most at slow_1p08V_m20C. Every frequency is timed once the ring has settled, 3.6 us or three periods after its start, whichever is later. The ring runs from the start of each run, from stage 1's capacitor held empty in the operating point, because an enable edge pulls its bias node down for a few microseconds (design failure notes, oscillator frequency read before the ring had settled).
@@ -69,11 +83,11 @@ The model bench calibrates the model at each corner with the logic's own search 
 
 | Corner | N, Z | Calibration, frames | Code error at 10 / 50 / 90 nA | Budget: quantisation, rounding, other | INL | DNL | Missing codes | f50 model against direct |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_27C | 786, 11.875 | 17.2 | 1.5 / 1.5 / 1.5 | 0.90, 0.25, 1.08 | 1.50 | 0.09 | 0 | 0.001 % |
-| slow_1p08V_m20C | 760, 10.375 | 12.1 | 1.5 / 2.5 / 0.5 | 0.80, 0.38, 1.32 | 1.65 | 0.07 | 0 | 0.161 % |
-| slow_1p32V_m20C | 900, 11.875 | 14.6 | 1.5 / 1.5 / 1.5 | 0.94, 0.25, 1.19 | 1.41 | 0.07 | 0 | 0.016 % |
-| fast_1p08V_70C | 696, 15.25 | 19.0 | 1.5 / 1.5 / 1.5 | 0.85, 0.38, 0.80 | 0.72 | 0.08 | 0 | 0.076 % |
-| fast_1p32V_70C | 840, 17.0 | 12.6 | 0.5 / 1.5 / 1.5 | 0.82, 0.12, 1.24 | 1.64 | 0.11 | 0 | 0.021 % |
+| typ_1p20V_27C | 764, 11.75 | 14.2 | 1.5 / 0.5 / 0.5 | 0.96, 0.25, 0.79 | 0.95 | 0.06 | 0 | 0.010 % |
+| slow_1p08V_m20C | 704, 10.125 | 6.4 | 0.5 / 1.5 / 0.5 | 0.80, 0.12, 1.19 | 1.50 | 0.06 | 0 | 0.150 % |
+| slow_1p32V_m20C | 840, 11.625 | 16.8 | 1.5 / 1.5 / 0.5 | 0.83, 0.50, 0.71 | 0.81 | 0.04 | 0 | 0.009 % |
+| fast_1p08V_70C | 708, 15.625 | 16.9 | 0.5 / 0.5 / 1.5 | 0.91, 0.38, 1.19 | 0.34 | 0.06 | 0 | 0.101 % |
+| fast_1p32V_70C | 860, 17.375 | 14.4 | 1.5 / 1.5 / 1.5 | 0.82, 0.50, 0.94 | 1.32 | 0.09 | 0 | 0.099 % |
 
 All figures in LSB except the frames and the last column. With the model's words the whole circuit (convert bench, extracted core, typ_1p20V_27C) converted 10, 50 and 90 nA to codes 26, 128 and 230, against the model's 27, 129 and 230 for the same frames. The datasheet (doc/datasheet.md) gives the transfer curve, offset and gain, raw and calibrated, and the corner table.
 
@@ -103,7 +117,19 @@ The MIM is sized for the extracted ring, so the ring runs much faster on its sch
 
 ### Power
 
-The power bench gives 3.82 uW on vdda at typ_1p20V_27C, inside the specification's 4 uW but over the 3 uW that the project keeps for margin. A copy of that run with a 0 V source in each block's supply splits it at 100 nA: ring 1.79 uA, sensor loop amplifier 0.61 uA, bias 0.39 uA, restorer 0.36 uA, ical loop amplifier 0.05 uA (a probe run on the design just before the MIM change of commit 0f6b854, 3.84 uW in all). The design failure notes (power at typical) give the attempt and what a fix needs. On vddd the same run gives 2.92 uW for the edge detector. The logic is not in that run; OpenROAD's report_power after routing estimates it at 0.63 mW at the slow and 0.97 mW at the fast Liberty corner with its default activity (flow bench), most of it the clock of 310 flip-flops, and it stands in signoff/pending.
+The power bench gives 3.88 uW on vdda at typ_1p20V_27C in the CI run, inside the specification's 4 uW but over the 3.0 uW at which the row counts as closed. A copy of the power run with a 0 V source in each block's supply (commit e3ca3a1, the block layout with the single pb diode; the composite diode draws the same current) splits it at 100 nA:
+
+| Block | Current on vdda |
+|---|---|
+| ring | 1.824 uA |
+| sensor loop amplifier | 0.606 uA |
+| bias | 0.388 uA |
+| restorer | 0.360 uA |
+| ical loop amplifier | 0.052 uA |
+| selector | 0.002 uA |
+| all | 3.232 uA |
+
+Inside the ring, probes of the ring alone put 0.51 uA in the pb and nb reference, 0.44 uA in the load stages' headers, 0.34 uA in the starving copies and 0.33 uA in the drive inverters. The design failure notes (power at typical) give three attempts and what a fix needs. On vddd the same run gives 2.96 uW for the edge detector. The logic is not in that run; OpenROAD's report_power after routing estimates it at 0.63 mW at the slow and 0.97 mW at the fast Liberty corner with its default activity (flow bench), most of it the clock of 310 flip-flops, and it stands in signoff/pending.
 
 ## Layout
 
@@ -115,7 +141,7 @@ A cell is one row of devices and ties centred on y = 0, with the PMOS in one n-w
 |---|---|---|---|---|---|
 | qt_schmitt | 770 um2 (67.6 x 11.4 um) | 62.1 fF | no violation | match | hysteresis 174.8 / 127.8 / 231.6 mV, at least 100 mV |
 | qt_edge | 1513 um2 (126.6 x 12.0 um) | 235.6 fF | no violation | match | 16 / 16 / 16 pulses for 16 input edges |
-| qt_ring | 5333 um2 (351.9 x 15.2 um) | 340.1 fF | no violation | match | ring alone at 100 nA of iosc 2.639 / 2.693 / 2.511 MHz, 2.2 to 3.6 MHz |
+| qt_ring | 5669 um2 | 334.9 fF | no violation | match | ring alone at 100 nA of iosc 2.713 / 2.901 / 2.451 MHz, 2.2 to 3.6 MHz |
 
 The figures are from the same CI run (`signoff run signoff/qt_schmitt.toml`, `qt_edge.toml` and `qt_ring.toml`, which `make test` calls).
 

@@ -8,23 +8,23 @@ Each figure below is marked by its source:
 - **extracted**: a transistor run with the ring, restorer and edge detector from their extracted layouts and the front end from its schematic;
 - **schematic**: a transistor run with every block from its schematic.
 
-The model and extracted figures come from the whole sign-off run inside `bash .ci/run` on a clean clone of commit 092cdd2 (2026-12-25), called the CI run below. The schematic figures come from `signoff sim signoff/quiet_tally.toml window osc osc_lin model power rgc startup settle overrange --corner typ_1p20V_27C --schematic` on the same commit (the schematic run). Other runs are named where they are used.
+The model and extracted figures come from the whole sign-off run inside `bash .ci/run` on a clean clone of commit 1431321 (2026-12-25), called the CI run below. No schematic run was made on this design, so the corner table has no schematic lines; the ring's MIM is sized for its extracted netlist, and on its schematic alone it runs far faster. Other runs are named where they are used.
 
 ## Main figures
 
 | Figure | Value | Source |
 |---|---|---|
 | Input range | 0 to 100 nA into sens, code 0 to 255, 1 LSB = 0.392 nA | specification |
-| Conversion rate | 20.4 kS/s at typ_1p20V_27C (N = 786), 17.8 to 23.0 kS/s over the five corners (N = 696 to 900) | model, CI run |
-| Code error after calibration at 10, 50 and 90 nA, worst start phase | 1.5 LSB at typ_1p20V_27C, at most 2.5 LSB over the five corners | model, CI run |
-| INL after calibration | 1.50 LSB at typ_1p20V_27C, at most 1.65 LSB over the five corners | model, CI run |
-| DNL, missing codes | at most 0.11 LSB, no missing code | model, CI run |
+| Conversion rate | 20.9 kS/s at typ_1p20V_27C (N = 764), 18.6 to 22.7 kS/s over the five corners (N = 704 to 860) | model, CI run |
+| Code error after calibration at 10, 50 and 90 nA, worst start phase | 1.5 LSB at every corner | model, CI run |
+| INL after calibration | 0.95 LSB at typ_1p20V_27C, at most 1.50 LSB over the five corners | model, CI run |
+| DNL, missing codes | at most 0.09 LSB, no missing code | model, CI run |
 | Codes of the whole circuit with the model's words, 10, 50 and 90 nA | 26, 128, 230 (model 27, 129, 230; ideal 25.5, 127.5, 229.5) | extracted, typ_1p20V_27C, CI run |
-| Calibration time | 17.2 frames (0.84 ms) at typ_1p20V_27C, at most 20.2 frames over the oscillator's envelope | model and logic bench, CI run |
-| Analog supply power at 100 nA | 3.82 uW on vdda at typ_1p20V_27C | extracted, CI run |
-| Edge detector on vddd | 2.92 uW at typ_1p20V_27C | extracted, CI run |
-| Input-referred noise at 50 nA | 0.47 to 0.60 LSB rms over the five corners, an estimate from .noise | model, CI run |
-| Zero drift from -20 to 70 C, words held | 1.25 LSB at typ_1p20V_27C, 0.57 to 3.7 LSB over the five corners | model, CI run |
+| Calibration time | 14.2 frames (0.68 ms) at typ_1p20V_27C, at most 20.2 frames over the oscillator's envelope | model and logic bench, CI run |
+| Analog supply power at 100 nA | 3.88 uW on vdda at typ_1p20V_27C | extracted core, schematic front end, CI run |
+| Edge detector on vddd | 2.96 uW at typ_1p20V_27C | extracted, CI run |
+| Input-referred noise at 50 nA | 0.47 to 0.64 LSB rms over the five corners, an estimate from .noise | model, CI run |
+| Zero drift from -20 to 70 C, words held | 1.43 LSB at typ_1p20V_27C, 0.66 to 4.1 LSB over the five corners | model, CI run |
 
 ## Pins
 
@@ -54,9 +54,9 @@ code = clamp(floor(C - Z/8 + 1/2), 0, 255)
 
 where C is the number of restored ring edges, rising and falling, in the frame. frame is high for one clock with each new code. The conversion rate is f_clk / N, one code a frame.
 
-N comes from the calibration and moves with the ring's frequency at each corner, so the rate does too. The model's calibrations in the CI run found N = 786 at typ_1p20V_27C (20.4 kS/s) and N = 696 to 900 over the five corners (17.8 to 23.0 kS/s). A 16 MHz clock gives 62.5 ns a clock, so a frame at typical lasts 49 us.
+N comes from the calibration and moves with the ring's frequency at each corner, so the rate does too. The model's calibrations in the CI run found N = 764 at typ_1p20V_27C (20.9 kS/s) and N = 704 to 860 over the five corners (18.6 to 22.7 kS/s). A 16 MHz clock gives 62.5 ns a clock, so a frame at typical lasts 48 us.
 
-An input above full scale never reads low. A limiter in the mirror keeps the ring under 6 MHz with 1 uA and 10 uA into sens (3.42 to 5.04 MHz over the five corners, extracted, CI run), so two ring edges do not fall inside one clock. A frame in which the edge output is high on two consecutive clocks reads 255.
+An input above full scale never reads low. A limiter in the mirror keeps the ring under 6 MHz with 1 uA and 10 uA into sens (3.68 to 4.94 MHz over the five corners, extracted, CI run), so two ring edges do not fall inside one clock. A frame in which the edge output is high on two consecutive clocks reads 255.
 
 ## Transfer curve
 
@@ -64,13 +64,13 @@ The plot shows the model's transfer curve and INL at typ_1p20V_27C after its cal
 
 | Corner | N | Z (edges) | Code error at 10 / 50 / 90 nA (LSB) | INL (LSB) | DNL (LSB) | Missing codes |
 |---|---|---|---|---|---|---|
-| typ_1p20V_27C | 786 | 11.875 | 1.5 / 1.5 / 1.5 | 1.50 | 0.09 | 0 |
-| slow_1p08V_m20C | 760 | 10.375 | 1.5 / 2.5 / 0.5 | 1.65 | 0.07 | 0 |
-| slow_1p32V_m20C | 900 | 11.875 | 1.5 / 1.5 / 1.5 | 1.41 | 0.07 | 0 |
-| fast_1p08V_70C | 696 | 15.25 | 1.5 / 1.5 / 1.5 | 0.72 | 0.08 | 0 |
-| fast_1p32V_70C | 840 | 17.0 | 0.5 / 1.5 / 1.5 | 1.64 | 0.11 | 0 |
+| typ_1p20V_27C | 764 | 11.75 | 1.5 / 0.5 / 0.5 | 0.95 | 0.06 | 0 |
+| slow_1p08V_m20C | 704 | 10.125 | 0.5 / 1.5 / 0.5 | 1.50 | 0.06 | 0 |
+| slow_1p32V_m20C | 840 | 11.625 | 1.5 / 1.5 / 0.5 | 0.81 | 0.04 | 0 |
+| fast_1p08V_70C | 708 | 15.625 | 0.5 / 0.5 / 1.5 | 0.34 | 0.06 | 0 |
+| fast_1p32V_70C | 860 | 17.375 | 1.5 / 1.5 / 1.5 | 1.32 | 0.09 | 0 |
 
-Code errors are against 255 I / 100 nA, at the worst of eight calibration start phases and 64 frame start phases. A single frame reads within one count of its mean, so each code error holds the frame quantisation (at most 1.0 LSB at any corner here), the output rounding (at most 0.5 LSB) and the rest (at most 1.32 LSB, against the 2.0 LSB allowed for it).
+Code errors are against 255 I / 100 nA, at the worst of eight calibration start phases and 64 frame start phases. A single frame reads within one count of its mean, so each code error holds the frame quantisation (at most 1.0 LSB at any corner here), the output rounding (at most 0.5 LSB) and the rest (at most 1.19 LSB, against the 2.0 LSB allowed for it).
 
 ![Transfer curve and INL at typ_1p20V_27C, model](transfer_curve.png)
 
@@ -78,11 +78,11 @@ Offset and gain after calibration, with the raw figures beside them (model, CI r
 
 | Corner | Offset, calibrated | Offset, raw | Gain error, calibrated | Gain error, raw |
 |---|---|---|---|---|
-| typ_1p20V_27C | -0.01 LSB | 10.6 LSB | -0.06 % | -11.0 % |
-| slow_1p08V_m20C | 0.03 LSB | 9.6 LSB | -0.63 % | -8.5 % |
-| slow_1p32V_m20C | -0.13 LSB | 9.1 LSB | -0.40 % | -22.5 % |
-| fast_1p08V_70C | 0.07 LSB | 15.4 LSB | 0.12 % | 0.7 % |
-| fast_1p32V_70C | -0.06 LSB | 14.1 LSB | -0.78 % | -17.3 % |
+| typ_1p20V_27C | 0.04 LSB | 10.8 LSB | 0.18 % | -8.2 % |
+| slow_1p08V_m20C | -0.02 LSB | 10.1 LSB | -0.52 % | -1.1 % |
+| slow_1p32V_m20C | -0.05 LSB | 9.6 LSB | 0.25 % | -16.5 % |
+| fast_1p08V_70C | 0.11 LSB | 15.6 LSB | 0.06 % | -1.1 % |
+| fast_1p32V_70C | 0.09 LSB | 14.2 LSB | -0.64 % | -19.1 % |
 
 ## Calibration
 
@@ -96,7 +96,7 @@ A calibration runs after reset release and after a one-clock pulse on cal_req. c
 
 Both counts of a trial are interpolated at the frame ends from the clocks since the last edge over the mean spacing of the last edges, and kept with three fraction bits. The open frame's start fraction comes from the edges inside that frame, since the last edges before it are still reference edges.
 
-The calibration takes 12.1 to 19.0 frames of the final N over the five corners (model, CI run), which is 0.84 ms at typ_1p20V_27C. Over the oscillator envelope of every corner and its mismatch extremes, the logic bench (70 cases against the cycle model) measured at most 20.2 frames from the start to cal_busy falling, within the 24 frames that the specification allows. The search ends within 2.5 steps of the N that would give D = 204 exactly, with D at most 0.62 edges from 204, so cal_fail stays low.
+The calibration takes 6.4 to 16.9 frames of the final N over the five corners (model, CI run), which is 0.68 ms at typ_1p20V_27C. Over the oscillator envelope of every corner and its mismatch extremes, the logic bench (70 cases against the cycle model) measured at most 20.2 frames from the start to cal_busy falling, within the 24 frames that the specification allows. The search ends within 2.5 steps of the N that would give D = 204 exactly, with D at most 0.62 edges from 204, so cal_fail stays low.
 
 A whole calibration on the transistors (`make full-calibration`, the whole circuit on its schematics, outside CI) has not yet run to its end. Two attempts stalled in ngspice about 0.25 ms in, during the third trial, a third stalled 4.56 us in with a looser truncation tolerance that was later found to miscount, and a fourth ended after about 25 minutes without a result (the full calibration record and the design failure notes), so the calibration is shown by the logic bench and the model, and the transistors convert with the model's words.
 
@@ -116,23 +116,23 @@ In the CI run the whole circuit (extracted ring, restorer and edge detector, log
 
 | Supply | Block | Power at typ_1p20V_27C, 100 nA | Source |
 |---|---|---|---|
-| vdda | front end, ring and restorer | 3.82 uW (specification at most 4 uW) | extracted, CI run |
-| vddd | edge detector | 2.92 uW | extracted, CI run |
+| vdda | front end, ring and restorer | 3.88 uW (specification at most 4 uW) | extracted core, schematic front end, CI run |
+| vddd | edge detector | 2.96 uW | extracted, CI run |
 | vddd | logic | about 0.63 mW at the slow and 0.97 mW at the fast Liberty corner | OpenROAD's report_power after routing, default activity, an estimate (flow bench, CI run) |
 
-The logic's estimate is far above the analog supply's: it clocks 310 flip-flops at 16 MHz with no clock gating. The analog supply splits as the ring 1.79 uA, the sensor loop amplifier 0.61 uA, the bias 0.39 uA, the restorer 0.36 uA and the ical loop amplifier 0.05 uA (a probe run with a 0 V source in each block's supply, on the design of commit 0f6b854).
+The logic's estimate is far above the analog supply's: it clocks 310 flip-flops at 16 MHz with no clock gating. The analog supply splits as the ring 1.82 uA, the sensor loop amplifier 0.61 uA, the bias 0.39 uA, the restorer 0.36 uA and the ical loop amplifier 0.05 uA (a probe run with a 0 V source in each block's supply, on the design of commit e3ca3a1).
 
 ## Noise and zero drift
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate. The model bench runs .noise of the input stage and the mirror with the sensor attached, the ring held still at 50 nA, and weights the current noise at node X with the frame's averaging (a sinc squared of the frame length N). It gives 0.47 to 0.60 LSB rms over the five corners (0.55 at typ_1p20V_27C), over the 0.5 LSB of the specification's stretch row. The four devices of the sensor loop amplifier give about 97 % of it.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate. The model bench runs .noise of the input stage and the mirror with the sensor attached, the ring held still at 50 nA, and weights the current noise at node X with the frame's averaging (a sinc squared of the frame length N). It gives 0.47 to 0.64 LSB rms over the five corners (0.56 at typ_1p20V_27C), over the 0.5 LSB of the specification's stretch row. The four devices of the sensor loop amplifier give about 97 % of it.
 
-Zero drift: with the words held from a calibration at the corner's own temperature, the zero-input code moves by 0.57 to 3.7 LSB between -20 and 70 C over the five corners (model, from open-input runs at those temperatures), against the 1 LSB stretch row. The fast corners drift most. A system that spans the whole temperature range should calibrate again (cal_req) when the temperature has moved.
+Zero drift: with the words held from a calibration at the corner's own temperature, the zero-input code moves by 0.66 to 4.1 LSB between -20 and 70 C over the five corners (model, from open-input runs at those temperatures), against the 1 LSB stretch row. The fast corners drift most. A system that spans the whole temperature range should calibrate again (cal_req) when the temperature has moved.
 
 ## Area
 
 | Part | Area | Source |
 |---|---|---|
-| ring (qt_ring) | 5333 um2 (351.9 x 15.2 um) | drawn |
+| ring (qt_ring) | 5669 um2 | drawn |
 | restorer (qt_schmitt) | 770 um2 (67.6 x 11.4 um) | drawn |
 | edge detector (qt_edge) | 1513 um2 (126.6 x 12.0 um) | drawn |
 | front end (bias, two input loops, selector, mirror) | not drawn; its devices alone take 6090 um2 (MOS 2287, MIM 2304, resistor 1500) | doc/device_area.py on the netlists |

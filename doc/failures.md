@@ -129,7 +129,9 @@ Fix: the stage MIM at 4.1 um in the layout script and the schematic, which lower
 The power bench gives 3.84 uW on vdda at typ_1p20V_27C with the three cells drawn (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), inside the specification's 4 uW but over the 3 uW that keeps a margin. A copy of that run with a 0 V source in each block's vdda gives the split at 100 nA: ring 1.79 uA, sensor loop amplifier 0.61 uA, bias 0.39 uA, restorer 0.36 uA, ical loop amplifier 0.05 uA and selector 2 nA, of 3.20 uA in all. The plan budgeted 0.93 uA for the ring. Its nb reference now runs four units at four times iosc (0.4 uA at full scale, for RV-2), the starving copies charge and discharge each node at three times iosc, and the load stage's 6u/4u header, a copy of pb at about six times iosc, carries crowbar current for much of each slow ramp.
 Attempt 1, the load stage's header and footer at 4u/4u: 3.40 uW at typ_1p20V_27C with the restorer drawn, but osc_lin on the ring-alone deck rose to 0.29 % at typ_1p20V_27C and 0.41 % at fast_1p32V_70C, against 0.23 % for both with 6u/4u, and linearity has no margin left once the ring is drawn (previous notes), so it was not kept.
 Still open. The split shows that 3 uW needs about 0.7 uA less in the ring. A load stage without crowbar current, or fewer nb units with a lower-mismatch pb diode, is a change of topology for a later design review.
-Attempt 2: with the ring drawn as blocks (commit 3b6e5db), the ring alone drew 1.61 against 1.69 uA at typ_1p20V_27C and 100 nA (probes on the extracted ring from an ideal sink), 0.51 uA of it in the pb and nb reference, 0.44 uA in the load stages' headers, 0.34 uA in the starving copies and 0.33 uA in the drive inverters. Headers at 4u/4u saved only 0.08 uA there. The drive PMOS at 0.6u (commit 8174c45), kept for linearity, takes back about 0.16 uA. On commit e3ca3a1 the power bench gives 3.878 uW (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), and a copy of that run with a 0 V source in each block's vdda gives ring 1.824 uA, sensor loop amplifier 0.606 uA, bias 0.388 uA, restorer 0.360 uA, ical loop amplifier 0.052 uA and selector 2 nA, of 3.232 uA. The direct drive of the note on the stage delay (attempt 3) brought the ring to 1.725 uA and the bench to 3.816 uW.
+Attempt 2: with the ring drawn as blocks (commit 3b6e5db), the ring alone drew 1.61 against 1.69 uA at typ_1p20V_27C and 100 nA (probes on the extracted ring from an ideal sink), 0.51 uA of it in the pb and nb reference, 0.44 uA in the load stages' headers, 0.34 uA in the starving copies and 0.33 uA in the drive inverters. Headers at 4u/4u saved only 0.08 uA there. The drive PMOS at 0.6u (commit 8174c45), kept for linearity, takes back about 0.16 uA. On commit e3ca3a1 the power bench gives 3.878 uW (`signoff sim signoff/quiet_tally.toml power --corner typ_1p20V_27C --samples 0`), and a copy of that run with a 0 V source in each block's vdda gives ring 1.824 uA, sensor loop amplifier 0.606 uA, bias 0.388 uA, restorer 0.360 uA, ical loop amplifier 0.052 uA and selector 2 nA, of 3.232 uA.
+Attempt 3: the direct drive of the note on the stage delay (its attempt 3, commit 3401de7), which drops two of the three drive inverters, brought the ring to 1.725 uA and the power bench to 3.816 uW, still over 3.0 uW, and it broke the duty, so it was reverted.
+Still open at 3.88 uW in the CI run of commit 1431321. 3.0 uW needs about 0.7 uA less, more than the ring's load stages and drives can give at their present sizes; the sensor amplifier's 0.61 uA is set by the noise row, and the nb reference's 0.4 uA by the spread.
 
 ## Run time of the whole-circuit runs
 The CI run on a clean clone of commit 0f6b854 took 39 min 31 s on 8 cores and 299 minutes of CPU, against 30 minutes and 200 core-minutes, and `make sim` took 8 min 27 s and, in a second run, 10 min 12 s on the idle machine against 6 minutes. In both, the window bench's whole-circuit runs set the time: at typ_1p20V_27C on the schematic the run at 90 nA took 506 s and the one at 10 nA 309 s, each alone on a core, for 17 us of the whole circuit. The 10 nA run holds 70,641 time points, 84 % of them within 4 ns of a clock edge, where the steps fall to a few ps while the edge detector's flip-flops switch; at 90 nA each extra ring edge costs about 530 more points.
