@@ -15,7 +15,7 @@ The sensor returns to vcm through its 1 nF and 100 MOhm. Its current enters sens
 
 ## Results
 
-The figures in this section come from one whole CI run, `bash .ci/run` on a clean clone of commit 1431321 with an empty HOME, on this machine's 8 cores (2026-12-25), called the CI run. It ended @VERDICT@. Later commits changed only documents and signoff/pending. The ring, the restorer and the edge detector are simulated from their extracted netlists; the bias, the input loops, the selector and the mirror from their schematics. Model figures come from the model bench, which runs the same netlists at each corner. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
+The figures in this section come from one whole CI run, `bash .ci/run` on a clean clone of commit 1431321 with an empty HOME, on this machine's 8 cores (2026-12-25), called the CI run. It ended with exit 0, SIGNOFF PASS for the three drawn cells' configurations and SIGNOFF OPEN for quiet_tally, whose one failing row, our own delay_share, stands in signoff/pending; every planted fault was caught. Later commits changed only documents, their scripts and signoff/pending. The ring, the restorer and the edge detector are simulated from their extracted netlists; the bias, the input loops, the selector and the mirror from their schematics. Model figures come from the model bench, which runs the same netlists at each corner. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
 
 | Figure (row) | Result | Limit | Worst at |
 |---|---|---|---|
@@ -35,8 +35,8 @@ The figures in this section come from one whole CI run, `bash .ci/run` on a clea
 | Calibration time over N at the final N, logic bench (cal_frames) | 20.2 frames | at most 24 | over the oscillator envelope |
 | Logic bench failures (logic_bench) | 0 of 70 cases | 0 | |
 | Unknown outputs after reset, Icarus (logic_reset) | 0 | 0 | |
-| Violations after detailed routing (flow_routing) | @ROUTE@ | 0 | |
-| Worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (flow_setup, flow_hold) | @SLACK@ | at least 0 | |
+| Violations after detailed routing (flow_routing) | 0 | 0 | |
+| Worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (flow_setup, flow_hold) | 36.2 ns and 0.18 ns | at least 0 | |
 | y-to-a delays at 100 nA, share of the period (own row delay_share) | 0.93 to 3.47 %, missed at three corners | at most 1.5 % | slow_1p08V_m20C |
 | Duty cycle after the restorer at 100 nA (own row duty) | 49.12 to 51.09 % | 47 to 53 % | fast_1p32V_70C, slow_1p08V_m20C |
 | Sensor pin from vcm at 100 nA (own row sens_error) | 1.45 to 4.69 mV | at most 10 mV | fast_1p32V_70C |
@@ -44,7 +44,7 @@ The figures in this section come from one whole CI run, `bash .ci/run` on a clea
 | Mirror output spread at 100 nA, sigma over mean of 20 samples (own row mirror_match) | 0.83 to 0.96 % | at most 1.5 % | slow_1p32V_m20C |
 | Open-frame error after a switch from the reference, preset and guard (own row settle) | 0.026 LSB | at most 0.1 LSB | fast_1p08V_70C |
 | Ring frequency with 1 uA and 10 uA into sens (own row overrange) | 3.68 to 4.94 MHz | at most 6 MHz | fast_1p08V_70C |
-| Whole-circuit codes with the model's words against the model's codes, 10, 50 and 90 nA (own row convert_agreement) | @CONVERT@ | at most 1 | typ_1p20V_27C |
+| Whole-circuit codes with the model's words against the model's codes, 10, 50 and 90 nA (own row convert_agreement) | 1 LSB (26, 128, 229 against 26, 128, 230) | at most 1 | typ_1p20V_27C, at 90 nA |
 
 The two stretch rows are printed and missed: the noise estimate is 0.47 to 0.64 LSB rms against 0.5, and the zero drift from -20 to 70 C is 0.66 to 4.09 LSB against 1. signoff/pending lists what is still open: our row delay_share, and the project's own items for linearity, spread and power margin, the stage nodes' MIM share, the three seeds' runs, the run time, the logic's power and size, the step of N, the stretch rows and the parts not built yet.
 
@@ -89,7 +89,7 @@ The model bench calibrates the model at each corner with the logic's own search 
 | fast_1p08V_70C | 708, 15.625 | 16.9 | 0.5 / 0.5 / 1.5 | 0.91, 0.38, 1.19 | 0.34 | 0.06 | 0 | 0.101 % |
 | fast_1p32V_70C | 860, 17.375 | 14.4 | 1.5 / 1.5 / 1.5 | 0.82, 0.50, 0.94 | 1.32 | 0.09 | 0 | 0.099 % |
 
-All figures in LSB except the frames and the last column. With the model's words the whole circuit (convert bench, extracted core, typ_1p20V_27C) converted 10, 50 and 90 nA to codes 26, 128 and 230, against the model's 27, 129 and 230 for the same frames. The datasheet (doc/datasheet.md) gives the transfer curve, offset and gain, raw and calibrated, and the corner table.
+All figures in LSB except the frames and the last column. With the model's words the whole circuit (convert bench, extracted core, typ_1p20V_27C) converted 10, 50 and 90 nA to codes 26, 128 and 229, against the model's 26, 128 and 230 for the same frames. The datasheet (doc/datasheet.md) gives the transfer curve, offset and gain, raw and calibrated, and the corner table.
 
 ### The logic
 
@@ -196,31 +196,28 @@ with count_err = 1 and count_step_min = 21. These are schematic figures: the rin
 
 ### Run time
 
-The last whole CI run, on a clean clone of commit 092cdd2 with nothing else running, took 40 min 52 s on 8 cores and 247 minutes of CPU (user and system time from `time`), over the 30 minutes and 200 core-minutes that CI must keep, so the item stays in signoff/pending. On a 2-core machine the same CPU time would need at least 124 minutes (247 divided by 2, an estimate, not a run), past the 120-minute stop. Sign-off's spec checks took 36 min 35 s of it, the planted faults 3 min 17 s, and the build, unit tests, layout checks and the three drawn cells' configurations the first minute. The CI run before these changes, on commit fbd78c6, took 45 min 33 s and 279 minutes of CPU. Two changes to the oscillator runs made the difference (design failure notes, oscillator frequency read before the ring had settled):
+The last whole CI run, on a clean clone of commit 1431321 with an empty HOME and nothing else running, took 86 min 35 s on 8 cores and 531 minutes of CPU (user and system time from `time`), far over the 30 minutes that CI should keep on the idle 8-core machine, though inside the 120-minute stop, so the item stays in signoff/pending. Sign-off's spec checks took 78 min 8 s of it, the planted faults 6 min 25 s, and the build, unit tests, layout checks and the three drawn cells' configurations the first two minutes. The CI run of commit 092cdd2 had taken 40 min 52 s and 247 minutes of CPU.
 
-- Every oscillator run holds the clock high, which shuts the edge detector's first latch, instead of low, where that latch followed every ring edge.
-- The oscillator runs start the ring from stage 1's capacitor held empty in the operating point instead of with an enable edge, and are timed from 3.6 us into the run instead of 4.2 us, settled as closely as before.
+Every bench's CPU time about doubled against that run, the faults too, which ran with the machine nearly idle (limiter_half_fingers 1739 against 824 s, for the same 46 runs), so the cause lies in the runs themselves, not in the load. Three things changed in every run at once: the ring's extracted netlist (the block layout, with more coupling on the long stage nodes), the 1e-14 S node floor of every deck, and the composite pb diode. Which of them costs the time was not measured in full; a first probe of the osc deck at typ_1p20V_27C with and without the node floor is in the design failure notes (run time of the whole-circuit runs). Three changes that cut time were made: the osc deck times from 3.0 us and ends at 4.95 us, the convert bench's row comes first among our own and its block runs go side by side, and the window bench's lead-in is a held clock that costs few time points. Sign-off starts the runs in the order of the rows, the locked file's first, so the convert bench's whole-circuit runs, our own row's, still start late and end the spec checks.
 
-A third change, `.option xtrtol=7` in the whole-circuit runs, brought a CI run on commit 4ea5046 to 29 min 11 s and 193 minutes of CPU with SIGNOFF PASS, but it is not kept: ngspice cuts trtol from 7 to 1 beside the logic's XSPICE bridges, and at 7 the edge detector's latches flipped on the schematic, so the logic read 255 at 10 and 90 nA (design failure notes, run time of the whole-circuit runs, attempt 4). With trtol at 1 the window and convert benches' 18 whole-circuit runs take 84 of the 247 minutes.
-
-The table gives each bench's ngspice runs in the CI run, with their CPU time and with ngspice's analysis time. The runs that the model's scripts make log their own CPU time. The decks that sign-off runs itself (osc, startup, power, settle, rgc) can give only the analysis time, which counts the time a run waits for a core, so it adds up to more than the machine gave. The flow, the logic bench, the reset test and the layout checks make no ngspice run and are not in the table; the flow took 6 min 34 s of wall time on 2 cores. The table is written by doc/bench_costs.py from the run's folder.
+The table gives each bench's ngspice runs in the CI run, with their CPU time and with ngspice's analysis time. The runs that the model's scripts make log their own CPU time. The decks that sign-off runs itself (osc, startup, power, settle, rgc) can give only the analysis time, which counts the time a run waits for a core, so it adds up to more than the machine gave. The flow, the logic bench, the reset test and the layout checks make no ngspice run and are not in the table. The table is written by doc/bench_costs.py from the run's folder.
 
 | Configuration | Bench | Runs | CPU s (runs timed) | Analysis s |
 |---|---|---|---|---|
-| quiet_tally | window | 35 | 3532 (35) | 7871 |
-| quiet_tally | osc | 105 | not logged | 5152 |
-| quiet_tally | osc_lin | 60 | 1543 (60) | 4076 |
-| quiet_tally | model | 46 | 1005 (46) | 2406 |
-| quiet_tally | convert | 9 | 2106 (9) | 2129 |
-| quiet_tally | faults/limiter_half_fingers | 46 | 824 (46) | 820 |
-| quiet_tally | startup | 5 | not logged | 219 |
-| quiet_tally | faults/ring_cap_doubled | 5 | not logged | 119 |
-| quiet_tally | power | 1 | not logged | 104 |
-| quiet_tally | settle | 1 | not logged | 78 |
-| quiet_tally | rgc | 45 | not logged | 5 |
-| all | | 358 | 9011 (196) | 22978 (383 minutes of analysis) |
+| quiet_tally | window | 35 | 7813 (35) | 17797 |
+| quiet_tally | osc | 105 | not logged | 10807 |
+| quiet_tally | osc_lin | 60 | 3135 (60) | 8543 |
+| quiet_tally | model | 46 | 2312 (46) | 5517 |
+| quiet_tally | convert | 9 | 4427 (9) | 4868 |
+| quiet_tally | faults/limiter_half_fingers | 46 | 1739 (46) | 1744 |
+| quiet_tally | startup | 5 | not logged | 712 |
+| quiet_tally | power | 1 | not logged | 309 |
+| quiet_tally | faults/ring_cap_doubled | 5 | not logged | 306 |
+| quiet_tally | settle | 1 | not logged | 199 |
+| quiet_tally | rgc | 45 | not logged | 13 |
+| all | | 358 | 19426 (196) | 50816 (847 minutes of analysis) |
 
-The window bench is the largest part: its 15 whole-circuit runs took 3024 s of CPU and its 20 oscillator runs 508 s. The convert bench's three whole-circuit runs took about 2000 s. Sign-off starts the runs in the order of the rows, so the flow and the convert bench, whose rows come late, start about 17 minutes in, and the convert bench's runs, 14 minutes each on the loaded machine, end the spec checks. What is left to try is in the design failure notes (run time of the whole-circuit runs).
+The window bench is the largest part: its 15 whole-circuit runs took 6642 s of CPU (355 to 554 s each) and its 20 oscillator runs 1171 s. The convert bench's three whole-circuit runs took most of its 4427 s.
 
 ## The sign-off tool
 
