@@ -198,7 +198,7 @@ with count_err = 1 and count_step_min = 21. These are schematic figures: the rin
 
 The last whole CI run, on a clean clone of commit 1431321 with an empty HOME and nothing else running, took 86 min 35 s on 8 cores and 531 minutes of CPU (user and system time from `time`), far over the 30 minutes that CI should keep on the idle 8-core machine, though inside the 120-minute stop, so the item stays in signoff/pending. Sign-off's spec checks took 78 min 8 s of it, the planted faults 6 min 25 s, and the build, unit tests, layout checks and the three drawn cells' configurations the first two minutes. The CI run of commit 092cdd2 had taken 40 min 52 s and 247 minutes of CPU.
 
-Every bench's CPU time about doubled against that run, the faults too, which ran with the machine nearly idle (limiter_half_fingers 1739 against 824 s, for the same 46 runs), so the cause lies in the runs themselves, not in the load. Three things changed in every run at once: the ring's extracted netlist (the block layout, with more coupling on the long stage nodes), the 1e-14 S node floor of every deck, and the composite pb diode. Which of them costs the time was not measured in full; a first probe of the osc deck at typ_1p20V_27C with and without the node floor is in the design failure notes (run time of the whole-circuit runs). Three changes that cut time were made: the osc deck times from 3.0 us and ends at 4.95 us, the convert bench's row comes first among our own and its block runs go side by side, and the window bench's lead-in is a held clock that costs few time points. Sign-off starts the runs in the order of the rows, the locked file's first, so the convert bench's whole-circuit runs, our own row's, still start late and end the spec checks.
+Every bench's CPU time about doubled against that run, the faults too (limiter_half_fingers 1739 against 824 s for the same 46 runs). Three things changed in every run at once: the ring's extracted netlist (the block layout, with more coupling on the long stage nodes), the 1e-14 S node floor of every deck, and the composite pb diode. The node floor is not the cause: the osc deck of the CI run at typ_1p20V_27C, run again alone on a core with and without it, took 78.5 and 78.2 s of CPU (f100 2.79699 against 2.79705 MHz), against 76 to 88 s for the same deck on the ring before the block layout (design failure notes, oscillator frequency read before the ring had settled). So a run alone costs about what it did, and the doubling comes with a full machine, where the model's command benches start three ngspice runs inside each of sign-off's eight slots; the cause was not pinned down further. Three changes that cut time were made: the osc deck times from 3.0 us and ends at 4.95 us, the convert bench's row comes first among our own and its block runs go side by side, and the window bench's lead-in is a held clock that costs few time points. Sign-off starts the runs in the order of the rows, the locked file's first, so the convert bench's whole-circuit runs, our own row's, still start late and end the spec checks.
 
 The table gives each bench's ngspice runs in the CI run, with their CPU time and with ngspice's analysis time. The runs that the model's scripts make log their own CPU time. The decks that sign-off runs itself (osc, startup, power, settle, rgc) can give only the analysis time, which counts the time a run waits for a core, so it adds up to more than the machine gave. The flow, the logic bench, the reset test and the layout checks make no ngspice run and are not in the table. The table is written by doc/bench_costs.py from the run's folder.
 

@@ -193,3 +193,6 @@ Still open: the delay share at the slow corners and crossings (3.46 % at slow_1p
 ## Open-input run stalls under the limiter fault
 With the deck start of the note on the lost operating point, a run of the planted fault limiter_half_fingers (`signoff run signoff/quiet_tally.toml --only faults`, commit f124d7b) gave no model_code at fast_1p08V_70C: the model bench's open-input run, 69.6 us long with a 20 ns step limit, stalled with a timestep too small at node sens under the trapezoidal method at 8.3 us and under Gear at 67.8 us, so the fault would not count as caught. Copies of that deck in a probe folder show how narrow the margin is: without the 1e-14 S node floor Gear ran to the end and the trapezoidal method stalled at 45 us, and with the floor and a 2 or 5 ns step limit both methods ran to the end (116 s of analysis for the trapezoidal method at 5 ns, 188 s at 2 ns).
 Fix: the command benches' runs take a third try after both methods stall, trapezoidal with the step limit cut to 5 ns. The fault's model bench at fast_1p08V_70C then gave 28.5 LSB of code error (`signoff sim signoff/quiet_tally.toml model --corner fast_1p08V_70C --samples 0` on a copy with the patch applied, commit cc78526). The decks that sign-off runs itself already use a 2 ns step.
+
+## Run time of the CI run on the block layout
+The CI run on a clean clone of commit 1431321 took 86 min 35 s and 531 minutes of CPU, against 40 min 52 s and 247 minutes on commit 092cdd2, although the osc deck was shortened, the convert bench's row moved first among ours and the window bench's lead-in costs no more CPU than before. Every bench's CPU about doubled (window 7813 against 3532 s, osc_lin 3135 against 1543 s, the limiter fault's model runs 1739 against 824 s). The node floor of every deck is not the cause: the CI run's osc deck at typ_1p20V_27C, run again alone on a core, took 78.5 s of CPU with it and 78.2 s without. The cause is not found. The next steps are to time one whole bench alone and then beside seven others on this machine, and to run the model's command benches with one ngspice run per sign-off slot instead of three.
