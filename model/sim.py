@@ -50,6 +50,14 @@ def check_operating_point(log, where):
         raise SimulationError(f"{where}: no DC operating point (ngspice fell back to a transient one)")
 
 
+def check_run_folder(folder):
+    """The same check on the run.log that sign-off leaves in a deck bench's run folder."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise SimulationError(f"{log}: no log to check")
+    check_operating_point(log.read_text(errors="replace"), log)
+
+
 @dataclasses.dataclass
 class Setting:
     """Where and at which corner the runs happen, and the text that loads models and cells."""

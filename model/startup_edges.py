@@ -22,11 +22,8 @@ def count(path):
 
 if __name__ == "__main__":
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    log = folder / "run.log"
-    if not log.is_file():
-        sys.exit(f"{log}: no log to check")
     try:
-        sim.check_operating_point(log.read_text(errors="replace"), log)
+        sim.check_run_folder(folder)
     except sim.SimulationError as error:
         sys.exit(str(error))
     print(f"edges = {count(folder / 'startup.dat')}")

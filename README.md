@@ -15,7 +15,7 @@ The sensor returns to vcm through its 1 nF and 100 MOhm. Its current enters sens
 
 ## Results
 
-The figures in this section come from one whole CI run, `bash .ci/run` on a clean clone of commit 1431321 with an empty HOME, on this machine's 8 cores (2026-12-25), called the CI run. It ended with exit 0, SIGNOFF PASS for the three drawn cells' configurations and SIGNOFF OPEN for quiet_tally, whose one failing row, our own delay_share, stands in signoff/pending; every planted fault was caught. Later commits changed only documents, their scripts and signoff/pending. The ring, the restorer and the edge detector are simulated from their extracted netlists; the bias, the input loops, the selector and the mirror from their schematics. Model figures come from the model bench, which runs the same netlists at each corner. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
+The figures in this section come from one whole CI run, `bash .ci/run` on a clean clone of commit 1431321 with an empty HOME, on this machine's 8 cores (2026-12-25), called the CI run. It ended with exit 0, SIGNOFF PASS for the three drawn cells' configurations and SIGNOFF OPEN for quiet_tally, whose one failing row, our own delay_share, stands in signoff/pending; every planted fault was caught. Later commits changed only documents, their scripts, signoff/pending, and the operating-point check, which moved into one function that the deck benches' post step and the startup bench share (unit tests and a power run at typ_1p20V_27C on the result). The ring, the restorer and the edge detector are simulated from their extracted netlists; the bias, the input loops, the selector and the mirror from their schematics. Model figures come from the model bench, which runs the same netlists at each corner. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
 
 | Figure (row) | Result | Limit | Worst at |
 |---|---|---|---|
