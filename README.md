@@ -184,15 +184,15 @@ doc/datasheet.md is the integrator's view: pins, conversion, the transfer curve,
 - count_step_min: the smallest rise of the count from 10 to 50 nA and from 50 to 90 nA (row count_monotonic);
 - settle_pct_10na and the others: the largest distance of a half period inside the counted frame from the model's settled half period at that current, in %, and settle_pct the largest of the three. Every half period is written to half_periods.txt in the run's folder.
 
-On commit 092cdd2, with the netlists and the cosimulated logic already built, and the window bench's sign-off run at typ_1p20V_27C beside it on the same 8 cores, `make sim` took 3 min 0 s (8.8 minutes of CPU), inside the 6 minutes it should keep. The whole-circuit runs ended after 114, 143 and 179 s, and it printed:
+On commit 67ca7a9, whose circuits and benches are the CI run's, with the netlists and the cosimulated logic already built and nothing else running, `make sim` took 7 min 22 s (23.4 minutes of CPU), over the 6 minutes it should keep. The whole-circuit runs ended after 227, 336 and about 440 s, and it printed:
 
 | Current | count | predicted | direct | phase |
 |---|---|---|---|---|
-| 10 nA | 8 | 8 | 8 | 0.348 |
-| 50 nA | 29 | 30 | 29 | 0.347 |
-| 90 nA | 52 | 52 | 52 | 0.675 |
+| 10 nA | 16 | 16 | 16 | 0.598 |
+| 50 nA | 63 | 63 | 63 | 0.629 |
+| 90 nA | 255 | 114 | 115 | 0.462 |
 
-with count_err = 1 and count_step_min = 21. These are schematic figures: the ring runs faster on its schematic than extracted (see the side-by-side table), so the counts are higher than the CI run's 6, 23 and 40.
+with count_err = 141. These are schematic figures, and at 90 nA they are wrong: the schematic ring carries none of the stage nodes' wiring, which since the block layout is the larger part of each node (see the side-by-side table), so on its schematic the ring runs about 2.5 times as fast as extracted, about 7 MHz at 90 nA. Two ring edges then fall on consecutive clocks, and the logic marks the frame as over range and reads 255. The extracted core, which sign-off judges, counts 7, 24 and 41 at typical, each equal to the prediction. The count on the schematic alone, which the specification's first binding row names, is therefore missed on this design and stands in signoff/pending (schematic_count).
 
 ### Run time
 

@@ -196,3 +196,6 @@ Fix: the command benches' runs take a third try after both methods stall, trapez
 
 ## Run time of the CI run on the block layout
 The CI run on a clean clone of commit 1431321 took 86 min 35 s and 531 minutes of CPU, against 40 min 52 s and 247 minutes on commit 092cdd2, although the osc deck was shortened, the convert bench's row moved first among ours and the window bench's lead-in costs no more CPU than before. Every bench's CPU about doubled (window 7813 against 3532 s, osc_lin 3135 against 1543 s, the limiter fault's model runs 1739 against 824 s). The node floor of every deck is not the cause: the CI run's osc deck at typ_1p20V_27C, run again alone on a core, took 78.5 s of CPU with it and 78.2 s without. The cause is not found. The next steps are to time one whole bench alone and then beside seven others on this machine, and to run the model's command benches with one ngspice run per sign-off slot instead of three.
+
+## The schematic ring after the block layout
+`make sim` on commit 67ca7a9 (the whole circuit on its schematics at typ_1p20V_27C, the logic cosimulated) counted 16 and 63 edges at 10 and 50 nA, equal to the prediction, but 255 at 90 nA against 115 edges in the waveform. The block layout (the note on the stage delay of the drawn ring, attempt 1) puts 13.3 to 26.3 fF of wiring on each stage node and shrank the MIM to 2.7 um (11.4 fF) to keep the extracted ring in the f100 window. The schematic carries no wiring estimate on a drawn cell, so the schematic ring now runs about 2.5 times as fast as the extracted one, about 7 MHz at 90 nA, and two edges fall on consecutive clocks, which the logic takes as an over-range frame. Before the block layout the MIM held most of each node and the schematic ran about 30 % fast. Not fixed yet: the stage nodes need a layout in which the MIM is again the larger part (mim_share in signoff/pending), or the schematic needs wire-load estimates that the layout-versus-schematic check accepts.
