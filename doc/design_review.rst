@@ -273,7 +273,7 @@ The design as landed with the ring, restorer and edge detector drawn was read as
    * - RD-1
      - The six delays from each load-stage output y to the next switch drive a take 5.4 % of the period at 100 nA and 2.8 % at 10 nA at slow_1p08V_m20C, which is the 0.575 % bend of osc_linearity. The a nets carried 10.7 to 23.7 fF, and osc_lin was 0.800 % at the crossing ss_1p08V_70C_bcs.
      - serious
-     - Partly met. The ring is drawn as three blocks, each with one stage's sources, switches and MIM beside the load stage and drive of the stage before it, in the order 2, 1, 3, so a1 to a3 carry 4.0 to 6.9 fF and the stage nodes carry the runs between blocks (MIM 2.7 um). The drive inverters' PMOS is 0.6u. The delay share fell from 5.12 to 3.47 % at slow_1p08V_m20C and is 0.93 to 1.81 % at the other corners, so our row delay_share (1.5 %) is missed at three corners and stands in signoff/pending. osc_lin is 0.118 to 0.512 % (0.571 % before at slow_1p08V_m20C), still over the 0.45 % margin at slow_1p08V_m20C and fast_1p32V_70C, and the stage nodes' wiring now outweighs their MIM (signoff/pending, mim_share). A direct drive that meets it was reviewed (RS-1 to RS-4) and not built. The design failure notes (stage delay of the drawn ring) hold five attempts.
+     - Partly met. The ring is drawn as three blocks, each with one stage's sources, switches and MIM beside the load stage and drive of the stage before it, in the order 2, 1, 3, so a1 to a3 carry 4.0 to 6.9 fF and the stage nodes carry the runs between blocks (MIM 2.7 um). The drive inverters' PMOS is 0.6u. The delay share fell from 5.12 to 3.47 % at slow_1p08V_m20C and is 0.93 to 1.81 % at the other corners, so our row delay_share (1.5 %) is missed at three corners and stands in signoff/pending. osc_lin is 0.118 to 0.512 % (0.571 % before at slow_1p08V_m20C), still over the 0.45 % margin at slow_1p08V_m20C and fast_1p32V_70C, and the stage nodes' wiring now outweighs their MIM (signoff/pending, mim_share), so the schematic ring alone runs about 2.5 times as fast as extracted and the whole circuit on its schematics reads over range at 90 nA (signoff/pending, schematic_count). A direct drive that meets it was reviewed (RS-1 to RS-4) and not built. The design failure notes (stage delay of the drawn ring) hold five attempts.
      - osc prints delay_share_pct at every corner (own row delay_share), osc_lin at every corner (row osc_linearity), and `make crossings`, which now runs osc_lin as well
    * - RD-2
      - With a second seed, one sample at slow_1p32V_m20C found no operating point, ngspice fell back to a transient one, and the ring ran at 0.16 MHz from a wrong start. The decks' nodesets were fitted to two samples of the sign-off seed.
