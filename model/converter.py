@@ -17,6 +17,8 @@ CLOCK = 62.5e-9
 FULL_SCALE = 100e-9
 LSB = FULL_SCALE / 255
 CODES = 256
+# clocks after a switch over which the ring follows its measured lag, longer than any switch run
+LAG_CLOCKS = 2048
 
 
 @dataclasses.dataclass
@@ -73,6 +75,32 @@ class MeasuredRing(ring.Ring):
         return self.envelope.open
 
 
+class SettlingRing(MeasuredRing):
+    """The same ring, which after each switch of the selector lags its settled phase as a transistor run did.
+
+    lags maps "reference" and "open" to the model.settling.Lag of a switch to that input. The ring runs from
+    one clock to the next with the controls that the last clock set, so a switch counts from that clock.
+    """
+
+    def __init__(self, oscillator, lags, phase=0.0, level=0):
+        super().__init__(oscillator, phase=phase, level=level)
+        self.lags = {to: lag.at(np.arange(LAG_CLOCKS + 1) * CLOCK) for to, lag in lags.items()}
+        self.selected = None
+        self.since = 0
+
+    def frequency(self, outputs):
+        settled = super().frequency(outputs)
+        selected = "reference" if outputs.sel_r else "sensor" if outputs.sel_s else "open"
+        if selected != self.selected:
+            self.selected, self.since = selected, 0
+        lag = self.lags.get(selected)
+        step = self.since
+        self.since += 1
+        if lag is None or not settled or step >= LAG_CLOCKS:
+            return settled
+        return settled + (lag[step + 1] - lag[step]) / (2 * CLOCK)
+
+
 @dataclasses.dataclass
 class Words:
     n: int
@@ -81,11 +109,15 @@ class Words:
     clocks: int
 
 
-def calibrate(oscillator, phases):
-    """The logic's calibration from reset, once for each start phase of the ring (in half periods)."""
+def calibrate(oscillator, phases, lags=None):
+    """The logic's calibration from reset, once for each start phase of the ring (in half periods).
+
+    With lags, the ring follows the measured lag after each switch of the selector.
+    """
     words = []
     for phase in phases:
-        outputs, clocks = logic.calibrate(MeasuredRing(oscillator, phase=phase))
+        ring_model = SettlingRing(oscillator, lags, phase=phase) if lags else MeasuredRing(oscillator, phase=phase)
+        outputs, clocks = logic.calibrate(ring_model)
         words.append(Words(outputs.cal_n, outputs.cal_zero, outputs.cal_fail, clocks))
     return words
 

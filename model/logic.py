@@ -12,7 +12,10 @@ STOP_WINDOW = (TARGET - 4, TARGET + 3)
 FAIL_MARGIN = 8
 
 FIRST_GUARD = 128
-GUARD = 32
+# guards after a switch to the reference and to the open input, and the first clocks of the open guard
+# for which preset is high
+GUARD_REFERENCE = 32
+GUARD_OPEN = 32
 PRESET_CLOCKS = 16
 # the decision falls this many clocks after an open frame ends, once both fractions are divided
 DECISION = 18
@@ -188,7 +191,7 @@ class Logic:
             self._open_start(now)
         elif state in (OPEN, ZERO):
             self._open_end(now)
-        if state == OPEN_GUARD and timer == PRESET_CLOCKS:
+        if state == OPEN_GUARD and timer == GUARD_OPEN - PRESET_CLOCKS:
             self.preset = 0
 
         # the decision comes last, so that finishing overrides the state's own update
@@ -259,7 +262,7 @@ class Logic:
         self.numerator, self.span = elapsed_numerator(elapsed, 4), span
         self.n_ref = (self.count - self.last) & COUNT_MASK
         self.last = self.count
-        self.timer = GUARD - 1
+        self.timer = GUARD_OPEN - 1
         self.state = OPEN_GUARD
         self.sel_r, self.preset = 0, 1
 
@@ -290,7 +293,7 @@ class Logic:
             self.state = WRAP
         elif self.bit_index:
             self.state = REF_GUARD
-            self.timer = GUARD - 1
+            self.timer = GUARD_REFERENCE - 1
             self.sel_r = 1
         else:
             # the zero frame at the N without the last bit starts now, in case that bit is dropped

@@ -41,12 +41,14 @@ xibias vcm ibias qt_reference iref=100n"""
 
 
 def core_deck(setting, iin, stop, clock=True, save="v(xcore.restored)", table="restored.dat", extra="",
-              step=2e-9, sel="sensor"):
+              step=2e-9, sel="sensor", sel_r=None, preset="0"):
     """Front end, ring, restorer and edge detector with the bench's sources, the ring running from the start.
 
-    sel picks what feeds node X: the sensor, the calibration reference, or neither (open).
+    sel picks what feeds node X: the sensor, the calibration reference, or neither (open). sel_r and preset,
+    where given, are the sources' values in place of the held levels.
     """
-    sel_s, sel_r = {"sensor": ("{vddd}", "0"), "reference": ("0", "{vddd}"), "open": ("0", "0")}[sel]
+    sel_s, held_r = {"sensor": ("{vddd}", "0"), "reference": ("0", "{vddd}"), "open": ("0", "0")}[sel]
+    sel_r = sel_r or held_r
     # a held clock stays high, so the first flip-flop's master is shut and the restorer drives only its input switch
     clk = "vclk clk 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)" if clock else "vclk clk 0 {vddd}"
     return f"""
@@ -55,7 +57,7 @@ def core_deck(setting, iin, stop, clock=True, save="v(xcore.restored)", table="r
 {clk}
 ven osc_en 0 {{vddd}}
 .ic v(xcore.xring.n1)=0
-vpreset preset 0 0
+vpreset preset 0 {preset}
 vsel_s sel_s 0 {sel_s}
 vsel_r sel_r 0 {sel_r}
 xcore vdda vddd 0 vcm sens ical ibias clk osc_en sel_s sel_r preset edge qt_core

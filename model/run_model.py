@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from model import converter, noise, oscillator, sim  # noqa: E402
+from model import converter, noise, oscillator, settling, sim  # noqa: E402
 
 CODE_CURRENTS = [10e-9, 50e-9, 90e-9]
 # ring phases (half periods) at the start of the calibration, and at the start of a frame (periods)
@@ -21,14 +21,18 @@ RAW_N = 700
 
 
 def block_runs(setting):
-    """The sensor path on the model's grid, the reference and the open input, a direct run at 50 nA,
-    and the open input at both ends of the temperature range."""
-    tasks = [("sensor", current, None) for current in oscillator.GRID]
+    """The switches of the calibration to each input, the sensor path on the model's grid, the reference and
+    the open input, a direct run at 50 nA, and the open input at both ends of the temperature range."""
+    # the switch runs are the longest, so they start first
+    tasks = [("switch", to, None) for to in ("reference", "open")]
+    tasks += [("sensor", current, None) for current in oscillator.GRID]
     tasks += [("open", 0.0, None), ("reference", 0.0, None), ("direct", 50e-9, None)]
     tasks += [("open", 0.0, temp) for temp in DRIFT_TEMPERATURES if temp != setting.temp]
 
     def one(task):
         kind, current, temp = task
+        if kind == "switch":
+            return settling.measure(setting, current)
         if kind == "direct":
             return oscillator.measure(setting, current, name="direct_50na")
         if temp is None:
@@ -37,6 +41,8 @@ def block_runs(setting):
 
     def describe(task):
         kind, current, temp = task
+        if kind == "switch":
+            return f"{setting.corner} switch to the {current} input"
         return f"{setting.corner} oscillator, {kind}" + (f" at {current * 1e9:g} nA" if kind in ("sensor", "direct") else "") + \
             (f" at {temp:g} C" if temp is not None else "")
 
@@ -44,13 +50,14 @@ def block_runs(setting):
     grid = [results[("sensor", current, None)] for current in oscillator.GRID]
     drift = {temp: results[("open", 0.0, temp)].frequency for temp in DRIFT_TEMPERATURES if temp != setting.temp}
     drift[setting.temp] = results[("open", 0.0, None)].frequency
+    lags = {to: results[("switch", to, None)] for to in ("reference", "open")}
     return (grid, results[("open", 0.0, None)], results[("reference", 0.0, None)], results[("direct", 50e-9, None)],
-            drift)
+            drift, lags)
 
 
 def main():
     setting = sim.setting("model")
-    grid, opened, reference, direct, drift = block_runs(setting)
+    grid, opened, reference, direct, drift, lags = block_runs(setting)
     for point in grid:
         print(f"f_{point.current * 1e9:g}na_mhz = {point.frequency / 1e6:.6f}")
     print(f"f_open_khz = {opened.frequency / 1e3:.4f}")
@@ -65,8 +72,8 @@ def main():
     print(f"f50_direct_mhz = {direct.frequency / 1e6:.6f}")
     print(f"f50_err_pct = {100 * abs(modelled - direct.frequency) / direct.frequency:.4f}")
 
-    # calibration, the logic's own search
-    words = converter.calibrate(ring, CALIBRATION_PHASES)
+    # calibration, the logic's own search, on a ring that lags after each switch as the transistors did
+    words = converter.calibrate(ring, CALIBRATION_PHASES, lags)
     for index, word in enumerate(words):
         print(f"# calibration from phase {CALIBRATION_PHASES[index]:.3f}: N = {word.n}, Z = {word.zero / 8:.3f}, "
               f"fail = {word.fail}, {word.clocks} clocks")
@@ -75,6 +82,9 @@ def main():
     print(f"cal_zero = {chosen.zero / 8:.3f}")
     print(f"cal_fail_any = {max(word.fail for word in words)}")
     print(f"cal_frames = {max(word.clocks / word.n for word in words):.2f}")
+
+    # settling of the frames after each switch, counted against the settled rate of the same run
+    settling.report(lags, chosen.n)
 
     # codes at 10, 50 and 90 nA, worst over calibration and frame start phases
     errors, quantisation, rounding, systematic = [], [], [], []
