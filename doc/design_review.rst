@@ -30,8 +30,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - DR-4
      - After the reference leaves X, only the pedestal discharges it, so a 4 us guard leaves 0.56 to 1.44 LSB in every open frame and Z reads high.
      - serious
-     - Preset holds X for the first half of each guard after a switch to open.
-     - settle at fast_1p08V_70C (row settle)
+     - Preset holds X and pb for the first 48 clocks of the 192-clock guard after each switch to open, from replicas that track the pedestal (BR-1).
+     - the model bench's switch runs at every corner (own row settle)
    * - DR-5
      - A one-frame count is off by up to one edge at each end, so D is off by 2 and Z by 1, 3.6 LSB at 90 nA.
      - serious
@@ -148,7 +148,7 @@ The first cut was read as at a design review: netlists, benches, the open items 
      - settle misses its own row (0.20 LSB against 0.1) because the preset replica settles no faster than node X.
      - moderate
      - The mirror's cascodes are 10u/2u, the same W/L at a quarter of the area, with the replica's cascode copies to match, so X holds less gate charge and relaxes faster after preset: 0.041 LSB at fast_1p08V_70C (settle, schematic, status run of the merged design), 0.043 LSB with the drawn cells extracted (CI run on a clean clone of commit 0f6b854).
-     - settle at fast_1p08V_70C (own row)
+     - the model bench's switch runs at every corner (own row settle)
    * - RV-9
      - The restored output is high 54 % of the period against the own row's 47 to 53 %.
      - minor
@@ -193,13 +193,13 @@ The redesign of the input loops, the limiter and the mirror was reviewed the sam
    * - FR-2
      - Larger mirror input devices would hold more charge, which the reference loses into X at the start of each reference frame.
      - serious
-     - The mirror input devices were not enlarged, and its cascodes shrank to a quarter of their gate area. The 32-clock guard before each reference count stays.
-     - open-to-reference probe at fast_1p08V_70C and slow_1p08V_m20C, recorded in the design failure notes
+     - The mirror input devices were not enlarged, and its cascodes shrank to a quarter of their gate area. Each reference frame that follows a switch waits 80 clocks on the reference (CS-1).
+     - the model bench's switch run to the reference at every corner (own row settle)
    * - FR-3
      - A replica at a tenth of the area has shorter channels, whose threshold moves against the mirror's by up to 64 mV at ss.
      - moderate
      - The replica keeps the mirror's channel lengths as ten unit copies.
-     - settle at fast_1p08V_70C (row settle)
+     - the model bench's switch runs at every corner (own row settle)
    * - FR-4
      - The input stage's noise reaches 0.9 to 1.55 LSB rms against the 0.5 LSB stretch row in a weighted .noise estimate.
      - moderate
@@ -378,8 +378,8 @@ The composite pb diode (RD-4) was planned first and read by one reviewer who had
    * - RB-2
      - After a step from the 80 nA reference to open input, the copies carry about 117 fC of extra charge (111 fC before), some 6.8 counts in the open frame that sets Z, if the open frame followed the reference frame directly.
      - moderate
-     - None needed in the circuit. The calibration holds X and pb at the preset replica for the first 16 clocks of the guard after each switch to open (DR-4), which is the case that the settle bench runs.
-     - settle at fast_1p08V_70C (own row settle)
+     - None needed in the circuit. The calibration holds X and pb at the preset replicas after each switch to open (DR-4), which is the case that the model bench's switch run to the open input covers.
+     - the model bench's switch runs at every corner (own row settle)
    * - RB-3
      - The plan's before and after mismatch runs were not paired (another instance shifts every later device's draw), and its 12-seed terms do not add up to its whole-ring figure. The conclusion holds: the diode's own term falls from 1.98 to 1.07 % at 100 nA over 200 seeds.
      - minor
@@ -424,3 +424,86 @@ A change of the stages' topology for RD-1 was read by one reviewer with the spec
      - none needed
 
 Cases that showed no fault: the disabled state and the start from it at every corner from 2 to 130 nA, no mode other than the fundamental, no double crossing of a1 or a2 in 46 runs, and less supply current than the present ring.
+
+Review of the calibration's settling
+------------------------------------
+
+Two faults were found in the landed design, the first by the model bench's new switch runs and the second in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CS-1
+     - After 32-clock guards the reference frame read 0.99 to 2.02 edges low and the open frame 0.22 to 0.59 high, so N came out long and model_code reached 4.5 LSB at fast_1p08V_70C.
+     - serious
+     - A third preset replica (BR-1), guards of 80 clocks on the reference and 192 on the open input, and trials of alternating order, so each trial has one switch.
+     - the model bench's switch runs at every corner (own row settle), model_code, and the logic bench (row cal_frames)
+   * - DS-1
+     - The datasheet did not say that codes read high after a power-up at low input, that the first code after a calibration or reset reads low, or that words held while vdda moves read tens of LSB off.
+     - moderate
+     - A sentence on each in the calibration, conversion and zero drift sections.
+     - the datasheet
+
+The new preset replica was planned first and read by one reviewer who had only the specification and the plan, with the front end's netlists before and after. The reviewer's probe decks ran the kit's corner and mismatch models (fixed seeds) with the ring, restorer and edge detector extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR-1
+     - Over 40 DC mismatch samples at typ_1p20V_27C, vpp less pb spreads with a sigma of 1.46 mV, and vpn less X with 1.18 mV, several times the nominal offsets. With preset for 48 clocks and a 64-clock open guard, samples of seeds 3, 12 and 25 at typ_1p20V_27C, 15 at fast_1p08V_70C and 12 at slow_1p08V_m20C read the open frame 0.105 to 0.158 edges off.
+     - serious
+     - The open guard is 192 clocks, preset high for its first 48, which gives 0.017 to 0.036 edges on the same five samples (the reviewer's runs). The trials alternate their order, so the longer guard costs little calibration time (CR table below).
+     - the model bench's switch runs at every corner, nominal (own row settle); the mismatch samples are the reviewer's runs and are not in CI
+   * - BR-2
+     - With the 80 nA reference applied before the supply, the ical pin charges to 2.57 V through the reference's 1 GOhm while vdda is at 0 V (slow_1p08V_m20C), and after a 10 us ramp X and pb come within 0.5 mV only 116 us (typ_1p20V_27C) to 181 us later. A calibration started at the end of the ramp would decide its first trial on the wrong current. The design before the change behaves the same.
+     - moderate
+     - Not built. The case lies outside this change, and stands in signoff/pending.
+     - signoff/pending (reference_before_supply)
+   * - BR-3
+     - The plan put the extra supply current at about 17 nA. At DC it is 34.8 nA (32.5 to 43.7 nA over the five corners), since M6 delivers 143.5 nA into M8 and the pedestal is 4.30 nA, and vdda reaches 3.912 uW at 100 nA.
+     - minor
+     - The figures are corrected. The power row (4 uW) is met.
+     - power at typ_1p20V_27C (row power)
+
+Cases that showed no fault: vpp within 0.93 mV of pb at DC at the five corners, headroom at slow_1p08V_m20C (M17 0.615 V, M19 0.867 V), vpr dipping 2.0 mV when preset rises and back within 0.2 mV 1 us later, the new node settled within 6.2 us of a supply ramp, and the reference frame after its 80-clock guard within 0.046 edges.
+
+The alternating order of the trials was written as a plan and read by one reviewer who had only the specification and the plan, after a first cut of the RTL and its cycle model existed and before either landed. The reviewer worked the sequence with frame-level and clock-level models of its own, with steady oscillators.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - Edge times are known to one clock, so a count's fractions err by up to 0.53 edge at 2.2 clocks an edge (0.20 rms), D by up to 0.51 edge in a trial, and the final N lands 3.4 clocks either side of the ideal one.
+     - moderate
+     - None in this change. The model's calibration runs the logic's own interpolation, so model_code carries the error (1.5 LSB at every corner), and the step of N stands open.
+     - model_code at every corner, the logic bench (d_err_max, n_step_err_max), signoff/pending (calibration_n_step)
+   * - CR-2
+     - A search with no early stop that ends at N = 578 takes 13014 clocks, 22.52 frames, and 64 of 18573 sampled corners with N from 578 to 640 exceed 21 frames, against the 21 at which cal_frames counts as closed. The logic bench's 70 cases reach 19.97.
+     - moderate
+     - Not built. When bit 0 is dropped, the final N is the last kept trial's, whose open count could be held as Z in place of the zero frame, which gives 21.52 frames at N = 578.
+     - the logic bench (row cal_frames, 24 frames), signoff/pending (cal_frames_margin)
+   * - CR-3 to CR-8
+     - Cases where the plan's text was silent: the zero frame at the bit-0 decision, cal_fail after an early stop with no bit kept, Z after an early stop, the clock of a shared fraction, the divider slot of a reference frame's end, and trim_load against cal_req.
+     - minor
+     - None needed. The RTL runs the zero frame on when bit 0 is dropped, raises cal_fail on a missed D only (or on an unmeasured one at the zero frame), takes Z from the stopping trial's own open count, takes both fractions of a shared boundary at one clock, latches each division's operands at the frame's end, and gives trim_load priority over cal_req. The module's header says so.
+     - the logic bench, which compares the RTL with the cycle model on every clock of 70 cases (row logic_bench)
+
+Cases that showed no fault: the guard and frame arithmetic, the next trial's N and the timer's cut at every bit (at least 496 clocks left, no underflow), early stops after either kind of trial, one after-switch frame in each D, frames with few edges against the four-interval windows, and the shared divider's slots.

@@ -14,11 +14,13 @@ FAIL_MARGIN = 8
 FIRST_GUARD = 128
 # guards after a switch to the reference and to the open input, and the first clocks of the open guard
 # for which preset is high
-GUARD_REFERENCE = 32
-GUARD_OPEN = 32
-PRESET_CLOCKS = 16
-# the decision falls this many clocks after an open frame ends, once both fractions are divided
+GUARD_REFERENCE = 80
+GUARD_OPEN = 192
+PRESET_CLOCKS = 48
+# the decision falls this many clocks after an open frame ends, once both fractions are divided, or
+# REFERENCE_DECISION clocks after the reference frame of an open-first trial ends
 DECISION = 18
+REFERENCE_DECISION = 10
 DIVIDE_CLOCKS = 9
 
 STAMP_MASK = 0x7FF
@@ -111,6 +113,8 @@ class Logic:
         self.have_base = 0
         self.base_off = 0
         self.since_end = 0
+        self.open_first = 0
+        self.reference_pending = 0
 
         # edge history
         self.now = 0
@@ -126,6 +130,7 @@ class Logic:
         self.ref_start = 0
         self.ref_end = 0
         self.open_start = 0
+        self.open_hold = 0
         self.held_numerator = 0
         self.held_span = 0
         self.numerator = 0
@@ -229,6 +234,7 @@ class Logic:
         self.timer = 0
         self.started = 0
         self.since_end = 0
+        self.reference_pending = 0
         self.osc_en, self.preset, self.sel_s, self.sel_r = 1, 0, 1, 0
 
     # calibration
@@ -242,6 +248,8 @@ class Logic:
         self.busy = 1
         self.cal_fail = 0
         self.since_end = 0
+        self.open_first = 0
+        self.reference_pending = 0
         self.osc_en, self.preset, self.sel_s, self.sel_r = 1, 0, 0, 1
 
     def _history(self, now):
@@ -256,15 +264,25 @@ class Logic:
         self.timer = self.trial - 1
         self.state = REFERENCE
 
+    def _next_kept(self):
+        """N of the next trial if this trial keeps its bit."""
+        return self.trial | (1 << (self.bit_index - 1))
+
     def _reference_end(self, now):
         self.ref_start = self.divider()
         elapsed, span = self._history(now)
         self.numerator, self.span = elapsed_numerator(elapsed, 4), span
         self.n_ref = (self.count - self.last) & COUNT_MASK
         self.last = self.count
-        self.timer = GUARD_OPEN - 1
-        self.state = OPEN_GUARD
-        self.sel_r, self.preset = 0, 1
+        if self.open_first:
+            # the next trial's reference frame starts now, before the decision
+            self.timer = (self._next_kept() - 1) & COUNT_MASK
+            self.since_end = 1
+            self.reference_pending = 1
+        else:
+            self.timer = GUARD_OPEN - 1
+            self.state = OPEN_GUARD
+            self.sel_r, self.preset = 0, 1
 
     def _open_start(self, now):
         self.last = self.count
@@ -274,8 +292,8 @@ class Logic:
         self.state = OPEN
 
     def _open_end(self, now):
-        # the open frame's own edges give both fractions, since its start still follows reference edges
-        if self.state == OPEN:
+        # the open frame's own edges give both fractions, since its start can still follow reference edges
+        if self.state == OPEN and not self.open_first:
             self.ref_end = self.divider()
         elapsed, span = self._history(now)
         lead = (self.first - self.frame_start) & STAMP_MASK
@@ -291,10 +309,16 @@ class Logic:
 
         if self.state == ZERO:
             self.state = WRAP
-        elif self.bit_index:
+        elif self.open_first:
             self.state = REF_GUARD
             self.timer = GUARD_REFERENCE - 1
             self.sel_r = 1
+        elif self.bit_index:
+            # the next trial's open frame starts now, before the decision
+            self.timer = (self._next_kept() - 1) & COUNT_MASK
+            self.last = self.count
+            self.frame_start = now
+            self.seen = 0
         else:
             # the zero frame at the N without the last bit starts now, in case that bit is dropped
             self.state = ZERO
@@ -304,22 +328,35 @@ class Logic:
             self.seen = 0
 
     def _sequence(self, since_end):
-        if since_end == DIVIDE_CLOCKS:
+        if since_end == DIVIDE_CLOCKS and self.reference_pending:
+            self.ref_end = self.divider()
+        elif since_end == DIVIDE_CLOCKS:
             self.open_start = self.divider()
             self.numerator, self.span = self.held_numerator, self.held_span
-        if since_end == DECISION:
-            self.since_end = 0
-            self._decide()
+        if self.reference_pending:
+            deciding, holding = since_end == REFERENCE_DECISION, False
         else:
-            self.since_end = since_end + 1
+            deciding = since_end == DECISION and not self.open_first
+            holding = since_end == DECISION and self.open_first
+        if holding:
+            self.open_hold = self._open_count()
+        self.since_end = 0 if deciding or holding else since_end + 1
+        if deciding:
+            self._decide()
+            self.reference_pending = 0
+
+    def _open_count(self):
+        if self.n_open >= 2:
+            return 8 * (self.n_open - 1) + self.open_start + self.divider()
+        return 8 * self.n_open
 
     def counts(self):
-        """Reference count, open count and their difference, in eighths, as the decision sees them."""
+        """Reference count, open count and their difference, in eighths, as the decision sees them.
+
+        An open-first trial decides on the open count held since its open frame ended.
+        """
         reference = 8 * self.n_ref + self.ref_end - self.ref_start
-        if self.n_open >= 2:
-            open_count = 8 * (self.n_open - 1) + self.open_start + self.divider()
-        else:
-            open_count = 8 * self.n_open
+        open_count = self.open_hold if self.reference_pending else self._open_count()
         return reference, open_count, reference - open_count
 
     def _decide(self):
@@ -332,13 +369,18 @@ class Logic:
         keep = difference <= TARGET
         if stop or (keep and self.bit_index == 0):
             self._finish(self.trial, open_count, off_target)
-        elif keep:
+            return
+        if self.bit_index:
+            self.open_first ^= 1
+        if keep:
             self.have_base, self.base_off = 1, off_target
             self.bit_index -= 1
             self.trial |= 1 << self.bit_index
         elif self.bit_index == 0:
             self.trial &= ~1
         else:
+            # the frame already running was started with this bit kept
+            self.timer = (self.timer - (1 << self.bit_index)) & COUNT_MASK
             self.trial &= ~(1 << self.bit_index)
             self.bit_index -= 1
             self.trial |= 1 << self.bit_index

@@ -20,25 +20,35 @@
 // frame that holds its second edge.
 //
 // Calibration. A first guard of 128 clocks on the reference, then for each
-// trial N (bit 9 set, bits 8 to 0 tried in turn) one reference frame, a
-// 32-clock guard on the open input with preset high for its first 16 clocks,
-// one open frame, and a 32-clock guard on the reference before the next trial.
-// A bit is kept when D = C_ref - C_open <= 204, and the search stops at once
-// when D rounds to 204. When bit 0 is dropped, Z comes from one more open
-// frame at the final N, which starts speculatively as the last trial ends.
+// trial N (bit 9 set, bits 8 to 0 tried in turn) one reference frame and one
+// open frame. The trials alternate their order, reference first for bits 8,
+// 6, 4, 2 and 0 and open first for the others, so each trial's first frame
+// follows the last trial's second frame on the same input and only its second
+// frame follows a switch: 192 clocks on the open input with preset high for
+// the first 48, or 80 clocks on the reference. The guards outlast the front
+// end's settling. A back-to-back frame starts before the last trial's
+// decision with the N that keeps its bit, and is shortened by that bit's
+// weight when the bit is dropped. A bit is kept when D = C_ref - C_open <=
+// 204, and the search stops at once when D rounds to 204, with the stopping
+// trial's own open count as Z. When bit 0 is dropped, Z comes from one more
+// open frame at the final N, which starts speculatively as the last trial
+// ends. trim_load takes priority over cal_req and abandons a calibration.
 //
 // Fixed point. Counts, D and Z are in eighths of an edge. A frame end at
 // boundary b whose last edge edge_in showed at clock k adds (b - k + 1/2) / s,
 // s the mean of the last four edge intervals, and a reference frame start
-// takes off the same. The last four edges at an open frame's start are still
-// reference edges, so the open frame takes (k1 - b0 - 1/2) / s for the part
+// takes off the same. The last four edges at an open frame's start can still
+// be reference edges, so the open frame takes (k1 - b0 - 1/2) / s for the part
 // before its first edge k1, with s from the four intervals after k1, and
 // counts its edges from k1 on. With 2 to 4 edges both ends use the mean of all
 // intervals inside the frame, and with fewer the count is taken whole. Each
 // fraction is rounded half up to eighths and saturates at 8 edges. Edge
 // stamps are 11 bits, so a ring slower than one edge per 2048 clocks gives
-// meaningless fractions. The divider takes 8 clocks, and the decision falls
-// 18 clocks after an open frame ends, inside the following guard. cal_fail
+// meaningless fractions. The divider takes 8 clocks. The decision falls 18
+// clocks after the open frame of a reference-first trial ends, and 10 clocks
+// after the reference frame of an open-first trial ends, whose open count is
+// held from 18 clocks after its own frame. A reference frame that follows
+// another takes the end fraction of that one as its start. cal_fail
 // rises when the D at the final N misses 204 by more than one edge, or was
 // never measured (no bit kept).
 
@@ -65,10 +75,12 @@ module qt_logic (
   localparam logic [9:0]         ResetN      = 10'd700;
   localparam logic [9:0]         FirstTrial  = 10'b11_0000_0000;
   localparam logic [9:0]         FirstGuard  = 10'd127;
-  localparam logic [9:0]         Guard       = 10'd31;
-  localparam logic [9:0]         PresetEnd   = 10'd16;
+  localparam logic [9:0]         GuardRef    = 10'd79;
+  localparam logic [9:0]         GuardOpen   = 10'd191;
+  localparam logic [9:0]         PresetEnd   = 10'd144;
   localparam logic [4:0]         DivideClock = 5'd9;
   localparam logic [4:0]         Decision    = 5'd18;
+  localparam logic [4:0]         RefDecision = 5'd10;
   localparam logic signed [15:0] Target      = 16'sd1632;
   localparam logic signed [15:0] StopLow     = 16'sd1628;
   localparam logic signed [15:0] StopHigh    = 16'sd1635;
@@ -102,6 +114,8 @@ module qt_logic (
   logic        have_base;
   logic        base_off;
   logic [4:0]  since_end;
+  logic        open_first;
+  logic        ref_pending;
 
   logic [10:0]       now;
   logic [4:0][10:0]  stamps;
@@ -115,6 +129,7 @@ module qt_logic (
   logic [6:0]  ref_start;
   logic [6:0]  ref_end;
   logic [6:0]  open_start;
+  logic signed [15:0] open_hold;
   logic [16:0] held_numerator;
   logic [10:0] held_span;
 
@@ -229,7 +244,18 @@ module qt_logic (
                     ? $signed({3'b000, n_open - 10'd1, 3'b000}) + $signed({9'd0, open_start})
                       + $signed({9'd0, fraction})
                     : $signed({3'b000, n_open, 3'b000});
-  assign difference = reference_count - open_count;
+  // an open-first trial decides on the open count held since its open frame
+  logic signed [15:0] open_used;
+  logic               deciding;
+  logic               holding;
+  logic [9:0]         next_keep;
+
+  assign open_used  = ref_pending ? open_hold : open_count;
+  assign difference = reference_count - open_used;
+  assign deciding   = ref_pending ? (since_end == RefDecision)
+                                  : (since_end == Decision) && !open_first;
+  assign holding    = !ref_pending && (since_end == Decision) && open_first;
+  assign next_keep  = trial | (10'd1 << (bit_index - 4'd1));
   assign keep       = (difference <= Target);
   assign stop       = (difference >= StopLow) && (difference <= StopHigh);
 
@@ -238,10 +264,10 @@ module qt_logic (
   logic [12:0] zero_found;
   logic        failed;
 
-  assign finish     = (since_end == Decision) &&
+  assign finish     = deciding &&
                       ((state == Wrap) || stop || (keep && bit_index == 4'd0));
   assign off_target = (difference < FailLow) || (difference > FailHigh);
-  assign zero_found = (open_count > 16'sd8191) ? 13'h1fff : open_count[12:0];
+  assign zero_found = (open_used > 16'sd8191) ? 13'h1fff : open_used[12:0];
   assign failed     = (state == Wrap) ? (~have_base | base_off) : off_target;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -267,6 +293,9 @@ module qt_logic (
       have_base      <= 1'b0;
       base_off       <= 1'b0;
       since_end      <= 5'd0;
+      open_first     <= 1'b0;
+      ref_pending    <= 1'b0;
+      open_hold      <= 16'sd0;
       now            <= 11'd0;
       stamps         <= '0;
       seen           <= 3'd0;
@@ -312,6 +341,7 @@ module qt_logic (
         timer     <= 10'd0;
         started   <= 1'b0;
         since_end <= 5'd0;
+        ref_pending <= 1'b0;
         osc_en    <= 1'b1;
         preset    <= 1'b0;
         sel_s     <= 1'b1;
@@ -326,6 +356,8 @@ module qt_logic (
         busy      <= 1'b1;
         cal_fail  <= 1'b0;
         since_end <= 5'd0;
+        open_first  <= 1'b0;
+        ref_pending <= 1'b0;
         osc_en    <= 1'b1;
         preset    <= 1'b0;
         sel_s     <= 1'b0;
@@ -380,10 +412,17 @@ module qt_logic (
               steps     <= 4'd8;
               n_ref     <= count - last;
               last      <= count;
-              timer     <= Guard;
-              state     <= OpenGuard;
-              sel_r     <= 1'b0;
-              preset    <= 1'b1;
+              if (open_first) begin
+                // the next trial's reference frame starts now, before the decision
+                timer       <= next_keep - 10'd1;
+                since_end   <= 5'd1;
+                ref_pending <= 1'b1;
+              end else begin
+                timer     <= GuardOpen;
+                state     <= OpenGuard;
+                sel_r     <= 1'b0;
+                preset    <= 1'b1;
+              end
             end
             OpenGuard: begin
               last        <= count;
@@ -393,7 +432,7 @@ module qt_logic (
               state       <= Open;
             end
             Open, Zero: begin
-              if (state == Open) ref_end <= fraction;
+              if (state == Open && !open_first) ref_end <= fraction;
               remainder      <= lead_open;
               divisor        <= {lead_span, 7'd0};
               quotient       <= 8'd0;
@@ -404,10 +443,16 @@ module qt_logic (
               since_end      <= 5'd1;
               if (state == Zero) begin
                 state <= Wrap;
-              end else if (bit_index != 4'd0) begin
+              end else if (open_first) begin
                 state <= RefGuard;
-                timer <= Guard;
+                timer <= GuardRef;
                 sel_r <= 1'b1;
+              end else if (bit_index != 4'd0) begin
+                // the next trial's open frame starts now, before the decision
+                timer       <= next_keep - 10'd1;
+                last        <= count;
+                frame_start <= now;
+                seen        <= 3'd0;
               end else begin
                 // the zero frame at the N without bit 0 starts now, in case that bit is dropped
                 state       <= Zero;
@@ -425,14 +470,18 @@ module qt_logic (
 
         // Decision, last so that finishing overrides the state's own update
         if (since_end != 5'd0) begin
-          if (since_end == DivideClock) begin
+          if (since_end == DivideClock && ref_pending) begin
+            ref_end <= fraction;
+          end else if (since_end == DivideClock) begin
             open_start <= fraction;
             remainder  <= held_numerator;
             divisor    <= {held_span, 7'd0};
             quotient   <= 8'd0;
             steps      <= 4'd8;
           end
-          since_end <= (since_end == Decision) ? 5'd0 : since_end + 5'd1;
+          if (holding) open_hold <= open_count;
+          since_end <= (deciding || holding) ? 5'd0 : since_end + 5'd1;
+          if (deciding) ref_pending <= 1'b0;
 
           if (finish) begin
             n_word    <= trial;
@@ -446,7 +495,8 @@ module qt_logic (
             preset    <= 1'b0;
             sel_s     <= 1'b1;
             sel_r     <= 1'b0;
-          end else if (since_end == Decision && state != Wrap) begin
+          end else if (deciding && state != Wrap) begin
+            if (bit_index != 4'd0) open_first <= ~open_first;
             if (keep) begin
               have_base <= 1'b1;
               base_off  <= off_target;
@@ -455,8 +505,10 @@ module qt_logic (
             end else if (bit_index == 4'd0) begin
               trial[0] <= 1'b0;
             end else begin
+              // the frame already running was started with this bit kept
               bit_index <= bit_index - 4'd1;
               trial     <= (trial & ~(10'd1 << bit_index)) | (10'd1 << (bit_index - 4'd1));
+              timer     <= timer - 10'd1 - (10'd1 << bit_index);
             end
           end
         end

@@ -51,19 +51,25 @@ def source(outputs, clock):
 def test_first_trial_by_hand():
     model = logic.Logic()
     outputs = model.reset()
-    for clock in range(1715):
+    for clock in range(1875):
         outputs = model.step(source(outputs, clock))
-        if clock == 1695:
+        if clock == 1855:
             assert model.trial == 768 and outputs.sel_r == 0
 
-    # Clock 0 starts the search, so the reference frame runs from 128 to 896 and the open frame from 928
-    # to 1696. The reference frame holds 256 edges, 2 clocks after the last one at both ends. The open
-    # frame's edges fall at 960 to 1680 (19 of them), so its lead is (32 - 0.5) / 40 = 6.3 eighths and
-    # its end (16 + 0.5) / 40 = 3.3 eighths.
+    # Clock 0 starts the search, so the reference frame runs from 128 to 896 and, after the 192-clock open
+    # guard, the open frame from 1088 to 1856. The reference frame holds 256 edges, 2 clocks after the last
+    # one at both ends. The open frame's edges fall at 1120 to 1840 (19 of them), so its lead is
+    # (32 - 0.5) / 40 = 6.3 eighths and its end (16 + 0.5) / 40 = 3.3 eighths.
     assert model.counts() == (256 * 8, 18 * 8 + 6 + 3, 256 * 8 - 153)
     # D is 236.9 edges, over 204, so bit 8 is dropped and bit 7 tried
     assert model.trial == 640 and model.bit_index == 7
-    assert outputs.cal_busy and outputs.sel_r
+    assert outputs.cal_busy and not outputs.sel_r
+
+    # The next trial counts its open frame first, from 1856 on. It started with bit 8 kept (896 clocks)
+    # and was cut to 640 at the decision, so the switch to the reference comes at 2496.
+    for clock in range(1875, 2497):
+        outputs = model.step(source(outputs, clock))
+        assert outputs.sel_r == (clock == 2496)
 
 
 class Source:

@@ -173,7 +173,7 @@ def bias():
     # ibias reference diode
     m1 = sheet.mos("nmos", "M1", 100, low, "2u", "4u")
     sheet.wire("ibias", m1["d"], (120, ibias_bus))
-    sheet.wire("ibias", (0, ibias_bus), (1660, ibias_bus))
+    sheet.wire("ibias", (0, ibias_bus), (1460, ibias_bus))
     sheet.wire("ibias", m1["g"], (60, low), (60, ibias_bus))
     sheet.port("iopin", "ibias", (0, ibias_bus))
     column_notes(100, ground + 30, "reference diode,", "100 nA from ibias")
@@ -184,7 +184,7 @@ def bias():
     m8 = sheet.mos("pmos", "M8", 300, top, "10u", "4u", ng=10)
     sheet.wire("pref", m8["d"], (320, pref_bus))
     sheet.wire("pref", (320, pref_bus), m6["d"])
-    sheet.wire("pref", m8["g"], (260, top), (260, pref_bus), (1860, pref_bus))
+    sheet.wire("pref", m8["g"], (260, top), (260, pref_bus), (2060, pref_bus))
     column_notes(300, ground + 30, "copy of M1, about 145 nA", "at its higher drain voltage")
     column_notes(300, pref_bus + 30, "PMOS reference,", "ten 1u/4u fingers")
     m9 = pmos_out("M9", 500, "1u", "14u", 1, "ped", "4 nA pedestal, one finger", "lengthened to 14u,", "trimmed in simulation")
@@ -198,49 +198,62 @@ def bias():
     m15 = nmos_out("M15", 1300, "1u", "10u", "fol_s", "20 nA sink of the", "sensor loop's follower")
     m16 = nmos_out("M16", 1500, "1u", "10u", "fol_r", "20 nA sink of the", "ical loop's follower")
 
-    # vpp replica of the ring's bias diode
-    m7 = sheet.mos("nmos", "M7", 1700, low, "0.8u", "4u")
-    sheet.wire("ibias", m7["g"], (1660, low), (1660, ibias_bus))
-    m14 = sheet.mos("pmos", "M14", 1700, top, "10u", "4u", ng=10)
-    sheet.wire("vpp", m14["d"], m7["d"])
-    sheet.wire("vpp", m14["g"], (1660, top), (1660, top + 60), (1720, top + 60))
-    sheet.wire("vpp", (1720, 280), (1780, 280))
-    sheet.port("iopin", "vpp", (1780, 280), left=False)
-    column_notes(1700, ground + 30, "0.4x, 40 nA out of", "the vpp replica")
-    column_notes(1760, pref_bus + 30, "ten copies of the ring's", "1u/4u bias diode")
+    def replica_stack(names, x, gate, mid, *notes):
+        """Ten copies of the mirror's M2 over ten of its M1, both gates on gate."""
+        upper = sheet.mos("nmos", names[0], x, 280, "100u", "2u", ng=10)
+        lower = sheet.mos("nmos", names[1], x, low, "10u", "20u", ng=10)
+        sheet.wire(mid, upper["s"], lower["d"])
+        sheet.wire(gate, (x - 60, 230), (x - 60, low), lower["g"])
+        sheet.wire(gate, (x - 60, 280), upper["g"])
+        column_notes(x, ground + 30, *notes)
+        return upper, lower
 
-    # vpn replica of the mirror input at ten times the pedestal
-    m11 = sheet.mos("pmos", "M11", 1900, top, "10u", "14u", ng=10)
-    sheet.wire("pref", m11["g"], (1860, top), (1860, pref_bus))
-    m13 = sheet.mos("nmos", "M13", 1900, 280, "100u", "2u", ng=10)
-    m12 = sheet.mos("nmos", "M12", 1900, low, "10u", "20u", ng=10)
+    # vpn replica of the mirror input at ten times the pedestal, tied to x by preset
+    m11 = sheet.mos("pmos", "M11", 1700, top, "10u", "14u", ng=10)
+    sheet.wire("pref", m11["g"], (1660, top), (1660, pref_bus))
+    m13, m12 = replica_stack(("M13", "M12"), 1700, "vpn", "mid_n", "ten copies of the mirror's M2", "over ten of its M1,",
+                             "4 nA each")
     sheet.wire("vpn", m11["d"], m13["d"])
-    sheet.wire("vpn", (1920, 230), (1840, 230), (1840, low), m12["g"])
-    sheet.wire("vpn", (1840, 280), m13["g"])
-    sheet.wire("vpr", m13["s"], m12["d"])
-    sheet.wire("vpn", (1920, 230), (2000, 230))
-    sheet.port("iopin", "vpn", (2000, 230), left=False)
-    sheet.text("ten copies of the pedestal device, so", 2060, 90)
-    sheet.text("vpn tracks the pedestal at every corner", 2060, 105)
-    sheet.text("ten copies of the mirror's M2", 2060, 270)
-    sheet.text("ten copies of the mirror's M1, 4 nA each", 2060, 440)
-    sheet.text("The replicas carry ten times the pedestal in ten unit copies,", 1700, 620)
-    sheet.text("so they sit at the open-input voltage of x and pb.", 1700, 635)
+    sheet.wire("vpn", (1720, 230), (1640, 230))
+    sheet.wire("vpn", (1720, 230), (1800, 230))
+    sheet.port("iopin", "vpn", (1800, 230), left=False)
+    column_notes(1700, pref_bus + 30, "ten copies of the", "pedestal device, so the", "replicas track it")
+
+    # vpr, the same replica on a node of its own, which preset never ties to x
+    m19 = sheet.mos("pmos", "M19", 2100, top, "10u", "14u", ng=10)
+    sheet.wire("pref", m19["g"], (2060, top), (2060, pref_bus))
+    m20, m21 = replica_stack(("M20", "M21"), 2100, "vpr", "mid_r", "the vpn replica again, as", "the gate of vpp's sink")
+    sheet.wire("vpr", m19["d"], m20["d"])
+    sheet.wire("vpr", (2120, 230), (2040, 230))
+    sheet.wire("vpr", (2120, 230), (2440, 230))
+
+    # vpp replica of the ring's bias diode, sunk by a copy of the mirror's output stack
+    m14 = sheet.mos("pmos", "M14", 2500, top, "10u", "4u", ng=10)
+    m17, m18 = replica_stack(("M17", "M18"), 2500, "vpr", "mid_p", "copy of the mirror's output", "stack, so M14 carries ten",
+                             "times its open-input current")
+    sheet.wire("vpp", m14["d"], m17["d"])
+    sheet.wire("vpp", m14["g"], (2460, top), (2460, top + 60), (2520, top + 60))
+    sheet.wire("vpp", (2520, 200), (2600, 200))
+    sheet.port("iopin", "vpp", (2600, 200), left=False)
+    column_notes(2560, pref_bus + 30, "ten copies of the ring's", "1u/4u bias diode")
+    sheet.text("The replicas carry ten times the pedestal in ten unit copies, so vpn and vpp", 1700, 640)
+    sheet.text("sit at the open-input voltage of x and pb at every corner.", 1700, 655)
 
     # supplies and bulk
-    pmos = (m8, m9, m10, m14, m11)
-    nmos = (m1, m6, m2, m3, m4, m5, m15, m16, m7, m12)
-    sheet.wire("vdda", (0, rail), (1920, rail))
+    pmos = (m8, m9, m10, m11, m19, m14)
+    nmos = (m1, m6, m2, m3, m4, m5, m15, m16, m12, m21, m18)
+    sheet.wire("vdda", (0, rail), (2520, rail))
     sheet.port("iopin", "vdda", (0, rail))
     for device in pmos:
         sheet.wire("vdda", device["s"], (device["s"][0], rail))
         sheet.body("vdda", device)
-    sheet.wire("vss", (0, ground), (1920, ground))
+    sheet.wire("vss", (0, ground), (2520, ground))
     sheet.port("iopin", "vss", (0, ground))
     for device in nmos:
         sheet.wire("vss", device["s"], (device["s"][0], ground))
         sheet.body("vss", device)
-    sheet.body("vss", m13)
+    for device in (m13, m20, m17):
+        sheet.body("vss", device)
     sheet.write(f"{dest}/qt_bias.sch", ["vdda", "vss", "ibias", "ped", "tail_s", "tail_r", "ilim", "ithr", "isch",
                                          "vpn", "vpp", "fol_s", "fol_r"])
 

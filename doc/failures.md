@@ -199,3 +199,14 @@ The CI run on a clean clone of commit 1431321 took 86 min 35 s and 531 minutes o
 
 ## The schematic ring after the block layout
 `make sim` on commit 67ca7a9 (the whole circuit on its schematics at typ_1p20V_27C, the logic cosimulated) counted 16 and 63 edges at 10 and 50 nA, equal to the prediction, but 255 at 90 nA against 115 edges in the waveform. The block layout (the note on the stage delay of the drawn ring, attempt 1) puts 13.3 to 26.3 fF of wiring on each stage node and shrank the MIM to 2.7 um (11.4 fF) to keep the extracted ring in the f100 window. The schematic carries no wiring estimate on a drawn cell, so the schematic ring now runs about 2.5 times as fast as the extracted one, about 7 MHz at 90 nA, and two edges fall on consecutive clocks, which the logic takes as an over-range frame. Before the block layout the MIM held most of each node and the schematic ran about 30 % fast. Not fixed yet: the stage nodes need a layout in which the MIM is again the larger part (mim_share in signoff/pending), or the schematic needs wire-load estimates that the layout-versus-schematic check accepts.
+
+## Calibration frames read before the front end settled
+With 32-clock guards, the calibration's reference frames read low and its open frames high. The model bench's switch runs (model/settling.py, extracted ring, front end schematic, clock held) switch the settled circuit to the other input as the logic does and count the frame after the guard against the settled rate at the end of the same run. After the switch to the reference the frame read 0.99 to 2.02 edges low, and after the switch to the open input with preset for 16 clocks 0.22 to 0.59 edges high, against the 0.1 LSB settling budget (`signoff sim signoff/quiet_tally.toml model`, commit 5aaf043, at each corner). The model's calibration with these lags found N = 716 at fast_1p08V_70C against 709 settled and read 4.5 LSB at 90 nA there, over model_code's 3 LSB. The earlier settle deck had held the ring still, ran only the switch to open input and only at fast_1p08V_70C, so it saw neither.
+Cause: after the switch to the reference, node X and pb charge from their open levels with the reference current alone, and the ring's rate comes within 0.1 % of its settled value only 4 to 6 us later. After the switch to open input, preset left pb 7 to 14 mV below its open level at release, partly because 16 clocks are too short for the replica to pull pb there and partly because the vpp replica itself sat -8.4 to +0.5 mV off pb's open level (DC, input open): its sink M7 copied ibias, while the pedestal comes through the PMOS mirror at another channel length. pb then relaxes through the pedestal alone, with a time constant of about 5 us.
+Attempts 1 to 3 are switch runs of the extracted ring in probe decks of the same set-up as model/settling.py (frame of 764 clocks), with the phase read from the restored output's rising edges only, which is coarser than the bench's six stage crossings a period:
+1. Longer guards alone, at the five corners. The reference frame comes within 0.03 edges after 80 clocks. The open frame needed about 12 us (192 clocks) to come within 0.06 edges. With an 80-clock reference guard, a search with no early stop that ends at N = 578 would then take about 24.5 frames, over the cal_frames row.
+2. Preset for 48 clocks of a 64-clock open guard with the old replica: 0.25 to 0.27 edges at typ_1p20V_27C and fast_1p08V_70C, set by the replica's own offset.
+3. vpp's sink as a copy of the mirror's output stack gated by vpn: vpp within 0.8 mV of pb at DC, but vpn is tied to X when preset rises and X's charge lifts it, so the sink follows that bump, and the open frame still read 0.16 to 0.21 edges high one microsecond after a 48-clock preset (typ_1p20V_27C, fast_1p08V_70C).
+4. vpp's sink as a copy of the mirror's output stack gated by a third replica of the mirror input (below), with preset for 48 clocks of a 64-clock open guard and an 80-clock reference guard: at most 0.022 edges on the reference frame and 0.043 on the open frame at the five corners (`signoff sim signoff/quiet_tally.toml model` at each corner, nominal devices). The design review's mismatch samples (BR-1) then read the open frame 0.105 to 0.158 edges off, since the replicas match pb and X only to a sigma of 1.2 to 1.5 mV.
+Fix: vpp's sink is a copy of the mirror's output stack (M17, M18) gated by a third replica of the mirror input at ten pedestals (M19 to M21, node vpr), which preset never ties to X, so vpp sits within 0.8 mV of pb's open level at every corner. The logic waits 80 clocks on the reference and 192 clocks on the open input after each switch, with preset high for the first 48, and the trials alternate their order, so each trial has one switch and the longer guards cost little calibration time. The switch runs give at most 0.022 edges on the reference frame and 0.018 on the open frame at the five corners, model_code is 1.5 LSB at every corner, and the logic bench's calibrations take at most 19.97 frames (`signoff sim signoff/quiet_tally.toml model` at each corner and the logic bench, working tree after commit 5aaf043). With mismatch the open frame reads 0.017 to 0.036 edges off in the design review's five samples (BR-1).
+The first frame of normal operation starts on the clock at which the sensor is selected and is not guarded, so it still holds the sensor path's settling. The datasheet says to discard it.
