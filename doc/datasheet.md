@@ -56,6 +56,8 @@ where C is the number of restored ring edges, rising and falling, in the frame. 
 
 N comes from the calibration and moves with the ring's frequency at each corner, so the rate does too. The model's calibrations in the CI run found N = 764 at typ_1p20V_27C (20.9 kS/s) and N = 704 to 860 over the five corners (18.6 to 22.7 kS/s). A 16 MHz clock gives 62.5 ns a clock, so a frame at typical lasts 48 us.
 
+The first code after a calibration or after reset reads low, since the front end is still settling on the sensor, and is to be discarded.
+
 An input above full scale never reads low. A limiter in the mirror keeps the ring under 6 MHz with 1 uA and 10 uA into sens (3.68 to 4.94 MHz over the five corners, extracted, CI run), so two ring edges do not fall inside one clock. A frame in which the edge output is high on two consecutive clocks reads 255.
 
 ## Transfer curve
@@ -86,7 +88,7 @@ Offset and gain after calibration, with the raw figures beside them (model, CI r
 
 ## Calibration
 
-A calibration runs after reset release and after a one-clock pulse on cal_req. cal_busy is high until it ends, and the codes are not valid meanwhile. The logic:
+A calibration runs after reset release and after a one-clock pulse on cal_req. cal_busy is high until it ends, and the codes are not valid meanwhile. At low input the sensor pin is still settling when the calibration ends, so after a power-up the first codes read high for longer than the calibration lasts. The logic:
 
 1. starts the ring with the bias nodes preset and waits 128 clocks on the reference;
 2. sets bit 9 of N without a trial, since the oscillator's frequency window bounds N to 578 to 1001;
@@ -126,7 +128,7 @@ The logic's estimate is far above the analog supply's: it clocks 310 flip-flops 
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate. The model bench runs .noise of the input stage and the mirror with the sensor attached, the ring held still at 50 nA, and weights the current noise at node X with the frame's averaging (a sinc squared of the frame length N). It gives 0.47 to 0.64 LSB rms over the five corners (0.56 at typ_1p20V_27C), over the 0.5 LSB of the specification's stretch row. The four devices of the sensor loop amplifier give about 97 % of it.
 
-Zero drift: with the words held from a calibration at the corner's own temperature, the zero-input code moves by 0.66 to 4.1 LSB between -20 and 70 C over the five corners (model, from open-input runs at those temperatures), against the 1 LSB stretch row. The fast corners drift most. A system that spans the whole temperature range should calibrate again (cal_req) when the temperature has moved.
+Zero drift: with the words held from a calibration at the corner's own temperature, the zero-input code moves by 0.66 to 4.1 LSB between -20 and 70 C over the five corners (model, from open-input runs at those temperatures), against the 1 LSB stretch row. The fast corners drift most. A system that spans the whole temperature range, or whose analog supply moves, should calibrate again (cal_req) when the temperature or vdda has moved, since the gain follows vdda as well.
 
 ## Area
 
