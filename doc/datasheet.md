@@ -92,7 +92,7 @@ A calibration runs after reset release and after a one-clock pulse on cal_req. c
 
 1. starts the ring with the bias nodes preset and waits 128 clocks on the reference;
 2. sets bit 9 of N without a trial, since the oscillator's frequency window bounds N to 578 to 1001;
-3. for each of bits 8 down to 0, counts one frame of the trial N on the reference, switches to the open input (preset high for the first 16 clocks of a 32-clock guard), counts one open frame, and keeps the bit when D = C_ref - C_open is 204 edges or less. The search stops early once D rounds to 204;
+3. for each of bits 8 down to 0, counts one frame of the trial N on the reference and one on the open input, and keeps the bit when D = C_ref - C_open is 204 edges or less. The search stops early once D rounds to 204. The trials for bits 8, 6, 4, 2 and 0 count the reference first and the others the open input first, so a trial's first frame follows the last trial's second frame on the same input, and only its second frame follows a switch: 192 clocks on the open input with preset high for the first 48, or 80 clocks on the reference;
 4. keeps the open count at the final N as Z, with one more open frame when the last trial was rejected;
 5. raises cal_fail when the final D misses 204 by more than one edge.
 
