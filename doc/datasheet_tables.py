@@ -21,11 +21,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "typ_1p20V_27C"
 
-# Where a bench's figure comes from. Only figures of the drawn ring, restorer and edge detector are
-# extracted; the input loops are simulated from their schematics, and the logic has no transistors.
+# Where a bench's figure comes from, by figure or else by bench. Only figures of the drawn ring, restorer
+# and edge detector are extracted; the input loops are simulated from their schematics, the model bench's
+# switch runs are transistor runs, and the logic has no transistors.
 SOURCE = {
     "rgc": "schematic",
-    "settle": "schematic front end",
+    "model.settle_lsb": "extracted core, schematic front end",
     "power": "extracted core, schematic front end",
     "model": "model",
     "logic": "logic bench",
@@ -92,7 +93,7 @@ def main():
         sketch = [value for row in nominal for where, value in schematic.get(row["name"], []) if where == TYPICAL][:1]
         samples = [value for row in spread for where, value in extracted.get(row["name"], []) if "sample" in where]
         kind = "stretch" if main_row.get("stretch") else main_row["source"]
-        source = SOURCE.get(figure.split(".")[0], "extracted")
+        source = SOURCE.get(figure, SOURCE.get(figure.split(".")[0], "extracted"))
         print(line(main_row["about"], f"limit ({kind})", main_row.get("min"), None, main_row.get("max"), unit))
         if sketch:
             print(line("", "schematic, typical", None, sketch[0], None, unit))

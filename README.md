@@ -15,61 +15,61 @@ The sensor returns to vcm through its 1 nF and 100 MOhm. Its current enters sens
 
 ## Results
 
-The figures in this section come from one whole CI run, `bash .ci/run` on a clean clone of commit 1431321 with an empty HOME, on this machine's 8 cores (2026-12-25), called the CI run. It ended with exit 0, SIGNOFF PASS for the three drawn cells' configurations and SIGNOFF OPEN for quiet_tally, whose one failing row, our own delay_share, stands in signoff/pending; every planted fault was caught. Later commits changed only documents, their scripts, signoff/pending, and the operating-point check, which moved into one function that the deck benches' post step and the startup bench share (unit tests and a power run at typ_1p20V_27C on the result). The ring, the restorer and the edge detector are simulated from their extracted netlists; the bias, the input loops, the selector and the mirror from their schematics. Model figures come from the model bench, which runs the same netlists at each corner. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
+The figures in this section come from one whole CI run, `bash .ci/run` on a clean clone of commit 8c5e3c4 with an empty HOME, on this machine's 8 cores (2026-12-26), called the CI run. It ended with exit 0, SIGNOFF PASS for the three drawn cells' configurations and SIGNOFF OPEN for quiet_tally, whose one failing row, our own delay_share, stands in signoff/pending; every planted fault was caught, and no run fell back to a transient operating point. Later commits changed only documents and their scripts. The ring, the restorer and the edge detector are simulated from their extracted netlists; the bias, the input loops, the selector and the mirror from their schematics. Model figures come from the model bench, which runs the same netlists at each corner. Own rows are the project's, from the design review's budgets, and are held beside the specification's.
 
 | Figure (row) | Result | Limit | Worst at |
 |---|---|---|---|
-| Window count against the model at 10, 50 and 90 nA (count_typ) | equal at every current, counts 7, 24, 41 | at most 1 | |
+| Window count against the model at 10, 50 and 90 nA (count_typ) | equal at every current, counts 7, 24, 40 | at most 1 | |
 | The same at every corner (count_corners) | equal at every corner and current | at most 1 | |
 | Smallest rise of the count, 10 to 50 and 50 to 90 nA (count_monotonic) | 15 edges | at least 1 | slow_1p32V_m20C, fast_1p32V_70C |
-| f at 100 nA (osc_f100) | 2.522 to 3.062 MHz | 2.2 to 3.6 MHz | fast_1p32V_70C, fast_1p08V_70C |
-| f at 100 nA, 20 mismatch samples at each corner (osc_f100_mismatch) | 2.409 to 3.245 MHz | 2.2 to 3.6 MHz | fast_1p32V_70C and fast_1p08V_70C samples |
-| Deviation from the best-fit line, 2 to 100 nA (osc_linearity) | 0.118 to 0.512 % of full scale | at most 0.6 % | slow_1p08V_m20C |
+| f at 100 nA (osc_f100) | 2.522 to 3.063 MHz | 2.2 to 3.6 MHz | fast_1p32V_70C, fast_1p08V_70C |
+| f at 100 nA, 20 mismatch samples at each corner (osc_f100_mismatch) | 2.394 to 3.299 MHz | 2.2 to 3.6 MHz | fast_1p32V_70C and fast_1p08V_70C samples |
+| Deviation from the best-fit line, 2 to 100 nA (osc_linearity) | 0.156 to 0.513 % of full scale | at most 0.6 % | slow_1p08V_m20C |
 | Code error after calibration at 10, 50 and 90 nA, worst start phase (model_code) | 1.5 LSB at every corner | at most 3 LSB | |
-| INL after calibration (model_inl) | 0.34 to 1.50 LSB | at most 2 LSB | slow_1p08V_m20C |
+| INL after calibration (model_inl) | 0.43 to 1.49 LSB | at most 2 LSB | slow_1p08V_m20C |
 | Missing codes (model_missing_codes) | none | none | |
-| Model against a direct run, f at 50 nA (model_agreement) | at most 0.150 % | at most 1 % | slow_1p08V_m20C |
-| Analog supply power at 100 nA (power) | 3.88 uW | at most 4 uW | typ_1p20V_27C |
+| Model against a direct run, f at 50 nA (model_agreement) | at most 0.185 % | at most 1 % | slow_1p08V_m20C |
+| Analog supply power at 100 nA (power) | 3.92 uW | at most 4 uW | typ_1p20V_27C |
 | Input loop phase margin, least over the sensor and ical cases (input_loop_stability) | 67.0 to 68.3 degrees | at least 60 | slow_1p32V_m20C |
-| Restored edges in the 64 us after supply ramp and enable, zero input (startup) | 11 to 21 edges | at least 4 | slow_1p32V_m20C |
-| Calibration time over N at the final N, logic bench (cal_frames) | 20.2 frames | at most 24 | over the oscillator envelope |
+| Restored edges in the 64 us after supply ramp and enable, zero input (startup) | 10 to 20 edges | at least 4 | slow_1p32V_m20C |
+| Calibration time over N at the final N, logic bench (cal_frames) | 19.97 frames | at most 24 | over the oscillator envelope |
 | Logic bench failures (logic_bench) | 0 of 70 cases | 0 | |
 | Unknown outputs after reset, Icarus (logic_reset) | 0 | 0 | |
 | Violations after detailed routing (flow_routing) | 0 | 0 | |
-| Worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (flow_setup, flow_hold) | 36.2 ns and 0.18 ns | at least 0 | |
+| Worst setup and hold slack at the slow and fast Liberty corners, 5 % derate (flow_setup, flow_hold) | 36.8 ns and 0.18 ns | at least 0 | |
 | y-to-a delays at 100 nA, share of the period (own row delay_share) | 0.93 to 3.47 %, missed at three corners | at most 1.5 % | slow_1p08V_m20C |
 | Duty cycle after the restorer at 100 nA (own row duty) | 49.12 to 51.09 % | 47 to 53 % | fast_1p32V_70C, slow_1p08V_m20C |
 | Sensor pin from vcm at 100 nA (own row sens_error) | 1.45 to 4.69 mV | at most 10 mV | fast_1p32V_70C |
-| The same over 20 mismatch samples (own row sens_error_mismatch) | at most 6.90 mV | at most 10 mV | fast_1p32V_70C |
-| Mirror output spread at 100 nA, sigma over mean of 20 samples (own row mirror_match) | 0.83 to 0.96 % | at most 1.5 % | slow_1p32V_m20C |
-| Open-frame error after a switch from the reference, preset and guard (own row settle) | 0.026 LSB | at most 0.1 LSB | fast_1p08V_70C |
+| The same over 20 mismatch samples (own row sens_error_mismatch) | at most 5.27 mV | at most 10 mV | fast_1p32V_70C |
+| Mirror output spread at 100 nA, sigma over mean of 20 samples (own row mirror_match) | 0.75 to 0.89 % | at most 1.5 % | slow_1p32V_m20C |
+| Error of the frame after each switch of the calibration, to the reference and to the open input, after its guard (own row settle) | 0.009 to 0.022 LSB | at most 0.1 LSB | fast_1p08V_70C |
 | Ring frequency with 1 uA and 10 uA into sens (own row overrange) | 3.68 to 4.94 MHz | at most 6 MHz | fast_1p08V_70C |
-| Whole-circuit codes with the model's words against the model's codes, 10, 50 and 90 nA (own row convert_agreement) | 1 LSB (26, 128, 229 against 26, 128, 230) | at most 1 | typ_1p20V_27C, at 90 nA |
+| Whole-circuit codes with the model's words against the model's codes, 10, 50 and 90 nA (own row convert_agreement) | 0 LSB (26, 128, 229 against 26, 128, 229) | at most 1 | |
 
-The two stretch rows are printed and missed: the noise estimate is 0.47 to 0.64 LSB rms against 0.5, and the zero drift from -20 to 70 C is 0.66 to 4.09 LSB against 1. signoff/pending lists what is still open: our row delay_share, and the project's own items for linearity, spread and power margin, the stage nodes' MIM share, the three seeds' runs, the run time, the logic's power and size, the step of N, the stretch rows and the parts not built yet.
+The two stretch rows are printed and missed: the noise estimate is 0.47 to 0.64 LSB rms against 0.5, and the zero drift from -20 to 70 C is 0.65 to 4.07 LSB against 1. signoff/pending lists what is still open: our row delay_share, and the project's own items for linearity, spread, power and calibration-time margin, the stage nodes' MIM share, the three seeds' runs, the run time, the logic's power and size, the step of N, a reference applied before the supply, the stretch rows and the parts not built yet.
 
 f at 100 nA, its spread over the 20 mismatch samples at each corner, and the share of the period that the six y-to-a delays take (osc bench, same run):
 
 | Corner | f100, nominal | Mean of 20 samples | sigma over mean | Mean - 3 sigma to mean + 3 sigma | Lowest and highest sample | Delay share |
 |---|---|---|---|---|---|---|
-| typ_1p20V_27C | 2.797 MHz | 2.781 MHz | 2.58 % | 2.566 to 2.997 MHz | 2.671 to 2.962 MHz | 1.63 % |
-| slow_1p08V_m20C | 2.998 MHz | 2.965 MHz | 2.07 % | 2.781 to 3.148 MHz | 2.878 to 3.131 MHz | 3.47 % |
-| slow_1p32V_m20C | 2.544 MHz | 2.528 MHz | 2.68 % | 2.324 to 2.731 MHz | 2.419 to 2.692 MHz | 1.81 % |
-| fast_1p08V_70C | 3.062 MHz | 3.049 MHz | 2.57 % | 2.814 to 3.284 MHz | 2.929 to 3.245 MHz | 1.44 % |
-| fast_1p32V_70C | 2.522 MHz | 2.513 MHz | 2.61 % | 2.316 to 2.709 MHz | 2.409 to 2.669 MHz | 0.93 % |
+| typ_1p20V_27C | 2.797 MHz | 2.830 MHz | 3.10 % | 2.567 to 3.094 MHz | 2.661 to 3.023 MHz | 1.63 % |
+| slow_1p08V_m20C | 2.998 MHz | 3.017 MHz | 2.93 % | 2.753 to 3.282 MHz | 2.826 to 3.212 MHz | 3.47 % |
+| slow_1p32V_m20C | 2.545 MHz | 2.577 MHz | 3.24 % | 2.326 to 2.828 MHz | 2.418 to 2.765 MHz | 1.81 % |
+| fast_1p08V_70C | 3.063 MHz | 3.100 MHz | 2.97 % | 2.823 to 3.376 MHz | 2.919 to 3.299 MHz | 1.44 % |
+| fast_1p32V_70C | 2.522 MHz | 2.553 MHz | 3.08 % | 2.317 to 2.789 MHz | 2.394 to 2.722 MHz | 0.93 % |
 
-Mean ± 3 sigma now lies inside 2.2 to 3.6 MHz at every corner, since the block layout centred the corners at 2.52 to 3.06 MHz, but sigma over mean is 2.07 to 2.68 %, over the 2.0 % at which the row counts as closed. The composite pb diode halved the diode's own term (design review, RB-3), and the osc bench gave 2.05 to 2.23 % at three corners on the ring as drawn before the block layout (design failure notes, frequency spread over mismatch at the slow corner). The same samples on the block layout spread more, with a smaller MIM on each node. The nb reference is the next term. The delay share is the sum of the six delays from each load-stage output y to the next switch drive a, mid-supply to mid-supply, over the timed periods: it does not scale with iosc, so it bends the curve. Our row holds it to 1.5 %, and three corners miss it (signoff/pending).
+Mean ± 3 sigma lies inside 2.2 to 3.6 MHz at every corner, since the block layout centred the corners at 2.52 to 3.06 MHz, but sigma over mean is 2.93 to 3.24 %, over the 2.0 % at which the row counts as closed. The bias block's five new devices come before the ring in the netlist, and another instance shifts every later device's draw (design review, RB-3), so these 20 samples of each corner are other draws than the CI run of commit 1431321, which gave 2.07 to 2.68 % with the same seeds; the new devices themselves do not enter the osc run, whose preset stays low. The composite pb diode halved the diode's own term (design review, RB-3), and the osc bench gave 2.05 to 2.23 % at three corners on the ring as drawn before the block layout (design failure notes, frequency spread over mismatch at the slow corner). The nb reference is the next term. The delay share is the sum of the six delays from each load-stage output y to the next switch drive a, mid-supply to mid-supply, over the timed periods: it does not scale with iosc, so it bends the curve. Our row holds it to 1.5 %, and three corners miss it (signoff/pending).
 
-The window bench counts each current once node X and the ring have settled (the README's section on `make sim` describes its start). In the CI run every count equals the model's prediction and the edges in the waveform at every corner (count_err 0), and the worst half period inside a counted frame lies 0.81 % from the model's settled one, at 10 nA at typ_1p20V_27C. Its six half periods there:
+The window bench counts each current once node X and the ring have settled (the README's section on `make sim` describes its start). In the CI run every count equals the model's prediction and the edges in the waveform at every corner (count_err 0), and the worst half period inside a counted frame lies 0.73 % from the model's settled one, at 10 nA at typ_1p20V_27C. Its six half periods there:
 
 | Level | Half period in the frame | Settled (model) | Error |
 |---|---|---|---|
-| low | 1290.96 ns | 1301.50 ns | -0.81 % |
-| high | 1203.13 ns | 1209.15 ns | -0.50 % |
-| low | 1297.01 ns | 1301.50 ns | -0.35 % |
-| high | 1206.40 ns | 1209.15 ns | -0.23 % |
-| low | 1299.17 ns | 1301.50 ns | -0.18 % |
-| high | 1207.44 ns | 1209.15 ns | -0.14 % |
+| low | 1292.06 ns | 1301.50 ns | -0.73 % |
+| high | 1203.43 ns | 1209.02 ns | -0.46 % |
+| low | 1297.45 ns | 1301.50 ns | -0.31 % |
+| high | 1206.19 ns | 1209.02 ns | -0.23 % |
+| low | 1299.00 ns | 1301.50 ns | -0.19 % |
+| high | 1207.44 ns | 1209.02 ns | -0.13 % |
 
 The other corners stay within 0.32 %, and 50 and 90 nA within 0.32 % everywhere.
 
@@ -79,23 +79,23 @@ The plot is drawn by doc/plot_oscillator.py from the osc_lin runs of the same CI
 
 ### The model, calibrated
 
-The model bench calibrates the model at each corner with the logic's own search (model/logic.py, the same cycle model that the logic bench checks the RTL against), then reads codes and the transfer curve. Per corner, in the CI run:
+The model bench calibrates the model at each corner with the logic's own search (model/logic.py, the same cycle model that the logic bench checks the RTL against), then reads codes and the transfer curve. Its ring follows, after each switch of the selector, the lag that two transistor runs at the same corner measure (model/settling.py). One starts settled on the reference and switches to the open input with preset as the logic drives it, the other starts settled on the open input and switches to the reference. Both run the ring with the clock held, read its phase from the crossings of its three stage nodes, and count the frame after the logic's guard against the settled rate at the end of the same run, which is the own row settle. Per corner, in the CI run:
 
-| Corner | N, Z | Calibration, frames | Code error at 10 / 50 / 90 nA | Budget: quantisation, rounding, other | INL | DNL | Missing codes | f50 model against direct |
-|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_27C | 764, 11.75 | 14.2 | 1.5 / 0.5 / 0.5 | 0.96, 0.25, 0.79 | 0.95 | 0.06 | 0 | 0.010 % |
-| slow_1p08V_m20C | 704, 10.125 | 6.4 | 0.5 / 1.5 / 0.5 | 0.80, 0.12, 1.19 | 1.50 | 0.06 | 0 | 0.150 % |
-| slow_1p32V_m20C | 840, 11.625 | 16.8 | 1.5 / 1.5 / 0.5 | 0.83, 0.50, 0.71 | 0.81 | 0.04 | 0 | 0.009 % |
-| fast_1p08V_70C | 708, 15.625 | 16.9 | 0.5 / 0.5 / 1.5 | 0.91, 0.38, 1.19 | 0.34 | 0.06 | 0 | 0.101 % |
-| fast_1p32V_70C | 860, 17.375 | 14.4 | 1.5 / 1.5 / 1.5 | 0.82, 0.50, 0.94 | 1.32 | 0.09 | 0 | 0.099 % |
+| Corner | N, Z | Calibration, frames | Frame after the switch to the reference / to the open input | Code error at 10 / 50 / 90 nA | Budget: quantisation, rounding, other | INL | DNL | Missing codes | f50 model against direct |
+|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_27C | 764, 11.75 | 14.9 | -0.020 / -0.018 | 1.5 / 0.5 / 0.5 | 0.96, 0.25, 0.79 | 0.95 | 0.06 | 0 | 0.022 % |
+| slow_1p08V_m20C | 704, 10.125 | 6.9 | -0.019 / +0.004 | 0.5 / 1.5 / 0.5 | 0.80, 0.12, 1.05 | 1.49 | 0.06 | 0 | 0.185 % |
+| slow_1p32V_m20C | 836, 11.5 | 17.5 | -0.011 / -0.008 | 1.5 / 1.5 / 0.5 | 0.86, 0.50, 0.69 | 0.81 | 0.05 | 0 | 0.004 % |
+| fast_1p08V_70C | 708, 15.75 | 17.8 | -0.022 / -0.007 | 0.5 / 0.5 / 1.5 | 0.96, 0.25, 1.27 | 0.43 | 0.06 | 0 | 0.109 % |
+| fast_1p32V_70C | 860, 17.5 | 15.1 | -0.009 / -0.009 | 1.5 / 1.5 / 0.5 | 0.78, 0.50, 0.91 | 1.21 | 0.09 | 0 | 0.131 % |
 
-All figures in LSB except the frames and the last column. With the model's words the whole circuit (convert bench, extracted core, typ_1p20V_27C) converted 10, 50 and 90 nA to codes 26, 128 and 229, against the model's 26, 128 and 230 for the same frames. The datasheet (doc/datasheet.md) gives the transfer curve, offset and gain, raw and calibrated, and the corner table.
+All figures in LSB (an edge is an LSB at the calibrated N) except the frames and the last column. The switch runs use nominal devices; five mismatch samples of the design review (BR-1) read the open frame 0.017 to 0.036 edges off, and they are not part of CI. With the model's words the whole circuit (convert bench, extracted core, typ_1p20V_27C) converted 10, 50 and 90 nA to codes 26, 128 and 229, equal to the model's codes for the same frames. The convert bench calibrates the model from its own block runs, without the switch runs, so its words (N = 764, Z = 11.875) differ from the model bench's by an eighth of an edge in Z. The datasheet (doc/datasheet.md) gives the transfer curve, offset and gain, raw and calibrated, and the corner table.
 
 ### The logic
 
-qt_logic (rtl/qt_logic.sv) holds the ripple counter, the frame timer, the output register and the start-up calibration. Its bench (bench/logic/) drives the Verilator model of the RTL with edge streams built from the oscillator's envelope over every corner and its mismatch extremes, at known fractional phases, and checks every clock's outputs against the cycle model in model/logic.py, which the model's calibration also uses. In the CI run its 70 cases (780207 clocks) gave no failure, at most 20.2 frames of calibration, and, against the exact edge counts of each case's envelope, D within 0.62 edges of 204 and Z within 0.17 edges of the open count at the final N. The reset test (bench/reset/, Icarus Verilog) finds no unknown output after reset.
+qt_logic (rtl/qt_logic.sv) holds the ripple counter, the frame timer, the output register and the start-up calibration. The calibration's trials alternate their order, reference first for bits 8, 6, 4, 2 and 0 and open input first for the others, so that a trial's first frame follows the last trial's second frame on the same input and only its second frame follows a switch of the selector: 80 clocks on the reference, or 192 clocks on the open input with preset high for the first 48. The next trial's first frame starts before the decision, with the N that keeps the bit, and is cut by the bit's weight when the decision drops it. Its bench (bench/logic/) drives the Verilator model of the RTL with edge streams built from the oscillator's envelope over every corner and its mismatch extremes, at known fractional phases, and checks every clock's outputs against the cycle model in model/logic.py, which the model's calibration also uses. In the CI run its 70 cases (815924 clocks) gave no failure, at most 19.97 frames of calibration, and, against the exact edge counts of each case's envelope, D within 0.74 edges of 204 and Z within 0.16 edges of the open count at the final N. A search that never stops early and ends at N = 578 would take 22.5 frames, inside the 24 of the specification but over the 21 at which the row counts as closed (signoff/pending, cal_frames_margin). The reset test (bench/reset/, Icarus Verilog) finds no unknown output after reset.
 
-The flow bench (flow/run.py) takes the logic through the kit's stock OpenROAD flow for sg13g2_stdcell on 2 cores, then times the routed netlist at the slow and fast Liberty corners with a 5 % derate. The ripple counter's stages are generated clocks (flow/constraint.sdc), made after the clock tree since the tree builder does not take them. In the CI run: no route violation, setup slack 36.2 ns and hold slack 0.18 ns, 3436 cells and 48842 um2 of cells. That is far more than the 400 cells that the architecture's budget allowed; the calibration's interpolation, divider and search registers take most of it, and OpenROAD's power estimate (0.63 to 0.97 mW at its default activity) is far over the analog supply's. Both stand in signoff/pending.
+The flow bench (flow/run.py) takes the logic through the kit's stock OpenROAD flow for sg13g2_stdcell on 2 cores, then times the routed netlist at the slow and fast Liberty corners with a 5 % derate. The ripple counter's stages are generated clocks (flow/constraint.sdc), made after the clock tree since the tree builder does not take them. In the CI run: no route violation, setup slack 36.8 ns and hold slack 0.18 ns, 3592 cells and 51631 um2 of cells. That is far more than the 400 cells that the architecture's budget allowed; the calibration's interpolation, divider and search registers take most of it, and OpenROAD's power estimate (0.63 to 0.97 mW at its default activity) is far over the analog supply's. Both stand in signoff/pending.
 
 ### Schematic and extracted, side by side
 
@@ -117,7 +117,7 @@ The MIM is sized for the extracted ring, so the ring runs much faster on its sch
 
 ### Power
 
-The power bench gives 3.88 uW on vdda at typ_1p20V_27C in the CI run, inside the specification's 4 uW but over the 3.0 uW at which the row counts as closed. A copy of the power run with a 0 V source in each block's supply (commit e3ca3a1, the block layout with the single pb diode; the composite diode draws the same current) splits it at 100 nA:
+The power bench gives 3.92 uW on vdda at typ_1p20V_27C in the CI run, inside the specification's 4 uW but over the 3.0 uW at which the row counts as closed. A copy of the power run with a 0 V source in each block's supply (commit e3ca3a1, the block layout with the single pb diode; the composite diode draws the same current) splits it at 100 nA as below. That was before the bias block's third preset replica, which adds 34.8 nA at typ_1p20V_27C (DC, input open, design review BR-3):
 
 | Block | Current on vdda |
 |---|---|
@@ -184,40 +184,39 @@ doc/datasheet.md is the integrator's view: pins, conversion, the transfer curve,
 - count_step_min: the smallest rise of the count from 10 to 50 nA and from 50 to 90 nA (row count_monotonic);
 - settle_pct_10na and the others: the largest distance of a half period inside the counted frame from the model's settled half period at that current, in %, and settle_pct the largest of the three. Every half period is written to half_periods.txt in the run's folder.
 
-On commit 67ca7a9, whose circuits and benches are the CI run's, with the netlists and the cosimulated logic already built and nothing else running, `make sim` took 7 min 22 s (23.4 minutes of CPU), over the 6 minutes it should keep. The whole-circuit runs ended after 227, 336 and about 440 s, and it printed:
+On commit 8c5e3c4, the CI run's, with nothing else running, `make sim` took 4 min 19 s (12.7 minutes of CPU) including the build of the cosimulated logic. The whole-circuit runs ended after 114, 177 and 250 s, and it printed:
 
 | Current | count | predicted | direct | phase |
 |---|---|---|---|---|
-| 10 nA | 16 | 16 | 16 | 0.598 |
-| 50 nA | 63 | 63 | 63 | 0.629 |
-| 90 nA | 255 | 114 | 115 | 0.462 |
+| 10 nA | 16 | 16 | 16 | 0.435 |
+| 50 nA | 62 | 62 | 62 | 0.465 |
+| 90 nA | 255 | 114 | 114 | 0.261 |
 
-with count_err = 141. These are schematic figures, and at 90 nA they are wrong: the schematic ring carries none of the stage nodes' wiring, which since the block layout is the larger part of each node (see the side-by-side table), so on its schematic the ring runs about 2.5 times as fast as extracted, about 7 MHz at 90 nA. Two ring edges then fall on consecutive clocks, and the logic marks the frame as over range and reads 255. The extracted core, which sign-off judges, counts 7, 24 and 41 at typical, each equal to the prediction. The count on the schematic alone, which the specification's first binding row names, is therefore missed on this design and stands in signoff/pending (schematic_count).
+with count_err = 141. These are schematic figures, and at 90 nA they are wrong: the schematic ring carries none of the stage nodes' wiring, which since the block layout is the larger part of each node (see the side-by-side table), so on its schematic the ring runs about 2.5 times as fast as extracted, about 7 MHz at 90 nA. Two ring edges then fall on consecutive clocks, and the logic marks the frame as over range and reads 255. The extracted core, which sign-off judges, counts 7, 24 and 40 at typical, each equal to the prediction. The count on the schematic alone, which the specification's first binding row names, is therefore missed on this design and stands in signoff/pending (schematic_count).
 
 ### Run time
 
-The last whole CI run, on a clean clone of commit 1431321 with an empty HOME and nothing else running, took 86 min 35 s on 8 cores and 531 minutes of CPU (user and system time from `time`), far over the 30 minutes that CI should keep on the idle 8-core machine, though inside the 120-minute stop, so the item stays in signoff/pending. Sign-off's spec checks took 78 min 8 s of it, the planted faults 6 min 25 s, and the build, unit tests, layout checks and the three drawn cells' configurations the first two minutes. The CI run of commit 092cdd2 had taken 40 min 52 s and 247 minutes of CPU.
+The last whole CI run, on a clean clone of commit 8c5e3c4 with an empty HOME and nothing else running, took 46 min 45 s on 8 cores and 282 minutes of CPU (user and system time from `time`), over the 30 minutes that CI should keep on the idle 8-core machine, though inside the 120-minute stop, so the item stays in signoff/pending. Sign-off's spec checks took 38 min 13 s of it, the planted faults 7 min 31 s, and the build, unit tests, layout checks and the three drawn cells' configurations the first minute. The CI run of commit 1431321 had taken 86 min 35 s and 531 minutes of CPU, and the one of commit 092cdd2 40 min 52 s and 247 minutes.
 
-Every bench's CPU time about doubled against that run, the faults too (limiter_half_fingers 1739 against 824 s for the same 46 runs). Three things changed in every run at once: the ring's extracted netlist (the block layout, with more coupling on the long stage nodes), the 1e-14 S node floor of every deck, and the composite pb diode. The node floor is not the cause: the osc deck of the CI run at typ_1p20V_27C, run again alone on a core with and without it, took 78.5 and 78.2 s of CPU (f100 2.79699 against 2.79705 MHz), against 76 to 88 s for the same deck on the ring before the block layout (design failure notes, oscillator frequency read before the ring had settled). So a run alone costs about what it did, and the doubling comes with a full machine, where the model's command benches start three ngspice runs inside each of sign-off's eight slots; the cause was not pinned down further. Three changes that cut time were made: the osc deck times from 3.0 us and ends at 4.95 us, the convert bench's row comes first among our own and its block runs go side by side, and the window bench's lead-in is a held clock that costs few time points. Sign-off starts the runs in the order of the rows, the locked file's first, so the convert bench's whole-circuit runs, our own row's, still start late and end the spec checks.
+Against the run of commit 1431321 the benches' CPU time about halved (window 3248 against 7813 s, osc_lin 1487 against 3135 s), although their decks are the same but for the bias block's new branch, the model bench's two switch runs a corner and the settle deck that those replace. So the doubling seen in that run did not come with the design, and its cause was not pinned down. The model's command benches still start three ngspice runs inside each of sign-off's eight slots, and a load average near 16 was seen during the spec checks. Sign-off starts the runs in the order of the rows, the locked file's first, so the convert bench's whole-circuit runs, our own row's, start late and end the spec checks.
 
-The table gives each bench's ngspice runs in the CI run, with their CPU time and with ngspice's analysis time. The runs that the model's scripts make log their own CPU time. The decks that sign-off runs itself (osc, startup, power, settle, rgc) can give only the analysis time, which counts the time a run waits for a core, so it adds up to more than the machine gave. The flow, the logic bench, the reset test and the layout checks make no ngspice run and are not in the table. The table is written by doc/bench_costs.py from the run's folder.
+The table gives each bench's ngspice runs in the CI run, with their CPU time and with ngspice's analysis time. The runs that the model's scripts make log their own CPU time. The decks that sign-off runs itself (osc, startup, power, rgc) can give only the analysis time, which counts the time a run waits for a core, so it adds up to more than the machine gave. The flow, the logic bench, the reset test and the layout checks make no ngspice run and are not in the table. The table is written by doc/bench_costs.py from the run's folder.
 
 | Configuration | Bench | Runs | CPU s (runs timed) | Analysis s |
 |---|---|---|---|---|
-| quiet_tally | window | 35 | 7813 (35) | 17797 |
-| quiet_tally | osc | 105 | not logged | 10807 |
-| quiet_tally | osc_lin | 60 | 3135 (60) | 8543 |
-| quiet_tally | model | 46 | 2312 (46) | 5517 |
-| quiet_tally | convert | 9 | 4427 (9) | 4868 |
-| quiet_tally | faults/limiter_half_fingers | 46 | 1739 (46) | 1744 |
-| quiet_tally | startup | 5 | not logged | 712 |
-| quiet_tally | power | 1 | not logged | 309 |
-| quiet_tally | faults/ring_cap_doubled | 5 | not logged | 306 |
-| quiet_tally | settle | 1 | not logged | 199 |
-| quiet_tally | rgc | 45 | not logged | 13 |
-| all | | 358 | 19426 (196) | 50816 (847 minutes of analysis) |
+| quiet_tally | window | 35 | 3248 (35) | 7190 |
+| quiet_tally | model | 56 | 2403 (56) | 5618 |
+| quiet_tally | osc | 105 | not logged | 4488 |
+| quiet_tally | osc_lin | 60 | 1487 (60) | 4089 |
+| quiet_tally | convert | 9 | 2270 (9) | 2502 |
+| quiet_tally | faults/limiter_half_fingers | 56 | 2024 (56) | 2022 |
+| quiet_tally | startup | 5 | not logged | 383 |
+| quiet_tally | power | 1 | not logged | 189 |
+| quiet_tally | faults/ring_cap_doubled | 5 | not logged | 150 |
+| quiet_tally | rgc | 45 | not logged | 10 |
+| all | | 377 | 11431 (216) | 26641 (444 minutes of analysis) |
 
-The window bench is the largest part: its 15 whole-circuit runs took 6642 s of CPU (355 to 554 s each) and its 20 oscillator runs 1171 s. The convert bench's three whole-circuit runs took most of its 4427 s.
+The window bench is the largest part: its 15 whole-circuit runs took 2773 s of CPU (148 to 230 s each) and its 20 oscillator runs 475 s. The convert bench's three whole-circuit runs took 2127 s (562 to 852 s each), and the model bench's ten switch runs 1368 s (128 to 147 s each).
 
 ## The sign-off tool
 

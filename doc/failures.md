@@ -208,5 +208,5 @@ Attempts 1 to 3 are switch runs of the extracted ring in probe decks of the same
 2. Preset for 48 clocks of a 64-clock open guard with the old replica: 0.25 to 0.27 edges at typ_1p20V_27C and fast_1p08V_70C, set by the replica's own offset.
 3. vpp's sink as a copy of the mirror's output stack gated by vpn: vpp within 0.8 mV of pb at DC, but vpn is tied to X when preset rises and X's charge lifts it, so the sink follows that bump, and the open frame still read 0.16 to 0.21 edges high one microsecond after a 48-clock preset (typ_1p20V_27C, fast_1p08V_70C).
 4. vpp's sink as a copy of the mirror's output stack gated by a third replica of the mirror input (below), with preset for 48 clocks of a 64-clock open guard and an 80-clock reference guard: at most 0.022 edges on the reference frame and 0.043 on the open frame at the five corners (`signoff sim signoff/quiet_tally.toml model` at each corner, nominal devices). The design review's mismatch samples (BR-1) then read the open frame 0.105 to 0.158 edges off, since the replicas match pb and X only to a sigma of 1.2 to 1.5 mV.
-Fix: vpp's sink is a copy of the mirror's output stack (M17, M18) gated by a third replica of the mirror input at ten pedestals (M19 to M21, node vpr), which preset never ties to X, so vpp sits within 0.8 mV of pb's open level at every corner. The logic waits 80 clocks on the reference and 192 clocks on the open input after each switch, with preset high for the first 48, and the trials alternate their order, so each trial has one switch and the longer guards cost little calibration time. The switch runs give at most 0.022 edges on the reference frame and 0.018 on the open frame at the five corners, model_code is 1.5 LSB at every corner, and the logic bench's calibrations take at most 19.97 frames (`signoff sim signoff/quiet_tally.toml model` at each corner and the logic bench, working tree after commit 5aaf043). With mismatch the open frame reads 0.017 to 0.036 edges off in the design review's five samples (BR-1).
+Fix: vpp's sink is a copy of the mirror's output stack (M17, M18) gated by a third replica of the mirror input at ten pedestals (M19 to M21, node vpr), which preset never ties to X, so vpp sits within 0.8 mV of pb's open level at every corner. The logic waits 80 clocks on the reference and 192 clocks on the open input after each switch, with preset high for the first 48, and the trials alternate their order, so each trial has one switch and the longer guards cost little calibration time. The switch runs give at most 0.022 edges on the reference frame and 0.018 on the open frame at the five corners, model_code is 1.5 LSB at every corner, and the logic bench's calibrations take at most 19.97 frames (`signoff sim signoff/quiet_tally.toml model` at each corner and the logic bench on the working tree after commit 5aaf043, and the same figures in the CI run of commit 8c5e3c4). With mismatch the open frame reads 0.017 to 0.036 edges off in the design review's five samples (BR-1).
 The first frame of normal operation starts on the clock at which the sensor is selected and is not guarded, so it still holds the sensor path's settling. The datasheet says to discard it.
